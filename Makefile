@@ -1,0 +1,47 @@
+# jiasize: the flow. `make` runs it as far as it is built; `make test` runs the tests.
+# Each target is a step of architecture section 1; the venv is made on first use.
+
+SHELL       := /bin/bash
+PYTHON_BASE ?= python3.11
+VENV        := .venv
+PY          := $(VENV)/bin/python
+PARAMS      ?= data/bandgap.params.json
+KLAYOUT     ?= klayout
+# The machine's default PDK names another kit; every kit tool here runs on ihp-sg13g2.
+export PDK  := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all setup netlist layout rebuilt signoff test clean
+all: setup netlist layout signoff
+
+$(PY): pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $(PY)
+
+setup: $(PY)
+
+# The committed schematics: cells/*.spice, from the params file.
+netlist: $(PY)
+	$(PY) -m jiasize.netlist --params $(PARAMS) --out cells
+
+# A fresh generation beside the committed one, for signoff's [[rebuilt]].
+rebuilt: $(PY)
+	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
+
+# Always redrawn (seconds): a fault patch changes a script, and signoff's copy must not reuse a GDS.
+layout:
+	@test -d "$(KLAYOUT_PATH)" || { echo "make layout: $(KLAYOUT_PATH): the kit's klayout folder is missing (is PDK_ROOT set?)" >&2; exit 1; }
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/qarray.py -rd params=$(PARAMS) -rd out=build/gds/jia_qarray.gds
+
+signoff: layout rebuilt
+	signoff run signoff/bandgap.toml
+	signoff run signoff/ldo.toml
+
+test: $(PY)
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+import sys
+
+from jiasize.netlist import main
+
+sys.exit(main())

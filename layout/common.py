@@ -1,0 +1,127 @@
+"""Shared layout pieces for the jiasize cells: the kit's layers, the grid, via stacks, PCells.
+
+Run the cell scripts with `klayout -zz -r layout/CELL.py` and KLAYOUT_PATH set to the kit's klayout
+folder (the Makefile does both), so that the SG13_dev PCell library is loaded.
+"""
+import os
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+KIT = "ihp-sg13g2"
+TECH = "sg13g2"
+DBU_UM = 0.001
+GRID_UM = 0.005
+
+# Text layers are the ones the kit's LVS deck reads as labels (layers_definitions.lvs: labels(8, 25)).
+TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+
+# Via1 as drawn here: 0.19 um square (V1.a); wires that land on it are 0.3 um wide or more, which
+# encloses it by 0.055 um on every side (V1.c, V1.c1 and M2.c, M2.c1 ask 0.01 to 0.05).
+VIA1_UM = 0.19
+VIA1_SPACE_UM = 0.22
+
+
+class LayoutError(RuntimeError):
+    """A layout that cannot be drawn: missing kit, missing PCell, bad parameters."""
+
+
+def kit_klayout_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set: the kit's klayout folder cannot be found")
+    path = Path(root) / KIT / "libs.tech" / "klayout"
+    if not path.is_dir():
+        raise LayoutError(f"{path}: the {KIT} kit's klayout folder is missing")
+    return path
+
+
+def kit_layers():
+    """name.purpose -> (layer, datatype), from the kit's layer properties file."""
+    lyp = kit_klayout_dir() / "tech" / f"{TECH}.lyp"
+    try:
+        tree = ET.parse(lyp)
+    except (OSError, ET.ParseError) as err:
+        raise LayoutError(f"{lyp}: cannot read the kit's layer properties: {err}") from None
+    layers = {}
+    for props in tree.iter("properties"):
+        name, source = props.findtext("name"), props.findtext("source")
+        if name and source and "/" in source:
+            layer, datatype = source.split("@")[0].split("/")
+            layers[name] = (int(layer), int(datatype))
+    for name in ("Activ.drawing", "pSD.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
+                 "Metal2.drawing"):
+        if name not in layers:
+            raise LayoutError(f"{lyp}: layer {name} not found")
+    return layers
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    layout.technology_name = TECH
+    return layout
+
+
+def um(value_um):
+    """A length in um on the 5 nm grid, as database units."""
+    grid = round(GRID_UM / DBU_UM)
+    return int(round(value_um / DBU_UM / grid)) * grid
+
+
+def box(x1_um, y1_um, x2_um, y2_um):
+    return db.Box(um(min(x1_um, x2_um)), um(min(y1_um, y2_um)), um(max(x1_um, x2_um)), um(max(y1_um, y2_um)))
+
+
+class Drawer:
+    """Draws on one cell with the kit's layer names."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.layers = kit_layers()
+        self._index = {}
+
+    def layer(self, name):
+        if name not in self._index:
+            if name.endswith(".text"):
+                key = TEXT_LAYERS[name.split(".")[0]]
+            else:
+                key = self.layers[name]
+            self._index[name] = self.layout.layer(*key)
+        return self._index[name]
+
+    def rect(self, name, x1_um, y1_um, x2_um, y2_um):
+        self.cell.shapes(self.layer(name)).insert(box(x1_um, y1_um, x2_um, y2_um))
+
+    def label(self, metal, text, x_um, y_um):
+        self.cell.shapes(self.layer(f"{metal}.text")).insert(db.Text(text, db.Trans(um(x_um), um(y_um))))
+
+    def via1(self, x_um, y_um):
+        h = VIA1_UM / 2
+        self.rect("Via1.drawing", x_um - h, y_um - h, x_um + h, y_um + h)
+
+
+def pcell(layout, name, params):
+    """A variant of an SG13_dev PCell; parameters as the PCell takes them (lengths as strings, '2u')."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise LayoutError(f"PCell {name} of SG13_dev not found: is KLAYOUT_PATH the kit's klayout folder?")
+    return cell
+
+
+def write_gds(layout, cell, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.select_cell(cell.cell_index())
+    # Write to a temporary name first: a failed run leaves the previous GDS in place, whole.
+    tmp = path.with_suffix(".gds.tmp")
+    layout.write(str(tmp), opts)
+    tmp.replace(path)

@@ -1,0 +1,34 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def kit_klayout_dir():
+    return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+
+@pytest.fixture
+def run_layout(tmp_path):
+    """Runs a layout script with the klayout program and the kit's PCells; returns the process."""
+    if shutil.which("klayout") is None:
+        pytest.fail("the klayout program is not on PATH: the layout tests cannot run")
+    if not kit_klayout_dir().is_dir():
+        pytest.fail(f"{kit_klayout_dir()}: the kit's klayout folder is missing")
+
+    def run(script, params, out):
+        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2")
+        return subprocess.run(["klayout", "-zz", "-r", str(ROOT / script), "-rd", f"params={params}",
+                               "-rd", f"out={out}"], cwd=ROOT, env=env, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=300)
+    return run
+
+
+def write_params(path, **values):
+    import json
+    path.write_text(json.dumps(values))
+    return path
