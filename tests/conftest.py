@@ -20,8 +20,8 @@ def run_layout(tmp_path):
     if not kit_klayout_dir().is_dir():
         pytest.fail(f"{kit_klayout_dir()}: the kit's klayout folder is missing")
 
-    def run(script, params, out):
-        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2")
+    def run(script, params, out, **env_over):
+        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2", **env_over)
         return subprocess.run(["klayout", "-zz", "-r", str(ROOT / script), "-rd", f"params={params}",
                                "-rd", f"out={out}"], cwd=ROOT, env=env, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL, timeout=300)

@@ -63,3 +63,51 @@ def test_missing_params_fail(tmp_path, run_layout):
     assert proc.returncode != 0
     assert "absent.json: params file not found" in proc.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def unit_nets(layout, top, units):
+    """Net of each unit's collector, read back from the GDS: the slot of the Via1 its strap lands on."""
+    import layout.qarray as qa  # noqa: F401  (imports klayout.db too, as the script does)
+    via = layout.find_layer(19, 0)
+    centres = {(round(b.center().x, 3), round(b.center().y, 3))
+               for b in (s.dbbox() for s in top.shapes(via).each())}
+    nets = {}
+    for inst in units:
+        x, y = inst.dcplx_trans.disp.x, inst.dcplx_trans.disp.y
+        col = round(x / qa.PITCH_X_UM)
+        yc = round(y + sum(qa.C_STRIP_UM) / 2, 3)
+        hits = [net for net in qa.NETS if (round(qa.line_x(col, net), 3), yc) in centres]
+        assert len(hits) == 1, f"unit at ({x}, {y}): collector strap lands on {hits}"
+        nets[(x, y)] = hits[0]
+    return nets
+
+
+@pytest.mark.parametrize("m1,n", [(8, 14), (6, 13)])
+def test_drawn_centroids_coincide(tmp_path, run_layout, m1, n):
+    # The drawn array, read back by where each collector strap lands, keeps the common centroid.
+    params = write_params(tmp_path / "p.json", m1=m1, n=n)
+    gds = tmp_path / "jia_qarray.gds"
+    assert run_layout("layout/qarray.py", params, gds).returncode == 0
+    layout, top = read(gds)
+    nets = unit_nets(layout, top, npn_instances(layout, top))
+    q1 = [xy for xy, net in nets.items() if net == "C1"]
+    q2 = [xy for xy, net in nets.items() if net == "C2"]
+    assert (len(q1), len(q2)) == (m1, n * m1)
+
+    def centre(points):
+        return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+
+    assert centre(q1) == pytest.approx(centre(q2), abs=1e-6)
+    # A set moved by one pitch would be seen: the bound is far below a pitch.
+    moved = [(x + 6.3, y) for x, y in q1[:1]] + q1[1:]
+    assert centre(moved) != pytest.approx(centre(q2), abs=1e-6)
+
+
+def test_missing_kit_fails_naming_it(tmp_path, run_layout):
+    nokit = tmp_path / "nokit"
+    nokit.mkdir()
+    params = write_params(tmp_path / "p.json", m1=8, n=14)
+    proc = run_layout("layout/qarray.py", params, tmp_path / "x.gds", PDK_ROOT=str(nokit))
+    assert proc.returncode != 0
+    assert f"{nokit}/ihp-sg13g2/libs.tech/klayout: the ihp-sg13g2 kit's klayout folder is missing" in proc.stderr
+    assert not (tmp_path / "x.gds").exists()
