@@ -11,7 +11,7 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup netlist layout rebuilt signoff test clean
+.PHONY: all setup netlist layout rebuilt signoff test study-loop-cut clean
 all: setup netlist layout signoff
 
 $(PY): pyproject.toml
@@ -42,6 +42,13 @@ signoff: layout rebuilt
 
 test: $(PY)
 	$(PY) -m pytest -q tests
+
+# Second review, case R2-1: where the Tian probe cuts a loop with a Miller cap (behavioural study).
+study-loop-cut:
+	@mkdir -p build/runs/study/loop_cut
+	cp benches/studies/loop_cut.sp build/runs/study/loop_cut/
+	cd build/runs/study/loop_cut && OMP_NUM_THREADS=1 ngspice -b loop_cut.sp > loop_cut.out 2>&1
+	@grep -E '^[a-z_]+ *= ' build/runs/study/loop_cut/loop_cut.out
 
 clean:
 	rm -rf build

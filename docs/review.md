@@ -22,13 +22,18 @@ Each finding of the design review of the plan (DR-1 to DR-11) and of the second 
 
 ## Second review of the plan (issue 7)
 
-Three cases found by reading the plan; nothing was simulated for them here, because the blocks they
-concern (core, loop bench, start-up bench) are not built yet. Each held for the plan as written. The
+Three cases found by reading the plan. The blocks they concern (core, loop bench, start-up bench) are
+not built yet, so none was simulated on the design. R2-1 was shown on a behavioural model of the loop
+(`benches/studies/loop_cut.sp`, `make study-loop-cut`, checked by `tests/test_study_loop_cut.py`);
+R2-2 and R2-3 need the core and its start-up path; of them only the arithmetic on the plan's own
+figures was redone (0.44 + 0.205 = 0.645 V; 3 nA x 40 kOhm = 0.12 mV; half of 1.2 and 1.32 V is 0.60 and
+0.66 V, against V1 of about 0.645 V at 105 C), not the device figures behind it. Each held for the plan
+as written. The
 rules they add stand in `docs/benches.md`, where the benches are described, and each case stands in
 `signoff/pending` until its bench exists.
 
 | case | what it shows, in short | rule taken | state |
 |---|---|---|---|
-| R2-1 the loop probe sits inside the Miller loop | Cc runs from g0 to V1. Moving only M0's gate to the probe node leaves Cc on g0, so the probe sees the main loop and the local M0-Cc loop together, 1 + T = (1 + A)(1 + L) with A of 1 to 3: a main loop with 35 degrees can read about 105 | the probe node takes M0's gate and Cc's g0 plate together, so that the cut is at the amplifier's output only; the present cut stays as a second figure of the local loop | not yet built: bench loop, step 9 (`todo:review2:1-loop-probe`, `bandgap:spec:loop_pm`) |
+| R2-1 the loop probe sits inside the Miller loop | Cc runs from g0 to V1. Moving only M0's gate to the probe node leaves Cc on g0, so the probe sees the main loop and the local M0-Cc loop together, 1 + T = (1 + A)(1 + L) with A of 1 to 3: a main loop with 35 degrees can read about 105. Run `make study-loop-cut` (A = gm0 rv = 2, two excess-phase poles at 900 kHz): the return ratio of the amplifier's transconductance gives 35.4 degrees at 426 kHz; the Tian cut at the amplifier's output gives the same 35.4 degrees; the cut at M0's gate with Cc left on g0 reads 84.7 degrees at 544 kHz | the probe node takes M0's gate and Cc's g0 plate together, so that the cut is at the amplifier's output only; the present cut stays as a second figure of the local loop | not yet built: bench loop, step 9 (`todo:review2:1-loop-probe`, `bandgap:spec:loop_pm`) |
 | R2-2 start-up never tested with amplifier offset | at -20 C and V1 = 0.5 V, Q2's branch gives about 0.1 mV across R3c; 5 mV of offset in the bad sense holds the core off, and the matched startup row and the .op-only lv bench both miss it | a binding start-up row of the project's over the 40 mismatch samples at -20 C and 1.14 V; the start-up path releases only once Q2's branch signal is well above the worst offset | not yet built: bench startup, step 9 (`todo:review2:2-startup-offset`) |
 | R2-3 start-up and switch-off checked only at 1.2 V | a start-up sensor tripping at half the supply still injects at 1.32 V and 105 C; the loop hides it from VREF, line and current | project rows of startup and startup_off at vdd 1.14, 1.2 and 1.32 V, the ramp ending at that supply; at 1.14 V settling timed from the ramp's end | not yet built: bench startup, step 9 (`todo:review2:3-startup-vdd`) |
