@@ -11,8 +11,8 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup netlist layout rebuilt signoff test study-loop-cut clean
-all: setup netlist layout signoff
+.PHONY: all setup netlist layout check-layout rebuilt signoff test study-loop-cut clean
+all: setup netlist layout check-layout signoff
 
 $(PY): pyproject.toml
 	rm -rf $(VENV)
@@ -35,6 +35,12 @@ layout:
 	@test -d "$(KLAYOUT_PATH)" || { echo "make layout: $(KLAYOUT_PATH): the kit's klayout folder is missing (is PDK_ROOT set?)" >&2; exit 1; }
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/qarray.py -rd params=$(PARAMS) -rd out=build/gds/jia_qarray.gds
+
+# The project's layout rule: a closed p+ guard ring around every bipolar (layout/guard_check.py), on
+# every cell that holds bipolars.
+BIPOLAR_CELLS := jia_qarray
+check-layout: $(PY)
+	@set -e; for cell in $(BIPOLAR_CELLS); do $(PY) layout/guard_check.py build/gds/$$cell.gds $$cell; done
 
 signoff: layout rebuilt
 	signoff run signoff/bandgap.toml

@@ -1,4 +1,5 @@
-"""jia_qarray: the Q1/Q2 npn13G2 emitter array of the bandgap core, in common centroid with dummies.
+"""jia_qarray: the Q1/Q2 npn13G2 emitter array of the bandgap core, in common centroid with dummies,
+inside a p+ guard ring.
 
     klayout -zz -r layout/qarray.py -rd params=data/bandgap.params.json -rd out=build/gds/jia_qarray.gds
 
@@ -8,6 +9,11 @@ comes from jiasize.arrays, as for the schematic. Every unit brings its collector
 out on a Metal1 strap of its own to a vertical Metal2 line of its net in the gap to its right; the
 lines end on Metal1 buses below the array, which carry the ports. An opened strap therefore opens one
 unit only, and LVS sees it (a unit fed only through the substrate is open).
+
+A closed p+ substrate ring (Activ in pSD, contacted, continuous Metal1) surrounds the array with its
+dummies and buses, tied to VSS through the VSS bus: it collects the substrate current that the
+bipolars and their neighbours inject, so that it does not reach the rest of the block
+(specification, requirement 4; architecture section 4.6). layout/guard_check.py checks it.
 """
 import sys
 from pathlib import Path
@@ -25,7 +31,8 @@ CELL = "jia_qarray"
 UNIT = {"Nx": 1}
 # The npn13G2 PCell's outer p+ ring (Activ) spans x -3.15..3.15, y -3.13..3.58 about its origin;
 # these pitches make neighbouring rings abut, so the array is one merged ring grid.
-PITCH_X_UM = 6.3
+UNIT_ACTIV_X_UM = 3.15
+PITCH_X_UM = 2 * UNIT_ACTIV_X_UM
 PITCH_Y_UM = 6.71
 # Terminal strips of the PCell about its origin: collector Metal1 at the top, base Metal1 at the
 # bottom, emitter Metal1 under the Metal2 pad in the middle.
@@ -46,7 +53,15 @@ BUS_PITCH_UM = 1.1
 TIE_ACTIV_ENC_UM = 0.0         # the tie's Activ is the VSS bus's footprint
 TIE_PSD_ENC_UM = 0.1
 CONT_UM = 0.16
-CONT_PITCH_UM = 0.36
+CONT_PITCH_UM = 0.36               # 0.2 um between contacts (Cnt.b 0.18)
+CONT_END_UM = 0.22                 # Activ beyond the last contact of a row (Cnt.c 0.07)
+# The guard ring: 0.6 um of p+ Activ with one row of contacts and Metal1 of the same footprint; pSD
+# 0.1 um beyond it (pSD.c1 0.03). Its inner edge stands 1.0 um clear of everything inside, so its
+# Activ is 1.2 um from the units' own p+ rings (Act.b 0.21) and 2.1 um from their TRANS (npnG2.e
+# asks 0.27 um for a contact).
+GUARD_W_UM = 0.6
+GUARD_CLEAR_UM = 1.0
+GUARD_PSD_ENC_UM = 0.1
 
 # What each terminal of each kind of unit connects to: (collector, base, emitter).
 TERMINALS = {Q1: ("C1", "B1", "VSS"), Q2: ("C2", "B2", "VREF"), DUMMY: ("VSS", "VSS", "VSS")}
@@ -68,17 +83,45 @@ def draw_strap(d, x_um, y_um, strip_um, x0_um, net, col):
     d.via1(xl, y_um + (strip_um[0] + strip_um[1]) / 2)
 
 
+def contact_row(d, x1_um, x2_um, y_um, vertical=False):
+    """One row of contacts along a strip from x1 to x2 (or y1 to y2 when vertical), centred on y."""
+    n = int((x2_um - x1_um - 2 * CONT_END_UM - CONT_UM) // CONT_PITCH_UM) + 1
+    start = x1_um + (x2_um - x1_um - (n - 1) * CONT_PITCH_UM - CONT_UM) / 2
+    h = CONT_UM / 2
+    for i in range(n):
+        a = start + i * CONT_PITCH_UM
+        if vertical:
+            d.rect("Cont.drawing", y_um - h, a, y_um + h, a + CONT_UM)
+        else:
+            d.rect("Cont.drawing", a, y_um - h, a + CONT_UM, y_um + h)
+
+
 def draw_tie(d, x1_um, x2_um, y_um):
     """The VSS bus's substrate tie: p+ Activ under the bus, contacted along its length."""
     h = BUS_W_UM / 2
     d.rect("Activ.drawing", x1_um, y_um - h, x2_um, y_um + h)
     e = TIE_PSD_ENC_UM
     d.rect("pSD.drawing", x1_um - e, y_um - h - e, x2_um + e, y_um + h + e)
-    n = int((x2_um - x1_um - 2 * 0.12 - CONT_UM) // CONT_PITCH_UM) + 1
-    x = x1_um + (x2_um - x1_um - (n - 1) * CONT_PITCH_UM - CONT_UM) / 2
-    for i in range(n):
-        cx = x + i * CONT_PITCH_UM
-        d.rect("Cont.drawing", cx, y_um - CONT_UM / 2, cx + CONT_UM, y_um + CONT_UM / 2)
+    contact_row(d, x1_um, x2_um, y_um)
+
+
+def draw_guard_ring(d, x1_um, y1_um, x2_um, y2_um):
+    """A closed p+ ring whose inner edge is the box (x1, y1)-(x2, y2): Activ, pSD, contacts, Metal1."""
+    w, e = GUARD_W_UM, GUARD_PSD_ENC_UM
+    ox1, oy1, ox2, oy2 = x1_um - w, y1_um - w, x2_um + w, y2_um + w
+    sides = [(ox1, oy1, ox2, y1_um), (ox1, y2_um, ox2, oy2), (ox1, y1_um, x1_um, y2_um), (x2_um, y1_um, ox2, y2_um)]
+    for side in sides:
+        d.rect("Activ.drawing", *side)
+        d.rect("Metal1.drawing", *side)
+    d.rect("pSD.drawing", ox1 - e, oy1 - e, ox2 + e, y1_um + e)
+    d.rect("pSD.drawing", ox1 - e, y2_um - e, ox2 + e, oy2 + e)
+    d.rect("pSD.drawing", ox1 - e, y1_um, x1_um + e, y2_um)
+    d.rect("pSD.drawing", x2_um - e, y1_um, ox2 + e, y2_um)
+    # Bottom and top rows run corner to corner; the side rows stop short of the corners' contacts.
+    contact_row(d, ox1, ox2, oy1 + w / 2)
+    contact_row(d, ox1, ox2, y2_um + w / 2)
+    contact_row(d, y1_um, y2_um, ox1 + w / 2, vertical=True)
+    contact_row(d, y1_um, y2_um, x2_um + w / 2, vertical=True)
 
 
 def draw_qarray(layout, m1, n):
@@ -106,7 +149,7 @@ def draw_qarray(layout, m1, n):
             xl = line_x(c, net)
             d.rect("Metal2.drawing", xl - LINE_W_UM / 2, yb - BUS_W_UM / 2, xl + LINE_W_UM / 2, y_top)
             d.via1(xl, yb)
-        x1 = -3.15
+        x1 = -UNIT_ACTIV_X_UM
         x2 = max(line_x(c, net) for c in columns) + LINE_W_UM / 2 + 0.2
         d.rect("Metal1.drawing", x1, yb - BUS_W_UM / 2, x2, yb + BUS_W_UM / 2)
         if net == "VSS":
@@ -115,6 +158,11 @@ def draw_qarray(layout, m1, n):
     for net in NETS:
         if net not in used:
             raise LayoutError(f"{CELL}: no unit connects to port {net}")
+    inner = top.dbbox().enlarged(GUARD_CLEAR_UM, GUARD_CLEAR_UM)
+    draw_guard_ring(d, inner.left, inner.bottom, inner.right, inner.top)
+    # The VSS bus runs on into the ring's Metal1: the ring is VSS.
+    yb = bus_y("VSS")
+    d.rect("Metal1.drawing", inner.left - GUARD_W_UM / 2, yb - BUS_W_UM / 2, -UNIT_ACTIV_X_UM, yb + BUS_W_UM / 2)
     return top, grid
 
 

@@ -15,7 +15,8 @@ result to sign-off. The specification is `signoff/bandgap.limits.toml` and `sign
 
 Both make the virtual environment `.venv` (Python 3.11) on first use. Other targets: `make setup`,
 `make netlist` (rewrites `cells/*.spice` from `data/bandgap.params.json`), `make layout` (draws
-`build/gds/*.gds`), `make signoff`. `.ci/run` is what CI runs.
+`build/gds/*.gds`), `make check-layout` (the guard-ring rule), `make signoff`. `.ci/run` is what CI
+runs.
 
 ## Sign-off
 
@@ -40,8 +41,10 @@ of the specification not built yet.
 ## What is built
 
 - `jia_qarray`: Q1 (m1 units) and Q2 (N x m1 units) of npn13G2, each unit its own instance, in common
-  centroid with a ring of dummies (`layout/qarray.py`, pattern in `jiasize/arrays.py`). Through DRC,
-  LVS and extraction in `signoff run`.
+  centroid with a ring of dummies and a p+ guard ring tied to VSS (`layout/qarray.py`, pattern in
+  `jiasize/arrays.py`). Through DRC, LVS and extraction in `signoff run`.
+- `layout/guard_check.py`: the project's layout rule, a closed, contacted p+ ring on VSS around every
+  bipolar; `make check-layout` runs it on every cell with bipolars.
 
 The rest of the plan (`signoff/pending`, `todo:` rows) follows architecture section 7 step by step.
 

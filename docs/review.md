@@ -37,3 +37,17 @@ rules they add stand in `docs/benches.md`, where the benches are described, and 
 | R2-1 the loop probe sits inside the Miller loop | Cc runs from g0 to V1. Moving only M0's gate to the probe node leaves Cc on g0, so the probe sees the main loop and the local M0-Cc loop together, 1 + T = (1 + A)(1 + L) with A of 1 to 3: a main loop with 35 degrees can read about 105. Run `make study-loop-cut` (A = gm0 rv = 2, two excess-phase poles at 900 kHz): the return ratio of the amplifier's transconductance gives 35.4 degrees at 426 kHz; the Tian cut at the amplifier's output gives the same 35.4 degrees; the cut at M0's gate with Cc left on g0 reads 84.7 degrees at 544 kHz | the probe node takes M0's gate and Cc's g0 plate together, so that the cut is at the amplifier's output only; the present cut stays as a second figure of the local loop | not yet built: bench loop, step 9 (`todo:review2:1-loop-probe`, `bandgap:spec:loop_pm`) |
 | R2-2 start-up never tested with amplifier offset | at -20 C and V1 = 0.5 V, Q2's branch gives about 0.1 mV across R3c; 5 mV of offset in the bad sense holds the core off, and the matched startup row and the .op-only lv bench both miss it | a binding start-up row of the project's over the 40 mismatch samples at -20 C and 1.14 V; the start-up path releases only once Q2's branch signal is well above the worst offset | not yet built: bench startup, step 9 (`todo:review2:2-startup-offset`) |
 | R2-3 start-up and switch-off checked only at 1.2 V | a start-up sensor tripping at half the supply still injects at 1.32 V and 105 C; the loop hides it from VREF, line and current | project rows of startup and startup_off at vdd 1.14, 1.2 and 1.32 V, the ramp ending at that supply; at 1.14 V settling timed from the ramp's end | not yet built: bench startup, step 9 (`todo:review2:3-startup-vdd`) |
+
+## Planted faults of the specification
+
+Each is a patch under `tests/faults/` that signoff applies to a copy of the project (`signoff run
+signoff/bandgap.toml`, check faults).
+
+| fault | must fail | entry | state |
+|---|---|---|---|
+| one Q2 emitter opened | lvs | `q2_emitter_open` (build `make layout`, fails lvs) | covered: caught by lvs of jia_qarray |
+| a removed guard ring | the layout rule script | `guard_ring_removed` (build `make layout`, command `make check-layout`) | covered: caught, guard_check prints `GR.ring: no closed p+ ring` |
+| a spacing cut in the resistor array | drc | - | not yet built: step 3 (`todo:fault:rarray_spacing_cut`) |
+| ln(1/N) in jiasize | the sizing tests | - | not yet built: step 5 (`todo:fault:ln_one_over_n`) |
+| R2/R1 x 1.2 | spec:vref and spec:tc | - | not yet built: step 7 (`todo:fault:r2r1_scaled:vref`, `:tc`) |
+| R3b shorted in layout | spec:current and lvs | - | not yet built: step 11 (`todo:fault:r3b_short:current`, `:lvs`) |
