@@ -11,8 +11,8 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup netlist layout check-layout rebuilt signoff test study-loop-cut clean
-all: setup netlist layout check-layout signoff
+.PHONY: all setup netlist layout check-layout check-rarray rebuilt signoff test study-loop-cut clean
+all: setup netlist layout check-layout check-rarray signoff
 
 $(PY): pyproject.toml
 	rm -rf $(VENV)
@@ -31,16 +31,29 @@ rebuilt: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
 
 # Always redrawn (seconds): a fault patch changes a script, and signoff's copy must not reuse a GDS.
+# Each KLayout run gets a TMPDIR of its own: the kit's PCell library writes a fixed file name in the
+# temporary folder and deletes it, so two runs at once (signoff builds its faults in parallel) race.
+LAYOUT_CELLS := qarray rarray
 layout:
 	@test -d "$(KLAYOUT_PATH)" || { echo "make layout: $(KLAYOUT_PATH): the kit's klayout folder is missing (is PDK_ROOT set?)" >&2; exit 1; }
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/qarray.py -rd params=$(PARAMS) -rd out=build/gds/jia_qarray.gds
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+	  mkdir -p $(CURDIR)/build/tmp/$$cell; \
+	  echo "$(KLAYOUT) -zz -r layout/$$cell.py -rd params=$(PARAMS) -rd out=build/gds/jia_$$cell.gds"; \
+	  TMPDIR=$(CURDIR)/build/tmp/$$cell $(KLAYOUT) -zz -r layout/$$cell.py -rd params=$(PARAMS) -rd out=build/gds/jia_$$cell.gds; \
+	done
 
 # The project's layout rule: a closed p+ guard ring around every bipolar (layout/guard_check.py), on
 # every cell that holds bipolars.
 BIPOLAR_CELLS := jia_qarray
 check-layout: $(PY)
 	@set -e; for cell in $(BIPOLAR_CELLS); do $(PY) layout/guard_check.py build/gds/$$cell.gds $$cell; done
+
+# jia_rarray's resistors on the extracted layout against the schematic (jiasize/rarray_check.py):
+# signoff's LVS does not compare resistor bodies.
+check-rarray: $(PY)
+	signoff extract signoff/bandgap.toml jia_rarray
+	$(PY) -m jiasize.rarray_check --extracted build/extracted/jia_rarray.spice --schematic cells/jia_rarray.spice --params $(PARAMS)
 
 signoff: layout rebuilt
 	signoff run signoff/bandgap.toml

@@ -102,3 +102,62 @@ def centroid(grid, name):
 
 def count(grid, name):
     return sum(row.count(name) for row in grid)
+
+
+# ---- jia_rarray: the rppd resistor array ----
+# Names of the array's resistors, as in the core (architecture section 2.2).
+R1, R2, R4, R3A, R3B, R3C = "R1", "R2", "R4", "R3A", "R3B", "R3C"
+R3_GROUP = (R3A, R3B, R3C)
+DIVIDER_GROUP = (R1, R2, R4)
+
+
+def _interdigitate_equal(names, units):
+    """names[0] names[1] ... then reversed, repeated: ABC CBA ABC CBA. With an even count the
+    sequence is a palindrome, so every name has its centroid at the middle."""
+    seq = []
+    for k in range(units):
+        seq.extend(names if k % 2 == 0 else reversed(names))
+    return seq
+
+
+def _spread(counts):
+    """Each name's units spread evenly over one sequence: the fewest first, each unit at the free
+    slot nearest its ideal place (k + 0.5) L / n; the largest count fills what is left."""
+    total = sum(counts.values())
+    seq = [None] * total
+    order = sorted(counts, key=lambda name: (counts[name], name))
+    for name in order[:-1]:
+        n = counts[name]
+        for k in range(n):
+            ideal = (k + 0.5) * total / n - 0.5
+            free = min((i for i in range(total) if seq[i] is None), key=lambda i: (abs(i - ideal), i))
+            seq[free] = name
+    return [order[-1] if s is None else s for s in seq]
+
+
+def _fold(seq, row_units):
+    """Rows of row_units from a sequence, in reading order, filler dummies split over both ends (so a
+    palindrome stays point-symmetric)."""
+    rows = -(-len(seq) // row_units)
+    filler = rows * row_units - len(seq)
+    padded = [DUMMY] * (filler // 2) + seq + [DUMMY] * (filler - filler // 2)
+    return [padded[r * row_units:(r + 1) * row_units] for r in range(rows)]
+
+
+def rarray_pattern(r1_units, r2_units, r4_units, r3_units, row_units):
+    """The bar grid of jia_rarray, rows from the bottom, each with a dummy bar at both ends.
+
+    R2 and R4 are spread evenly through R1 in the bottom rows; R3A, R3B and R3C (r3_units each) are
+    interdigitated ABC CBA in rows of their own above, so that they share a centroid (exactly, for an
+    even r3_units: the sequence is then a palindrome, point-symmetric once folded). The divider sits
+    nearest the port buses below the array, as its short R2 and R4 feel their wiring most.
+    """
+    counts = {R1: r1_units, R2: r2_units, R4: r4_units, R3A: r3_units}
+    for name, n in counts.items():
+        if not isinstance(n, int) or n <= 0:
+            raise PatternError(f"{name}: unit count must be a positive whole number, got {n!r}")
+    if not isinstance(row_units, int) or row_units < 2:
+        raise PatternError(f"row_units must be a whole number of at least 2, got {row_units!r}")
+    rows = _fold(_spread({R1: r1_units, R2: r2_units, R4: r4_units}), row_units)
+    rows += _fold(_interdigitate_equal(R3_GROUP, r3_units), row_units)
+    return [[DUMMY] + row + [DUMMY] for row in rows]

@@ -125,3 +125,14 @@ def write_gds(layout, cell, path):
     tmp = path.with_suffix(".gds.tmp")
     layout.write(str(tmp), opts)
     tmp.replace(path)
+
+
+def run_script(cell, main, rd):
+    """The entry of a cell script under `klayout -zz -r SCRIPT -rd params=... -rd out=...`; rd is the
+    script's globals, where -rd puts its values. Any failure exits 1 with one plain line, as
+    klayout -r would otherwise print a traceback and exit 0."""
+    try:
+        main(rd.get("params", "data/bandgap.params.json"), rd.get("out", f"build/gds/{cell}.gds"))
+    except Exception as err:
+        print(f"{cell}: error: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -21,7 +21,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import Drawer, LayoutError, new_layout, pcell, write_gds  # noqa: E402
+from common import Drawer, LayoutError, new_layout, pcell, run_script, write_gds  # noqa: E402
 
 from jiasize.arrays import DUMMY, Q1, Q2, count, qarray_pattern  # noqa: E402
 from jiasize.params import load_params  # noqa: E402
@@ -178,8 +178,4 @@ def main(params_path, out_path):
 
 
 if __name__ == "__main__":
-    try:
-        main(globals().get("params", "data/bandgap.params.json"), globals().get("out", f"build/gds/{CELL}.gds"))
-    except Exception as err:  # klayout -r would print a traceback and exit 0; make the failure plain
-        print(f"{CELL}: error: {err}", file=sys.stderr)
-        sys.exit(1)
+    run_script(CELL, main, globals())

@@ -21,7 +21,10 @@ def run_layout(tmp_path):
         pytest.fail(f"{kit_klayout_dir()}: the kit's klayout folder is missing")
 
     def run(script, params, out, **env_over):
-        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2", **env_over)
+        # A temporary folder of the run's own: the kit's PCell library writes a fixed name there.
+        tmp = Path(str(out) + ".tmp.d")
+        tmp.mkdir(parents=True, exist_ok=True)
+        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2", TMPDIR=str(tmp), **env_over)
         return subprocess.run(["klayout", "-zz", "-r", str(ROOT / script), "-rd", f"params={params}",
                                "-rd", f"out={out}"], cwd=ROOT, env=env, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL, timeout=300)
@@ -29,6 +32,9 @@ def run_layout(tmp_path):
 
 
 def write_params(path, **values):
+    """A params file: the committed one with some values changed."""
     import json
-    path.write_text(json.dumps(values))
+    params = json.loads((ROOT / "data" / "bandgap.params.json").read_text())
+    params.update(values)
+    path.write_text(json.dumps(params))
     return path

@@ -61,3 +61,60 @@ def test_both_odd_has_no_point_symmetric_pattern(m1, n):
 def test_bad_counts(m1, n):
     with pytest.raises(PatternError, match="positive whole numbers"):
         qarray_pattern(m1, n)
+
+
+# ---- jia_rarray ----
+from jiasize.arrays import R1, R2, R3A, R3B, R3C, R4, rarray_pattern  # noqa: E402
+
+RPAIRS = [dict(r1_units=57, r2_units=11, r4_units=9, r3_units=16, row_units=26),
+          dict(r1_units=26, r2_units=5, r4_units=4, r3_units=8, row_units=12)]
+
+
+@pytest.mark.parametrize("kw", RPAIRS)
+def test_rarray_counts_and_end_dummies(kw):
+    grid = rarray_pattern(**kw)
+    assert count(grid, R1) == kw["r1_units"] and count(grid, R2) == kw["r2_units"]
+    assert count(grid, R4) == kw["r4_units"]
+    assert count(grid, R3A) == count(grid, R3B) == count(grid, R3C) == kw["r3_units"]
+    assert all(row[0] == DUMMY and row[-1] == DUMMY for row in grid)
+    assert len({len(row) for row in grid}) == 1 and len(grid[0]) == kw["row_units"] + 2
+
+
+@pytest.mark.parametrize("kw", RPAIRS)
+def test_rarray_r3_share_a_centroid(kw):
+    grid = rarray_pattern(**kw)
+    ca, cb, cc = (centroid(grid, n) for n in (R3A, R3B, R3C))
+    assert ca == pytest.approx(cb, abs=1e-12) and cc == pytest.approx(cb, abs=1e-12)
+
+
+@pytest.mark.parametrize("kw", RPAIRS)
+def test_rarray_r3_interdigitated(kw):
+    # No R3 resistor has three bars side by side: the three alternate along every row.
+    grid = rarray_pattern(**kw)
+    for row in grid:
+        for i in range(len(row) - 2):
+            assert not (row[i] == row[i + 1] == row[i + 2] and row[i] in (R3A, R3B, R3C))
+
+
+@pytest.mark.parametrize("kw", RPAIRS)
+def test_rarray_r2_spread_through_r1(kw):
+    # R2's bars lie spread along the divider's sequence: no two adjacent, the largest gap at most
+    # twice the even spacing.
+    grid = rarray_pattern(**kw)
+    seq = [cell for row in grid for cell in row[1:-1] if cell in (R1, R2, R4)]
+    where = [i for i, cell in enumerate(seq) if cell == R2]
+    gaps = [b - a for a, b in zip(where, where[1:])]
+    even = len(seq) / kw["r2_units"]
+    assert min(gaps) >= 2 and max(gaps) <= 2 * even
+
+
+def test_rarray_divider_below_r3():
+    grid = rarray_pattern(**RPAIRS[0])
+    rows_of = {name: {r for r, row in enumerate(grid) if name in row} for name in (R1, R3A)}
+    assert max(rows_of[R1]) < min(rows_of[R3A])
+
+
+@pytest.mark.parametrize("bad", [dict(r1_units=0), dict(r3_units=-2), dict(r2_units=2.0), dict(row_units=1)])
+def test_rarray_bad_counts(bad):
+    with pytest.raises(PatternError):
+        rarray_pattern(**{**RPAIRS[0], **bad})

@@ -41,16 +41,22 @@ def test_not_an_object(tmp_path):
         load_params(path)
 
 
-def test_missing_key(tmp_path):
-    path = write(tmp_path, json.dumps({"m1": 8}))
-    with pytest.raises(ParamsError, match=f"{path}: missing key 'n'"):
+GOOD = {"m1": 8, "n": 14, "r1_units": 57, "r2_units": 11, "r4_units": 9, "r3_units": 16,
+        "rarray_row_units": 26, "rppd_unit_w_um": 1.0, "rppd_unit_l_um": 9.3}
+
+
+@pytest.mark.parametrize("key", sorted(GOOD))
+def test_missing_key(tmp_path, key):
+    params = {k: v for k, v in GOOD.items() if k != key}
+    path = write(tmp_path, json.dumps(params))
+    with pytest.raises(ParamsError, match=f"{path}: missing key '{key}'"):
         load_params(path)
 
 
-@pytest.mark.parametrize("key", ["m1", "n"])
+@pytest.mark.parametrize("key", ["m1", "n", "r1_units", "r3_units", "rarray_row_units"])
 @pytest.mark.parametrize("value", [0, -1, -8])
 def test_zero_or_negative_count(tmp_path, key, value):
-    params = {"m1": 8, "n": 14, key: value}
+    params = {**GOOD, key: value}
     path = write(tmp_path, json.dumps(params))
     with pytest.raises(ParamsError, match=f"{path}: '{key}' must be positive"):
         load_params(path)
@@ -58,12 +64,36 @@ def test_zero_or_negative_count(tmp_path, key, value):
 
 @pytest.mark.parametrize("value", [8.5, "8", True, None, float("nan")])
 def test_count_not_whole(tmp_path, value):
-    path = write(tmp_path, json.dumps({"m1": value, "n": 14}))
+    path = write(tmp_path, json.dumps({**GOOD, "m1": value}))
     with pytest.raises(ParamsError, match=f"{path}: 'm1' must be a whole number"):
         load_params(path)
 
 
 def test_smallest_counts_pass(tmp_path):
     # One unit of each is the least a pattern can hold: just inside the bound that 0 breaks.
-    path = write(tmp_path, json.dumps({"m1": 1, "n": 1.0}))
+    path = write(tmp_path, json.dumps({**GOOD, "m1": 1, "n": 1.0}))
     assert load_params(path)["n"] == 1
+
+
+@pytest.mark.parametrize("value,ok", [(0.5, True), (0.49, False)])
+def test_unit_width_at_its_least(tmp_path, value, ok):
+    path = write(tmp_path, json.dumps({**GOOD, "rppd_unit_w_um": value}))
+    if ok:
+        assert load_params(path)["rppd_unit_w_um"] == 0.5
+    else:
+        with pytest.raises(ParamsError, match="'rppd_unit_w_um' must be at least 0.5 um"):
+            load_params(path)
+
+
+@pytest.mark.parametrize("value", [9.305, 1.0001])
+def test_unit_length_off_grid(tmp_path, value):
+    path = write(tmp_path, json.dumps({**GOOD, "rppd_unit_l_um": value}))
+    with pytest.raises(ParamsError, match="must be on the 0.01 um grid"):
+        load_params(path)
+
+
+@pytest.mark.parametrize("value", ["9.3u", None, float("nan"), True])
+def test_unit_length_not_a_number(tmp_path, value):
+    path = write(tmp_path, json.dumps({**GOOD, "rppd_unit_l_um": value}))
+    with pytest.raises(ParamsError, match="'rppd_unit_l_um' must be a length in um"):
+        load_params(path)

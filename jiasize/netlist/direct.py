@@ -3,7 +3,7 @@
 It is the fallback of architecture section 4.5 for when the Hdl21 generators cannot run, and for now
 the only writer (the Hdl21 generators come with the core schematic, step 7 of the plan).
 """
-from jiasize.arrays import DUMMY, Q1, Q2, qarray_pattern
+from jiasize.arrays import DUMMY, Q1, Q2, R1, R2, R3A, R3B, R3C, R4, qarray_pattern, rarray_pattern
 
 # The kit's npn13G2 subcircuit: ports c b e bn; its model scales with Nx only.
 NPN_UNIT = "npn13G2 Nx=1"
@@ -28,4 +28,40 @@ def jia_qarray(params):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"jia_qarray": jia_qarray}
+RARRAY_PORTS = ("V1", "B1", "C1", "C2", "B2", "VREF", "VSS")
+# Each resistor's two ends in the core (architecture section 2.2): R2 from V1 to B1, R1 from B1 to
+# VSS, R4 from V1 to Q2's base, R3a and R3c from V1 to the collectors, R3b from VREF to VSS.
+RARRAY_ENDS = {R2: ("V1", "B1"), R1: ("B1", "VSS"), R4: ("V1", "B2"),
+               R3A: ("V1", "C1"), R3C: ("V1", "C2"), R3B: ("VREF", "VSS")}
+
+
+def rppd_unit(params):
+    """The unit bar: straight (b = 0), the PCell's default ps."""
+    return f"rppd w={params['rppd_unit_w_um']:g}u l={params['rppd_unit_l_um']:g}u b=0 m=1"
+
+
+def rarray_grid(params):
+    return rarray_pattern(params["r1_units"], params["r2_units"], params["r4_units"], params["r3_units"],
+                          params["rarray_row_units"])
+
+
+def jia_rarray(params):
+    """jia_rarray: each resistor a series string of unit bars, every bar its own instance; dummies
+    with both ends on VSS. The substrate terminal of every bar is VSS."""
+    grid = rarray_grid(params)
+    unit = rppd_unit(params)
+    counts = {name: sum(row.count(name) for row in grid) for name in RARRAY_ENDS}
+    lines = [f".subckt jia_rarray {' '.join(RARRAY_PORTS)}"]
+    for name, (start, end) in RARRAY_ENDS.items():
+        n = counts[name]
+        nodes = [start] + [f"{name.lower()}_{k}" for k in range(1, n)] + [end]
+        for k in range(n):
+            lines.append(f"X{name}_{k} {nodes[k]} {nodes[k + 1]} VSS {unit}")
+    dummies = sum(row.count(DUMMY) for row in grid)
+    for k in range(dummies):
+        lines.append(f"XRD_{k} VSS VSS VSS {unit}")
+    lines.append(".ends jia_rarray")
+    return "\n".join(lines) + "\n"
+
+
+CELLS = {"jia_qarray": jia_qarray, "jia_rarray": jia_rarray}

@@ -1,0 +1,290 @@
+"""jia_rarray: the rppd resistor array of the bandgap core, interdigitated, with dummies.
+
+    klayout -zz -r layout/rarray.py -rd params=data/bandgap.params.json -rd out=build/gds/jia_rarray.gds
+
+One unit bar (SG13_dev rppd, straight, w and l from the params file) repeated; R1, R2, R4, R3a, R3b
+and R3c are whole numbers of bars in series. The pattern comes from jiasize.arrays, as for the
+schematic: R3a, R3b, R3c interdigitated ABC CBA about a common centroid (their ratio sets IC1 = IC2),
+R2 and R4 spread through R1 (R2/R1 sets VREF and its TC), a dummy bar at both ends of every row.
+
+Routing. Bars stand in rows; between rows runs a channel of Metal2 tracks, one track per resistor
+for the row below (lower half) and one for the row above (upper half). Each resistor is a
+serpentine: a bar's head joins the next bar of the same resistor on that resistor's track, by a
+Metal1 stub and a Via1 at each end; the next pair uses the other head. Rows alternate direction, so a
+resistor leaves one row and enters the next on the same side, where a Metal1 riser joins the two
+tracks; risers also take each resistor's two ends down to the port buses (Metal2) below the array.
+Dummies are strapped in Metal1 at both heads to a VSS rail on each side, which sits on a contacted
+p+ strip: the substrate tie of the bars' substrate terminal.
+"""
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import Drawer, LayoutError, new_layout, pcell, run_script, um, write_gds  # noqa: E402
+
+from jiasize.arrays import DUMMY, count  # noqa: E402
+from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, rarray_grid  # noqa: E402
+from jiasize.params import load_params  # noqa: E402
+
+# ---- parameters (um) ----
+CELL = "jia_rarray"
+# Bars 1.9 um apart: the PCell's SalBlock reaches 0.2 um beyond the poly, so a 1 um bar leaves
+# 0.5 um between SalBlocks (Sal.b 0.42) and 0.54 um between head pSD (pSD.b 0.31).
+BAR_PITCH_UM = 1.9
+TRACK_W_UM = 0.7
+TRACK_PITCH_UM = 1.0
+CHANNEL_MARGIN_UM = 0.5         # from a row's pSD edge to the nearest track's edge
+# Every joint between Metal1 and a Metal2 track is two rows of three Via1 (about 1.5 ohm in all, where
+# one via is about 9 ohm by the kit's extraction rules): the wiring must stay well under 0.5 % of a unit
+# bar of about 2.5 kOhm, and each bar has two joints. Stubs and risers are as wide as the vias' row,
+# tracks as tall as their two rows.
+JOINT_COLS, JOINT_ROWS = 3, 2
+VIA_STEP_UM = 0.19 + 0.22
+JOINT_W_UM = (JOINT_COLS - 1) * VIA_STEP_UM + 0.19 + 2 * 0.05
+STUB_W_UM = JOINT_W_UM
+RISER_W_UM = JOINT_W_UM
+RISER_PITCH_UM = JOINT_W_UM + 0.4
+RISER_CLEAR_UM = 0.4            # vertical clearance between two risers on one slot
+# VSS rails: Metal1 0.6 um wide on a contacted p+ strip, 0.6 um clear of the dummies' SalBlock
+# (Sal.d 0.2) and EXTBlock (EXTB.c 0.31).
+RAIL_W_UM = 0.6
+RAIL_GAP_UM = 0.6
+RAIL_PSD_ENC_UM = 0.1
+RISER_ZONE_GAP_UM = 0.5         # from a rail to the first riser slot
+BUS_W_UM = 1.0
+BUS_PITCH_UM = 1.4
+BUS_NETS = ("VSS", "V1", "B1", "B2", "C1", "C2", "VREF")
+BUS_TO_CHANNEL_UM = 0.6
+
+SIDES = ("left", "right")
+
+
+class Bar:
+    """One unit bar as the PCell draws it, about its origin: poly from x 0 to w; heads on Metal1."""
+
+    def __init__(self, layout, w_um, l_um):
+        self.cell = pcell(layout, "rppd", {"w": f"{w_um:g}u", "l": f"{l_um:g}u", "b": 0, "ps": "0.18u"})
+        self.w_um, self.l_um = w_um, l_um
+        m1 = layout.find_layer(8, 0)
+        heads = sorted((s.dbbox() for s in self.cell.shapes(m1).each()), key=lambda b: b.bottom)
+        if len(heads) != 2:
+            raise LayoutError(f"rppd PCell: expected 2 Metal1 heads, found {len(heads)}")
+        self.heads = {"bottom": heads[0], "top": heads[1]}
+        self.bbox = self.cell.dbbox()
+        self.cx_um = w_um / 2
+
+
+def row_nets(row):
+    return sorted({name for name in row if name != DUMMY})
+
+
+def plan_channels(grid, bar):
+    """Track y of each (channel, half, resistor) and the origin y of each row, bottom up.
+
+    Channel k lies below row k (channel len(grid) above the top row). Its lower half carries the top
+    connections of row k - 1, its upper half the bottom connections of row k.
+    """
+    rows = len(grid)
+    tracks, row_y = {}, []
+    y = len(BUS_NETS) * BUS_PITCH_UM + BUS_TO_CHANNEL_UM
+    for k in range(rows + 1):
+        y += CHANNEL_MARGIN_UM
+        halves = []
+        if k > 0:
+            halves.append(("lower", row_nets(grid[k - 1])))
+        if k < rows:
+            halves.append(("upper", row_nets(grid[k])))
+        for half, nets in halves:
+            for net in nets:
+                tracks[(k, half, net)] = y + TRACK_W_UM / 2
+                y += TRACK_PITCH_UM
+        y += CHANNEL_MARGIN_UM - (TRACK_PITCH_UM - TRACK_W_UM)
+        if k < rows:
+            row_y.append(y - bar.bbox.bottom)
+            y = row_y[-1] + bar.bbox.top
+    return tracks, row_y
+
+
+def chain(grid, name):
+    """The bars of one resistor in series order: (row, column, entry head, exit head).
+
+    Even rows run left to right, odd rows right to left; the first bar is entered at its bottom head
+    and each next bar at the head its predecessor left by.
+    """
+    order, head = [], "bottom"
+    for r, row in enumerate(grid):
+        cols = [c for c, cell in enumerate(row) if cell == name]
+        if r % 2:
+            cols.reverse()
+        for c in cols:
+            other = "top" if head == "bottom" else "bottom"
+            order.append((r, c, head, other))
+            head = other
+    return order
+
+
+def track_of(row, head, name):
+    """The track that a connection at a bar's head uses: below the row for the bottom head."""
+    return (row, "upper", name) if head == "bottom" else (row + 1, "lower", name)
+
+
+class Router:
+    def __init__(self, d, bar, grid, tracks, row_y):
+        self.d, self.bar, self.grid, self.tracks, self.row_y = d, bar, grid, tracks, row_y
+        self.cols = len(grid[0])
+        self.risers = {side: [] for side in SIDES}   # (y_lo, y_hi, slot)
+        self.riser_jobs = []
+        left_bar = bar.bbox.left
+        right_bar = (self.cols - 1) * BAR_PITCH_UM + bar.bbox.right
+        self.rail_x = {"left": left_bar - RAIL_GAP_UM - RAIL_PSD_ENC_UM - RAIL_W_UM / 2,
+                       "right": right_bar + RAIL_GAP_UM + RAIL_PSD_ENC_UM + RAIL_W_UM / 2}
+
+    def joint(self, x, y):
+        """Rows of Via1 on a track, centred on (x, y)."""
+        for i in range(JOINT_COLS):
+            for j in range(JOINT_ROWS):
+                self.d.via1(x + (i - (JOINT_COLS - 1) / 2) * VIA_STEP_UM, y + (j - (JOINT_ROWS - 1) / 2) * VIA_STEP_UM)
+
+    def bar_x(self, col):
+        return col * BAR_PITCH_UM + self.bar.cx_um
+
+    def stub(self, row, col, head, name):
+        """Metal1 from the bar's head to its track, and the Via1 there."""
+        x = self.bar_x(col)
+        hb = self.bar.heads[head]
+        y_head = self.row_y[row] + (hb.top if head == "bottom" else hb.bottom)
+        y_track = self.tracks[track_of(row, head, name)]
+        h = STUB_W_UM / 2
+        self.d.rect("Metal1.drawing", x - h, y_head, x + h, y_track + (-TRACK_W_UM / 2 if head == "bottom" else TRACK_W_UM / 2))
+        self.joint(x, y_track)
+        return x, y_track
+
+    def segment(self, y, x1, x2):
+        """A track from joint to joint: it covers both rows of vias."""
+        h, e = TRACK_W_UM / 2, JOINT_W_UM / 2
+        self.d.rect("Metal2.drawing", min(x1, x2) - e, y - h, max(x1, x2) + e, y + h)
+
+    def riser(self, side, x_from, y_from, y_to, x_to=None):
+        """A riser on one side from the track at y_from (reached from x_from) to y_to: another track,
+        continued to x_to, or a bus. Drawn by place_risers once every riser is known."""
+        self.riser_jobs.append((side, x_from, y_from, y_to, x_to))
+
+    def place_risers(self):
+        """Gives every riser a slot on its side (risers that overlap in y never share one) and draws
+        it with its segments; returns the riser x positions."""
+        xs = []
+        for side, x_from, y_from, y_to, x_to in self.riser_jobs:
+            lo, hi = min(y_from, y_to), max(y_from, y_to)
+            slot = 0
+            while any(s == slot and lo - RISER_CLEAR_UM - TRACK_W_UM < b and a < hi + RISER_CLEAR_UM + TRACK_W_UM
+                      for a, b, s in self.risers[side]):
+                slot += 1
+            self.risers[side].append((lo, hi, slot))
+            sign = -1 if side == "left" else 1
+            x = self.rail_x[side] + sign * (RAIL_W_UM / 2 + RISER_ZONE_GAP_UM + RISER_W_UM / 2 + slot * RISER_PITCH_UM)
+            self.segment(y_from, x_from, x)
+            self.joint(x, y_from)
+            h = RISER_W_UM / 2
+            self.d.rect("Metal1.drawing", x - h, lo - TRACK_W_UM / 2, x + h, hi + TRACK_W_UM / 2)
+            self.joint(x, y_to)
+            if x_to is not None:
+                self.segment(y_to, x, x_to)
+            xs.append(x)
+        return xs
+
+    def route(self, name, bus_y):
+        """One resistor: pairs on tracks, risers between rows, both ends to their buses."""
+        order = chain(self.grid, name)
+        start, end = RARRAY_ENDS[name]
+        side_of_row_start = lambda r: "left" if r % 2 == 0 else "right"  # noqa: E731
+        side_of_row_end = lambda r: "right" if r % 2 == 0 else "left"  # noqa: E731
+        # The first bar's entry head to the start bus, on the side where its row begins.
+        r0, c0, entry, _ = order[0]
+        x, y = self.stub(r0, c0, entry, name)
+        self.riser(side_of_row_start(r0), x, y, bus_y[start])
+        for (r, c, _, out), (r2, c2, into, _) in zip(order, order[1:]):
+            xa, ya = self.stub(r, c, out, name)
+            xb, yb = self.stub(r2, c2, into, name)
+            if r == r2:
+                self.segment(ya, xa, xb)
+            else:
+                self.riser(side_of_row_end(r), xa, ya, yb, xb)
+        rl, cl, _, out = order[-1]
+        x, y = self.stub(rl, cl, out, name)
+        self.riser(side_of_row_end(rl), x, y, bus_y[end])
+
+
+def draw_rail(d, x_um, y1_um, y2_um):
+    """A VSS rail: Metal1 over a contacted p+ strip, which ties the substrate."""
+    from qarray import contact_row  # noqa: E402  (one contact row rule for the project)
+    h = RAIL_W_UM / 2
+    d.rect("Metal1.drawing", x_um - h, y1_um, x_um + h, y2_um)
+    d.rect("Activ.drawing", x_um - h, y1_um, x_um + h, y2_um)
+    e = RAIL_PSD_ENC_UM
+    d.rect("pSD.drawing", x_um - h - e, y1_um - e, x_um + h + e, y2_um + e)
+    contact_row(d, y1_um, y2_um, x_um, vertical=True)
+
+
+def draw_rarray(layout, params):
+    grid = rarray_grid(params)
+    top = layout.create_cell(CELL)
+    d = Drawer(layout, top)
+    bar = Bar(layout, params["rppd_unit_w_um"], params["rppd_unit_l_um"])
+    tracks, row_y = plan_channels(grid, bar)
+    for r, row in enumerate(grid):
+        for c, _ in enumerate(row):
+            top.insert(db.CellInstArray(bar.cell.cell_index(),
+                                        db.Trans(db.Point(um(c * BAR_PITCH_UM), um(row_y[r])))))
+    bus_y = {net: (i + 0.5) * BUS_PITCH_UM for i, net in enumerate(BUS_NETS)}
+    router = Router(d, bar, grid, tracks, row_y)
+    for name in RARRAY_ENDS:
+        router.route(name, bus_y)
+    xs = router.place_risers()
+    # Dummies: Metal1 straps at both heads to the rails; the rails down to the VSS bus.
+    y_rail_top = row_y[-1] + bar.bbox.top
+    for side in SIDES:
+        draw_rail(d, router.rail_x[side], bus_y["VSS"] - BUS_W_UM / 2, y_rail_top)
+        d.via1(router.rail_x[side], bus_y["VSS"])
+    for r, row in enumerate(grid):
+        runs = {"left": 0, "right": 0}
+        while row[runs["left"]] == DUMMY and runs["left"] < len(row) - 1:
+            runs["left"] += 1
+        while row[len(row) - 1 - runs["right"]] == DUMMY and runs["right"] < len(row) - 1:
+            runs["right"] += 1
+        for side, n in runs.items():
+            inner_col = n - 1 if side == "left" else len(row) - n
+            for head in ("bottom", "top"):
+                hb = bar.heads[head]
+                y1, y2 = row_y[r] + hb.bottom, row_y[r] + hb.top
+                x_inner = inner_col * BAR_PITCH_UM + (hb.right if side == "left" else hb.left)
+                d.rect("Metal1.drawing", router.rail_x[side], y1, x_inner, y2)
+    # Port buses span every riser slot on both sides.
+    x_lo = min([router.rail_x["left"] - RAIL_W_UM] + xs) - JOINT_W_UM / 2 - 0.1
+    x_hi = max([router.rail_x["right"] + RAIL_W_UM] + xs) + JOINT_W_UM / 2 - 0.1 + 0.2
+    for net in BUS_NETS:
+        y = bus_y[net]
+        d.rect("Metal2.drawing", x_lo, y - BUS_W_UM / 2, x_hi, y + BUS_W_UM / 2)
+        # The port at the bus's middle: no resistor end is more than half a bus away from it.
+        d.label("Metal2", net, (x_lo + x_hi) / 2, y)
+    missing = [p for p in RARRAY_PORTS if p not in BUS_NETS]
+    if missing:
+        raise LayoutError(f"{CELL}: ports without a bus: {missing}")
+    return top, grid
+
+
+def main(params_path, out_path):
+    params = load_params(params_path)
+    layout = new_layout()
+    top, grid = draw_rarray(layout, params)
+    bbox = top.dbbox()
+    write_gds(layout, top, out_path)
+    units = {name: count(grid, name) for name in RARRAY_ENDS}
+    print(f"{CELL}: bars = {sum(len(r) for r in grid)} dummies = {count(grid, DUMMY)} "
+          + " ".join(f"{k.lower()}_units = {v}" for k, v in units.items())
+          + f" rows = {len(grid)} width_um = {bbox.width():.2f} height_um = {bbox.height():.2f} -> {out_path}")
+
+
+if __name__ == "__main__":
+    run_script(CELL, main, globals())

@@ -1,0 +1,93 @@
+"""jiasize/rarray_check.py: the bounds, the worst pick, bad netlists, and the hand value."""
+import pytest
+
+from jiasize.rarray_check import (RATIO_TOL, VALUE_TOL, CheckError, compare, hand_unit_ohm, measure,
+                                  read_netlist)
+
+SCH = {"R1": 140000.0, "R2": 27020.0, "R4": 23000.0, "R3A": 40000.0, "R3B": 40000.0, "R3C": 40000.0}
+
+
+def rows_by_item(rows):
+    return {row[0]: row for row in rows}
+
+
+@pytest.mark.parametrize("dev,ok", [(0.0049, True), (0.0051, False), (-0.0049, True), (-0.0051, False)])
+def test_value_bound(dev, ok):
+    # R1 and R2 moved together keep their ratio: only the value bound decides.
+    ext = {**SCH, "R1": SCH["R1"] * (1 + dev), "R2": SCH["R2"] * (1 + dev)}
+    rows, _ = compare(SCH, ext)
+    assert rows_by_item(rows)["R1 ohm"][5] is ok
+    assert rows_by_item(rows)["R2/R1"][5] is True
+
+
+@pytest.mark.parametrize("dev,ok", [(0.0019, True), (0.0021, False), (-0.0019, True), (-0.0021, False)])
+def test_ratio_bound(dev, ok):
+    ext = {**SCH, "R3A": SCH["R3A"] * (1 + dev)}
+    rows, _ = compare(SCH, ext)
+    assert rows_by_item(rows)["R3A/R3B"][5] is ok
+    assert rows_by_item(rows)["R3A ohm"][5] is True
+
+
+@pytest.mark.parametrize("r4_dev,r1_dev,worst", [(0.001, 0.0031, "R1 ohm"), (0.0031, 0.001, "R4 ohm")])
+def test_worst_is_the_largest_share_of_its_limit_in_either_order(r4_dev, r1_dev, worst):
+    # R4 and R1 off by unequal amounts, either way round (R2 follows R1, so that R2/R1 barely moves):
+    # the worst is the one further off.
+    ext = {**SCH, "R4": SCH["R4"] * (1 + r4_dev), "R1": SCH["R1"] * (1 + r1_dev),
+           "R2": SCH["R2"] * (1 + r1_dev - 0.0001)}
+    _, found = compare(SCH, ext)
+    assert found[0] == worst
+
+
+def test_zero_schematic_value_fails():
+    with pytest.raises(CheckError, match="R1: schematic value 0.0"):
+        compare({**SCH, "R1": 0.0}, SCH)
+
+
+def test_missing_empty_and_garbled_netlists(tmp_path):
+    with pytest.raises(CheckError, match="absent.spice: netlist not found"):
+        read_netlist(tmp_path / "absent.spice")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("\n")
+    with pytest.raises(CheckError, match="empty.spice: netlist is empty"):
+        read_netlist(empty)
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no subcircuit here\nR1 a b 1k\n")
+    with pytest.raises(CheckError, match="garbled.spice: no .subckt jia_rarray"):
+        read_netlist(garbled)
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(".subckt jia_rarray B1 V1 C1 C2 B2 VREF VSS\n.ends\n")
+    with pytest.raises(CheckError, match="ports are B1 V1"):
+        read_netlist(swapped)
+
+
+def test_netlist_that_ngspice_refuses_fails(tmp_path):
+    from jiasize.spice import SpiceError
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt jia_rarray V1 B1 C1 C2 B2 VREF VSS\nXR1 V1 B1 VSS nosuchmodel w=1u\n.ends\n")
+    with pytest.raises(SpiceError):
+        measure({"bad": bad}, tmp_path / "runs")
+
+
+def test_hand_value_by_arithmetic():
+    # Rsh L / (W + 6 nm) + 2 rzspec / W at res_typ: 260 x 9.3 / 1.006 + 2 x 35 = 2473.6 ohm.
+    assert hand_unit_ohm(1.0, 9.3) == pytest.approx(260 * 9.3 / 1.006 + 70, rel=1e-9)
+    assert hand_unit_ohm(1.0, 9.3, corner="res_wcs") == pytest.approx(286 * 9.3 / 1.006 + 70, rel=1e-9)
+
+
+def test_schematic_unit_against_hand_value(tmp_path):
+    # A second look at the figure the check measures: the committed schematic's R1, per bar, by
+    # ngspice, within 2 % of the hand value (a factor of 2 or a missing head would be far outside).
+    from jiasize.params import load_params
+    from jiasize.rarray_check import HAND_TOL, unit_counts
+    params = load_params()
+    ohm = measure({"schematic": "cells/jia_rarray.spice"}, tmp_path / "runs")["schematic"]
+    unit = ohm["R1"] / unit_counts(params)["R1"]
+    hand = hand_unit_ohm(params["rppd_unit_w_um"], params["rppd_unit_l_um"])
+    assert abs(unit / hand - 1) <= HAND_TOL
+    # Each resistor of the schematic is its count of bars: the strings are in series, none shorted.
+    for name, n in unit_counts(params).items():
+        assert ohm[name] == pytest.approx(n * unit, rel=1e-3)
+
+
+def test_limits_are_the_issues():
+    assert (VALUE_TOL, RATIO_TOL) == (0.005, 0.002)

@@ -15,7 +15,8 @@ result to sign-off. The specification is `signoff/bandgap.limits.toml` and `sign
 
 Both make the virtual environment `.venv` (Python 3.11) on first use. Other targets: `make setup`,
 `make netlist` (rewrites `cells/*.spice` from `data/bandgap.params.json`), `make layout` (draws
-`build/gds/*.gds`), `make check-layout` (the guard-ring rule), `make signoff`. `.ci/run` is what CI
+`build/gds/*.gds`), `make check-layout` (the guard-ring rule), `make check-rarray` (the resistor
+array's values on its extracted layout), `make signoff`. `.ci/run` is what CI
 runs.
 
 ## Sign-off
@@ -43,6 +44,11 @@ of the specification not built yet.
 - `jia_qarray`: Q1 (m1 units) and Q2 (N x m1 units) of npn13G2, each unit its own instance, in common
   centroid with a ring of dummies and a p+ guard ring tied to VSS (`layout/qarray.py`, pattern in
   `jiasize/arrays.py`). Through DRC, LVS and extraction in `signoff run`.
+- `jia_rarray`: the rppd resistor array (`layout/rarray.py`): R1, R2, R4, R3a, R3b, R3c as series
+  strings of one unit bar, R3a/R3b/R3c interdigitated about a common centroid, R2 and R4 spread
+  through R1, a dummy bar at both ends of every row. Through DRC, LVS and extraction in `signoff run`;
+  `make check-rarray` compares each resistor of the extracted layout with the schematic
+  (`jiasize/rarray_check.py`: 0.5 % per resistor, 0.2 % on R2/R1 and R3a:R3b:R3c).
 - `layout/guard_check.py`: the project's layout rule, a closed, contacted p+ ring on VSS around every
   bipolar; `make check-layout` runs it on every cell with bipolars.
 

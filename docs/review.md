@@ -47,7 +47,7 @@ signoff/bandgap.toml`, check faults).
 |---|---|---|---|
 | one Q2 emitter opened | lvs | `q2_emitter_open` (build `make layout`, fails lvs) | covered: caught by lvs of jia_qarray |
 | a removed guard ring | the layout rule script | `guard_ring_removed` (build `make layout`, command `make check-layout`) | covered: caught, guard_check prints `GR.ring: no closed p+ ring` |
-| a spacing cut in the resistor array | drc | - | not yet built: step 3 (`todo:fault:rarray_spacing_cut`) |
+| a spacing cut in the resistor array | drc | `rarray_spacing_cut` (build `make layout`, fails drc) | covered: caught by drc of jia_rarray (Sal.b) |
 | ln(1/N) in jiasize | the sizing tests | - | not yet built: step 5 (`todo:fault:ln_one_over_n`) |
 | R2/R1 x 1.2 | spec:vref and spec:tc | - | not yet built: step 7 (`todo:fault:r2r1_scaled:vref`, `:tc`) |
 | R3b shorted in layout | spec:current and lvs | - | not yet built: step 11 (`todo:fault:r3b_short:current`, `:lvs`) |
