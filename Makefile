@@ -11,8 +11,8 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup netlist layout check-layout check-rarray rebuilt signoff test study-loop-cut clean
-all: setup netlist layout check-layout check-rarray signoff
+.PHONY: all setup characterise netlist layout check-layout check-rarray rebuilt signoff test study-loop-cut clean
+all: setup characterise netlist layout check-layout check-rarray signoff
 
 $(PY): pyproject.toml
 	rm -rf $(VENV)
@@ -22,13 +22,18 @@ $(PY): pyproject.toml
 
 setup: $(PY)
 
+# Device characterisation (requirement 1): data/devices/*.csv, README.md and plots, committed.
+characterise: $(PY)
+	$(PY) -m jiasize.characterise --out data/devices --params $(PARAMS)
+
 # The committed schematics: cells/*.spice, from the params file.
 netlist: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out cells
 
-# A fresh generation beside the committed one, for signoff's [[rebuilt]].
+# A fresh generation beside the committed one, for signoff's [[rebuilt]]: schematics and device tables.
 rebuilt: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
+	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS)
 
 # Always redrawn (seconds): a fault patch changes a script, and signoff's copy must not reuse a GDS.
 # Each KLayout run gets a TMPDIR of its own: the kit's PCell library writes a fixed file name in the

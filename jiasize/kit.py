@@ -59,3 +59,67 @@ def model_param(lib_file, name, section=None, subckt=None, kit=KIT):
         return float(m.group(1))
     except ValueError:
         raise KitError(f"{path}: {name} = {m.group(1)!r} is not a number") from None
+
+
+LIMITS_PATH = Path(__file__).resolve().parent.parent / "signoff" / "bandgap.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SIDES = ("typ", "bcs", "wcs")
+
+
+def corners(path=LIMITS_PATH):
+    """The specification's corners, as the kit's .lib sections: [{name, mos, res, cap, hbt}].
+
+    Read from the locked limits file, never retyped: res, cap and hbt default to typ there.
+    """
+    import tomllib
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise KitError(f"{path}: limits file not found") from None
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise KitError(f"{path}: cannot read the limits file: {err}") from None
+    found = []
+    for corner in data.get("corner", []):
+        name = corner.get("name")
+        process = corner.get("process")
+        if not name or process not in PROCESSES:
+            raise KitError(f"{path}: corner {name!r} has process {process!r}, not one of {', '.join(PROCESSES)}")
+        entry = {"name": name, "mos": f"mos_{process}"}
+        for lib in ("res", "cap", "hbt"):
+            side = corner.get(lib, "typ")
+            if side not in SIDES:
+                raise KitError(f"{path}: corner {name}: {lib} = {side!r}, not one of {', '.join(SIDES)}")
+            entry[lib] = f"{lib}_{side}"
+        found.append(entry)
+    if not found:
+        raise KitError(f"{path}: no [[corner]] in the limits file")
+    return found
+
+
+def sections(lib, path=LIMITS_PATH):
+    """The distinct sections of one library (mos, res, cap or hbt) over the corners, typical first."""
+    names = []
+    for corner in corners(path):
+        if corner[lib] not in names:
+            names.append(corner[lib])
+    return names
+
+
+def kit_version(kit=KIT):
+    """What names the kit's state here: its CHANGELOG's newest heading and a hash of its models."""
+    import hashlib
+    root = kit_root(kit)
+    heading = "no CHANGELOG"
+    changelog = root / "CHANGELOG.md"
+    if changelog.is_file():
+        for line in changelog.read_text(errors="replace").splitlines():
+            if line.startswith("## ["):
+                heading = line[3:].strip()
+                break
+    digest = hashlib.sha256()
+    models = ngspice_dir(kit) / "models"
+    for path in sorted(models.glob("*.lib")):
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return f"{kit} ({heading}; models sha256 {digest.hexdigest()[:12]})"

@@ -2,6 +2,10 @@
 
 Every run gets build/runs/STEP/NAME/ (or a folder the caller names), a copy of the kit's
 .spiceinit with `set num_threads=1` added, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1 in its environment.
+A mismatch sample's seed goes into the deck as `.options seed=N`, right under the title: ngspice draws
+the kit's agauss() mismatch parameters when it reads the circuit, and `set rndseed=N` in .spiceinit
+did not repeat those draws here (two runs with the same rndseed gave different VBE), while
+`.options seed=N` did. Tables that a deck writes with wrdata are read by read_table.
 Figures are read from `name = value` lines. A missing name, an unparsed value, an ngspice error
 line, a non-zero exit or an empty output is a SpiceError naming the deck; never a zero. Runs in
 parallel are separate processes, at most `nproc` at once. Limits are counts (the decks' points),
@@ -51,12 +55,49 @@ def parse_figures(text, names, source):
     return found
 
 
-def run_deck(deck_text, folder, names, kit=KIT):
-    """Runs one deck in its own folder; returns {name: value} for the names asked."""
+def with_seed(deck_text, seed):
+    """The deck with `.options seed=N` under its title line."""
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed <= 0:
+        raise SpiceError(f"seed must be a positive whole number, got {seed!r}")
+    title, _, rest = deck_text.partition("\n")
+    return f"{title}\n.options seed={seed}\n{rest}"
+
+
+def read_table(path, columns):
+    """A wrdata table (one header line of vector names with `set wr_vecnames`): {column: [floats]}.
+    Column names match without regard to case, as ngspice's vector names do."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: table not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SpiceError(f"{path}: table is empty")
+    head, rows = [name.lower() for name in lines[0]], lines[1:]
+    table = {}
+    for name in columns:
+        if name.lower() not in head:
+            raise SpiceError(f"{path}: no column {name} (columns: {' '.join(head)})")
+        k = head.index(name.lower())
+        try:
+            values = [float(row[k]) for row in rows]
+        except (ValueError, IndexError):
+            raise SpiceError(f"{path}: column {name} has a line that is not a number") from None
+        if not all(math.isfinite(v) for v in values):
+            raise SpiceError(f"{path}: column {name} holds a value that is not finite")
+        table[name] = values
+    return table
+
+
+def run_deck(deck_text, folder, names, kit=KIT, seed=None):
+    """Runs one deck in its own folder; returns {name: value} for the names asked (names may be
+    empty for a deck that only writes tables)."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    # The folder is the run's own: emptied first, so that no table of an earlier run is read.
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     deck = folder / "deck.sp"
-    deck.write_text(deck_text)
+    deck.write_text(deck_text if seed is None else with_seed(deck_text, seed))
     try:
         init = (ngspice_dir(kit) / ".spiceinit").read_text()
     except (KitError, OSError) as err:
@@ -75,7 +116,12 @@ def run_deck(deck_text, folder, names, kit=KIT):
 
 
 def run_many(jobs, workers=None):
-    """Runs (deck_text, folder, names) jobs, at most `workers` (default nproc) at once, in order."""
+    """Runs jobs, each (deck_text, folder, names) or (deck_text, folder, names, seed), at most
+    `workers` (default nproc) at once; results in the jobs' order."""
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+
+    def one(job):
+        deck_text, folder, names, *seed = job
+        return run_deck(deck_text, folder, names, seed=seed[0] if seed else None)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run_deck(*job), jobs))
+        return list(pool.map(one, jobs))

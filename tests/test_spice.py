@@ -78,3 +78,58 @@ def test_model_param_reads_sections_and_fails_plainly():
         model_param("cornerRES.lib", "rsh_nosuch", section="res_typ")
     with pytest.raises(KitError, match="nosuch.lib: cannot read"):
         model_param("nosuch.lib", "x")
+
+
+from jiasize.spice import read_table, with_seed  # noqa: E402
+
+MISMATCH = """seed test: one npn13G2 unit with the kit's mismatch model
+.lib cornerHBT.lib hbt_typ_mismatch
+I1 0 b dc 1u
+XQ1 b b 0 0 npn13G2 Nx=1
+.control
+op
+let vbe_v = v(b)
+print vbe_v
+.endc
+.end
+"""
+
+
+def test_a_seed_repeats_its_draw_and_another_differs(tmp_path):
+    a = run_deck(MISMATCH, tmp_path / "a", ("vbe_v",), seed=1009)["vbe_v"]
+    b = run_deck(MISMATCH, tmp_path / "b", ("vbe_v",), seed=1009)["vbe_v"]
+    c = run_deck(MISMATCH, tmp_path / "c", ("vbe_v",), seed=1013)["vbe_v"]
+    assert a == b and a != c
+
+
+@pytest.mark.parametrize("seed", [0, -3, 1.5, True])
+def test_bad_seed(seed):
+    with pytest.raises(SpiceError, match="seed must be a positive whole number"):
+        with_seed("title\n.end\n", seed)
+
+
+def test_run_folder_is_emptied_first(tmp_path):
+    folder = tmp_path / "r"
+    folder.mkdir()
+    (folder / "stale.dat").write_text("v-sweep x\n1 2\n")
+    run_deck(GOOD, folder, ("va_v",))
+    assert not (folder / "stale.dat").exists()
+
+
+def test_read_table_failures(tmp_path):
+    with pytest.raises(SpiceError, match="t.dat: table not written"):
+        read_table(tmp_path / "t.dat", ("x",))
+    path = tmp_path / "t.dat"
+    path.write_text("v-sweep i(V1)\n")
+    with pytest.raises(SpiceError, match="table is empty"):
+        read_table(path, ("x",))
+    path.write_text("v-sweep i(V1)\n0.1 2e-6\n0.2 abc\n")
+    with pytest.raises(SpiceError, match="column i\\(v1\\) has a line that is not a number"):
+        read_table(path, ("i(v1)",))
+    with pytest.raises(SpiceError, match="no column i\\(V2\\)"):
+        read_table(path, ("i(V2)",))
+    path.write_text("v-sweep i(V1)\n0.1 nan\n")
+    with pytest.raises(SpiceError, match="not finite"):
+        read_table(path, ("i(V1)",))
+    path.write_text("v-sweep i(V1)\n0.1 2e-6\n0.2 3e-6\n")
+    assert read_table(path, ("I(v1)",)) == {"I(v1)": [2e-6, 3e-6]}

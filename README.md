@@ -14,7 +14,7 @@ result to sign-off. The specification is `signoff/bandgap.limits.toml` and `sign
     make test     # the tests (pytest)
 
 Both make the virtual environment `.venv` (Python 3.11) on first use. Other targets: `make setup`,
-`make netlist` (rewrites `cells/*.spice` from `data/bandgap.params.json`), `make layout` (draws
+`make characterise`, `make netlist` (rewrites `cells/*.spice` from `data/bandgap.params.json`), `make layout` (draws
 `build/gds/*.gds`), `make check-layout` (the guard-ring rule), `make check-rarray` (the resistor
 array's values on its extracted layout), `make signoff`. `.ci/run` is what CI
 runs.
@@ -32,6 +32,7 @@ of the specification not built yet.
 
 | what | where |
 |---|---|
+| device tables and their report (`make characterise`) | `data/devices/*.csv`, `data/devices/README.md` |
 | sizes (interim until the sizing step) | `data/bandgap.params.json` |
 | schematics, generated | `cells/*.spice` |
 | layouts (never committed) | `build/gds/*.gds` |
@@ -41,6 +42,10 @@ of the specification not built yet.
 
 ## What is built
 
+- Device characterisation (`make characterise`, `jiasize/characterise.py`): npn13G2 VBE(T), beta, gm
+  and base-collector injection per hbt corner, its mismatch over 40 fixed seeds, gm/ID tables of
+  sg13_lv_nmos and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. ngspice runs go through
+  `jiasize/spice.py`: a folder per run, the kit's `.spiceinit`, one thread, fixed seeds.
 - `jia_qarray`: Q1 (m1 units) and Q2 (N x m1 units) of npn13G2, each unit its own instance, in common
   centroid with a ring of dummies and a p+ guard ring tied to VSS (`layout/qarray.py`, pattern in
   `jiasize/arrays.py`). Through DRC, LVS and extraction in `signoff run`.

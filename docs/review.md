@@ -8,7 +8,7 @@ Each finding of the design review of the plan (DR-1 to DR-11) and of the second 
 
 | finding | what it asks | covered by | state |
 |---|---|---|---|
-| DR-1 one or two Q1 instances cannot hold the yield window | Q1 = m1, Q2 = N x m1 separate unit instances in netlist and layout; m1 from the mismatch budget; a 40-sample run of the array alone within 25 % of the predicted sigma | `tests/test_netlist.py::test_every_unit_its_own_instance` (every unit its own Nx = 1 instance, no `m=`); `tests/test_qarray_layout.py::test_draws_the_pattern` (one instance per unit in the GDS); `signoff run signoff/bandgap.toml` lvs of jia_qarray (168 devices match); m1 = 8 is interim | partly covered: the instance structure. Not yet built: m1 from the budget (step 5, `todo:size:equations`), the 40-sample array run (step 9, `todo:mc:array-sigma`), the lv_yield row (`bandgap:spec:lv_yield`) |
+| DR-1 one or two Q1 instances cannot hold the yield window | Q1 = m1, Q2 = N x m1 separate unit instances in netlist and layout; m1 from the mismatch budget; a 40-sample run of the array alone within 25 % of the predicted sigma | `tests/test_netlist.py::test_every_unit_its_own_instance` (every unit its own Nx = 1 instance, no `m=`); `tests/test_qarray_layout.py::test_draws_the_pattern` (one instance per unit in the GDS); `signoff run signoff/bandgap.toml` lvs of jia_qarray (168 devices match); m1 = 8 is interim ; `data/devices/npn13G2_mismatch.csv` (`make characterise`, 40 fixed seeds): sigma(VBE) of one unit 0.085 VT at 27 C and 0.086 VT (2.82 mV) at 105 C, of eight separate units 0.040 VT, checked against 0.1 VT and 0.1 VT / sqrt(8) by `tests/test_characterise.py::test_npn_mismatch_per_instance` | partly covered: the instance structure and the per-instance spread. Not yet built: m1 from the budget (step 5, `todo:size:equations`), the 40-sample array run (step 9, `todo:mc:array-sigma`), the lv_yield row (`bandgap:spec:lv_yield`) |
 | DR-2 loop, lv and start-up benches cannot reach the wire they probe | command benches that find M0 and the injector by connectivity in $SIGNOFF_NETLIST; exactly one match | none yet | not yet built: step 9 (`bandgap:spec:loop_pm`, `bandgap:spec:startup`, `bandgap:spec:lv_yield`) |
 | DR-3 yield judged per temperature is easier than the specification | one run per sample at -20 and 105 C, lv_ok = 1 only if both pass; failed pm measures score 0 | none yet | not yet built: step 9 (`bandgap:spec:lv_yield`) |
 | DR-4 the two extreme TC corners were the mild ones | tc row at all seven corners | the locked limits file runs tc at all seven corners (`signoff/bandgap.limits.toml`) | not yet built: bench tc, step 7 (`bandgap:spec:tc`) |
@@ -18,7 +18,7 @@ Each finding of the design review of the plan (DR-1 to DR-11) and of the second 
 | DR-8 a relative match of the TC slope at zero TC is meaningless | CTAT and PTAT terms each within 25 %, the total within 25 % of the PTAT term | none yet | not yet built: step 7 (`todo:report:prediction`) |
 | DR-9 the first step of work was three steps | fifteen steps of about three hours | this step carries the skeleton and jia_qarray only; guard ring and jia_rarray are issues of their own | covered (plan) |
 | DR-10 the compensation would overrun the area | Miller cap from g0 to V1; loop row at 1 and 10 pF, 50 pF stretch; area sum in size.py | none yet | not yet built: steps 5, 9, 10 (`bandgap:spec:loop_pm`, `todo:stretch:loop_pm_50p`, `todo:stretch:area`) |
-| DR-11 Q2's collector headroom at 105 C | the base-collector injection at VBC = +0.2 V, 105 C, measured; above 0.2 % of IC, R3a and R3c return to VDD | none yet | not yet built: step 4 (`todo:characterise`) and step 7 (`bandgap:spec:tc`) |
+| DR-11 Q2's collector headroom at 105 C | the base-collector injection at VBC = +0.2 V, 105 C, measured; above 0.2 % of IC, R3a and R3c return to VDD | `data/devices/npn13G2_bc.csv` (`make characterise`): at Q2's 0.045 uA a unit and 105 C, 0.205 % (hbt_typ), 0.222 % (hbt_bcs), 0.187 % (hbt_wcs); sense checked by `tests/test_characterise.py::test_bc_injection_sense` | measured, above 0.2 %: the return to VDD is for the core schematic, step 7 (`todo:core:dr11-collector-return`, `bandgap:spec:tc`, `bandgap:spec:line`) |
 
 ## Second review of the plan (issue 7)
 
