@@ -44,10 +44,10 @@ def deck(netlist_path, corner="res_typ"):
         lines.append(f"V{name} hi_{name} 0 dc {{vdrive}}")
     lines += [".control", "op"]
     for name in RARRAY_ENDS:
-        lines.append(f"let r_{name.lower()}_ohm = vdrive / abs(i(V{name}))")
+        lines.append(f"let r_{name.lower()}_ohm = {DRIVE_V} / abs(i(V{name}))")
         lines.append(f"print r_{name.lower()}_ohm")
     lines += [".endc", ".end", ""]
-    return "\n".join(lines).replace("vdrive / ", f"{DRIVE_V} / ")
+    return "\n".join(lines)
 
 
 def read_netlist(path):

@@ -22,9 +22,10 @@ from pathlib import Path
 from jiasize.kit import KIT, KitError, ngspice_dir
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-# ngspice reports errors as "Error: ...", "Error on line ...", "ERROR: ..."; a measure that fails
-# says "meas ... failed" (taken as an error too: a figure it would have printed is then missing).
-ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*\bfailed!?\s*$)", re.I)
+# ngspice reports errors as "Error: ...", "Error on line ...", "ERROR: ..."; a line ending in
+# "failed" is taken as an error too (a measure that failed), unless it is a Warning or a Note of a
+# convergence aid that the next aid made good ("Warning: Dynamic gmin stepping failed").
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|(?!\s*(warning|note)\b).*\bfailed!?\s*$)", re.I)
 
 
 class SpiceError(RuntimeError):

@@ -133,3 +133,10 @@ def test_read_table_failures(tmp_path):
         read_table(path, ("i(V1)",))
     path.write_text("v-sweep i(V1)\n0.1 2e-6\n0.2 3e-6\n")
     assert read_table(path, ("I(v1)",)) == {"I(v1)": [2e-6, 3e-6]}
+
+
+def test_failed_lines():
+    with pytest.raises(SpiceError, match="ngspice error: meas ugf failed!"):
+        parse_figures("meas ugf failed!\nx_v = 1\n", ("x_v",), "d.sp")
+    # A convergence aid that failed before the next one succeeded is no error of the run.
+    assert parse_figures("Warning: Dynamic gmin stepping failed\nx_v = 1\n", ("x_v",), "d.sp") == {"x_v": 1.0}
