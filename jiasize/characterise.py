@@ -64,6 +64,14 @@ CAP_FREQ_HZ = 1e6
 CAP_DENSITY_FF_UM2 = 1.5                 # the kit's cap_carea, the hand value's density
 
 
+K_OVER_Q_V_PER_K = 8.617333e-5
+
+
+def vt_v(temp_c):
+    """The thermal voltage kT/q at temp_c."""
+    return K_OVER_Q_V_PER_K * (temp_c + 273.15)
+
+
 class CharError(RuntimeError):
     """A characterisation that cannot be trusted: a run that failed or a table out of range."""
 
@@ -127,7 +135,7 @@ def npn_rows(hbt, folder):
             if not ib > 0:
                 raise CharError(f"{folder}: {hbt} {tc} C: base current {ib!r} at IC = {ic_ua} uA is not positive")
             gm = target * slope
-            vt = 8.617333e-5 * (tc + 273.15)
+            vt = vt_v(tc)
             vbe_rows.append({"corner": hbt, "temp_c": tc, "ic_ua": ic_ua, "vbe_v": v, "ib_na": ib * 1e9,
                              "beta": target / ib, "gm_us": gm * 1e6, "gm_vt_over_ic": gm * vt / target})
             if tc in BC_TEMPS_C:
@@ -173,7 +181,7 @@ def mismatch_rows(samples):
     """Summary rows from {seed: {name: V}}: mean and sigma of VBE per temperature and unit count."""
     rows = []
     for t in MM_TEMPS_C:
-        vt = 8.617333e-5 * (t + 273.15)
+        vt = vt_v(t)
         for n in (1, MM_PARALLEL):
             values = [samples[s][f"vbe{n}_{tname(t)}"] for s in SEEDS]
             sd = sigma(values)
@@ -517,7 +525,7 @@ def write_report(out, version):
     body = []
     for ic in NPN_IC_UA:
         r = {tc: _one(vbe, corner="hbt_typ", ic_ua=ic, temp_c=tc) for tc in (-20, 27, 105)}
-        vt = 8.617333e-5 * 300.15
+        vt = vt_v(27)
         hand = (r[27]["vbe_v"] - ea - xis * vt) / 300.15 * 1e3
         body.append([f"{ic:g}", f"{r[-20]['vbe_v']:.4f}", f"{r[27]['vbe_v']:.4f}", f"{r[105]['vbe_v']:.4f}",
                      f"{r[-20]['beta']:.0f}", f"{r[27]['beta']:.0f}", f"{r[105]['beta']:.0f}",

@@ -14,7 +14,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from jiasize.kit import KitError, model_param
+from jiasize.characterise import rppd_hand_ohm
+from jiasize.kit import KitError
 from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, rarray_grid
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, run_many
@@ -91,14 +92,6 @@ def compare(schematic_ohm, extracted_ohm, value_tol=VALUE_TOL, ratio_tol=RATIO_T
     return rows, worst
 
 
-def hand_unit_ohm(w_um, l_um, corner="res_typ"):
-    """Rsh L / Weff plus two heads, from the kit's rppd model (resistors_mod.lib, cornerRES.lib)."""
-    rsh = model_param("cornerRES.lib", "rsh_rppd", section=corner)
-    rz_spec = model_param("resistors_mod.lib", "rzspec", subckt="rppd")
-    weff_um = w_um + 0.006  # the model's weff = w + 0.006e-6
-    return rsh * l_um / weff_um + 2 * rz_spec / (w_um * 1e-6)
-
-
 def unit_counts(params):
     grid = rarray_grid(params)
     return {name: sum(row.count(name) for row in grid) for name in RARRAY_ENDS}
@@ -117,7 +110,7 @@ def main(argv=None):
         rows, worst = compare(ohm["schematic"], ohm["extracted"])
         counts = unit_counts(params)
         unit_sim = ohm["schematic"]["R1"] / counts["R1"]
-        unit_hand = hand_unit_ohm(params["rppd_unit_w_um"], params["rppd_unit_l_um"])
+        unit_hand = rppd_hand_ohm("res_typ", params["rppd_unit_w_um"], params["rppd_unit_l_um"])
     except (CheckError, SpiceError, ParamsError, KitError) as err:
         print(f"rarray_check: error: {err}", file=sys.stderr)
         return 2

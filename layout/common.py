@@ -3,7 +3,6 @@
 Run the cell scripts with `klayout -zz -r layout/CELL.py` and KLAYOUT_PATH set to the kit's klayout
 folder (the Makefile does both), so that the SG13_dev PCell library is loaded.
 """
-import os
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -14,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-KIT = "ihp-sg13g2"
+from jiasize.kit import KIT, KitError, kit_root  # noqa: E402  (after the path above)
+
 TECH = "sg13g2"
 DBU_UM = 0.001
 GRID_UM = 0.005
@@ -33,10 +33,11 @@ class LayoutError(RuntimeError):
 
 
 def kit_klayout_dir():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set: the kit's klayout folder cannot be found")
-    path = Path(root) / KIT / "libs.tech" / "klayout"
+    try:
+        root = kit_root(KIT)
+    except KitError as err:
+        raise LayoutError(str(err)) from None
+    path = root / "libs.tech" / "klayout"
     if not path.is_dir():
         raise LayoutError(f"{path}: the {KIT} kit's klayout folder is missing")
     return path

@@ -22,7 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import Drawer, LayoutError, new_layout, pcell, run_script, um, write_gds  # noqa: E402
+from common import VIA1_SPACE_UM, VIA1_UM, Drawer, LayoutError, new_layout, pcell, run_script, um, write_gds  # noqa: E402
 
 from jiasize.arrays import DUMMY, count  # noqa: E402
 from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, rarray_grid  # noqa: E402
@@ -41,8 +41,8 @@ CHANNEL_MARGIN_UM = 0.5         # from a row's pSD edge to the nearest track's e
 # bar of about 2.5 kOhm, and each bar has two joints. Stubs and risers are as wide as the vias' row,
 # tracks as tall as their two rows.
 JOINT_COLS, JOINT_ROWS = 3, 2
-VIA_STEP_UM = 0.19 + 0.22
-JOINT_W_UM = (JOINT_COLS - 1) * VIA_STEP_UM + 0.19 + 2 * 0.05
+VIA_STEP_UM = VIA1_UM + VIA1_SPACE_UM
+JOINT_W_UM = (JOINT_COLS - 1) * VIA_STEP_UM + VIA1_UM + 2 * 0.05   # 0.05 um endcap (V1.c1, M2.c1)
 STUB_W_UM = JOINT_W_UM
 RISER_W_UM = JOINT_W_UM
 RISER_PITCH_UM = JOINT_W_UM + 0.4

@@ -9,7 +9,7 @@ from jiasize import characterise as ch
 from jiasize.kit import KitError, corners, model_param, sections
 
 DATA = Path(__file__).resolve().parent.parent / "data" / "devices"
-K_B_Q = 8.617333e-5
+K_B_Q = ch.K_OVER_Q_V_PER_K
 
 
 @pytest.fixture(scope="module")

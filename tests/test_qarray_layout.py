@@ -109,5 +109,5 @@ def test_missing_kit_fails_naming_it(tmp_path, run_layout):
     params = write_params(tmp_path / "p.json", m1=8, n=14)
     proc = run_layout("layout/qarray.py", params, tmp_path / "x.gds", PDK_ROOT=str(nokit))
     assert proc.returncode != 0
-    assert f"{nokit}/ihp-sg13g2/libs.tech/klayout: the ihp-sg13g2 kit's klayout folder is missing" in proc.stderr
+    assert f"{nokit}/ihp-sg13g2: kit ihp-sg13g2 is not installed under PDK_ROOT" in proc.stderr
     assert not (tmp_path / "x.gds").exists()

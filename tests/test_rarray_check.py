@@ -1,8 +1,8 @@
 """jiasize/rarray_check.py: the bounds, the worst pick, bad netlists, and the hand value."""
 import pytest
 
-from jiasize.rarray_check import (RATIO_TOL, VALUE_TOL, CheckError, compare, hand_unit_ohm, measure,
-                                  read_netlist)
+from jiasize.characterise import rppd_hand_ohm
+from jiasize.rarray_check import RATIO_TOL, VALUE_TOL, CheckError, compare, measure, read_netlist
 
 SCH = {"R1": 140000.0, "R2": 27020.0, "R4": 23000.0, "R3A": 40000.0, "R3B": 40000.0, "R3C": 40000.0}
 
@@ -70,8 +70,8 @@ def test_netlist_that_ngspice_refuses_fails(tmp_path):
 
 def test_hand_value_by_arithmetic():
     # Rsh L / (W + 6 nm) + 2 rzspec / W at res_typ: 260 x 9.3 / 1.006 + 2 x 35 = 2473.6 ohm.
-    assert hand_unit_ohm(1.0, 9.3) == pytest.approx(260 * 9.3 / 1.006 + 70, rel=1e-9)
-    assert hand_unit_ohm(1.0, 9.3, corner="res_wcs") == pytest.approx(286 * 9.3 / 1.006 + 70, rel=1e-9)
+    assert rppd_hand_ohm("res_typ", 1.0, 9.3) == pytest.approx(260 * 9.3 / 1.006 + 70, rel=1e-9)
+    assert rppd_hand_ohm("res_wcs", 1.0, 9.3) == pytest.approx(286 * 9.3 / 1.006 + 70, rel=1e-9)
 
 
 def test_schematic_unit_against_hand_value(tmp_path):
@@ -82,7 +82,7 @@ def test_schematic_unit_against_hand_value(tmp_path):
     params = load_params()
     ohm = measure({"schematic": "cells/jia_rarray.spice"}, tmp_path / "runs")["schematic"]
     unit = ohm["R1"] / unit_counts(params)["R1"]
-    hand = hand_unit_ohm(params["rppd_unit_w_um"], params["rppd_unit_l_um"])
+    hand = rppd_hand_ohm("res_typ", params["rppd_unit_w_um"], params["rppd_unit_l_um"])
     assert abs(unit / hand - 1) <= HAND_TOL
     # Each resistor of the schematic is its count of bars: the strings are in series, none shorted.
     for name, n in unit_counts(params).items():
