@@ -1,5 +1,4 @@
-# jiasize: the flow. `make` runs it as far as it is built; `make test` runs the tests.
-# Each target is a step of architecture section 1; the venv is made on first use.
+# jiasize flow
 
 SHELL       := /bin/bash
 PYTHON_BASE ?= python3.11
@@ -22,22 +21,22 @@ $(PY): pyproject.toml
 
 setup: $(PY)
 
-# Device characterisation (requirement 1): data/devices/*.csv, README.md and plots, committed.
+# Characterise the devices
 characterise: $(PY)
 	$(PY) -m jiasize.characterise --out data/devices --params $(PARAMS)
 
-# The committed schematics: cells/*.spice, from the params file.
+# Write the schematics
 netlist: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out cells
 
-# A fresh generation beside the committed one, for signoff's [[rebuilt]]: schematics and device tables.
+# Regenerate into build/ for signoff's rebuilt check
 rebuilt: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
 	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS)
 
-# Always redrawn (seconds): a fault patch changes a script, and signoff's copy must not reuse a GDS.
-# Each KLayout run gets a TMPDIR of its own: the kit's PCell library writes a fixed file name in the
-# temporary folder and deletes it, so two runs at once (signoff builds its faults in parallel) race.
+# Draw the layouts. They are always redrawn (seconds), because a fault patch changes a script and
+# signoff's copy must not reuse a GDS. Each KLayout run gets a TMPDIR of its own: the kit's PCell library
+# writes a fixed file name in the temporary folder and deletes it, so two runs at once race.
 LAYOUT_CELLS := qarray rarray
 layout:
 	@test -d "$(KLAYOUT_PATH)" || { echo "make layout: $(KLAYOUT_PATH): the kit's klayout folder is missing (is PDK_ROOT set?)" >&2; exit 1; }
@@ -48,14 +47,12 @@ layout:
 	  TMPDIR=$(CURDIR)/build/tmp/$$cell $(KLAYOUT) -zz -r layout/$$cell.py -rd params=$(PARAMS) -rd out=build/gds/jia_$$cell.gds; \
 	done
 
-# The project's layout rule: a closed p+ guard ring around every bipolar (layout/guard_check.py), on
-# every cell that holds bipolars.
+# Check the guard ring of every cell with bipolars
 BIPOLAR_CELLS := jia_qarray
 check-layout: $(PY)
 	@set -e; for cell in $(BIPOLAR_CELLS); do $(PY) layout/guard_check.py build/gds/$$cell.gds $$cell; done
 
-# jia_rarray's resistors on the extracted layout against the schematic (jiasize/rarray_check.py):
-# signoff's LVS does not compare resistor bodies.
+# Compare jia_rarray's extracted resistors with the schematic
 check-rarray: $(PY)
 	signoff extract signoff/bandgap.toml jia_rarray
 	$(PY) -m jiasize.rarray_check --extracted build/extracted/jia_rarray.spice --schematic cells/jia_rarray.spice --params $(PARAMS)
@@ -67,7 +64,7 @@ signoff: layout rebuilt
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-# Second review, case R2-1: where the Tian probe cuts a loop with a Miller cap (behavioural study).
+# Run the loop-cut study (review case R2-1)
 study-loop-cut:
 	@mkdir -p build/runs/study/loop_cut
 	cp benches/studies/loop_cut.sp build/runs/study/loop_cut/

@@ -1,12 +1,6 @@
-"""Placement patterns of the matched arrays, shared by the netlist writer and the layout scripts.
+"""Matched array patterns"""
 
-jia_qarray (architecture section 2.3, DR-1): Q1 is m1 separate npn13G2 units, Q2 is N x m1 separate
-units. Both sets are placed point-symmetric about the array's centre, so their centroids coincide
-and a linear gradient (oxide, temperature, stress) shifts VBE1 and VBE2 alike. A ring of dummy units
-gives every active unit the same neighbourhood, so that the outer ones etch as the inner ones do.
-
-Pure Python: KLayout's own interpreter imports this too.
-"""
+# Keep this module free of other packages: the layout scripts import it inside KLayout's own interpreter.
 
 Q1, Q2, DUMMY = "Q1", "Q2", "D"
 
@@ -44,7 +38,9 @@ def _grid_shape(active_units, q1_units, q2_units):
 def qarray_pattern(m1, n):
     """The unit grid of jia_qarray, rows from the bottom, each cell Q1, Q2 or D (dummy).
 
-    m1: Q1 units; n: the emitter area ratio N (Q2 has n x m1 units). The outer ring is dummies.
+    m1: Q1 units; n: the emitter area ratio N (Q2 has n x m1 units). Q1 and Q2 are placed point-symmetric
+    about the centre, so their centroids coincide and a linear gradient shifts VBE1 and VBE2 alike. The
+    outer ring is dummies, so that every active unit has the same neighbours.
     """
     if not isinstance(m1, int) or not isinstance(n, int) or m1 <= 0 or n <= 0:
         raise PatternError(f"m1 and n must be positive whole numbers, got m1={m1!r} n={n!r}")
@@ -104,8 +100,7 @@ def count(grid, name):
     return sum(row.count(name) for row in grid)
 
 
-# ---- jia_rarray: the rppd resistor array ----
-# Names of the array's resistors, as in the core (architecture section 2.2).
+# ---- jia_rarray ----
 R1, R2, R4, R3A, R3B, R3C = "R1", "R2", "R4", "R3A", "R3B", "R3C"
 R3_GROUP = (R3A, R3B, R3C)
 DIVIDER_GROUP = (R1, R2, R4)

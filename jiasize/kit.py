@@ -1,8 +1,4 @@
-"""The process kit on this machine: where it lies and what its model files say.
-
-Only the ihp-sg13g2 kit under $PDK_ROOT is used; any other name is an error that names what was
-looked for, never a silent fallback to the machine's default PDK.
-"""
+"""Process kit lookup"""
 import os
 import re
 from pathlib import Path
@@ -15,6 +11,7 @@ class KitError(RuntimeError):
 
 
 def kit_root(kit=KIT):
+    # Refuse any other kit by name: the machine's default PDK names another one.
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set: the process kit cannot be found")

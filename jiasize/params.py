@@ -1,7 +1,4 @@
-"""Loader for data/bandgap.params.json, the sizes every generator reads.
-
-Every error names the file, so that a bad table stops the flow at the step that read it.
-"""
+"""Sizing parameters loader"""
 import json
 import math
 from pathlib import Path

@@ -1,15 +1,4 @@
-"""The resistance check of jia_rarray: each resistor of the extracted layout against the schematic.
-
-    python -m jiasize.rarray_check [--extracted build/extracted/jia_rarray.spice]
-                                   [--schematic cells/jia_rarray.spice] [--params data/bandgap.params.json]
-
-signoff's LVS does not compare resistor bodies, so the project does. One ngspice .op drives each
-resistor across its two ports (the array's resistors form a tree between its ports, so the path is
-the resistor alone) in the extracted netlist (`signoff extract`, with its wiring resistance) and in
-the schematic. Each resistor must agree within 0.5 %; R2/R1, R3a/R3b and R3c/R3b within 0.2 %, the
-ratios that set VREF, its TC and IC1 = IC2 (architecture section 2.2). The schematic's unit bar is
-compared once with the hand value Rsh L / W plus its two heads, from the kit's model files.
-"""
+"""jia_rarray resistance check"""
 import argparse
 import sys
 from pathlib import Path
@@ -20,6 +9,9 @@ from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, rarray_grid
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, run_many
 
+# Extracted against schematic. signoff's LVS does not compare resistor bodies, so this check does:
+# each resistor within VALUE_TOL, and within RATIO_TOL the ratios that set VREF and its TC (R2/R1)
+# and IC1 = IC2 (R3a/R3b, R3c/R3b). HAND_TOL bounds the schematic's unit bar against Rsh L / W + heads.
 VALUE_TOL = 0.005
 RATIO_TOL = 0.002
 HAND_TOL = 0.02
@@ -32,7 +24,10 @@ class CheckError(RuntimeError):
 
 
 def deck(netlist_path, corner="res_typ"):
-    """One instance of jia_rarray a resistor, driven across that resistor's two ports."""
+    """One instance of jia_rarray a resistor, driven across that resistor's two ports.
+
+    The array's resistors form a tree between its ports, so the path between two ports is the resistor
+    alone."""
     lines = [f"jia_rarray resistance check: each resistor between its ports ({netlist_path.name})",
              f".param vdrive={DRIVE_V}",
              f".lib cornerRES.lib {corner}",
@@ -98,7 +93,8 @@ def unit_counts(params):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m jiasize.rarray_check", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m jiasize.rarray_check",
+                                 description="Compares jia_rarray's extracted resistors with the schematic.")
     ap.add_argument("--extracted", default="build/extracted/jia_rarray.spice")
     ap.add_argument("--schematic", default="cells/jia_rarray.spice")
     ap.add_argument("--params", default="data/bandgap.params.json")

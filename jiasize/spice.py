@@ -1,16 +1,4 @@
-"""The ngspice runner: one folder per run, the kit's .spiceinit beside the deck, one thread.
-
-Every run gets build/runs/STEP/NAME/ (or a folder the caller names), a copy of the kit's
-.spiceinit with `set num_threads=1` added, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1 in its environment.
-A mismatch sample's seed goes into the deck as `.options seed=N`, right under the title: ngspice draws
-the kit's agauss() mismatch parameters when it reads the circuit, and `set rndseed=N` in .spiceinit
-did not repeat those draws here (two runs with the same rndseed gave different VBE), while
-`.options seed=N` did. Tables that a deck writes with wrdata are read by read_table.
-Figures are read from `name = value` lines. A missing name, an unparsed value, an ngspice error
-line, a non-zero exit or an empty output is a SpiceError naming the deck; never a zero. Runs in
-parallel are separate processes, at most `nproc` at once. Limits are counts (the decks' points),
-never seconds.
-"""
+"""ngspice runner"""
 import math
 import os
 import re
@@ -57,7 +45,11 @@ def parse_figures(text, names, source):
 
 
 def with_seed(deck_text, seed):
-    """The deck with `.options seed=N` under its title line."""
+    """The deck with `.options seed=N` under its title line.
+
+    ngspice draws the kit's agauss() mismatch parameters when it reads the circuit; `set rndseed=N` in
+    .spiceinit did not repeat those draws (two runs with one rndseed gave different VBE), while
+    `.options seed=N` in the deck does."""
     if not isinstance(seed, int) or isinstance(seed, bool) or seed <= 0:
         raise SpiceError(f"seed must be a positive whole number, got {seed!r}")
     title, _, rest = deck_text.partition("\n")
@@ -90,8 +82,8 @@ def read_table(path, columns):
 
 
 def run_deck(deck_text, folder, names, kit=KIT, seed=None):
-    """Runs one deck in its own folder; returns {name: value} for the names asked (names may be
-    empty for a deck that only writes tables)."""
+    """Runs one deck in its own folder with the kit's .spiceinit and one thread; returns {name: value}
+    for the names asked (names may be empty for a deck that only writes tables)."""
     folder = Path(folder)
     # The folder is the run's own: emptied first, so that no table of an earlier run is read.
     if folder.exists():
@@ -116,10 +108,16 @@ def run_deck(deck_text, folder, names, kit=KIT, seed=None):
     return parse_figures(out, names, deck)
 
 
+def usable_cores():
+    """The cores this process may run on. os.cpu_count() counts the machine's and ignores the
+    affinity, so a run started under taskset or in a cpuset would take more cores than it was given."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_many(jobs, workers=None):
     """Runs jobs, each (deck_text, folder, names) or (deck_text, folder, names, seed), at most
-    `workers` (default nproc) at once; results in the jobs' order."""
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+    `workers` (default: the usable cores) at once; results in the jobs' order."""
+    workers = max(1, min(workers or usable_cores(), len(jobs) or 1))
 
     def one(job):
         deck_text, folder, names, *seed = job

@@ -1,3 +1,4 @@
+"""Shared test helpers"""
 import os
 import shutil
 import subprocess

@@ -1,4 +1,4 @@
-"""jia_qarray's unit pattern: common centroid, point symmetry, a full dummy ring (DR-1)."""
+"""Array pattern tests"""
 import pytest
 
 from jiasize.arrays import DUMMY, Q1, Q2, PatternError, centroid, count, qarray_pattern

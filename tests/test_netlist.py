@@ -1,9 +1,9 @@
-"""The schematic writer: every npn13G2 unit of jia_qarray its own instance (DR-1)."""
+"""Netlist writer tests"""
 import re
 
 import pytest
 
-from conftest import write_params
+from conftest import ROOT, write_params
 from jiasize.arrays import qarray_pattern
 from jiasize.netlist import main, write_cells
 from jiasize.netlist.direct import jia_qarray
@@ -51,8 +51,7 @@ def test_bad_params_leave_written_cells_alone(tmp_path, capsys):
     out = tmp_path / "cells"
     write_cells(good, out)
     before = (out / "jia_qarray.spice").read_text()
-    bad = tmp_path / "bad.json"
-    bad.write_text('{"m1": 8,')
+    bad = ROOT / "tests" / "cases" / "params" / "garbled.json"
     assert main(["--params", str(bad), "--out", str(out)]) == 1
     assert f"{bad}: not valid JSON" in capsys.readouterr().err
     assert (out / "jia_qarray.spice").read_text() == before

@@ -1,9 +1,12 @@
-"""The params loader rejects what no generator can draw, naming the file."""
+"""params loader tests"""
 import json
+from pathlib import Path
 
 import pytest
 
 from jiasize.params import ParamsError, load_params
+
+CASES = Path(__file__).resolve().parent / "cases" / "params"
 
 
 def write(tmp_path, text):
@@ -23,21 +26,21 @@ def test_missing_file_names_it(tmp_path):
         load_params(path)
 
 
-def test_empty_file(tmp_path):
-    path = write(tmp_path, "  \n")
+def test_empty_file():
+    path = CASES / "empty.json"
     with pytest.raises(ParamsError, match=f"{path}: params file is empty"):
         load_params(path)
 
 
-def test_garbled_file(tmp_path):
-    path = write(tmp_path, '{"m1": 8, "n": 14')
+def test_garbled_file():
+    path = CASES / "garbled.json"
     with pytest.raises(ParamsError, match=f"{path}: not valid JSON"):
         load_params(path)
 
 
-def test_not_an_object(tmp_path):
-    path = write(tmp_path, "[8, 14]")
-    with pytest.raises(ParamsError, match="top level must be an object"):
+def test_not_an_object():
+    path = CASES / "not_an_object.json"
+    with pytest.raises(ParamsError, match=f"{path}: top level must be an object"):
         load_params(path)
 
 

@@ -1,8 +1,13 @@
-"""jiasize/rarray_check.py: the bounds, the worst pick, bad netlists, and the hand value."""
+"""rarray_check tests"""
+from pathlib import Path
+
 import pytest
 
 from jiasize.characterise import rppd_hand_ohm
 from jiasize.rarray_check import RATIO_TOL, VALUE_TOL, CheckError, compare, measure, read_netlist
+from jiasize.spice import SpiceError
+
+CASES = Path(__file__).resolve().parent / "cases" / "rarray"
 
 SCH = {"R1": 140000.0, "R2": 27020.0, "R4": 23000.0, "R3A": 40000.0, "R3B": 40000.0, "R3C": 40000.0}
 
@@ -46,26 +51,17 @@ def test_zero_schematic_value_fails():
 def test_missing_empty_and_garbled_netlists(tmp_path):
     with pytest.raises(CheckError, match="absent.spice: netlist not found"):
         read_netlist(tmp_path / "absent.spice")
-    empty = tmp_path / "empty.spice"
-    empty.write_text("\n")
     with pytest.raises(CheckError, match="empty.spice: netlist is empty"):
-        read_netlist(empty)
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text("* no subcircuit here\nR1 a b 1k\n")
-    with pytest.raises(CheckError, match="garbled.spice: no .subckt jia_rarray"):
-        read_netlist(garbled)
-    swapped = tmp_path / "swapped.spice"
-    swapped.write_text(".subckt jia_rarray B1 V1 C1 C2 B2 VREF VSS\n.ends\n")
+        read_netlist(CASES / "empty.spice")
+    with pytest.raises(CheckError, match="no_subckt.spice: no .subckt jia_rarray"):
+        read_netlist(CASES / "no_subckt.spice")
     with pytest.raises(CheckError, match="ports are B1 V1"):
-        read_netlist(swapped)
+        read_netlist(CASES / "swapped_ports.spice")
 
 
 def test_netlist_that_ngspice_refuses_fails(tmp_path):
-    from jiasize.spice import SpiceError
-    bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt jia_rarray V1 B1 C1 C2 B2 VREF VSS\nXR1 V1 B1 VSS nosuchmodel w=1u\n.ends\n")
-    with pytest.raises(SpiceError):
-        measure({"bad": bad}, tmp_path / "runs")
+    with pytest.raises(SpiceError, match="bad/deck.sp: ngspice exited with 1"):
+        measure({"bad": CASES / "unknown_model.spice"}, tmp_path / "runs")
 
 
 def test_hand_value_by_arithmetic():
@@ -89,5 +85,5 @@ def test_schematic_unit_against_hand_value(tmp_path):
         assert ohm[name] == pytest.approx(n * unit, rel=1e-3)
 
 
-def test_limits_are_the_issues():
+def test_limits_are_pinned():
     assert (VALUE_TOL, RATIO_TOL) == (0.005, 0.002)

@@ -1,20 +1,19 @@
-"""The ngspice runner: every way a run can go wrong is an error naming the deck, never a zero."""
+"""ngspice runner tests"""
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import pytest
 
+from jiasize import spice
 from jiasize.kit import KitError, kit_root, model_param
-from jiasize.spice import SpiceError, parse_figures, run_deck, run_many
+from jiasize.spice import SpiceError, parse_figures, read_table, run_deck, run_many, with_seed
 
-GOOD = """runner test: a divider
-R1 a 0 1k
-R2 b a 1k
-V1 b 0 dc 1
-.control
-op
-let va_v = v(a)
-print va_v
-.endc
-.end
-"""
+CASES = Path(__file__).resolve().parent / "cases" / "spice"
+GOOD = (CASES / "divider.sp").read_text()
 
 
 def test_good_deck(tmp_path):
@@ -47,7 +46,7 @@ def test_empty_output():
 
 def test_garbled_deck_fails(tmp_path):
     with pytest.raises(SpiceError):
-        run_deck("garbled\nR1 a\n.control\nop\nprint v(a)\n.endc\n.end\n", tmp_path / "r", ("va_v",))
+        run_deck((CASES / "garbled_deck.sp").read_text(), tmp_path / "r", ("va_v",))
 
 
 def test_wrong_kit_names_it(tmp_path):
@@ -68,6 +67,32 @@ def test_run_many_keeps_order(tmp_path):
     assert [r["va_v"] for r in run_many(decks, workers=2)] == [pytest.approx(0.5), pytest.approx(0.75)]
 
 
+def test_pool_follows_the_affinity(monkeypatch):
+    # Three usable cores on an eight-core machine: the pool must hold three workers.
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    sizes = []
+
+    class Recording(ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            sizes.append(max_workers)
+            super().__init__(max_workers=max_workers)
+    monkeypatch.setattr(spice, "ThreadPoolExecutor", Recording)
+    monkeypatch.setattr(spice, "run_deck", lambda deck_text, folder, names, seed=None: {})
+    spice.run_many([("deck", f"r{k}", ()) for k in range(6)])
+    assert sizes == [3]
+
+
+def test_usable_cores_under_taskset():
+    if shutil.which("taskset") is None:
+        pytest.fail("taskset is not on PATH: the affinity test cannot run")
+    code = "from jiasize.spice import usable_cores; print(usable_cores())"
+    proc = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", code], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=60)
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stdout.strip() == "1"
+
+
 def test_model_param_reads_sections_and_fails_plainly():
     assert model_param("cornerRES.lib", "rsh_rppd", section="res_typ") == 260.0
     assert model_param("cornerRES.lib", "rsh_rppd", section="res_wcs") == 286.0
@@ -80,19 +105,7 @@ def test_model_param_reads_sections_and_fails_plainly():
         model_param("nosuch.lib", "x")
 
 
-from jiasize.spice import read_table, with_seed  # noqa: E402
-
-MISMATCH = """seed test: one npn13G2 unit with the kit's mismatch model
-.lib cornerHBT.lib hbt_typ_mismatch
-I1 0 b dc 1u
-XQ1 b b 0 0 npn13G2 Nx=1
-.control
-op
-let vbe_v = v(b)
-print vbe_v
-.endc
-.end
-"""
+MISMATCH = (CASES / "npn_mismatch.sp").read_text()
 
 
 def test_a_seed_repeats_its_draw_and_another_differs(tmp_path):
@@ -119,20 +132,15 @@ def test_run_folder_is_emptied_first(tmp_path):
 def test_read_table_failures(tmp_path):
     with pytest.raises(SpiceError, match="t.dat: table not written"):
         read_table(tmp_path / "t.dat", ("x",))
-    path = tmp_path / "t.dat"
-    path.write_text("v-sweep i(V1)\n")
-    with pytest.raises(SpiceError, match="table is empty"):
-        read_table(path, ("x",))
-    path.write_text("v-sweep i(V1)\n0.1 2e-6\n0.2 abc\n")
+    with pytest.raises(SpiceError, match="header_only.dat: table is empty"):
+        read_table(CASES / "header_only.dat", ("x",))
     with pytest.raises(SpiceError, match="column i\\(v1\\) has a line that is not a number"):
-        read_table(path, ("i(v1)",))
+        read_table(CASES / "garbled.dat", ("i(v1)",))
     with pytest.raises(SpiceError, match="no column i\\(V2\\)"):
-        read_table(path, ("i(V2)",))
-    path.write_text("v-sweep i(V1)\n0.1 nan\n")
-    with pytest.raises(SpiceError, match="not finite"):
-        read_table(path, ("i(V1)",))
-    path.write_text("v-sweep i(V1)\n0.1 2e-6\n0.2 3e-6\n")
-    assert read_table(path, ("I(v1)",)) == {"I(v1)": [2e-6, 3e-6]}
+        read_table(CASES / "garbled.dat", ("i(V2)",))
+    with pytest.raises(SpiceError, match="nan.dat: column i\\(V1\\) holds a value that is not finite"):
+        read_table(CASES / "nan.dat", ("i(V1)",))
+    assert read_table(CASES / "good.dat", ("I(v1)",)) == {"I(v1)": [2e-6, 3e-6]}
 
 
 def test_failed_lines():

@@ -1,5 +1,4 @@
-"""Second review, case R2-1, as a run: the Tian probe in the wire g0 -> M0's gate reads the main loop
-only when Cc's g0 plate moves with M0's gate (benches/studies/loop_cut.sp, behavioural)."""
+"""Loop cut study tests"""
 import shutil
 from pathlib import Path
 
@@ -31,6 +30,6 @@ def test_main_loop_misses_45_deg(run):
 
 
 def test_gate_cut_reads_far_more_margin(run):
-    # The case: the plan's cut passes a loop of 35 degrees as one of over 45.
+    # The cut at M0's gate alone passes a loop of 35 degrees as one of over 45.
     assert run["pm_gate_cut_deg"] > 45
     assert run["pm_gate_cut_deg"] - run["pm_return_ratio_deg"] > 30

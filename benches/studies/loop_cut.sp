@@ -1,13 +1,13 @@
 R2-1 study: where the Tian probe cuts a loop with a Miller capacitor (behavioural, no kit devices)
-* Second review of the plan, case R2-1. A linear model of the core's loop: the amplifier is a
-* transconductance gma into g0 (rg, cg); M0 is a transconductance gm0 from its gate into v1 (rv, cv),
-* an inverting local gain A = gm0 rv = 2; Cc runs from g0 to v1 (Miller); the return path from v1 to the
-* amplifier's input s has two poles fp (the excess phase of the C1/C2 and VREF nodes), set so that the
-* main loop has about 35 degrees of margin. Three copies of the same model:
-*   (a) Tian pair in the wire g0 -> M0's gate, Cc left on g0 (the plan's cut);
-*   (b) Tian pair in the same wire, Cc's plate moved with M0's gate (the cut at the amplifier's output);
-*   (c) the return ratio of gma, by driving its control from a test source: the main loop itself.
-* Run: make study-loop-cut (ngspice -b, one thread). Ideal elements: a study, never a signed-off cell.
+* Linear model of the core's loop. The amplifier is a transconductance gma into g0 (rg, cg); M0 is a
+* transconductance gm0 from its gate into v1 (rv, cv), an inverting local gain A = gm0 rv = 2; Cc runs
+* from g0 to v1; the return path from v1 to the amplifier's input s has two poles at fp (the excess phase
+* of the C1/C2 and VREF nodes), set so that the main loop has about 35 degrees of margin.
+* Three copies of the model:
+*   (a) Tian pair in the wire g0 -> M0's gate, Cc left on g0 (the cut at M0's gate alone)
+*   (b) Tian pair in the same wire, Cc's plate moved with M0's gate (the cut at the amplifier's output)
+*   (c) return ratio of gma, its control driven from a test source (the main loop itself)
+* Ideal elements: this is a study and never goes into a signed-off cell.
 .param gma=10u rg=10meg cg=0.1p gm0=100u rv=20k cv=1p cc=2p fp=900k rp=1k
 
 .subckt loopmodel g0 gate cctop st s

@@ -1,9 +1,4 @@
-"""Writes the cells' SPICE schematics (cells/*.spice) from the params file.
-
-    python -m jiasize.netlist [--params data/bandgap.params.json] [--out cells]
-
-Each file is headed with the command, the params file and the writer that made it.
-"""
+"""Cell schematic writer"""
 import argparse
 import sys
 from pathlib import Path
@@ -39,7 +34,7 @@ def write_cells(params_path, out_dir, cells=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog=COMMAND, description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog=COMMAND, description="Writes cells/*.spice from the params file.")
     ap.add_argument("--params", default="data/bandgap.params.json")
     ap.add_argument("--out", default="cells")
     args = ap.parse_args(argv)

@@ -1,8 +1,4 @@
-"""The direct netlist writer: SPICE subcircuits written from the params file by plain Python.
-
-It is the fallback of architecture section 4.5 for when the Hdl21 generators cannot run, and for now
-the only writer (the Hdl21 generators come with the core schematic, step 7 of the plan).
-"""
+"""Direct netlist writer"""
 from jiasize.arrays import DUMMY, Q1, Q2, R1, R2, R3A, R3B, R3C, R4, qarray_pattern, rarray_pattern
 
 # The kit's npn13G2 subcircuit: ports c b e bn; its model scales with Nx only.
@@ -15,7 +11,10 @@ QARRAY_PREFIX = {Q1: "XQ1_", Q2: "XQ2_", DUMMY: "XQD_"}
 
 
 def jia_qarray(params):
-    """jia_qarray: every unit of the pattern its own instance, never one with m= or Nx > 1 (DR-1)."""
+    """jia_qarray, every unit of the pattern its own instance.
+
+    The kit's mismatch model draws one emitter area per instance, so an instance with m= or Nx > 1
+    would average nothing (review DR-1)."""
     grid = qarray_pattern(params["m1"], params["n"])
     index = {Q1: 0, Q2: 0, DUMMY: 0}
     lines = [f".subckt jia_qarray {' '.join(QARRAY_PORTS)}"]
@@ -29,8 +28,8 @@ def jia_qarray(params):
 
 
 RARRAY_PORTS = ("V1", "B1", "C1", "C2", "B2", "VREF", "VSS")
-# Each resistor's two ends in the core (architecture section 2.2): R2 from V1 to B1, R1 from B1 to
-# VSS, R4 from V1 to Q2's base, R3a and R3c from V1 to the collectors, R3b from VREF to VSS.
+# Resistor ends in the core: R2 from V1 to B1, R1 from B1 to VSS, R4 from V1 to Q2's base, R3a and R3c
+# from V1 to the collectors, R3b from VREF to VSS.
 RARRAY_ENDS = {R2: ("V1", "B1"), R1: ("B1", "VSS"), R4: ("V1", "B2"),
                R3A: ("V1", "C1"), R3C: ("V1", "C2"), R3B: ("VREF", "VSS")}
 

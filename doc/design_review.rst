@@ -1,0 +1,212 @@
+Design review
+=============
+
+This table holds every fault found in the plan of the bandgap and in the drawn cells, with the case
+that shows it, its severity, the fix, and what covers it. A fix that a later part of the work builds
+names its row of ``signoff/pending``, which CI prints on every run. Severity is serious where a
+specification row, a gate or a planted fault would give the wrong verdict, moderate where a figure or a
+margin would be off without a wrong verdict, and minor otherwise.
+
+Findings DR-1 to DR-11 come from the first review of the plan, R2-1 to R2-3 from the second, L-1 to
+L-5 from the review of the drawn arrays, and R3-1 to R3-5 from the review of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Q1 as one or two npn13G2 instances at N = 14, 1.14 V, 105 C. The kit draws one emitter area per
+       instance with a 10 % spread, so sigma(VBE) is about 0.1 VT (3.3 mV) and, times 1 + R2/R1, about
+       4 mV in VREF against a 2 % window of 4.1 mV: about 70 % yield where 95 % is required.
+     - serious
+     - Q1 and Q2 are m1 and N x m1 separate unit instances in netlist and layout, and m1 comes from the
+       mismatch budget.
+     - ``tests/test_netlist.py`` (every unit its own instance, no ``m=``), ``tests/test_qarray_layout.py``
+       (one instance per unit in the GDS), LVS of jia_qarray. Open: ``todo:size:equations`` (m1 from
+       the budget), ``todo:mc:array-sigma``, ``bandgap:spec:lv_yield``.
+   * - DR-2
+     - The loop, low-voltage and start-up benches probe the wire from g0 to M0's gate, inside the
+       block. signoff supplies its own flat netlist with renumbered devices, so a probe written into a
+       deck reaches nothing and every run is void.
+     - serious
+     - Command benches copy ``$SIGNOFF_NETLIST``, find M0 and the start-up injector by their
+       connections and insert the probe, failing unless exactly one device matches.
+     - Open: ``bandgap:spec:loop_pm``, ``bandgap:spec:startup``, ``bandgap:spec:lv_yield``.
+   * - DR-3
+     - Two samples fail only at -20 C and two others only at 105 C. Judged per temperature, each
+       temperature scores 38/40 and passes, though only 36 of 40 samples are good at both. A sample
+       whose phase-margin measure finds no crossover voids the row instead of scoring 0.
+     - serious
+     - One run per sample solves at -20 C and 105 C and prints lv_ok = 1 only if both pass. A failed
+       measure scores 0.
+     - Open: ``bandgap:spec:lv_yield``.
+   * - DR-4
+     - The TC row ran at slow and fast, where the rppd and IS shifts of VBE partly cancel (16 to
+       20 ppm/C). At fast_lowbeta they add up to about 33 ppm/C.
+     - moderate (every corner then read inside 50 ppm/C, but the row skipped the worst one)
+     - The tc row runs at all seven corners.
+     - The locked ``signoff/bandgap.limits.toml``. Open: ``bandgap:spec:tc``.
+   * - DR-5
+     - At N = 12 VREF is 194 mV; R2/R1 x 1.2 adds about 25.6 mV and lands at 219.6 mV, inside the vref
+       row, so the planted fault escapes. A patch of the sizing also reaches no simulation unless
+       netlist and layout are rebuilt.
+     - serious
+     - The design targets VREF_typ of 200 to 210 mV, a sizing test asserts that the faulted VREF
+       exceeds 225 mV, and the fault entries rebuild with ``make netlist layout``.
+     - Open: ``todo:size:equations``, ``todo:fault:r2r1_scaled:vref``, ``todo:fault:r2r1_scaled:tc``.
+   * - DR-6
+     - A fixed LDO divider of 5 gives 1.035 V from a 207 mV reference, outside 0.97 to 1.03 V at tt.
+     - serious
+     - The divider is 1.0 V / VREF_typ in whole rppd units, written by the sizing.
+     - Open: ``todo:size:equations``, ``ldo:spec:ldo_vout``.
+   * - DR-7
+     - A start-up path too weak at ss and -20 C leaves the core at zero current. A plain .op from zero
+       finds the same state, so "within 1 % of the DC value" holds and startup_ok = 1.
+     - serious
+     - Judge against an .op seeded with .nodeset at the sized v1 and vref, itself within 180 to 220 mV.
+       A planted patch that removes the start-up path must give startup_ok = 0.
+     - Open: ``bandgap:spec:startup``, ``todo:fault:startup_removed``.
+   * - DR-8
+     - The design is solved for zero TC slope, so ngspice's residue at 27 C is a few uV/K and a 25 %
+       relative match of the slope is undefined.
+     - moderate (an acceptance comparison, no design at risk)
+     - Compare the CTAT term (R2/R1) dVBE1/dT and the PTAT term d(VBE1 - VBE2)/dT each within 25 %, and
+       the total within 25 % of the PTAT term.
+     - Open: ``todo:report:prediction``.
+   * - DR-9
+     - The first work item held the skeleton, both arrays, the guard-ring script and three faults, about
+       ten hours of work, and needed sizes that only the sizing makes.
+     - minor (planning)
+     - Work items of about three hours, with the cells first drawn from an interim params file.
+     - Done: the skeleton with jia_qarray, the guard ring, jia_rarray and the characterisation were
+       built as separate work items.
+   * - DR-10
+     - At slow_highbeta, 105 C and 50 pF, crossover must sit near 300 kHz, below the VREF node's pole. A
+       cap from g0 to VDD then needs 34 pF or more (25,000 to 75,000 um2), and a cap at V1 about 0.8 uF.
+     - moderate (the area row is a stretch row)
+     - Miller compensation from g0 to V1, the loop row at 1 and 10 pF with 50 pF as a stretch row, and
+       the sizing adds up the area against 40,000 um2.
+     - Open: ``bandgap:spec:loop_pm``, ``todo:stretch:loop_pm_50p``, ``todo:stretch:area``,
+       ``todo:size:equations``.
+   * - DR-11
+     - R3a and R3c return to V1, so Q2's base-collector junction sits about 0.2 V forward. At 45 nA a
+       unit and 105 C the collector loses 0.205 % (hbt_typ), 0.222 % (hbt_bcs) and 0.187 % (hbt_wcs)
+       of its current, a VBE1 - VBE2 error of about 0.07 mV and at most about 3 ppm/C of box TC.
+     - minor (measured, about 3 ppm/C)
+     - No change of topology: R3a and R3c stay on V1, because a return to VDD would put the amplifier's
+       input 0.2 V under the supply and the supply's ripple on both collectors. The sizing carries the
+       injection as a term of equation (6).
+     - ``data/devices/npn13G2_bc.csv`` and ``data/devices/README.md`` (``make characterise``),
+       ``tests/test_characterise.py`` (sense of the injection, its VBE error by hand). Open:
+       ``todo:size:equations`` (the term of equation (6)), ``bandgap:spec:tc``.
+   * - R2-1
+     - The Tian probe at M0's gate leaves Cc on g0, so it reads (1 + A)(1 + L) - 1. With A = 2 a main
+       loop of 35 degrees reads about 85 to 105 degrees, and both loop_pm and lv_yield pass.
+     - serious
+     - M0's gate and Cc's g0 plate move to the probe node together. The cut at M0's gate alone stays
+       as a second figure that gates nothing.
+     - ``make study-loop-cut`` and ``tests/test_study_loop_cut.py`` (main loop 35.4 degrees, cut at the
+       amplifier's output 35.4, cut at M0's gate 84.7). Open: ``todo:review2:1-loop-probe``,
+       ``bandgap:spec:loop_pm``.
+   * - R2-2
+     - At -20 C and V1 = 0.5 V, IC2 is about 3 nA, 0.1 mV across R3c. A start-up that releases on V1
+       hands the core to an amplifier whose 5 mV offset in the bad sense turns M0 off.
+     - serious
+     - The start-up releases on Q2's branch signal, sized against the worst offset. A row of the
+       project's ramps each of the 40 mismatch samples to 1.14 V at -20 C, and every one must start.
+     - Open: ``todo:review2:2-startup-offset``, ``todo:cell:jia_startup``.
+   * - R2-3
+     - A start-up inverter that trips at VDD/2 releases at 1.2 V and 105 C (0.60 V against V1 of
+       0.645 V) but keeps injecting at 1.32 V (0.66 V). The loop hides the injection from VREF, line
+       and current.
+     - serious
+     - Rows of the project's for start-up and its switch-off at 1.14 and 1.32 V, the ramp ending at
+       that supply, with settling at 1.14 V timed from the ramp's end.
+     - Open: ``todo:review2:3-startup-vdd``.
+   * - L-1
+     - The npn13G2 units' own p+ rings merge into one grid that carries no contact, and only the guard
+       ring is contacted. The N+ collectors at the centre of the 12 x 14 grid lie about 39 um from a
+       contacted tie. The kit's LU.b passes because it counts uncontacted p+ as a tie.
+     - serious (a latch-up rule met only on paper)
+     - Contact the grid to VSS, and measure LU.b with a rule script of the project's that counts only
+       contacted ties.
+     - Open: ``todo:layout:qarray-substrate-ties``, ``todo:layout:kit-rules``.
+   * - L-2
+     - Q1's eight units form a 2 x 4 block at the centre. The centroids match, but Q1's second moments
+       are far smaller than Q2's, so a quadratic gradient (stress, a thermal bowl) reaches
+       VBE1 - VBE2 in full.
+     - moderate
+     - Disperse Q1 so that centroid and second moments both match, with a test that asserts them.
+     - Open: ``todo:layout:qarray-q1-dispersed``.
+   * - L-3
+     - With parasitics "rc", signoff's extraction of jia_qarray reports no wiring resistor, and Magic
+       warns of a missing terminal connection on the npn units. Q1's emitter return shares the VSS bus
+       with the guard ring and Q2, worth about 50 uV in VREF, never checked.
+     - moderate
+     - Find whether the layout or the tool causes it. If the tool, a ``tool:`` row and an own wire
+       check of the paths that matter. Q1's emitters get a return of their own.
+     - Open: ``todo:layout:qarray-wire-resistance``.
+   * - L-4
+     - R2's bars carry 12.8 vias a bar against 16.4 on R1. R2/R1 is off by 0.145 % of the 0.2 %
+       allowed with typical via resistance, and near 0.21 % at the largest.
+     - moderate
+     - Balance the two paths when the sizing redraws the array, and add the via corner to the
+       resistance check.
+     - ``make check-rarray`` (R2/R1 +0.145 % today). Open: ``todo:layout:rarray-via-balance``.
+   * - L-5
+     - A new user found the machine's prerequisites last in the README, no steps, corners or results,
+       nothing on opening a layout, and device plots of the typical corner only.
+     - minor
+     - The README as a user guide with prerequisites first and tables of steps and corners,
+       ``doc/arrays.md`` for the drawn cells, and device plots with every corner.
+     - Done: ``README.md``, ``doc/arrays.md``, ``data/devices/README.md``. CI runs the README's
+       commands on a clean clone with an empty HOME.
+   * - R3-1
+     - N = 13 or 14 was solved for one Q1 unit at 5 uA. With m1 = 8 units at 5 uA a branch (625 nA a Q1
+       unit, 45 nA a Q2 unit), zero-TC R2/R1 falls to 0.167 and VREF at 27 C to 179.2 mV, outside the
+       vref row, and R2/R1 x 1.2 lands at 201 mV, inside it.
+     - serious
+     - The sizing solves N, R2/R1 and m1 together at the unit currents they imply, and a test
+       recomputes VREF_typ at the chosen m1. The interim 8 + 112 units are not a design.
+     - Open: ``todo:size:equations``.
+   * - R3-2
+     - The tables give gm VT / IC of 0.985 at -20 C and 0.964 at 105 C, so the tabulated VBE1 - VBE2
+       rises about 7.5 % faster than (k/q) ln(N). R2/R1 solved with VT ln(N) comes out about 7 % low,
+       a box TC near 100 ppm/C, and a 25 % check of the PTAT term does not see it.
+     - serious
+     - Solve on the tabulated VBE1 - VBE2 and report equation (3) as published beside it. Synthetic
+       data of ideality 1.03 must move R2/R1 by about 7 %, and the slope check is bounded in ppm/C too.
+     - Open: ``todo:size:equations``, ``todo:report:prediction``.
+   * - R3-3
+     - C2 = V1 - IC2 R3c is about VBE2 once running, so a C2 trip must sit below 0.43 V to release at
+       105 C. At -20 C that trip is reached at V1 = 0.43 V with IC2 near 0.2 nA, 0.008 mV against 5 mV
+       of offset. Forty samples cover only about 2.1 sigma of offset in the bad sense.
+     - serious
+     - Release on VREF, or on a mirror of IC2 compared with a current, with IC2 R3 at least ten times a
+       4-sigma offset of the input pair taken from its mismatch coefficient.
+     - Open: ``todo:cell:jia_startup``, ``todo:review2:2-startup-offset``.
+   * - R3-4
+     - At the sized point R1 and R2 carry 47 % of the noise power, R4 32 %, the amplifier 7 %, each
+       collector shot noise about 5.5 %. Dropping the port's own terms moves the total by 3.5 % and
+       dropping Q1's shot noise by 2.8 %, both inside a 10 % check of the total.
+     - moderate
+     - Compare each device's share with ngspice's per-device noise summary. Every group above 5 % of
+       the power must match within 10 %.
+     - Open: ``todo:size:noise``, ``todo:report:prediction``.
+   * - R3-5
+     - The npn tables span 20 nA to 5 uA a unit, while the (19) study needs Q2 units down to 2.6 nA and
+       Q1 units up to 6.25 uA. A lookup that clamps reads VBE at 2.6 nA as VBE at 20 nA, 53 mV off in
+       VBE1 - VBE2 at 27 C.
+     - moderate
+     - Characterise from 1 nA to 10 uA a unit, with the base current at VBC = +0.2 V, and make every
+       lookup raise outside its table.
+     - Open: ``todo:char:npn-range``.
+
+The review of the changed plan also noted that the amplifier's input common mode is about 0.44 V at
+105 C, not 0.55 V, so an NMOS input pair keeps about 0.15 V for its tail at slow_highbeta and must run
+in weak inversion. The amplifier's sizing takes this up (``todo:cell:jia_amp``).

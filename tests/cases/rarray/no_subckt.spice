@@ -1,0 +1,2 @@
+* no subcircuit here
+R1 a b 1k

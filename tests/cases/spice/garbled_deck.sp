@@ -1,0 +1,7 @@
+garbled
+R1 a
+.control
+op
+print v(a)
+.endc
+.end
