@@ -1,5 +1,4 @@
-# jiasize: the flow. `make` runs it as far as it is built; `make test` runs the tests.
-# Each target is a step of architecture section 1; the venv is made on first use.
+# jiasize flow
 
 SHELL       := /bin/bash
 PYTHON_BASE ?= python3.11
@@ -7,6 +6,8 @@ VENV        := .venv
 PY          := $(VENV)/bin/python
 PARAMS      ?= data/bandgap.params.json
 KLAYOUT     ?= klayout
+# ngspice runs at once for characterise (empty: one per core)
+JOBS        ?=
 # The machine's default PDK names another kit; every kit tool here runs on ihp-sg13g2.
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -22,9 +23,9 @@ $(PY): pyproject.toml
 
 setup: $(PY)
 
-# Device characterisation (requirement 1): data/devices/*.csv, README.md and plots, committed.
+# Characterise the devices into data/devices
 characterise: $(PY)
-	$(PY) -m jiasize.characterise --out data/devices --params $(PARAMS)
+	$(PY) -m jiasize.characterise --out data/devices --params $(PARAMS) $(if $(JOBS),--jobs $(JOBS))
 
 # The committed schematics: cells/*.spice, from the params file.
 netlist: $(PY)
@@ -33,7 +34,7 @@ netlist: $(PY)
 # A fresh generation beside the committed one, for signoff's [[rebuilt]]: schematics and device tables.
 rebuilt: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
-	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS)
+	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS) $(if $(JOBS),--jobs $(JOBS))
 
 # Always redrawn (seconds): a fault patch changes a script, and signoff's copy must not reuse a GDS.
 # Each KLayout run gets a TMPDIR of its own: the kit's PCell library writes a fixed file name in the
@@ -67,7 +68,7 @@ signoff: layout rebuilt
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-# Second review, case R2-1: where the Tian probe cuts a loop with a Miller cap (behavioural study).
+# Find where the Tian probe cuts a loop with a Miller cap (behavioural study)
 study-loop-cut:
 	@mkdir -p build/runs/study/loop_cut
 	cp benches/studies/loop_cut.sp build/runs/study/loop_cut/

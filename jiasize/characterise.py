@@ -1,18 +1,4 @@
-"""Device characterisation by ngspice sweeps (requirement 1): data/devices/*.csv and their report.
-
-    python -m jiasize.characterise [--out data/devices] [--runs build/runs/characterise]
-
-What every sizing equation takes from the kit (architecture sections 4.2 and 4.3):
-  npn13G2_vbe.csv        one Nx = 1 unit, VBC = 0: VBE, IB, beta, gm against IC and T, per hbt corner
-  npn13G2_bc.csv         the base-collector injection at VBC = +0.2 V as a share of IC (DR-11)
-  npn13G2_mismatch.csv   VBE of one unit and of 8 separate units in parallel, 40 fixed seeds (DR-1)
-  mos_gmid.csv           sg13_lv_nmos / sg13_lv_pmos: ID/W, gm/ID, gm/gds against VGS, per L, corner, T
-  rppd_unit.csv          the array's unit bar per res corner and temperature, with the hand value
-  rppd_mismatch.csv      the unit bar over 40 fixed seeds
-  cap_cmim.csv           a 10 x 10 um cap_cmim per cap corner, with 1.5 fF/um2 x area
-Corners are the specification's (signoff/bandgap.limits.toml, through jiasize.kit). Every deck runs
-in its own folder under build/runs/characterise/, one ngspice thread each, at most nproc at once.
-"""
+"""Device characterisation by ngspice sweeps"""
 import argparse
 import csv
 import io
@@ -20,49 +6,48 @@ import math
 import sys
 from pathlib import Path
 
-from jiasize.kit import KitError, kit_version, model_param, sections
+from jiasize.kit import LIMITS_PATH, KitError, corners, kit_version, model_param, sections, spec_limit
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, read_table, run_many
 
 COMMAND = "python -m jiasize.characterise"
 
-# Fixed seeds for every mismatch sample (one run each); never drawn from a clock or a counter.
+# Fixed mismatch seeds, one run each
 SEEDS = (1009, 1013, 1019, 1021, 1031, 1033, 1039, 1049, 1051, 1061,
          1063, 1069, 1087, 1091, 1093, 1097, 1103, 1109, 1117, 1123,
          1129, 1151, 1153, 1163, 1171, 1181, 1187, 1193, 1201, 1213,
          1217, 1223, 1229, 1231, 1237, 1249, 1259, 1277, 1279, 1283)
 
-# ---- sweep points (counts, not seconds) ----
-# -20 to 105 C in 5 C steps, and 27 C, the kit's nominal and the specification's reference.
+# Sweep points
 NPN_TEMPS_C = tuple(sorted(set(range(-20, 106, 5)) | {27}))
-# Collector currents per unit (uA): the issue's six, and 0.045 uA, Q2's unit density in the core
-# (architecture section 2.3: 40 to 50 nA a unit).
+
+# Collector currents per unit (uA). 0.045 uA is the current of one Q2 unit in the core, where beta
+# and the base-collector injection are read.
 NPN_IC_UA = (0.02, 0.045, 0.05, 0.2, 0.6, 2.0, 5.0)
-# The VBE sweep: from 0.25 V to a top that falls with temperature, about 50 mV above VBE at the
-# largest IC, in 1 mV steps. With 2 mV steps the hbt_bcs sweep at 90 C failed to converge at
-# VBE = 0.49 V (ngspice: "The temperature limiting function received NaN", the model's self-heating
-# node); 1 mV steps, a later start or selft = 0 each passed that point.
+
+# Keep the VBE sweep in 1 mV steps. With 2 mV steps the hbt_bcs sweep at 90 C failed to converge at
+# VBE = 0.49 V ("The temperature limiting function received NaN", the model's self-heating node).
+# The top falls with temperature and stays about 50 mV above VBE at the largest IC.
 NPN_VBE_LO_V, NPN_VBE_STEP_V = 0.25, 0.001
 NPN_VBE_HI_V = lambda temp_c: round(0.85 - 0.0012 * (temp_c + 20), 3)  # noqa: E731
 VBC_FWD_V = 0.2
 BC_TEMPS_C = (-20, 27, 105)
 MM_TEMPS_C = (27, 105)
-MM_IC_UA = 1.0                           # per unit; the area spread sets sigma(VBE) at any current
+MM_IC_UA = 1.0                           # per unit, the area spread sets sigma(VBE) at any current
 MM_PARALLEL = 8
 MOS_L_UM = (0.13, 0.5, 1.0, 2.0, 5.0)
 MOS_W_UM = 1.0
 MOS_VDS_V = 0.3
 MOS_DVDS_V = 0.005                       # step for gds
-MOS_VGS_V = (0.0, 1.2, 0.01)             # fine sweep, for the derivatives
-MOS_REPORT_STEP_V = 0.05                 # the table's VGS points
-MOS_TEMP_L_UM = (1.0, 5.0)               # lengths also swept at -20 and 105 C
+MOS_VGS_V = (0.0, 1.2, 0.01)             # fine, for the derivatives
+MOS_REPORT_STEP_V = 0.05
+MOS_TEMP_L_UM = (1.0, 5.0)               # also swept at -20 and 105 C
 MOS_TEMPS_C = (-20, 105)
 RES_TEMPS_C = (-20, 27, 105)
 RES_DRIVE_V = 0.1
 CAP_W_UM = CAP_L_UM = 10.0
 CAP_FREQ_HZ = 1e6
-CAP_DENSITY_FF_UM2 = 1.5                 # the kit's cap_carea, the hand value's density
-
+CAP_DENSITY_FF_UM2 = 1.5                 # the kit's cap_carea
 
 K_OVER_Q_V_PER_K = 8.617333e-5
 
@@ -76,12 +61,7 @@ class CharError(RuntimeError):
     """A characterisation that cannot be trusted: a run that failed or a table out of range."""
 
 
-def frange(start, stop, step):
-    n = int(round((stop - start) / step))
-    return [round(start + k * step, 10) for k in range(n + 1)]
-
-
-# ---- npn13G2: VBE, beta, gm, base-collector injection ----
+# npn13G2 sweeps
 
 def npn_deck(hbt):
     """Two units at each VBE: Q0 with VBC = 0 (collector on base), Q2 with VBC = +0.2 V."""
@@ -146,7 +126,7 @@ def npn_rows(hbt, folder):
     return vbe_rows, bc_rows
 
 
-# ---- npn13G2 mismatch ----
+# npn13G2 mismatch
 
 def mismatch_deck(hbt):
     units = "\n".join(f"XQ8_{k} b8 b8 0 0 npn13G2 Nx=1" for k in range(MM_PARALLEL))
@@ -190,7 +170,7 @@ def mismatch_rows(samples):
     return rows
 
 
-# ---- sg13_lv MOS: gm/ID ----
+# sg13_lv MOS gm/ID
 
 def mos_deck(kind, mos, temp_c, lengths):
     """One W = 1 um device per L at VDS and one at VDS + dVDS (for gds); the gate swept."""
@@ -203,7 +183,7 @@ def mos_deck(kind, mos, temp_c, lengths):
         lines += ["VG g 0 dc 0", "VDA da 0 dc {vds}", "VDB db 0 dc {vds+dvds}"]
         pins = lambda d: f"{d} g 0 0"  # noqa: E731
     else:
-        # Source and bulk at 1.2 V; VG holds VSG, the drains sit VDS below the source.
+        # Hold source and bulk at 1.2 V, so VG sets VSG and the drains sit VDS below the source
         lines += ["VS s 0 dc 1.2", "VG s g dc 0", "VDA s da dc {vds}", "VDB s db dc {vds+dvds}"]
         pins = lambda d: f"{d} g s s"  # noqa: E731
     vecs = []
@@ -226,7 +206,7 @@ def mos_rows(kind, mos, temp_c, lengths, folder):
     every = int(round(MOS_REPORT_STEP_V / step))
     rows = []
     for k, l in enumerate(lengths):
-        # NMOS drain current flows into the drain (positive through VSak from da); PMOS out of it.
+        # Take magnitudes because PMOS drain current flows out of the drain
         ida = [abs(v) for v in t[f"i(vsa{k})"]]
         idb = [abs(v) for v in t[f"i(vsb{k})"]]
         for j in range(every, len(vgs) - 1, every):
@@ -241,7 +221,7 @@ def mos_rows(kind, mos, temp_c, lengths, folder):
     return rows
 
 
-# ---- rppd and cap_cmim ----
+# rppd and cap_cmim
 
 def tname(temp_c):
     """A temperature in a vector name: m20 for -20 C."""
@@ -297,10 +277,10 @@ print c_ff
 """
 
 
-# ---- the whole characterisation ----
+# Whole characterisation
 
-def characterise(params, runs):
-    """All runs, in parallel; returns {table name: rows}."""
+def characterise(params, runs, workers=None):
+    """All runs, at most `workers` at once (default nproc), as {table name: rows}."""
     runs = Path(runs)
     w_um, l_um = params["rppd_unit_w_um"], params["rppd_unit_l_um"]
     hbts, moss, ress, caps = sections("hbt"), sections("mos"), sections("res"), sections("cap")
@@ -327,7 +307,7 @@ def characterise(params, runs):
     for cap in caps:
         add("cap", cap, cap_deck(cap), runs / "cap" / cap, ("c_ff",))
 
-    results = run_many(jobs)
+    results = run_many(jobs, workers)
     tables = {"npn13G2_vbe": [], "npn13G2_bc": [], "npn13G2_mismatch": [], "mos_gmid": [],
               "rppd_unit": [], "rppd_mismatch": [], "cap_cmim": []}
     npn_mm, rppd_mm = {}, []
@@ -367,8 +347,8 @@ def fmt(value):
 
 
 def write_tables(tables, out, version):
-    """Each table as CSV, headed with the command and the kit; all texts are built before any file
-    is written, and each file is replaced whole."""
+    """Each table as CSV headed with the command and the kit. Every text is built before any file is
+    written, and each file is replaced whole."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     texts = {}
@@ -417,10 +397,18 @@ def read_csv(path):
     return rows
 
 
-# ---- the report: data/devices/README.md and its two plots ----
+# Report: README.md and plots
 
-DR11_LIMIT_PCT = 0.2        # architecture section 2.4: above this at 105 C, R3a and R3c go to VDD
 Q2_DENSITY_UA = 0.045
+PLOT_IC_UA = (0.045, 0.6, 5.0)
+PLOT_L_UM = (0.13, 1.0, 5.0)
+PLOT_CORNER_L_UM = 1.0
+PLOT_DPI = 100
+LINE_STYLES = ("-", "--", ":", "-.")
+NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten",
+                "eleven", "twelve")
+PAPER = '"A Sub-1 V Low-Noise Bandgap Voltage Reference"'
+SAMPLING_SE = 3.0                        # standard errors within which a difference may be sampling
 
 
 def _rows(rows, **match):
@@ -435,13 +423,15 @@ def _one(rows, **match):
 
 
 def dvbe_dt_mv_per_k(vbe_rows, corner, ic_ua, temp_c=27):
-    """dVBE/dT at temp_c from the neighbouring 5 C points (a central difference)."""
+    """dVBE/dT at temp_c from the neighbouring points (a central difference)."""
     temps = sorted({r["temp_c"] for r in _rows(vbe_rows, corner=corner, ic_ua=ic_ua)})
-    below = max(t for t in temps if t < temp_c)
-    above = min(t for t in temps if t > temp_c)
-    v1 = _one(vbe_rows, corner=corner, ic_ua=ic_ua, temp_c=below)["vbe_v"]
-    v2 = _one(vbe_rows, corner=corner, ic_ua=ic_ua, temp_c=above)["vbe_v"]
-    return (v2 - v1) / (above - below) * 1e3
+    below = [t for t in temps if t < temp_c]
+    above = [t for t in temps if t > temp_c]
+    if not below or not above:
+        raise CharError(f"dVBE/dT of {corner} at {ic_ua:g} uA needs points on both sides of {temp_c:g} C")
+    v1 = _one(vbe_rows, corner=corner, ic_ua=ic_ua, temp_c=max(below))["vbe_v"]
+    v2 = _one(vbe_rows, corner=corner, ic_ua=ic_ua, temp_c=min(above))["vbe_v"]
+    return (v2 - v1) / (min(above) - max(below)) * 1e3
 
 
 def worst(rows, key, pick):
@@ -464,106 +454,284 @@ def gmid_at(rows, target):
     return None
 
 
+def injection_figures(bc_rows, vref_min_mv, ic_ua=Q2_DENSITY_UA):
+    """The worst corner's base-collector injection at ic_ua and the hottest temperature, the
+    VBE1 - VBE2 error it causes, and that error as box TC over the table's temperature span at
+    vref_min_mv."""
+    temps = sorted({r["temp_c"] for r in bc_rows})
+    if len(temps) < 2:
+        raise CharError(f"the injection table needs two temperatures or more, has {len(temps)}")
+    hot_c, span_k = temps[-1], temps[-1] - temps[0]
+    top = worst(_rows(bc_rows, ic_ua=ic_ua, temp_c=hot_c), "injection_pct", max)
+    share = top["injection_pct"] / 100
+    if not 0 <= share < 1:
+        raise CharError(f"injection of {top['injection_pct']!r} % ({top['corner']}) is not a share of IC")
+    if not vref_min_mv > 0:
+        raise CharError(f"VREF's lower edge {vref_min_mv!r} mV is not positive")
+    dvbe_mv = vt_v(hot_c) * math.log(1 / (1 - share)) * 1e3
+    return {"corner": top["corner"], "temp_c": hot_c, "span_k": span_k, "injection_pct": top["injection_pct"],
+            "dvbe_mv": dvbe_mv, "tc_ppm_per_c": dvbe_mv / (vref_min_mv * span_k) * 1e6}
+
+
+def mismatch_figures(mm_rows, temp_c):
+    """sigma(VBE) of MM_PARALLEL units over that of one unit, against 1/sqrt(MM_PARALLEL), with the
+    sampling error of the ratio."""
+    one = _one(mm_rows, temp_c=temp_c, units=1)
+    many = _one(mm_rows, temp_c=temp_c, units=MM_PARALLEL)
+    samples = int(min(one["samples"], many["samples"]))
+    if samples < 2 or not one["sigma_over_vt"] > 0:
+        raise CharError(f"mismatch at {temp_c:g} C: {samples} samples, one-unit sigma {one['sigma_over_vt']!r}")
+
+    # Take the standard error of a sigma from n samples as 1 / sqrt(2 (n - 1)), and the ratio's as
+    # sqrt(2) times that, because the two sigmas come from separate instances.
+    ratio = many["sigma_over_vt"] / one["sigma_over_vt"]
+    expected = 1 / math.sqrt(MM_PARALLEL)
+    sigma_se = 1 / math.sqrt(2 * (samples - 1))
+    ratio_se = math.sqrt(2) * sigma_se
+    return {"ratio": ratio, "expected": expected, "samples": samples, "sigma_se_pct": sigma_se * 100,
+            "ratio_se_pct": ratio_se * 100, "excess_se": (ratio / expected - 1) / ratio_se,
+            "understate_pct": (1 - expected / ratio) * 100}
+
+
+def injection_text(bc_rows, vref_min_mv, corner_count):
+    """The paragraphs on the worst injection and on why R3a and R3c stay on V1."""
+    figures = injection_figures(bc_rows, vref_min_mv)
+    share = figures["injection_pct"] / 100
+    return [f"At one Q2 unit's current ({Q2_DENSITY_UA:g} uA) and {figures['temp_c']:g} C the injection is largest at "
+            f"{figures['corner']}, {figures['injection_pct']:.3f} % of IC. "
+            f"It shifts VBE1 - VBE2 by VT ln(1/(1 - {share:.4g})) = {figures['dvbe_mv']:.4f} mV at {figures['temp_c']:g} C. "
+            f"If all of that error showed in VREF's excursion over the {figures['span_k']:g} K range, it would add "
+            f"{figures['dvbe_mv']:.4f} mV / ({vref_min_mv:g} mV x {figures['span_k']:g} K) = {figures['tc_ppm_per_c']:.2f} ppm/C "
+            f"of box TC at {vref_min_mv:g} mV, the lower edge of the vref row in signoff/bandgap.limits.toml.", "",
+            f"R3a and R3c stay on V1, because returning them to VDD would put the amplifier's input "
+            f"{VBC_FWD_V} V under the supply and the supply's ripple on both collectors. "
+            f"The sizing carries the injection as a term of equation (6) of {PAPER} (section II.B), and the tc "
+            f"row judges it at all {in_words(corner_count)} corners.", ""]
+
+
+def mismatch_text(mm_rows):
+    """The paragraph on sigma(VBE) of MM_PARALLEL units against one unit's over sqrt(MM_PARALLEL)."""
+    temps = sorted({r["temp_c"] for r in mm_rows})
+    if not temps:
+        raise CharError("the mismatch table has no rows")
+    spread = mismatch_figures(mm_rows, temps[0])
+    others = [f"{mismatch_figures(mm_rows, temp)['ratio']:.3f} at {temp:g} C" for temp in temps[1:]]
+    excess = spread["excess_se"]
+    understate = spread["understate_pct"]
+    return (f"At {temps[0]:g} C the sigma of {MM_PARALLEL} units is {spread['ratio']:.3f} times that of one unit"
+            + (f" ({', '.join(others)})" if others else "")
+            + f", against 1/sqrt({MM_PARALLEL}) = {spread['expected']:.3f} for independent units. "
+            f"With {spread['samples']} samples each sigma has a standard error of about "
+            f"{spread['sigma_se_pct']:.0f} %, so the ratio has one of about {spread['ratio_se_pct']:.0f} %. "
+            f"The ratio lies {abs(excess):.1f} standard errors {'above' if excess > 0 else 'below'} "
+            f"1/sqrt({MM_PARALLEL}), so "
+            + ("the difference may be sampling. " if abs(excess) < SAMPLING_SE
+               else "sampling alone is unlikely to explain the difference. ")
+            + "When you size the core, take sigma(VBE) as measured at the sizing's own unit counts (m1 units "
+            "for Q1, N x m1 for Q2), not one unit's sigma divided by sqrt(m). "
+            f"On these samples that division would {'understate' if understate > 0 else 'overstate'} "
+            f"the sigma of {MM_PARALLEL} units by {abs(understate):.0f} %.")
+
+
+def in_words(count):
+    return NUMBER_WORDS[count] if 0 <= count < len(NUMBER_WORDS) else str(count)
+
+
 def _table(head, rows):
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     out += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
     return "\n".join(out)
 
 
+def _ordered(names, first="tt"):
+    """Corner names with the typical one (first) first, then by name."""
+    return sorted(set(names), key=lambda c: (first not in c, c))
+
+
+def _from_peak(rows):
+    """Rows of one curve from the largest gm/ID up in VGS, with a finite, positive gm/gds.
+
+    Below the peak, leakage lowers gm/ID again and the gm/gds curve would fold back on itself."""
+    rows = sorted(rows, key=lambda r: r["vgs_v"])
+    if not rows:
+        return []
+    peak = rows.index(max(rows, key=lambda r: r["gm_over_id"]))
+    return [r for r in rows[peak:] if math.isfinite(r["gm_over_gds"]) and r["gm_over_gds"] > 0]
+
+
+def _save(fig, path):
+    from PIL import Image
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=PLOT_DPI, metadata={"Software": None})
+
+    # Reduce to a 64-colour palette, which keeps each plot near a quarter of its RGBA size
+    buf.seek(0)
+    with Image.open(buf) as image:
+        image.convert("RGB").quantize(colors=64).save(path, format="PNG", optimize=True)
+
+
 def write_plots(out, vbe_rows, mos_rows):
+    """npn13G2_vbe.png, mos_gmid.png and mos_gmgds.png, drawn from the tables as written."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
+    out = Path(out)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     paths = []
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for ic in NPN_IC_UA:
-        rows = sorted(_rows(vbe_rows, corner="hbt_typ", ic_ua=ic), key=lambda r: r["temp_c"])
-        ax.plot([r["temp_c"] for r in rows], [r["vbe_v"] for r in rows], label=f"{ic:g} uA")
-    ax.set_xlabel("T (C)")
-    ax.set_ylabel("VBE (V)")
-    ax.set_title("npn13G2, Nx = 1, VBC = 0, hbt_typ", fontsize=9)
-    ax.legend(fontsize=6)
-    ax.grid(True, lw=0.3)
-    fig.tight_layout()
-    paths.append(Path(out) / "npn13G2_vbe.png")
-    fig.savefig(paths[-1], metadata={"Software": None})
-    plt.close(fig)
-    fig, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
-    for ax, kind in zip(axes, ("nmos", "pmos")):
-        for l_um in MOS_L_UM:
-            rows = sorted(_rows(mos_rows, device=f"sg13_lv_{kind}", corner="mos_tt", temp_c=27, l_um=l_um),
-                          key=lambda r: r["vgs_v"])
-            ax.semilogx([r["id_per_w_ua_um"] for r in rows], [r["gm_over_id"] for r in rows], label=f"L {l_um:g} um")
-        ax.set_xlabel("ID/W (uA/um)")
-        ax.set_title(f"sg13_lv_{kind}, |VDS| 0.3 V, mos_tt, 27 C", fontsize=9)
+
+    # Draw VBE and beta against T, a colour per current and a style per hbt corner
+    hbts = _ordered((r["corner"] for r in vbe_rows), "typ")
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.1))
+    for ax, key, label in zip(axes, ("vbe_v", "beta"), ("VBE (V)", "beta")):
+        for colour, ic in zip(colours, PLOT_IC_UA):
+            for style, hbt in zip(LINE_STYLES, hbts):
+                rows = sorted(_rows(vbe_rows, corner=hbt, ic_ua=ic), key=lambda r: r["temp_c"])
+                ax.plot([r["temp_c"] for r in rows], [r[key] for r in rows], color=colour, ls=style, lw=1)
+        ax.set_xlabel("T (C)")
+        ax.set_ylabel(label)
         ax.grid(True, lw=0.3)
-    axes[0].set_ylabel("gm/ID (1/V)")
-    axes[0].legend(fontsize=6)
-    fig.tight_layout()
-    paths.append(Path(out) / "mos_gmid.png")
-    fig.savefig(paths[-1], metadata={"Software": None})
+    axes[0].legend([Line2D([], [], color=c) for c in colours[:len(PLOT_IC_UA)]],
+                   [f"{ic:g} uA" for ic in PLOT_IC_UA], fontsize=6, loc="lower left")
+    axes[1].legend([Line2D([], [], color="k", ls=s) for s in LINE_STYLES[:len(hbts)]], hbts, fontsize=6,
+                   loc="upper right")
+    fig.suptitle("npn13G2, Nx = 1, VBC = 0", fontsize=9)
+    paths.append(out / "npn13G2_vbe.png")
+    _save(fig, paths[-1])
+    plt.close(fig)
+
+    # Draw gm/ID against ID/W (L and T) and against VGS (process corners)
+    temps = sorted({r["temp_c"] for r in mos_rows}, key=lambda t: (t != 27, t))
+    moss = _ordered((r["corner"] for r in mos_rows), "tt")
+    fig, axes = plt.subplots(2, 2, figsize=(7, 5.4), sharey=True)
+    for column, kind in enumerate(("nmos", "pmos")):
+        device = f"sg13_lv_{kind}"
+        ax = axes[0][column]
+        for colour, l_um in zip(colours, PLOT_L_UM):
+            for style, temp in zip(LINE_STYLES, temps):
+                rows = sorted(_rows(mos_rows, device=device, corner=moss[0], temp_c=temp, l_um=l_um),
+                              key=lambda r: r["vgs_v"])
+                ax.semilogx([r["id_per_w_ua_um"] for r in rows], [r["gm_over_id"] for r in rows],
+                            color=colour, ls=style, lw=1)
+        ax.set_xlabel("ID/W (uA/um)")
+        ax.set_title(f"{device}, {moss[0]}", fontsize=9)
+        ax = axes[1][column]
+        for colour, mos in zip(colours, moss):
+            rows = sorted(_rows(mos_rows, device=device, corner=mos, temp_c=27, l_um=PLOT_CORNER_L_UM),
+                          key=lambda r: r["vgs_v"])
+            ax.plot([r["vgs_v"] for r in rows], [r["gm_over_id"] for r in rows], color=colour, lw=1, label=mos)
+        ax.set_xlabel("VSG (V)" if kind == "pmos" else "VGS (V)")
+        ax.set_title(f"{device}, L {PLOT_CORNER_L_UM:g} um, 27 C", fontsize=9)
+        for ax in axes[:, column]:
+            ax.grid(True, lw=0.3)
+    for ax in axes[:, 0]:
+        ax.set_ylabel("gm/ID (1/V)")
+    axes[0][0].legend([Line2D([], [], color=c) for c in colours[:len(PLOT_L_UM)]]
+                      + [Line2D([], [], color="k", ls=s) for s in LINE_STYLES[:len(temps)]],
+                      [f"L {l_um:g} um" for l_um in PLOT_L_UM] + [f"{t:g} C" for t in temps], fontsize=6,
+                      loc="lower left")
+    axes[1][0].legend(fontsize=6, loc="upper right")
+    fig.suptitle(f"|VDS| {MOS_VDS_V} V, W {MOS_W_UM:g} um", fontsize=9)
+    paths.append(out / "mos_gmid.png")
+    _save(fig, paths[-1])
+    plt.close(fig)
+
+    # Draw gm/gds against gm/ID, a colour per L and a style per temperature
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.1), sharey=True)
+    for ax, kind in zip(axes, ("nmos", "pmos")):
+        device = f"sg13_lv_{kind}"
+        for colour, l_um in zip(colours, PLOT_L_UM):
+            for style, temp in zip(LINE_STYLES, temps):
+                rows = _from_peak(_rows(mos_rows, device=device, corner=moss[0], temp_c=temp, l_um=l_um))
+                ax.semilogy([r["gm_over_id"] for r in rows], [r["gm_over_gds"] for r in rows],
+                            color=colour, ls=style, lw=1)
+        ax.set_xlabel("gm/ID (1/V)")
+        ax.set_title(f"{device}, {moss[0]}", fontsize=9)
+        ax.grid(True, which="both", lw=0.3)
+    axes[0].set_ylabel("gm/gds")
+    axes[0].legend([Line2D([], [], color=c) for c in colours[:len(PLOT_L_UM)]]
+                   + [Line2D([], [], color="k", ls=s) for s in LINE_STYLES[:len(temps)]],
+                   [f"L {l_um:g} um" for l_um in PLOT_L_UM] + [f"{t:g} C" for t in temps], fontsize=6,
+                   loc="upper left")
+    fig.suptitle(f"|VDS| {MOS_VDS_V} V, W {MOS_W_UM:g} um", fontsize=9)
+    paths.append(out / "mos_gmgds.png")
+    _save(fig, paths[-1])
     plt.close(fig)
     return paths
 
 
-def write_report(out, version):
-    """data/devices/README.md from the tables as written, and two small plots."""
+def write_report(out, version, limits=LIMITS_PATH):
+    """README.md from the tables as written in out, and the plots."""
     out = Path(out)
     t = {name: read_csv(out / f"{name}.csv") for name in
          ("npn13G2_vbe", "npn13G2_bc", "npn13G2_mismatch", "mos_gmid", "rppd_unit", "rppd_mismatch", "cap_cmim")}
     vbe, bc, mm, mos = t["npn13G2_vbe"], t["npn13G2_bc"], t["npn13G2_mismatch"], t["mos_gmid"]
-    corners_hbt = sorted({r["corner"] for r in vbe}, key=lambda c: ("typ" not in c, c))
+    hbts = _ordered((r["corner"] for r in vbe), "typ")
+    typ = hbts[0]
+    vref_min_mv = spec_limit("vref", "min", limits, unit="mV")
+    corner_count = len(corners(limits))
+    make = f"`make characterise` (`{COMMAND}`)"
+
+    # Write the heading and the npn13G2 unit tables
     lines = ["# Device characterisation", "",
-             f"Generated by `{COMMAND}` with ngspice on {version}; do not edit. The tables beside this "
-             "file (`*.csv`) hold every point; this page shows a few of them. Corners are the "
-             "specification's (signoff/bandgap.limits.toml).", ""]
+             f"This page and the tables beside it (`*.csv`) are generated by {make} with ngspice on {version}. "
+             "To change them, change the generator and run `make characterise` again rather than editing "
+             "the files. The corners are those of signoff/bandgap.limits.toml. The tables hold every swept "
+             "point, and this page shows the ones you need for the sizing.", ""]
     ea = model_param("sg13g2_hbt_mod.lib", "ea", subckt="npn13G2")
     xis = model_param("sg13g2_hbt_mod.lib", "xis", subckt="npn13G2")
     lines += ["## npn13G2, one unit (Nx = 1), VBC = 0", "",
-              "VBE and beta at -20, 27 and 105 C, hbt_typ; gm against IC/VT at 27 C; dVBE/dT at 27 C "
-              f"against the hand value (VBE - EG - XIS VT) / T with the model's EG = {ea:g} V, XIS = {xis:g}.", ""]
+              f"The first table gives VBE and beta at -20, 27 and 105 C for {typ}, gm against IC/VT at 27 C, and "
+              "dVBE/dT at 27 C against the hand value (VBE - EG - XIS VT) / T with the model's "
+              f"EG = {ea:g} V and XIS = {xis:g}.", ""]
     body = []
     for ic in NPN_IC_UA:
-        r = {tc: _one(vbe, corner="hbt_typ", ic_ua=ic, temp_c=tc) for tc in (-20, 27, 105)}
-        vt = vt_v(27)
-        hand = (r[27]["vbe_v"] - ea - xis * vt) / 300.15 * 1e3
+        r = {tc: _one(vbe, corner=typ, ic_ua=ic, temp_c=tc) for tc in (-20, 27, 105)}
+        hand = (r[27]["vbe_v"] - ea - xis * vt_v(27)) / (27 + 273.15) * 1e3
         body.append([f"{ic:g}", f"{r[-20]['vbe_v']:.4f}", f"{r[27]['vbe_v']:.4f}", f"{r[105]['vbe_v']:.4f}",
                      f"{r[-20]['beta']:.0f}", f"{r[27]['beta']:.0f}", f"{r[105]['beta']:.0f}",
-                     f"{r[27]['gm_vt_over_ic']:.3f}", f"{dvbe_dt_mv_per_k(vbe, 'hbt_typ', ic):.3f}", f"{hand:.3f}"])
+                     f"{r[27]['gm_vt_over_ic']:.3f}", f"{dvbe_dt_mv_per_k(vbe, typ, ic):.3f}", f"{hand:.3f}"])
     lines += [_table(["IC (uA)", "VBE -20 C", "VBE 27 C", "VBE 105 C", "beta -20", "beta 27", "beta 105",
                       "gm VT/IC 27 C", "dVBE/dT (mV/K)", "hand (mV/K)"], body), ""]
     body = []
-    for c in corners_hbt:
+    for c in hbts:
         at = _one(vbe, corner=c, ic_ua=Q2_DENSITY_UA, temp_c=105)
         body.append([c, f"{_one(vbe, corner=c, ic_ua=0.2, temp_c=27)['vbe_v']:.4f}",
                      f"{at['vbe_v']:.4f}", f"{at['beta']:.0f}"])
-    lines += [f"Per corner: VBE at 0.2 uA and 27 C; VBE and beta at {Q2_DENSITY_UA:g} uA (Q2's unit density) and 105 C.", "",
+    lines += [f"For each hbt corner, the second table gives VBE at 0.2 uA and 27 C, and VBE and beta at "
+              f"{Q2_DENSITY_UA:g} uA (one Q2 unit in the core) and 105 C.", "",
               _table(["corner", "VBE 0.2 uA 27 C", f"VBE {Q2_DENSITY_UA:g} uA 105 C", f"beta {Q2_DENSITY_UA:g} uA 105 C"],
                      body), ""]
-    low_beta = worst([r for r in vbe if r["ic_ua"] == Q2_DENSITY_UA], "beta", min)
-    lines += [f"Least beta at {Q2_DENSITY_UA:g} uA over corners and temperatures: {low_beta['beta']:.0f} "
+    low_beta = worst(_rows(vbe, ic_ua=Q2_DENSITY_UA), "beta", min)
+    lines += [f"The least beta at {Q2_DENSITY_UA:g} uA over corners and temperatures is {low_beta['beta']:.0f} "
               f"({low_beta['corner']}, {low_beta['temp_c']:g} C).", ""]
-    lines += ["## Base-collector injection (DR-11)", "",
-              f"Collector current lost at VBC = +{VBC_FWD_V} V against VBC = 0 at the same VBE, as a share of IC.", ""]
-    body = []
-    for c in corners_hbt:
-        body.append([c] + [f"{_one(bc, corner=c, ic_ua=ic, temp_c=105)['injection_pct']:.3f}" for ic in NPN_IC_UA])
-    lines += ["At 105 C (%):", "", _table(["corner"] + [f"{ic:g} uA" for ic in NPN_IC_UA], body), ""]
-    at_q2 = [r for r in bc if r["ic_ua"] == Q2_DENSITY_UA and r["temp_c"] == 105]
-    top = worst(at_q2, "injection_pct", max)
-    verdict = "exceeds" if top["injection_pct"] > DR11_LIMIT_PCT else "stays within"
-    lines += [f"At Q2's density ({Q2_DENSITY_UA:g} uA) and 105 C the injection reaches {top['injection_pct']:.3f} % "
-              f"({top['corner']}), which {verdict} the {DR11_LIMIT_PCT} % of architecture section 2.4.", ""]
-    lines += ["## npn13G2 mismatch (DR-1)", "",
-              f"VBE of one unit and of {MM_PARALLEL} separate units in parallel ({MM_IC_UA:g} uA a unit), "
-              f"{len(SEEDS)} fixed seeds, hbt_typ_mismatch. The kit draws qarea = agauss(1, 0.1, 1) per instance, "
-              "so one unit should show about 0.1 VT and eight about 0.1 VT / sqrt(8) = 0.035 VT; with 40 samples "
-              "a sigma is known to about 11 %.", ""]
+
+    # Write the base-collector injection and what follows from it
+    hot_c = injection_figures(bc, vref_min_mv)["temp_c"]
+    lines += ["## Base-collector injection", "",
+              f"The injection is the collector current lost at VBC = +{VBC_FWD_V} V against VBC = 0 at the same "
+              f"VBE, as a share of IC. At {hot_c:g} C (%):", ""]
+    body = [[c] + [f"{_one(bc, corner=c, ic_ua=ic, temp_c=hot_c)['injection_pct']:.3f}" for ic in NPN_IC_UA]
+            for c in hbts]
+    lines += [_table(["corner"] + [f"{ic:g} uA" for ic in NPN_IC_UA], body), ""]
+    lines += injection_text(bc, vref_min_mv, corner_count)
+
+    # Write the mismatch table and the unit-count ratio
+    lines += ["## npn13G2 mismatch", "",
+              f"VBE of one unit and of {MM_PARALLEL} separate units in parallel ({MM_IC_UA:g} uA a unit) is "
+              f"simulated with {len(SEEDS)} fixed seeds at hbt_typ_mismatch. The kit draws qarea = agauss(1, 0.1, 1) "
+              f"for each instance, so one unit is expected near 0.1 VT and {MM_PARALLEL} separate units near "
+              f"0.1 VT / sqrt({MM_PARALLEL}) = {0.1 / math.sqrt(MM_PARALLEL):.3f} VT.", ""]
     body = [[f"{r['temp_c']:g}", f"{r['units']:g}", f"{r['sigma_vbe_mv']:.3f}", f"{r['sigma_over_vt']:.4f}"] for r in mm]
     lines += [_table(["T (C)", "units", "sigma VBE (mV)", "sigma / VT"], body), ""]
+    lines += [mismatch_text(mm), ""]
+
+    # Write the MOS, rppd and cap_cmim tables
     lines += ["## sg13_lv_nmos and sg13_lv_pmos, gm/ID", "",
-              f"W = {MOS_W_UM:g} um, |VDS| = {MOS_VDS_V} V, mos_tt, 27 C: VGS (VSG), ID/W and gm/gds where gm/ID is "
-              "20, 15 and 10, and the largest gm/ID (weak inversion).", ""]
+              f"The devices have W = {MOS_W_UM:g} um and |VDS| = {MOS_VDS_V} V, at mos_tt and 27 C. The table "
+              "gives VGS (VSG for the PMOS), ID/W and gm/gds where gm/ID is 20, 15 and 10, and the largest gm/ID, "
+              "which is reached in weak inversion.", ""]
     body = []
     for kind in ("nmos", "pmos"):
         for l_um in MOS_L_UM:
@@ -578,12 +746,27 @@ def write_report(out, version):
     body = [[r["corner"], f"{r['temp_c']:g}", f"{r['r_ohm']:.1f}", f"{r['hand_27c_ohm']:.1f}"] for r in t["rppd_unit"]]
     lines += [_table(["corner", "T (C)", "R (ohm)", "hand Rsh L / W + heads, 27 C (ohm)"], body), ""]
     r = t["rppd_mismatch"][0]
-    lines += [f"Mismatch of one bar ({r['corner']}, {r['samples']:g} seeds): sigma {r['sigma_ohm']:.2f} ohm, "
+    lines += [f"One bar's mismatch ({r['corner']}, {r['samples']:g} seeds) has a sigma of {r['sigma_ohm']:.2f} ohm, "
               f"{r['sigma_pct']:.3f} %.", ""]
     body = [[r["corner"], f"{r['w_um']:g} x {r['l_um']:g}", f"{r['c_ff']:.1f}", f"{r['hand_ff']:.1f}"] for r in t["cap_cmim"]]
-    lines += [_table(["corner", "um", "C (fF)", "hand 1.5 fF/um2 x area"], body), ""]
+    lines += [_table(["corner", "um", "C (fF)", f"hand {CAP_DENSITY_FF_UM2:g} fF/um2 x area"], body), ""]
+
+    # Draw the plots and caption them
     plots = write_plots(out, vbe, mos)
-    lines += ["## Plots", "", "![VBE(T)](npn13G2_vbe.png)", "", "![gm/ID](mos_gmid.png)", ""]
+    moss = _ordered(r["corner"] for r in mos)
+    currents = ", ".join(f"{ic:g}" for ic in PLOT_IC_UA[:-1]) + f" and {PLOT_IC_UA[-1]:g}"
+    lengths = ", ".join(f"{l:g}" for l in PLOT_L_UM[:-1]) + f" and {PLOT_L_UM[-1]:g}"
+    lines += ["## Plots", "",
+              "![VBE and beta against T](npn13G2_vbe.png)", "",
+              f"npn13G2_vbe.png shows VBE and beta of one npn13G2 unit against temperature at {currents} uA, with "
+              f"a line style for each hbt corner, and is drawn by {make}.", "",
+              "![gm/ID](mos_gmid.png)", "",
+              f"mos_gmid.png shows gm/ID against ID/W at mos_tt for L = {lengths} um (at -20 and 105 C for the "
+              f"lengths swept there) and gm/ID against VGS at L = {PLOT_CORNER_L_UM:g} um for the "
+              f"{in_words(len(moss))} process corners, and is drawn by {make}.", "",
+              "![gm/gds against gm/ID](mos_gmgds.png)", "",
+              f"mos_gmgds.png shows gm/gds against gm/ID at mos_tt for L = {lengths} um, from the largest gm/ID "
+              f"into strong inversion, with a line style for each temperature, and is drawn by {make}.", ""]
     path = out / "README.md"
     tmp = path.with_suffix(".md.tmp")
     tmp.write_text("\n".join(lines))
@@ -596,12 +779,15 @@ def main(argv=None):
     ap.add_argument("--out", default="data/devices")
     ap.add_argument("--runs", default="build/runs/characterise")
     ap.add_argument("--params", default="data/bandgap.params.json")
+    ap.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default nproc)")
     ap.add_argument("--no-report", action="store_true", help="tables only")
     args = ap.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        ap.error(f"--jobs must be 1 or more, got {args.jobs}")
     try:
         params = load_params(args.params)
         version = kit_version()
-        tables = characterise(params, args.runs)
+        tables = characterise(params, args.runs, args.jobs)
         for path in write_tables(tables, args.out, version):
             print(f"wrote {path}")
         if not args.no_report:

@@ -1,8 +1,4 @@
-"""The process kit on this machine: where it lies and what its model files say.
-
-Only the ihp-sg13g2 kit under $PDK_ROOT is used; any other name is an error that names what was
-looked for, never a silent fallback to the machine's default PDK.
-"""
+"""The process kit and the limits file"""
 import os
 import re
 from pathlib import Path
@@ -66,19 +62,22 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SIDES = ("typ", "bcs", "wcs")
 
 
-def corners(path=LIMITS_PATH):
-    """The specification's corners, as the kit's .lib sections: [{name, mos, res, cap, hbt}].
-
-    Read from the locked limits file, never retyped: res, cap and hbt default to typ there.
-    """
+def read_limits(path=LIMITS_PATH):
+    """The limits file as a dict, or a KitError that names the file."""
     import tomllib
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise KitError(f"{path}: limits file not found") from None
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise KitError(f"{path}: cannot read the limits file: {err}") from None
+
+
+def corners(path=LIMITS_PATH):
+    """The corners of the limits file, as the kit's .lib sections: [{name, mos, res, cap, hbt}]."""
+    path = Path(path)
+    data = read_limits(path)
     found = []
     for corner in data.get("corner", []):
         name = corner.get("name")
@@ -86,6 +85,8 @@ def corners(path=LIMITS_PATH):
         if not name or process not in PROCESSES:
             raise KitError(f"{path}: corner {name!r} has process {process!r}, not one of {', '.join(PROCESSES)}")
         entry = {"name": name, "mos": f"mos_{process}"}
+
+        # Take typ where a corner names no res, cap or hbt side
         for lib in ("res", "cap", "hbt"):
             side = corner.get(lib, "typ")
             if side not in SIDES:
@@ -97,8 +98,23 @@ def corners(path=LIMITS_PATH):
     return found
 
 
+def spec_limit(row, edge, path=LIMITS_PATH, unit=None):
+    """One edge (min or max) of a [[spec]] row of the limits file, as a float in the row's unit,
+    which must be unit if one is named."""
+    path = Path(path)
+    found = [spec for spec in read_limits(path).get("spec", []) if spec.get("name") == row]
+    if len(found) != 1:
+        raise KitError(f"{path}: expected one [[spec]] row named {row!r}, found {len(found)}")
+    value = found[0].get(edge)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"{path}: row {row} has no numeric {edge} (found {value!r})")
+    if unit is not None and found[0].get("unit") != unit:
+        raise KitError(f"{path}: row {row} is in {found[0].get('unit')!r}, not {unit!r}")
+    return float(value)
+
+
 def sections(lib, path=LIMITS_PATH):
-    """The distinct sections of one library (mos, res, cap or hbt) over the corners, typical first."""
+    """The distinct sections of one library (mos, res, cap or hbt) over the corners, in their order."""
     names = []
     for corner in corners(path):
         if corner[lib] not in names:

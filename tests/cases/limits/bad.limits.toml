@@ -1,0 +1,3 @@
+[[corner]]
+name = "x"
+process = "xx"
