@@ -21,7 +21,7 @@ $(PY): pyproject.toml
 
 setup: $(PY)
 
-# Characterise the devices
+# Characterise the devices into data/devices
 characterise: $(PY)
 	$(PY) -m jiasize.characterise --out data/devices --params $(PARAMS)
 
