@@ -1,66 +1,153 @@
 # jiasize
 
-Sizing as code for a bandgap reference that runs from the 1.2 V SG13G2 core rail (no 3.3 V rail), and
-for a capless LDO fed by it. The core is the reverse-bandgap topology of "A Sub-1 V Low-Noise Bandgap
-Voltage Reference" (Sanborn, Ma, Ivanov), ported to the IHP SG13G2 npn13G2 and sg13_lv devices.
-jiasize characterises the kit's devices with ngspice, sizes the core from the paper's equations,
-writes the schematics, draws the layout with KLayout and the kit's SG13_dev PCells, and hands the
-result to sign-off. The specification is `signoff/bandgap.limits.toml` and `signoff/ldo.limits.toml`
-(locked copies; their limits never change).
+jiasize is a bandgap reference that runs from the 1.2 V core supply of the IHP SG13G2 process, with no
+3.3 V rail, and a capless LDO that it feeds. The core is the reverse-bandgap circuit of "A Sub-1 V
+Low-Noise Bandgap Voltage Reference" (Sanborn, Ma, Ivanov), built from npn13G2 bipolars, rppd resistors
+and sg13_lv MOS devices, and its output VREF sits near 200 mV. Every device table, size, schematic and
+layout is made by code in this repository, and the machine's `signoff` command judges the result against
+the locked limits in `signoff/bandgap.limits.toml` and `signoff/ldo.limits.toml`.
 
-## The two commands
+## Before you start
 
-    make          # the flow as far as it is built: venv, schematics, layout, sign-off
+You need the following on the machine.
+
+| item | value on this machine |
+|---|---|
+| `PDK_ROOT` | `/opt/pdk`, which must hold the kit folder `ihp-sg13g2` |
+| `PDK` | `ihp-sg13g2` |
+| Python | `python3.11` on the PATH |
+| EDA tools | `klayout`, `magic`, `netgen` and `ngspice` on the PATH |
+| sign-off | the `signoff` command (`signoff help` describes it) |
+
+The Makefile exports `PDK=ihp-sg13g2` for every target. Set it yourself when you run a kit tool by hand,
+because the machine's default `PDK` names another kit and the IHP models then fail to load. The first
+`make setup` installs the Python packages into `.venv` with pip and needs the package index.
+
+Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item
+that failed is listed in `signoff/pending`.
+
+## Running the flow
+
+    make          # the whole flow as far as it is built, ending in sign-off
     make test     # the tests (pytest)
 
-Both make the virtual environment `.venv` (Python 3.11) on first use. Other targets: `make setup`,
-`make characterise`, `make netlist` (rewrites `cells/*.spice` from `data/bandgap.params.json`), `make layout` (draws
-`build/gds/*.gds`), `make check-layout` (the guard-ring rule), `make check-rarray` (the resistor
-array's values on its extracted layout), `make signoff`. `.ci/run` is what CI
-runs.
+Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty HOME,
+`HOME=$(mktemp -d) /usr/bin/time -f %e make` took 74.6 s and ended with `SIGNOFF OPEN` for both
+configurations. `make test` then passed 183 tests in 50.3 s, and `git status` showed no change.
 
-## Sign-off
+`make` runs setup, characterise, netlist, layout, check-layout, check-rarray and signoff, in that order.
+You can run each target alone. Run `make layout` before check-layout and check-rarray, because both
+read `build/gds`.
 
-jiasize needs the machine's `signoff` command (`signoff help`); the project does not carry its own
-sign-off. `signoff run signoff/bandgap.toml` and `signoff run signoff/ldo.toml` judge DRC, LVS,
-extraction, the specification's rows over corners and mismatch, the committed views and the planted
-faults. **Only a last line of `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means every failing item
-stands in `signoff/pending`, which lists every figure not yet met and every cell, bench, view and fault
-of the specification not built yet.
+| target | what it does | output | time | timed with |
+|---|---|---|---|---|
+| setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 25.0 s | `/usr/bin/time -f %e make setup` (no `.venv` before) |
+| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `/usr/bin/time -f %e make characterise` |
+| netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `/usr/bin/time -f %e make netlist` |
+| layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.6 s | `make clean; /usr/bin/time -f %e make layout` |
+| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`) | printed | 0.29 s | `make layout; /usr/bin/time -f %e make check-layout` |
+| check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 6.8 s | `make layout; /usr/bin/time -f %e make check-rarray` |
+| rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.0 s | `/usr/bin/time -f %e make rebuilt` |
+| signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 41.9 s | `make clean; /usr/bin/time -f %e make signoff` |
+| test | runs pytest on `tests/` | printed | 56.1 s | `/usr/bin/time -f %e make test` |
+| study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `/usr/bin/time -f %e make study-loop-cut` |
+| clean | removes `build` | none | 0.2 s | `/usr/bin/time -f %e make clean` (after make test and make study-loop-cut) |
+
+The times were taken on 2026-12-25 on this machine's 8 cores, which two other jobs were using at the
+same time. Except for setup, every target ran with `.venv` in place. Note that characterise runs up
+to one ngspice process at once for each core that it may use.
+
+`make characterise` and `make netlist` rewrite committed files. On an unchanged tree `git status` shows
+no change afterwards. A difference means that a generator or the kit has changed, and `signoff run`
+reports it under its rebuilt check.
+
+## Corners
+
+Seven corners are defined in `signoff/bandgap.limits.toml`. Each one selects a section of each of the
+kit's four corner libraries, and a corner that names no res, cap or hbt section takes typ. The table
+below was printed by `jiasize.kit.corners()`, which reads that file, and every row was compared with the
+file.
+
+| corner | cornerMOSlv.lib | cornerHBT.lib | cornerRES.lib | cornerCAP.lib |
+|---|---|---|---|---|
+| tt | mos_tt | hbt_typ | res_typ | cap_typ |
+| slow | mos_ss | hbt_wcs | res_wcs | cap_wcs |
+| fast | mos_ff | hbt_bcs | res_bcs | cap_bcs |
+| sf | mos_sf | hbt_typ | res_typ | cap_typ |
+| fs | mos_fs | hbt_typ | res_typ | cap_typ |
+| fast_lowbeta | mos_ff | hbt_wcs | res_bcs | cap_wcs |
+| slow_highbeta | mos_ss | hbt_bcs | res_wcs | cap_bcs |
+
+Every corner runs at 1.2 V and 27 C, except where a row of the limits file sets its own supply or
+temperatures.
+
+## Opening a layout
+
+Run `make layout`, then open a cell with the kit's layer properties:
+
+    klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/jia_qarray.gds
+
+The same command opens `build/gds/jia_rarray.gds`.
 
 ## Where results land
 
-| what | where |
-|---|---|
-| device tables and their report (`make characterise`) | `data/devices/*.csv`, `data/devices/README.md` |
-| sizes (interim until the sizing step) | `data/bandgap.params.json` |
-| schematics, generated | `cells/*.spice` |
-| layouts (never committed) | `build/gds/*.gds` |
-| sign-off reports, logs, extracted netlists | `build/signoff/NAME/` (report.json) |
-| what is not met or not built | `signoff/pending` |
-| the project's review table | `docs/review.md` |
+| result | where | made by |
+|---|---|---|
+| device tables, their report and two plots | `data/devices/` | `make characterise` |
+| sizes (interim values for now) | `data/bandgap.params.json` | written by hand until the sizing code exists |
+| schematics, generated and committed | `cells/*.spice` | `make netlist` |
+| layouts, never committed | `build/gds/*.gds` | `make layout` |
+| extracted jia_rarray for the resistance check | `build/extracted/jia_rarray.spice` | `make check-rarray` |
+| sign-off report, logs and extracted netlists | `build/signoff/NAME/` (`report.json`) | `make signoff` |
+| ngspice run folders | `build/runs/` | characterise, check-rarray, study-loop-cut |
+| what is not met or not built yet | `signoff/pending` | kept by hand |
+| the review table | [doc/design_review.rst](doc/design_review.rst) | kept by hand |
+| the rules of the benches | [doc/benches.md](doc/benches.md) | kept by hand |
+| the drawn arrays, port by port | [doc/arrays.md](doc/arrays.md) | kept by hand |
 
 ## What is built
 
-- Device characterisation (`make characterise`, `jiasize/characterise.py`): npn13G2 VBE(T), beta, gm
-  and base-collector injection per hbt corner, its mismatch over 40 fixed seeds, gm/ID tables of
-  sg13_lv_nmos and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. ngspice runs go through
-  `jiasize/spice.py`: a folder per run, the kit's `.spiceinit`, one thread, fixed seeds.
-- `jia_qarray`: Q1 (m1 units) and Q2 (N x m1 units) of npn13G2, each unit its own instance, in common
-  centroid with a ring of dummies and a p+ guard ring tied to VSS (`layout/qarray.py`, pattern in
-  `jiasize/arrays.py`). Through DRC, LVS and extraction in `signoff run`.
-- `jia_rarray`: the rppd resistor array (`layout/rarray.py`): R1, R2, R4, R3a, R3b, R3c as series
-  strings of one unit bar, R3a/R3b/R3c interdigitated about a common centroid, R2 and R4 spread
-  through R1, a dummy bar at both ends of every row. Through DRC, LVS and extraction in `signoff run`;
-  `make check-rarray` compares each resistor of the extracted layout with the schematic
-  (`jiasize/rarray_check.py`: 0.5 % per resistor, 0.2 % on R2/R1 and R3a:R3b:R3c).
-- `layout/guard_check.py`: the project's layout rule, a closed, contacted p+ ring on VSS around every
-  bipolar; `make check-layout` runs it on every cell with bipolars.
+- Device characterisation (`jiasize/characterise.py`). It measures the VBE, beta, gm and base-collector
+  injection of npn13G2 per hbt corner, its mismatch over 40 fixed seeds, gm/ID tables of sg13_lv_nmos
+  and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. Every ngspice run goes through
+  `jiasize/spice.py`, in a folder of its own with the kit's `.spiceinit`, one thread and fixed seeds.
+- jia_qarray, the Q1 and Q2 bipolar array in common centroid with dummies and a p+ guard ring.
+- jia_rarray, the rppd resistor array that holds R1, R2, R4, R3a, R3b and R3c.
+- The guard-ring rule (`layout/guard_check.py`) and the resistance check of jia_rarray
+  (`jiasize/rarray_check.py`).
 
-The rest of the plan (`signoff/pending`, `todo:` rows) follows architecture section 7 step by step.
+Both arrays pass DRC, LVS and extraction in `signoff run`, and
+[doc/arrays.md](doc/arrays.md) describes them. The amplifier, the start-up path, the top cell
+jia_bandgap, the benches and the LDO are not built yet, so their rows of the limits files stand in
+`signoff/pending`.
 
-## Machine
+The project names Hdl21 for its schematic generators, but those generators are not built yet. Until
+they are, `jiasize/netlist/direct.py` writes `cells/*.spice` directly, and the header of every
+`cells/*.spice` file says so.
 
-Python 3.11, KLayout, Magic, Netgen, ngspice and the ihp-sg13g2 kit under `$PDK_ROOT`. Every kit tool
-runs with `PDK=ihp-sg13g2` (the Makefile sets it). Layout scripts run in `klayout -zz -r` with
-`KLAYOUT_PATH` at the kit's klayout folder, which loads the SG13_dev PCells.
+## Sign-off
+
+The `signoff` command is a machine tool that the project needs and does not carry. You run it from the
+project's root:
+
+    signoff run signoff/bandgap.toml
+    signoff run signoff/ldo.toml
+
+It judges DRC, LVS and extraction of the drawn cells, the rows of the limits files over the corners,
+the committed views against a fresh generation, and the planted faults. It writes
+`build/signoff/NAME/report.json`, and its last line is the verdict. The lock check compares the
+project with `../shared/lock`, so in a clone without that folder beside it the check reads N/A.
+
+A planted fault is a patch under `tests/faults/` that breaks the design on purpose. For each built
+fault, `signoff run` applies the patch to a copy of the project, rebuilds it with `make layout` and
+requires the named check to fail.
+
+| fault | patch | must fail | state |
+|---|---|---|---|
+| q2_emitter_open | `tests/faults/q2_emitter_open.patch` | lvs of jia_qarray | built |
+| rarray_spacing_cut | `tests/faults/rarray_spacing_cut.patch` | drc of jia_rarray | built |
+| guard_ring_removed | `tests/faults/guard_ring_removed.patch` | the guard-ring rule (`make check-layout`) | built |
+| R2/R1 x 1.2 | none yet | the vref and tc rows | not built, in `signoff/pending` |
+| R3b shorted in layout | none yet | the current row and lvs | not built, in `signoff/pending` |
+| ln(1/N) in jiasize | none yet | the sizing tests | not built, in `signoff/pending` |
+| start-up path removed | none yet | startup_ok of the startup row | not built, in `signoff/pending` |
