@@ -1,8 +1,4 @@
-"""Shared layout pieces for the jiasize cells: the kit's layers, the grid, via stacks, PCells.
-
-Run the cell scripts with `klayout -zz -r layout/CELL.py` and KLAYOUT_PATH set to the kit's klayout
-folder (the Makefile does both), so that the SG13_dev PCell library is loaded.
-"""
+"""Shared layout helpers"""
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -19,13 +15,20 @@ TECH = "sg13g2"
 DBU_UM = 0.001
 GRID_UM = 0.005
 
-# Text layers are the ones the kit's LVS deck reads as labels (layers_definitions.lvs: labels(8, 25)).
+# Use the text layers that the kit's LVS deck reads as labels (labels(8, 25) in layers_definitions.lvs).
 TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
-# Via1 as drawn here: 0.19 um square (V1.a); wires that land on it are 0.3 um wide or more, which
-# encloses it by 0.055 um on every side (V1.c, V1.c1 and M2.c, M2.c1 ask 0.01 to 0.05).
+# Via1 is drawn 0.19 um square (V1.a). Every wire that lands on it is 0.3 um wide or more, which
+# encloses it by 0.055 um on every side (V1.c, V1.c1, M2.c and M2.c1 ask 0.01 to 0.05 um).
 VIA1_UM = 0.19
 VIA1_SPACE_UM = 0.22
+VIA1_PITCH_UM = VIA1_UM + VIA1_SPACE_UM
+
+# Contact rows leave 0.2 um between contacts (Cnt.b 0.18) and 0.22 um of Activ beyond the last one
+# (Cnt.c 0.07).
+CONT_UM = 0.16
+CONT_PITCH_UM = 0.36
+CONT_END_UM = 0.22
 
 
 class LayoutError(RuntimeError):
@@ -57,7 +60,7 @@ def kit_layers():
             layer, datatype = source.split("@")[0].split("/")
             layers[name] = (int(layer), int(datatype))
     for name in ("Activ.drawing", "pSD.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
-                 "Metal2.drawing"):
+                 "Metal2.drawing", "TRANS.drawing", "EmWind.drawing"):
         if name not in layers:
             raise LayoutError(f"{lyp}: layer {name} not found")
     return layers
@@ -108,6 +111,37 @@ class Drawer:
         self.rect("Via1.drawing", x_um - h, y_um - h, x_um + h, y_um + h)
 
 
+def contact_row(d, x1_um, x2_um, y_um, vertical=False):
+    """One row of contacts along a strip from x1 to x2 (or y1 to y2 when vertical), centred on y."""
+    n = int((x2_um - x1_um - 2 * CONT_END_UM - CONT_UM) // CONT_PITCH_UM) + 1
+    start = x1_um + (x2_um - x1_um - (n - 1) * CONT_PITCH_UM - CONT_UM) / 2
+    h = CONT_UM / 2
+    for i in range(n):
+        a = start + i * CONT_PITCH_UM
+        if vertical:
+            d.rect("Cont.drawing", y_um - h, a, y_um + h, a + CONT_UM)
+        else:
+            d.rect("Cont.drawing", a, y_um - h, a + CONT_UM, y_um + h)
+
+
+def substrate_tie(d, x1_um, y1_um, x2_um, y2_um, psd_enc_um):
+    """p+ Activ on the box, in pSD, with one row of contacts along its length; the caller draws the
+    Metal1 over it."""
+    d.rect("Activ.drawing", x1_um, y1_um, x2_um, y2_um)
+    e = psd_enc_um
+    d.rect("pSD.drawing", x1_um - e, y1_um - e, x2_um + e, y2_um + e)
+    if x2_um - x1_um >= y2_um - y1_um:
+        contact_row(d, x1_um, x2_um, (y1_um + y2_um) / 2)
+    else:
+        contact_row(d, y1_um, y2_um, (x1_um + x2_um) / 2, vertical=True)
+
+
+def bus(d, metal, net, x1_um, x2_um, y_um, width_um, label_x_um):
+    """A horizontal bar of one net on the metal, centred on y, with the net's label at label_x."""
+    d.rect(f"{metal}.drawing", x1_um, y_um - width_um / 2, x2_um, y_um + width_um / 2)
+    d.label(metal, net, label_x_um, y_um)
+
+
 def pcell(layout, name, params):
     """A variant of an SG13_dev PCell; parameters as the PCell takes them (lengths as strings, '2u')."""
     cell = layout.create_cell(name, "SG13_dev", params)
@@ -122,16 +156,16 @@ def write_gds(layout, cell, path):
     opts = db.SaveLayoutOptions()
     opts.format = "GDS2"
     opts.select_cell(cell.cell_index())
-    # Write to a temporary name first: a failed run leaves the previous GDS in place, whole.
+    # Write to a temporary name first, so that a failed run leaves the previous GDS whole.
     tmp = path.with_suffix(".gds.tmp")
     layout.write(str(tmp), opts)
     tmp.replace(path)
 
 
 def run_script(cell, main, rd):
-    """The entry of a cell script under `klayout -zz -r SCRIPT -rd params=... -rd out=...`; rd is the
-    script's globals, where -rd puts its values. Any failure exits 1 with one plain line, as
-    klayout -r would otherwise print a traceback and exit 0."""
+    """Runs a cell script's main with the values that `-rd params=... -rd out=...` put in rd, the
+    script's globals."""
+    # Exit 1 with one plain line on any failure, because klayout -r would print a traceback and exit 0.
     try:
         main(rd.get("params", "data/bandgap.params.json"), rd.get("out", f"build/gds/{cell}.gds"))
     except Exception as err:

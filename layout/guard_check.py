@@ -1,21 +1,4 @@
-"""guard_check: the project's layout rule for the guard ring around the bipolars.
-
-    python layout/guard_check.py GDS TOPCELL
-
-Passes only if one closed p+ substrate ring encloses every bipolar of the top cell (specification,
-requirement 4; architecture section 4.6). The rules, each named in the failure it gives:
-
-  GR.dev    the top cell holds at least one bipolar (a TRANS shape, the kit's npn marker)
-  GR.ring   one closed ring of p+ Activ (Activ in pSD) with Metal1 over its whole length encloses
-            all of them; a ring of Activ whose Metal1 has a gap is named as such
-  GR.encl   no bipolar lies outside that ring
-  GR.cont   the ring is contacted along its whole length, no two contacts more than 2 um apart
-  GR.space  the ring keeps 0.27 um from every TRANS (npnG2.e, the kit's Cont to TRANS space)
-  GR.net    the ring's Metal1 is on the net of the VSS label
-
-It prints what it checked and exits 0 on a pass, 1 on a failed rule, 2 on input it cannot read (a
-missing or unreadable GDS, a missing top cell). Nothing here is a pass by default.
-"""
+"""Guard ring check"""
 import sys
 from pathlib import Path
 
@@ -24,6 +7,13 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import TEXT_LAYERS, LayoutError, kit_layers  # noqa: E402
 
+# The rules, each named in the failure it prints:
+#   GR.dev    the top cell holds at least one bipolar (TRANS, the kit's npn marker)
+#   GR.ring   one closed ring of p+ Activ (Activ in pSD) with Metal1 over its whole length encloses them
+#   GR.encl   no bipolar lies outside that ring
+#   GR.cont   the ring is contacted along its whole length, no two contacts more than 2 um apart
+#   GR.space  the ring keeps 0.27 um from every TRANS (npnG2.e, the kit's Cont to TRANS space)
+#   GR.net    the ring's Metal1 is on the net of the VSS label
 VSS_LABEL = "VSS"
 CONT_GAP_UM = 2.0      # largest stretch of ring between two contacts
 TRANS_SPACE_UM = 0.27  # npnG2.e
@@ -98,6 +88,8 @@ def check(gds, top_name, log=print):
     layout, top = read_top(gds, top_name)
     names = kit_layers()
     dbu = layout.dbu
+
+    # Find the bipolars
     devices = region(layout, top, names["TRANS.drawing"])
     npn_cells = sum(1 for inst in top.each_inst() if layout.cell(inst.cell_index).name.startswith("npn13G2"))
     log(f"guard_check: {gds} {top_name}: {devices.count()} bipolar devices (TRANS), "
@@ -105,6 +97,7 @@ def check(gds, top_name, log=print):
     if devices.is_empty():
         raise RuleError("GR.dev: no bipolar device (TRANS) in the cell: nothing to guard")
 
+    # Find the ring that encloses the most of them
     pplus = region(layout, top, names["Activ.drawing"]) & region(layout, top, names["pSD.drawing"])
     metal1 = region(layout, top, names["Metal1.drawing"])
     ring_poly, inside = enclosing((pplus & metal1).merged(), devices)
@@ -123,6 +116,7 @@ def check(gds, top_name, log=print):
         raise RuleError(f"GR.encl: {stray.count()} bipolar device(s) outside the ring, "
                         f"one centred at ({c.x * dbu:.3f}, {c.y * dbu:.3f}) um")
 
+    # Check the contacts along the ring
     conts = region(layout, top, names["Cont.drawing"]) & ring
     reach = int(round(CONT_GAP_UM / 2 / dbu))
     bare = ring - conts.sized(reach)
@@ -133,6 +127,7 @@ def check(gds, top_name, log=print):
                         f"({where.x * dbu:.2f}, {where.y * dbu:.2f}) um)")
     log(f"guard_check: {conts.count()} contacts on the ring, none more than {CONT_GAP_UM} um apart")
 
+    # Check the space to TRANS and the ring's net
     space = int(round(TRANS_SPACE_UM / dbu))
     close = ring.separation_check(devices, space)
     if not (ring & devices).is_empty() or not close.is_empty():
@@ -146,6 +141,7 @@ def check(gds, top_name, log=print):
 
 
 def main(argv=None):
+    # Exit 0 on a pass, 1 on a failed rule and 2 on input that cannot be read
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
         print("usage: guard_check.py GDS TOPCELL", file=sys.stderr)

@@ -1,61 +1,39 @@
-"""jia_qarray: the Q1/Q2 npn13G2 emitter array of the bandgap core, in common centroid with dummies,
-inside a p+ guard ring.
-
-    klayout -zz -r layout/qarray.py -rd params=data/bandgap.params.json -rd out=build/gds/jia_qarray.gds
-
-Q1 is m1 separate Nx = 1 units, Q2 is N x m1 separate units (architecture section 2.3, DR-1: the kit's
-mismatch model draws one emitter area per instance, so only separate instances average). The pattern
-comes from jiasize.arrays, as for the schematic. Every unit brings its collector, base and emitter
-out on a Metal1 strap of its own to a vertical Metal2 line of its net in the gap to its right; the
-lines end on Metal1 buses below the array, which carry the ports. An opened strap therefore opens one
-unit only, and LVS sees it (a unit fed only through the substrate is open).
-
-A closed p+ substrate ring (Activ in pSD, contacted, continuous Metal1) surrounds the array with its
-dummies and buses, tied to VSS through the VSS bus: it collects the substrate current that the
-bipolars and their neighbours inject, so that it does not reach the rest of the block
-(specification, requirement 4; architecture section 4.6). layout/guard_check.py checks it.
-"""
+"""jia_qarray bipolar array"""
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import Drawer, LayoutError, new_layout, pcell, run_script, write_gds  # noqa: E402
+from common import (Drawer, LayoutError, bus, contact_row, new_layout, pcell, run_script,  # noqa: E402
+                    substrate_tie, write_gds)
 
 from jiasize.arrays import DUMMY, Q1, Q2, count, qarray_pattern  # noqa: E402
 from jiasize.params import load_params  # noqa: E402
 
 # ---- parameters (um) ----
 CELL = "jia_qarray"
+# Every unit is a separate Nx = 1 instance: the kit's mismatch model draws one emitter area per
+# instance, so only separate instances average.
 UNIT = {"Nx": 1}
-# The npn13G2 PCell's outer p+ ring (Activ) spans x -3.15..3.15, y -3.13..3.58 about its origin;
-# these pitches make neighbouring rings abut, so the array is one merged ring grid.
-UNIT_ACTIV_X_UM = 3.15
-PITCH_X_UM = 2 * UNIT_ACTIV_X_UM
-PITCH_Y_UM = 6.71
-# Terminal strips of the PCell about its origin: collector Metal1 at the top, base Metal1 at the
-# bottom, emitter Metal1 under the Metal2 pad in the middle.
-C_STRIP_UM = (1.01, 1.31)      # widened to 0.3 um at the strap so that Via1 is enclosed
-B_STRIP_UM = (-1.32, -1.02)
-E_STRIP_UM = (-0.15, 0.15)
-E_STRAP_X0_UM = 0.0            # the strap starts inside the emitter's own Metal1
-# Vertical Metal2 lines in the gap right of each column, one slot per net; the first slot clears the
-# emitter's Metal2 pad (x <= 0.925) by more than M2.b.
+# Terminal straps are 0.3 um of Metal1, so that Via1 is enclosed. The collector and base straps widen
+# their strips outwards, away from the emitter.
+STRAP_W_UM = 0.3
+STRAP_X0_UM = 0.5              # where the collector and base straps start, inside their strips
+# Vertical Metal2 lines in the gap right of each column, one slot per net. The first slot stands
+# 0.275 um clear of the emitter's Metal2 pad (M2.b 0.21).
 NETS = ("VSS", "VREF", "C1", "C2", "B1", "B2")
-LINE_X0_UM = 1.2
+LINE_PAD_CLEAR_UM = 0.275
 LINE_PITCH_UM = 0.6
 LINE_W_UM = 0.3
+LINE_END_UM = 3.0              # above the top row's origin
 # Metal1 buses below the array, VSS first (it doubles as the substrate tie under the array).
-BUS_Y0_UM = -4.0               # top edge of the first bus, 0.87 um below the bottom units' rings
+BUS_CLEAR_UM = 0.87            # from the bottom units' rings to the first bus
 BUS_W_UM = 0.6
 BUS_PITCH_UM = 1.1
-TIE_ACTIV_ENC_UM = 0.0         # the tie's Activ is the VSS bus's footprint
 TIE_PSD_ENC_UM = 0.1
-CONT_UM = 0.16
-CONT_PITCH_UM = 0.36               # 0.2 um between contacts (Cnt.b 0.18)
-CONT_END_UM = 0.22                 # Activ beyond the last contact of a row (Cnt.c 0.07)
-# The guard ring: 0.6 um of p+ Activ with one row of contacts and Metal1 of the same footprint; pSD
+# The guard ring: 0.6 um of p+ Activ with one row of contacts and Metal1 of the same footprint, pSD
 # 0.1 um beyond it (pSD.c1 0.03). Its inner edge stands 1.0 um clear of everything inside, so its
 # Activ is 1.2 um from the units' own p+ rings (Act.b 0.21) and 2.1 um from their TRANS (npnG2.e
 # asks 0.27 um for a contact).
@@ -63,46 +41,118 @@ GUARD_W_UM = 0.6
 GUARD_CLEAR_UM = 1.0
 GUARD_PSD_ENC_UM = 0.1
 
-# What each terminal of each kind of unit connects to: (collector, base, emitter).
+# Connect each terminal of each kind of unit (collector, base, emitter)
 TERMINALS = {Q1: ("C1", "B1", "VSS"), Q2: ("C2", "B2", "VREF"), DUMMY: ("VSS", "VSS", "VSS")}
 
 
-def line_x(col, net):
-    return col * PITCH_X_UM + LINE_X0_UM + NETS.index(net) * LINE_PITCH_UM + LINE_W_UM / 2
+@dataclass(frozen=True)
+class Unit:
+    """The npn13G2 unit as the PCell draws it, about its origin (um)."""
+    activ: db.DBox             # bounding box of its Activ, the outer p+ ring
+    pad: db.DBox               # the emitter's Metal2 pad
+    c_strip: tuple             # (bottom, top) of the collector strap
+    b_strip: tuple
+    e_strip: tuple
+    e_x0_um: float             # where the emitter strap starts, inside the emitter's own Metal1
+
+    # Place units one Activ bounding box apart, so that neighbouring outer p+ rings abut into one grid
+    @property
+    def pitch_x_um(self):
+        return self.activ.width()
+
+    @property
+    def pitch_y_um(self):
+        return self.activ.height()
 
 
-def bus_y(net):
+def read_unit(layout, cell, layers):
+    """Reads the unit's outer ring and terminal strips from the PCell's shapes. layers maps the kit's
+    layer names to (layer, datatype)."""
+    def region(name):
+        index = layout.find_layer(*layers[name])
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    def boxes(name):
+        return [poly.bbox().to_dtype(layout.dbu) for poly in region(name).each()]
+
+    def fail(what):
+        raise LayoutError(f"{cell.name} PCell: {what}")
+
+    # Find the outer p+ ring and the emitter's Metal2 pad
+    activ = region("Activ.drawing")
+    if activ.is_empty():
+        fail("no Activ shape, so no outer p+ ring to set the unit pitch")
+    pads = boxes("Metal2.drawing")
+    if len(pads) != 1:
+        fail(f"expected one Metal2 pad over the emitter, found {len(pads)}")
+    pad = pads[0]
+
+    # Sort Metal1 into collector above the pad, base below it, emitters under it
+    above, below, under = [], [], []
+    for strip in boxes("Metal1.drawing"):
+        if strip.bottom >= pad.top:
+            above.append(strip)
+        elif strip.top <= pad.bottom:
+            below.append(strip)
+        elif strip.inside(pad):
+            under.append(strip)
+        else:
+            fail(f"Metal1 {strip} overlaps the edge of the emitter's Metal2 pad {pad}")
+    if len(above) != 1:
+        fail(f"expected one collector Metal1 above the emitter's Metal2 pad, found {len(above)}")
+    if len(below) != 1:
+        fail(f"expected one base Metal1 below the emitter's Metal2 pad, found {len(below)}")
+    if not under:
+        fail("no emitter Metal1 under the Metal2 pad")
+    coll, base = above[0], below[0]
+    emitter = min(under, key=lambda strip: strip.left)
+    ring = activ.bbox().to_dtype(layout.dbu)
+    if not all(shape.inside(ring) for shape in (pad, coll, base)):
+        fail(f"the Activ {ring} does not enclose the terminals, so it holds no outer p+ ring")
+
+    # Centre the emitter strap on the emitter window, not on its Metal1, whose centre lies 7.5 nm lower
+    # and off the 5 nm grid.
+    windows = [w for w in boxes("EmWind.drawing") if w.inside(emitter)]
+    if not windows:
+        fail(f"no emitter window (EmWind) inside the emitter Metal1 {emitter}")
+    e_mid = windows[0].center().y
+    e_strip = (e_mid - STRAP_W_UM / 2, e_mid + STRAP_W_UM / 2)
+    if e_strip[0] < emitter.bottom or e_strip[1] > emitter.top:
+        fail(f"the emitter Metal1 {emitter} is too short for a {STRAP_W_UM} um strap at its window")
+    for name, strip in (("collector", coll), ("base", base)):
+        if not strip.left < STRAP_X0_UM < strip.right:
+            fail(f"the {name} Metal1 {strip} does not reach x = {STRAP_X0_UM} um, where its strap starts")
+    unit = Unit(activ=ring, pad=pad,
+                c_strip=(coll.bottom, coll.bottom + STRAP_W_UM), b_strip=(base.top - STRAP_W_UM, base.top),
+                e_strip=e_strip, e_x0_um=emitter.center().x)
+
+    # Check that the Metal2 lines reach the collector strap and fit between two columns' pads
+    if unit.c_strip[1] >= LINE_END_UM:
+        fail(f"the collector strap reaches y = {unit.c_strip[1]:.3f} um, past the top of the Metal2 lines "
+             f"at {LINE_END_UM} um")
+    lines_end = line_x(unit, 0, NETS[-1]) + LINE_W_UM / 2 + LINE_PAD_CLEAR_UM
+    if lines_end > unit.pitch_x_um + unit.pad.left:
+        fail(f"the {len(NETS)} Metal2 lines of a column need x up to {lines_end:.3f} um and run into the "
+             f"next column's emitter pad at {unit.pitch_x_um + unit.pad.left:.3f} um")
+    return unit
+
+
+def line_x(unit, col, net):
+    """Centre of the net's Metal2 line in the gap right of the column."""
+    x0 = unit.pad.right + LINE_PAD_CLEAR_UM
+    return col * unit.pitch_x_um + x0 + NETS.index(net) * LINE_PITCH_UM + LINE_W_UM / 2
+
+
+def bus_y(unit, net):
     """Centre of the net's bus."""
-    return BUS_Y0_UM - BUS_W_UM / 2 - NETS.index(net) * BUS_PITCH_UM
+    return unit.activ.bottom - BUS_CLEAR_UM - BUS_W_UM / 2 - NETS.index(net) * BUS_PITCH_UM
 
 
-def draw_strap(d, x_um, y_um, strip_um, x0_um, net, col):
+def draw_strap(d, unit, x_um, y_um, strip_um, x0_um, net, col):
     """A Metal1 strap of one terminal to its net's line, with its Via1."""
-    xl = line_x(col, net)
+    xl = line_x(unit, col, net)
     d.rect("Metal1.drawing", x_um + x0_um, y_um + strip_um[0], xl + LINE_W_UM / 2, y_um + strip_um[1])
     d.via1(xl, y_um + (strip_um[0] + strip_um[1]) / 2)
-
-
-def contact_row(d, x1_um, x2_um, y_um, vertical=False):
-    """One row of contacts along a strip from x1 to x2 (or y1 to y2 when vertical), centred on y."""
-    n = int((x2_um - x1_um - 2 * CONT_END_UM - CONT_UM) // CONT_PITCH_UM) + 1
-    start = x1_um + (x2_um - x1_um - (n - 1) * CONT_PITCH_UM - CONT_UM) / 2
-    h = CONT_UM / 2
-    for i in range(n):
-        a = start + i * CONT_PITCH_UM
-        if vertical:
-            d.rect("Cont.drawing", y_um - h, a, y_um + h, a + CONT_UM)
-        else:
-            d.rect("Cont.drawing", a, y_um - h, a + CONT_UM, y_um + h)
-
-
-def draw_tie(d, x1_um, x2_um, y_um):
-    """The VSS bus's substrate tie: p+ Activ under the bus, contacted along its length."""
-    h = BUS_W_UM / 2
-    d.rect("Activ.drawing", x1_um, y_um - h, x2_um, y_um + h)
-    e = TIE_PSD_ENC_UM
-    d.rect("pSD.drawing", x1_um - e, y_um - h - e, x2_um + e, y_um + h + e)
-    contact_row(d, x1_um, x2_um, y_um)
 
 
 def draw_guard_ring(d, x1_um, y1_um, x2_um, y2_um):
@@ -117,7 +167,7 @@ def draw_guard_ring(d, x1_um, y1_um, x2_um, y2_um):
     d.rect("pSD.drawing", ox1 - e, y2_um - e, ox2 + e, oy2 + e)
     d.rect("pSD.drawing", ox1 - e, y1_um, x1_um + e, y2_um)
     d.rect("pSD.drawing", x2_um - e, y1_um, ox2 + e, y2_um)
-    # Bottom and top rows run corner to corner; the side rows stop short of the corners' contacts.
+    # Run the bottom and top rows corner to corner, and stop the side rows short of the corners' contacts
     contact_row(d, ox1, ox2, oy1 + w / 2)
     contact_row(d, ox1, ox2, y2_um + w / 2)
     contact_row(d, y1_um, y2_um, ox1 + w / 2, vertical=True)
@@ -125,44 +175,52 @@ def draw_guard_ring(d, x1_um, y1_um, x2_um, y2_um):
 
 
 def draw_qarray(layout, m1, n):
-    """The array for m1 Q1 units and N = n; returns the top cell."""
+    """The array for m1 Q1 units and N = n; returns the top cell and the pattern."""
     grid = qarray_pattern(m1, n)
     top = layout.create_cell(CELL)
     d = Drawer(layout, top)
-    unit = pcell(layout, "npn13G2", UNIT)
-    rows, cols = len(grid), len(grid[0])
+    cell = pcell(layout, "npn13G2", UNIT)
+    unit = read_unit(layout, cell, d.layers)
+    rows = len(grid)
+
+    # Place the units, their rings abutting, and strap each terminal to its net's line
     used = {}  # net -> columns whose gap carries its line
     for r, row in enumerate(grid):
         for c, kind in enumerate(row):
-            x, y = c * PITCH_X_UM, r * PITCH_Y_UM
-            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(db.Point(round(x * 1000), round(y * 1000)))))
+            x, y = c * unit.pitch_x_um, r * unit.pitch_y_um
+            origin = db.Point(round(x / layout.dbu), round(y / layout.dbu))
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(origin)))
             coll, base, emit = TERMINALS[kind]
-            draw_strap(d, x, y, C_STRIP_UM, 0.5, coll, c)
-            draw_strap(d, x, y, B_STRIP_UM, 0.5, base, c)
-            draw_strap(d, x, y, E_STRIP_UM, E_STRAP_X0_UM, emit, c)
+            draw_strap(d, unit, x, y, unit.c_strip, STRAP_X0_UM, coll, c)
+            draw_strap(d, unit, x, y, unit.b_strip, STRAP_X0_UM, base, c)
+            draw_strap(d, unit, x, y, unit.e_strip, unit.e_x0_um, emit, c)
             for net in (coll, base, emit):
                 used.setdefault(net, set()).add(c)
-    y_top = (rows - 1) * PITCH_Y_UM + 3.0
+
+    # Run each line down to its net's bus, and tie the substrate under the VSS bus
+    y_top = (rows - 1) * unit.pitch_y_um + LINE_END_UM
     for net, columns in used.items():
-        yb = bus_y(net)
+        yb = bus_y(unit, net)
         for c in sorted(columns):
-            xl = line_x(c, net)
+            xl = line_x(unit, c, net)
             d.rect("Metal2.drawing", xl - LINE_W_UM / 2, yb - BUS_W_UM / 2, xl + LINE_W_UM / 2, y_top)
             d.via1(xl, yb)
-        x1 = -UNIT_ACTIV_X_UM
-        x2 = max(line_x(c, net) for c in columns) + LINE_W_UM / 2 + 0.2
-        d.rect("Metal1.drawing", x1, yb - BUS_W_UM / 2, x2, yb + BUS_W_UM / 2)
+        x1 = unit.activ.left
+        x2 = max(line_x(unit, c, net) for c in columns) + LINE_W_UM / 2 + 0.2
+        bus(d, "Metal1", net, x1, x2, yb, BUS_W_UM, x1 + 0.3)
         if net == "VSS":
-            draw_tie(d, x1, x2, yb)
-        d.label("Metal1", net, x1 + 0.3, yb)
+            substrate_tie(d, x1, yb - BUS_W_UM / 2, x2, yb + BUS_W_UM / 2, TIE_PSD_ENC_UM)
     for net in NETS:
         if net not in used:
             raise LayoutError(f"{CELL}: no unit connects to port {net}")
+
+    # Surround everything with the guard ring, so that the substrate current the bipolars inject is
+    # collected here and does not reach the rest of the block.
     inner = top.dbbox().enlarged(GUARD_CLEAR_UM, GUARD_CLEAR_UM)
     draw_guard_ring(d, inner.left, inner.bottom, inner.right, inner.top)
-    # The VSS bus runs on into the ring's Metal1: the ring is VSS.
-    yb = bus_y("VSS")
-    d.rect("Metal1.drawing", inner.left - GUARD_W_UM / 2, yb - BUS_W_UM / 2, -UNIT_ACTIV_X_UM, yb + BUS_W_UM / 2)
+    # Join the VSS bus to the ring's Metal1, which puts the ring on VSS
+    yb = bus_y(unit, "VSS")
+    d.rect("Metal1.drawing", inner.left - GUARD_W_UM / 2, yb - BUS_W_UM / 2, unit.activ.left, yb + BUS_W_UM / 2)
     return top, grid
 
 

@@ -1,28 +1,12 @@
-"""jia_rarray: the rppd resistor array of the bandgap core, interdigitated, with dummies.
-
-    klayout -zz -r layout/rarray.py -rd params=data/bandgap.params.json -rd out=build/gds/jia_rarray.gds
-
-One unit bar (SG13_dev rppd, straight, w and l from the params file) repeated; R1, R2, R4, R3a, R3b
-and R3c are whole numbers of bars in series. The pattern comes from jiasize.arrays, as for the
-schematic: R3a, R3b, R3c interdigitated ABC CBA about a common centroid (their ratio sets IC1 = IC2),
-R2 and R4 spread through R1 (R2/R1 sets VREF and its TC), a dummy bar at both ends of every row.
-
-Routing. Bars stand in rows; between rows runs a channel of Metal2 tracks, one track per resistor
-for the row below (lower half) and one for the row above (upper half). Each resistor is a
-serpentine: a bar's head joins the next bar of the same resistor on that resistor's track, by a
-Metal1 stub and a Via1 at each end; the next pair uses the other head. Rows alternate direction, so a
-resistor leaves one row and enters the next on the same side, where a Metal1 riser joins the two
-tracks; risers also take each resistor's two ends down to the port buses (Metal2) below the array.
-Dummies are strapped in Metal1 at both heads to a VSS rail on each side, which sits on a contacted
-p+ strip: the substrate tie of the bars' substrate terminal.
-"""
+"""jia_rarray resistor array"""
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import VIA1_SPACE_UM, VIA1_UM, Drawer, LayoutError, new_layout, pcell, run_script, um, write_gds  # noqa: E402
+from common import (VIA1_PITCH_UM, VIA1_UM, Drawer, LayoutError, bus, new_layout, pcell, run_script,  # noqa: E402
+                    substrate_tie, um, write_gds)
 
 from jiasize.arrays import DUMMY, count  # noqa: E402
 from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, rarray_grid  # noqa: E402
@@ -30,25 +14,24 @@ from jiasize.params import load_params  # noqa: E402
 
 # ---- parameters (um) ----
 CELL = "jia_rarray"
-# Bars 1.9 um apart: the PCell's SalBlock reaches 0.2 um beyond the poly, so a 1 um bar leaves
+# Bars stand 1.9 um apart. The PCell's SalBlock reaches 0.2 um beyond the poly, so a 1 um bar leaves
 # 0.5 um between SalBlocks (Sal.b 0.42) and 0.54 um between head pSD (pSD.b 0.31).
 BAR_PITCH_UM = 1.9
 TRACK_W_UM = 0.7
 TRACK_PITCH_UM = 1.0
 CHANNEL_MARGIN_UM = 0.5         # from a row's pSD edge to the nearest track's edge
-# Every joint between Metal1 and a Metal2 track is two rows of three Via1 (about 1.5 ohm in all, where
-# one via is about 9 ohm by the kit's extraction rules): the wiring must stay well under 0.5 % of a unit
-# bar of about 2.5 kOhm, and each bar has two joints. Stubs and risers are as wide as the vias' row,
-# tracks as tall as their two rows.
+# Every joint between Metal1 and a Metal2 track has two rows of three Via1, about 1.5 ohm in all (one
+# via is about 9 ohm by the kit's extraction rules). The wiring must stay well under 0.5 % of a unit bar
+# of about 2.5 kOhm, and each bar has two joints. Stubs and risers are as wide as a row of vias, and
+# tracks as tall as two rows.
 JOINT_COLS, JOINT_ROWS = 3, 2
-VIA_STEP_UM = VIA1_UM + VIA1_SPACE_UM
-JOINT_W_UM = (JOINT_COLS - 1) * VIA_STEP_UM + VIA1_UM + 2 * 0.05   # 0.05 um endcap (V1.c1, M2.c1)
+JOINT_W_UM = (JOINT_COLS - 1) * VIA1_PITCH_UM + VIA1_UM + 2 * 0.05   # 0.05 um endcap (V1.c1, M2.c1)
 STUB_W_UM = JOINT_W_UM
 RISER_W_UM = JOINT_W_UM
 RISER_PITCH_UM = JOINT_W_UM + 0.4
 RISER_CLEAR_UM = 0.4            # vertical clearance between two risers on one slot
-# VSS rails: Metal1 0.6 um wide on a contacted p+ strip, 0.6 um clear of the dummies' SalBlock
-# (Sal.d 0.2) and EXTBlock (EXTB.c 0.31).
+# The VSS rails hold the dummies and tie the substrate under the bars. Each is Metal1 0.6 um wide on a
+# contacted p+ strip, 0.6 um clear of the dummies' SalBlock (Sal.d 0.2) and EXTBlock (EXTB.c 0.31).
 RAIL_W_UM = 0.6
 RAIL_GAP_UM = 0.6
 RAIL_PSD_ENC_UM = 0.1
@@ -62,17 +45,17 @@ SIDES = ("left", "right")
 
 
 class Bar:
-    """One unit bar as the PCell draws it, about its origin: poly from x 0 to w; heads on Metal1."""
+    """One unit bar as the PCell draws it, with its poly from x = 0 to w and a Metal1 head at each end."""
 
-    def __init__(self, layout, w_um, l_um):
-        self.cell = pcell(layout, "rppd", {"w": f"{w_um:g}u", "l": f"{l_um:g}u", "b": 0, "ps": "0.18u"})
+    def __init__(self, d, w_um, l_um):
+        self.cell = pcell(d.layout, "rppd", {"w": f"{w_um:g}u", "l": f"{l_um:g}u", "b": 0, "ps": "0.18u"})
         self.w_um, self.l_um = w_um, l_um
-        m1 = layout.find_layer(8, 0)
-        heads = sorted((s.dbbox() for s in self.cell.shapes(m1).each()), key=lambda b: b.bottom)
+        self.bbox = self.cell.dbbox()
+        m1 = d.layout.find_layer(*d.layers["Metal1.drawing"])
+        heads = [] if m1 is None else sorted((s.dbbox() for s in self.cell.shapes(m1).each()), key=lambda b: b.bottom)
         if len(heads) != 2:
             raise LayoutError(f"rppd PCell: expected 2 Metal1 heads, found {len(heads)}")
         self.heads = {"bottom": heads[0], "top": heads[1]}
-        self.bbox = self.cell.dbbox()
         self.cx_um = w_um / 2
 
 
@@ -83,8 +66,8 @@ def row_nets(row):
 def plan_channels(grid, bar):
     """Track y of each (channel, half, resistor) and the origin y of each row, bottom up.
 
-    Channel k lies below row k (channel len(grid) above the top row). Its lower half carries the top
-    connections of row k - 1, its upper half the bottom connections of row k.
+    Channel k lies below row k, and channel len(grid) above the top row. Its lower half carries the top
+    connections of row k - 1 and its upper half the bottom connections of row k.
     """
     rows = len(grid)
     tracks, row_y = {}, []
@@ -108,10 +91,10 @@ def plan_channels(grid, bar):
 
 
 def chain(grid, name):
-    """The bars of one resistor in series order: (row, column, entry head, exit head).
+    """The bars of one resistor in series order, as (row, column, entry head, exit head).
 
-    Even rows run left to right, odd rows right to left; the first bar is entered at its bottom head
-    and each next bar at the head its predecessor left by.
+    Even rows run left to right and odd rows right to left. The first bar is entered at its bottom
+    head, and each next bar at the head its predecessor left by.
     """
     order, head = [], "bottom"
     for r, row in enumerate(grid):
@@ -126,11 +109,17 @@ def chain(grid, name):
 
 
 def track_of(row, head, name):
-    """The track that a connection at a bar's head uses: below the row for the bottom head."""
+    """The track of a connection at a bar's head, below the row for the bottom head."""
     return (row, "upper", name) if head == "bottom" else (row + 1, "lower", name)
 
 
 class Router:
+    """Routes each resistor as a serpentine of bar pairs joined on its own tracks.
+
+    Rows alternate direction, so a resistor leaves one row and enters the next on the same side, where
+    a Metal1 riser joins the two tracks. Risers also take each resistor's two ends down to the buses.
+    """
+
     def __init__(self, d, bar, grid, tracks, row_y):
         self.d, self.bar, self.grid, self.tracks, self.row_y = d, bar, grid, tracks, row_y
         self.cols = len(grid[0])
@@ -145,7 +134,8 @@ class Router:
         """Rows of Via1 on a track, centred on (x, y)."""
         for i in range(JOINT_COLS):
             for j in range(JOINT_ROWS):
-                self.d.via1(x + (i - (JOINT_COLS - 1) / 2) * VIA_STEP_UM, y + (j - (JOINT_ROWS - 1) / 2) * VIA_STEP_UM)
+                self.d.via1(x + (i - (JOINT_COLS - 1) / 2) * VIA1_PITCH_UM,
+                            y + (j - (JOINT_ROWS - 1) / 2) * VIA1_PITCH_UM)
 
     def bar_x(self, col):
         return col * BAR_PITCH_UM + self.bar.cx_um
@@ -162,18 +152,18 @@ class Router:
         return x, y_track
 
     def segment(self, y, x1, x2):
-        """A track from joint to joint: it covers both rows of vias."""
+        """A track from joint to joint, over both rows of vias."""
         h, e = TRACK_W_UM / 2, JOINT_W_UM / 2
         self.d.rect("Metal2.drawing", min(x1, x2) - e, y - h, max(x1, x2) + e, y + h)
 
     def riser(self, side, x_from, y_from, y_to, x_to=None):
-        """A riser on one side from the track at y_from (reached from x_from) to y_to: another track,
-        continued to x_to, or a bus. Drawn by place_risers once every riser is known."""
+        """A riser on one side from the track at y_from (reached from x_from) to y_to, which is another
+        track continued to x_to or a bus. place_risers draws it once every riser is known."""
         self.riser_jobs.append((side, x_from, y_from, y_to, x_to))
 
     def place_risers(self):
-        """Gives every riser a slot on its side (risers that overlap in y never share one) and draws
-        it with its segments; returns the riser x positions."""
+        """Draws every riser with its segments in a slot on its side, and returns the risers' x.
+        Risers that overlap in y never share a slot."""
         xs = []
         for side, x_from, y_from, y_to, x_to in self.riser_jobs:
             lo, hi = min(y_from, y_to), max(y_from, y_to)
@@ -195,12 +185,12 @@ class Router:
         return xs
 
     def route(self, name, bus_y):
-        """One resistor: pairs on tracks, risers between rows, both ends to their buses."""
+        """One resistor, with pairs on tracks, risers between rows and both ends to their buses."""
         order = chain(self.grid, name)
         start, end = RARRAY_ENDS[name]
         side_of_row_start = lambda r: "left" if r % 2 == 0 else "right"  # noqa: E731
         side_of_row_end = lambda r: "right" if r % 2 == 0 else "left"  # noqa: E731
-        # The first bar's entry head to the start bus, on the side where its row begins.
+        # Take the first bar's entry head to the start bus, on the side where its row begins
         r0, c0, entry, _ = order[0]
         x, y = self.stub(r0, c0, entry, name)
         self.riser(side_of_row_start(r0), x, y, bus_y[start])
@@ -218,21 +208,19 @@ class Router:
 
 def draw_rail(d, x_um, y1_um, y2_um):
     """A VSS rail: Metal1 over a contacted p+ strip, which ties the substrate."""
-    from qarray import contact_row  # noqa: E402  (one contact row rule for the project)
     h = RAIL_W_UM / 2
     d.rect("Metal1.drawing", x_um - h, y1_um, x_um + h, y2_um)
-    d.rect("Activ.drawing", x_um - h, y1_um, x_um + h, y2_um)
-    e = RAIL_PSD_ENC_UM
-    d.rect("pSD.drawing", x_um - h - e, y1_um - e, x_um + h + e, y2_um + e)
-    contact_row(d, y1_um, y2_um, x_um, vertical=True)
+    substrate_tie(d, x_um - h, y1_um, x_um + h, y2_um, RAIL_PSD_ENC_UM)
 
 
 def draw_rarray(layout, params):
     grid = rarray_grid(params)
     top = layout.create_cell(CELL)
     d = Drawer(layout, top)
-    bar = Bar(layout, params["rppd_unit_w_um"], params["rppd_unit_l_um"])
+    bar = Bar(d, params["rppd_unit_w_um"], params["rppd_unit_l_um"])
     tracks, row_y = plan_channels(grid, bar)
+
+    # Place the bars and route the resistors
     for r, row in enumerate(grid):
         for c, _ in enumerate(row):
             top.insert(db.CellInstArray(bar.cell.cell_index(),
@@ -242,7 +230,8 @@ def draw_rarray(layout, params):
     for name in RARRAY_ENDS:
         router.route(name, bus_y)
     xs = router.place_risers()
-    # Dummies: Metal1 straps at both heads to the rails; the rails down to the VSS bus.
+
+    # Strap the dummies at both heads to the rails, and run the rails down to the VSS bus
     y_rail_top = row_y[-1] + bar.bbox.top
     for side in SIDES:
         draw_rail(d, router.rail_x[side], bus_y["VSS"] - BUS_W_UM / 2, y_rail_top)
@@ -260,14 +249,13 @@ def draw_rarray(layout, params):
                 y1, y2 = row_y[r] + hb.bottom, row_y[r] + hb.top
                 x_inner = inner_col * BAR_PITCH_UM + (hb.right if side == "left" else hb.left)
                 d.rect("Metal1.drawing", router.rail_x[side], y1, x_inner, y2)
-    # Port buses span every riser slot on both sides.
+
+    # Span every riser slot of both sides with the port buses
     x_lo = min([router.rail_x["left"] - RAIL_W_UM] + xs) - JOINT_W_UM / 2 - 0.1
-    x_hi = max([router.rail_x["right"] + RAIL_W_UM] + xs) + JOINT_W_UM / 2 - 0.1 + 0.2
+    x_hi = max([router.rail_x["right"] + RAIL_W_UM] + xs) + JOINT_W_UM / 2 + 0.1
     for net in BUS_NETS:
-        y = bus_y[net]
-        d.rect("Metal2.drawing", x_lo, y - BUS_W_UM / 2, x_hi, y + BUS_W_UM / 2)
-        # The port at the bus's middle: no resistor end is more than half a bus away from it.
-        d.label("Metal2", net, (x_lo + x_hi) / 2, y)
+        # Label the port at the bus's middle, so that no resistor end is more than half a bus away
+        bus(d, "Metal2", net, x_lo, x_hi, bus_y[net], BUS_W_UM, (x_lo + x_hi) / 2)
     missing = [p for p in RARRAY_PORTS if p not in BUS_NETS]
     if missing:
         raise LayoutError(f"{CELL}: ports without a bus: {missing}")

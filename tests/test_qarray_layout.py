@@ -1,11 +1,21 @@
-"""layout/qarray.py draws the pattern it is given: unit counts, ports, size, and bad input."""
+"""qarray layout tests"""
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
+from cases.npn_unit_cells import SHAPES_UM, npn_unit, shifted
 from conftest import write_params
 from jiasize.arrays import qarray_pattern
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import qarray  # noqa: E402
+from common import LayoutError, kit_layers  # noqa: E402
+
 PORTS = {"C1", "B1", "C2", "B2", "VREF", "VSS"}
+GARBLED_PARAMS = ROOT / "tests" / "cases" / "garbled_params.json"
 
 
 def read(gds):
@@ -30,7 +40,7 @@ def test_draws_the_pattern(tmp_path, run_layout, m1, n):
     grid = qarray_pattern(m1, n)
     units = npn_instances(layout, top)
     assert len(units) == len(grid) * len(grid[0])
-    # One Nx = 1 unit per instance, never an array reference standing for several.
+    # Check one Nx = 1 unit per instance, never an array reference standing for several
     assert all(inst.size() == 1 for inst in units)
     labels = {layout.get_info(li).to_s(): set() for li in layout.layer_indexes()}
     for li in layout.layer_indexes():
@@ -38,7 +48,7 @@ def test_draws_the_pattern(tmp_path, run_layout, m1, n):
             if shape.is_text():
                 labels[layout.get_info(li).to_s()].add(shape.text.string)
     assert labels.get("8/25") == PORTS
-    # Unit pitches as drawn: columns 6.3 um, rows 6.71 um apart.
+    # Check the unit pitches as drawn, columns 6.3 um and rows 6.71 um apart
     xs = sorted({inst.trans.disp.x for inst in units})
     ys = sorted({inst.trans.disp.y for inst in units})
     assert len(xs) == len(grid[0]) and len(ys) == len(grid)
@@ -50,8 +60,7 @@ def test_garbled_params_fail_and_keep_the_old_gds(tmp_path, run_layout):
     good = write_params(tmp_path / "good.json", m1=8, n=14)
     assert run_layout("layout/qarray.py", good, gds).returncode == 0
     before = gds.read_bytes()
-    bad = tmp_path / "bad.json"
-    bad.write_text("{m1: 8")
+    bad = GARBLED_PARAMS
     proc = run_layout("layout/qarray.py", bad, gds)
     assert proc.returncode != 0
     assert f"{bad}: not valid JSON" in proc.stderr
@@ -66,17 +75,17 @@ def test_missing_params_fail(tmp_path, run_layout):
 
 
 def unit_nets(layout, top, units):
-    """Net of each unit's collector, read back from the GDS: the slot of the Via1 its strap lands on."""
-    import layout.qarray as qa  # noqa: F401  (imports klayout.db too, as the script does)
+    """Net of each unit's collector, read back from the GDS as the slot of the Via1 its strap lands on."""
+    unit = qarray.read_unit(layout, layout.cell(units[0].cell_index), kit_layers())
     via = layout.find_layer(19, 0)
     centres = {(round(b.center().x, 3), round(b.center().y, 3))
                for b in (s.dbbox() for s in top.shapes(via).each())}
     nets = {}
     for inst in units:
         x, y = inst.dcplx_trans.disp.x, inst.dcplx_trans.disp.y
-        col = round(x / qa.PITCH_X_UM)
-        yc = round(y + sum(qa.C_STRIP_UM) / 2, 3)
-        hits = [net for net in qa.NETS if (round(qa.line_x(col, net), 3), yc) in centres]
+        col = round(x / unit.pitch_x_um)
+        yc = round(y + sum(unit.c_strip) / 2, 3)
+        hits = [net for net in qarray.NETS if (round(qarray.line_x(unit, col, net), 3), yc) in centres]
         assert len(hits) == 1, f"unit at ({x}, {y}): collector strap lands on {hits}"
         nets[(x, y)] = hits[0]
     return nets
@@ -98,7 +107,7 @@ def test_drawn_centroids_coincide(tmp_path, run_layout, m1, n):
         return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
 
     assert centre(q1) == pytest.approx(centre(q2), abs=1e-6)
-    # A set moved by one pitch would be seen: the bound is far below a pitch.
+    # Check that a set moved by one pitch would be seen, as the bound is far below a pitch
     moved = [(x + 6.3, y) for x, y in q1[:1]] + q1[1:]
     assert centre(moved) != pytest.approx(centre(q2), abs=1e-6)
 
@@ -111,3 +120,133 @@ def test_missing_kit_fails_naming_it(tmp_path, run_layout):
     assert proc.returncode != 0
     assert f"{nokit}/ihp-sg13g2: kit ihp-sg13g2 is not installed under PDK_ROOT" in proc.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def test_neighbouring_unit_rings_abut(tmp_path, run_layout):
+    # The outer p+ rings of all units merge into one grid, and their areas add up, so neighbouring
+    # rings neither leave a gap nor overlap.
+    params = write_params(tmp_path / "p.json", m1=8, n=14)
+    gds = tmp_path / "jia_qarray.gds"
+    assert run_layout("layout/qarray.py", params, gds).returncode == 0
+    layout, top = read(gds)
+    units = npn_instances(layout, top)
+    activ = db.Region(layout.cell(units[0].cell_index).shapes(layout.find_layer(1, 0)))
+    ring = max(activ.each(), key=lambda poly: poly.area())
+    rings = db.Region()
+    for inst in units:
+        rings.insert(ring.transformed(inst.trans))
+    merged = rings.merged()
+    print(f"{len(units)} unit rings: {merged.count()} merged polygon(s), merged area {merged.area()}, "
+          f"sum of ring areas {len(units) * ring.area()} (dbu^2)")
+    assert merged.count() == 1
+    assert merged.area() == len(units) * ring.area()
+    # Check one pair both ways: the right neighbour starts where the ring ends
+    xs = sorted({inst.trans.disp.x for inst in units})
+    ys = sorted({inst.trans.disp.y for inst in units})
+    assert xs[1] - xs[0] == ring.bbox().width() and ys[1] - ys[0] == ring.bbox().height()
+
+
+def test_unit_read_from_the_pcell_shapes():
+    # The hand-made cell has the PCell's shapes, so the figures jia_qarray was drawn with come back
+    layout, cell, layers = npn_unit()
+    unit = qarray.read_unit(layout, cell, layers)
+    assert (unit.pitch_x_um, unit.pitch_y_um) == pytest.approx((6.3, 6.71), abs=1e-9)
+    assert unit.c_strip == pytest.approx((1.01, 1.31), abs=1e-9)
+    assert unit.b_strip == pytest.approx((-1.32, -1.02), abs=1e-9)
+    assert unit.e_strip == pytest.approx((-0.15, 0.15), abs=1e-9)
+    assert unit.e_x0_um == pytest.approx(0.0, abs=1e-9)
+    assert unit.pad.right == pytest.approx(0.925, abs=1e-9)
+    assert qarray.line_x(unit, 1, "VSS") == pytest.approx(6.3 + 1.2 + 0.15, abs=1e-9)
+
+
+def test_unit_follows_a_changed_pcell():
+    # A wider ring and a collector strip 0.1 um higher, as a kit update might draw them
+    ring = ("Activ.drawing", (-3.25, -3.13, 3.35, 3.68))
+    layout, cell, layers = npn_unit(ring=ring, **shifted("collector", dy_um=0.1))
+    unit = qarray.read_unit(layout, cell, layers)
+    assert (unit.pitch_x_um, unit.pitch_y_um) == pytest.approx((6.6, 6.81), abs=1e-9)
+    assert unit.activ.left == pytest.approx(-3.25, abs=1e-9)
+    assert unit.c_strip == pytest.approx((1.11, 1.41), abs=1e-9)
+
+
+@pytest.mark.parametrize("omit,message", [
+    ("ring", "does not enclose the terminals, so it holds no outer p+ ring"),
+    (("ring", "collector_activ"), "no Activ shape, so no outer p+ ring to set the unit pitch"),
+    ("pad", "expected one Metal2 pad over the emitter, found 0"),
+    ("collector", "expected one collector Metal1 above the emitter's Metal2 pad, found 0"),
+    ("base", "expected one base Metal1 below the emitter's Metal2 pad, found 0"),
+    ("emitter", "no emitter Metal1 under the Metal2 pad"),
+    ("window", "no emitter window (EmWind) inside the emitter Metal1"),
+])
+def test_missing_pcell_shape_fails_naming_it(omit, message):
+    layout, cell, layers = npn_unit(omit=omit if isinstance(omit, tuple) else (omit,))
+    with pytest.raises(LayoutError) as err:
+        qarray.read_unit(layout, cell, layers)
+    assert str(err.value).startswith("npn13G2 PCell: ") and message in str(err.value)
+
+
+def test_ring_without_its_activ_island_still_sets_the_pitch():
+    layout, cell, layers = npn_unit(omit=("collector_activ",))
+    assert qarray.read_unit(layout, cell, layers).pitch_x_um == pytest.approx(6.3, abs=1e-9)
+
+
+def test_second_collector_strip_fails():
+    layer, (x1, y1, x2, y2) = SHAPES_UM["collector"]
+    layout, cell, layers = npn_unit(extra=(layer, (x1, y1 + 1.0, x2, y2 + 1.0)))
+    with pytest.raises(LayoutError, match="expected one collector Metal1 above the emitter's Metal2 pad, found 2"):
+        qarray.read_unit(layout, cell, layers)
+
+
+def test_metal1_across_the_pad_edge_fails():
+    layout, cell, layers = npn_unit(**shifted("emitter", dy_um=0.1))
+    with pytest.raises(LayoutError, match="overlaps the edge of the emitter's Metal2 pad"):
+        qarray.read_unit(layout, cell, layers)
+
+
+@pytest.mark.parametrize("half_um,passes", [(0.15, True), (0.145, False)])
+def test_emitter_metal1_just_long_enough_for_the_strap(half_um, passes):
+    emitter = ("Metal1.drawing", (-0.35, -half_um, 0.35, half_um))
+    window = ("EmWind.drawing", (-0.035, -0.1, 0.035, 0.1))
+    layout, cell, layers = npn_unit(emitter=emitter, window=window)
+    if passes:
+        assert qarray.read_unit(layout, cell, layers).e_strip == pytest.approx((-0.15, 0.15), abs=1e-9)
+    else:
+        with pytest.raises(LayoutError, match="is too short for a 0.3 um strap"):
+            qarray.read_unit(layout, cell, layers)
+
+
+@pytest.mark.parametrize("right_um,passes", [(0.505, True), (0.5, False)])
+def test_base_metal1_must_reach_the_strap_start(right_um, passes):
+    base = ("Metal1.drawing", (-0.975, -1.26, right_um, -1.02))
+    layout, cell, layers = npn_unit(base=base)
+    if passes:
+        assert qarray.read_unit(layout, cell, layers).b_strip == pytest.approx((-1.32, -1.02), abs=1e-9)
+    else:
+        with pytest.raises(LayoutError, match="the base Metal1 .* does not reach x = 0.5 um"):
+            qarray.read_unit(layout, cell, layers)
+
+
+@pytest.mark.parametrize("bottom_um,passes", [(2.695, True), (2.7, False)])
+def test_collector_strap_below_the_line_ends(bottom_um, passes):
+    # The strap is 0.3 um tall from the strip's bottom edge, and the lines end 3.0 um above the origin
+    collector = ("Metal1.drawing", (-0.925, bottom_um, 0.925, bottom_um + 0.24))
+    layout, cell, layers = npn_unit(collector=collector)
+    if passes:
+        assert qarray.read_unit(layout, cell, layers).c_strip[1] == pytest.approx(bottom_um + 0.3, abs=1e-9)
+    else:
+        with pytest.raises(LayoutError, match="past the top of the Metal2 lines at 3.0 um"):
+            qarray.read_unit(layout, cell, layers)
+
+
+@pytest.mark.parametrize("ring_right_um,passes", [(3.15, True), (2.555, True), (2.545, False)])
+def test_lines_fit_between_two_columns(ring_right_um, passes):
+    # The last line ends at x = 4.5 um and must stay 0.275 um clear of the next column's pad, whose left
+    # edge lies 0.925 um left of that column's origin. The ring's right edge sets the column pitch, so
+    # the limit is at 2.55 um.
+    ring = ("Activ.drawing", (-3.15, -3.13, ring_right_um, 3.58))
+    layout, cell, layers = npn_unit(ring=ring)
+    if passes:
+        assert qarray.read_unit(layout, cell, layers).pitch_x_um == pytest.approx(3.15 + ring_right_um, abs=1e-9)
+    else:
+        with pytest.raises(LayoutError, match="run into the next column's emitter pad"):
+            qarray.read_unit(layout, cell, layers)

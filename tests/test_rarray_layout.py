@@ -1,4 +1,4 @@
-"""layout/rarray.py draws the bars the pattern asks for, with its ports; bad input fails."""
+"""rarray layout tests"""
 import klayout.db as db
 import pytest
 
