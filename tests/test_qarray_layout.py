@@ -140,14 +140,14 @@ def test_neighbouring_unit_rings_abut(tmp_path, run_layout):
           f"sum of ring areas {len(units) * ring.area()} (dbu^2)")
     assert merged.count() == 1
     assert merged.area() == len(units) * ring.area()
-    # Check one pair both ways: the right neighbour starts where the ring ends
+    # Check that the pitches equal the ring's own width and height
     xs = sorted({inst.trans.disp.x for inst in units})
     ys = sorted({inst.trans.disp.y for inst in units})
     assert xs[1] - xs[0] == ring.bbox().width() and ys[1] - ys[0] == ring.bbox().height()
 
 
 def test_unit_read_from_the_pcell_shapes():
-    # The hand-made cell has the PCell's shapes, so the figures jia_qarray was drawn with come back
+    # Read the figures jia_qarray was drawn with back from a cell with the PCell's shapes
     layout, cell, layers = npn_unit()
     unit = qarray.read_unit(layout, cell, layers)
     assert (unit.pitch_x_um, unit.pitch_y_um) == pytest.approx((6.3, 6.71), abs=1e-9)
@@ -160,7 +160,7 @@ def test_unit_read_from_the_pcell_shapes():
 
 
 def test_unit_follows_a_changed_pcell():
-    # A wider ring and a collector strip 0.1 um higher, as a kit update might draw them
+    # Widen the ring and raise the collector strip by 0.1 um, as a kit update might draw them
     ring = ("Activ.drawing", (-3.25, -3.13, 3.35, 3.68))
     layout, cell, layers = npn_unit(ring=ring, **shifted("collector", dy_um=0.1))
     unit = qarray.read_unit(layout, cell, layers)
