@@ -129,9 +129,9 @@ L-5 from the review of the drawn arrays, and R3-1 to R3-5 from the review of the
        that supply, with settling at 1.14 V timed from the ramp's end.
      - Open: ``todo:review2:3-startup-vdd``.
    * - L-1
-     - The npn13G2 units' own p+ rings merge into one grid that carries no contact, and only the guard
-       ring is contacted. The N+ collectors at the centre of the 12 x 14 grid lie about 39 um from a
-       contacted tie. The kit's LU.b passes because it counts uncontacted p+ as a tie.
+     - The npn13G2 units' own p+ rings merge into one grid that carries no contact. Only the guard ring
+       and the tie under the VSS bus are contacted, so the N+ collectors at the centre of the 12 x 14
+       grid lie about 39 um from a contacted tie. The kit's LU.b passes because it counts uncontacted p+ as a tie.
      - serious (a latch-up rule met only on paper)
      - Contact the grid to VSS, and measure LU.b with a rule script of the project's that counts only
        contacted ties.

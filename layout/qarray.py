@@ -35,7 +35,7 @@ BUS_PITCH_UM = 1.1
 TIE_PSD_ENC_UM = 0.1
 # The guard ring: 0.6 um of p+ Activ with one row of contacts and Metal1 of the same footprint, pSD
 # 0.1 um beyond it (pSD.c1 0.03). Its inner edge stands 1.0 um clear of everything inside, so its
-# Activ is 1.2 um from the units' own p+ rings (Act.b 0.21) and 2.1 um from their TRANS (npnG2.e
+# Activ is 1.2 um from the units' own p+ rings (Act.b 0.21) and 1.9 um from their TRANS (npnG2.e
 # asks 0.27 um for a contact).
 GUARD_W_UM = 0.6
 GUARD_CLEAR_UM = 1.0

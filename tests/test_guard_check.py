@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.guard_ring_layouts import (DEVICES_UM, TRANS_H_UM, TRANS_W_UM, cut_metal1, cut_ring, draw,
+from cases.layout.guard_ring_layouts import (DEVICES_UM, TRANS_H_UM, TRANS_W_UM, cut_metal1, cut_ring, draw,
                                       strip_contacts, strip_guard_ring, thin_contacts, write_garbled)
 from conftest import write_params
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cases.npn_unit_cells import SHAPES_UM, npn_unit, shifted
+from cases.layout.npn_unit_cells import SHAPES_UM, npn_unit, shifted
 from conftest import write_params
 from jiasize.arrays import qarray_pattern
 
@@ -15,7 +15,7 @@ import qarray  # noqa: E402
 from common import LayoutError, kit_layers  # noqa: E402
 
 PORTS = {"C1", "B1", "C2", "B2", "VREF", "VSS"}
-GARBLED_PARAMS = ROOT / "tests" / "cases" / "garbled_params.json"
+GARBLED_PARAMS = ROOT / "tests" / "cases" / "params" / "garbled.json"
 
 
 def read(gds):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "layout"))
 import qarray  # noqa: E402
 from common import Drawer, new_layout, um  # noqa: E402
