@@ -54,8 +54,11 @@ read `build/gds`.
 | clean | removes `build` | none | 0.2 s | `/usr/bin/time -f %e make clean` (after make test and make study-loop-cut) |
 
 The times were taken on 2026-12-25 on this machine's 8 cores, which two other jobs were using at the
-same time. Except for setup, every target ran with `.venv` in place. Note that characterise runs up
-to one ngspice process at once for each core that it may use.
+same time. Except for setup, every target ran with `.venv` in place.
+
+The ngspice runs of characterise, rebuilt and check-rarray go up to one at a time for each core that
+the process may use (its CPU affinity, not the machine's count). To leave cores to other work, start
+the target under taskset, for example `taskset -c 0-2 make characterise`.
 
 `make characterise` and `make netlist` rewrite committed files. On an unchanged tree `git status` shows
 no change afterwards. A difference means that a generator or the kit has changed, and `signoff run`
@@ -93,8 +96,8 @@ The same command opens `build/gds/jia_rarray.gds`.
 
 | result | where | made by |
 |---|---|---|
-| device tables, their report and two plots | `data/devices/` | `make characterise` |
-| sizes (interim values for now) | `data/bandgap.params.json` | written by hand until the sizing code exists |
+| device tables, their report and three plots | `data/devices/` | `make characterise` |
+| sizes (interim values for now) | `data/bandgap.params.json` | typed in until the sizing code writes it |
 | schematics, generated and committed | `cells/*.spice` | `make netlist` |
 | layouts, never committed | `build/gds/*.gds` | `make layout` |
 | extracted jia_rarray for the resistance check | `build/extracted/jia_rarray.spice` | `make check-rarray` |
