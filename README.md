@@ -31,33 +31,33 @@ that failed is listed in `signoff/pending`.
     make          # the whole flow as far as it is built, ending in sign-off
     make test     # the tests (pytest)
 
-Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty HOME,
-`HOME=$(mktemp -d) /usr/bin/time -f %e make` took 74.6 s and ended with `SIGNOFF OPEN` for both
-configurations. `make test` then passed 183 tests in 50.3 s, and `git status` showed no change.
+Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty HOME, `make` took
+73.0 s and ended with `SIGNOFF OPEN` for both configurations, and `make test` then passed 220 tests in
+58.8 s. `git status` showed no change afterwards.
 
 `make` runs setup, characterise, netlist, layout, check-layout, check-rarray and signoff, in that order.
 You can run each target alone. Run `make layout` before check-layout and check-rarray, because both
 read `build/gds`.
 
-| target | what it does | output | time | timed with |
+| target | what it does | output | time | state before |
 |---|---|---|---|---|
-| setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 25.0 s | `/usr/bin/time -f %e make setup` (no `.venv` before) |
-| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `/usr/bin/time -f %e make characterise` |
-| netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `/usr/bin/time -f %e make netlist` |
-| layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.6 s | `make clean; /usr/bin/time -f %e make layout` |
-| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`) | printed | 0.29 s | `make layout; /usr/bin/time -f %e make check-layout` |
-| check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 6.8 s | `make layout; /usr/bin/time -f %e make check-rarray` |
-| rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.0 s | `/usr/bin/time -f %e make rebuilt` |
-| signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 41.9 s | `make clean; /usr/bin/time -f %e make signoff` |
-| test | runs pytest on `tests/` | printed | 56.1 s | `/usr/bin/time -f %e make test` |
-| study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `/usr/bin/time -f %e make study-loop-cut` |
-| clean | removes `build` | none | 0.2 s | `/usr/bin/time -f %e make clean` (after make test and make study-loop-cut) |
+| setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 22.8 s | no `.venv` |
+| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
+| netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `.venv` |
+| layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
+| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`) | printed | 0.26 s | after `make layout` |
+| check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
+| rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.7 s | `.venv` |
+| signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |
+| test | runs pytest on `tests/` | printed | 58.8 s | `.venv` |
+| study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
+| clean | removes `build` | none | 0.04 s | after study-loop-cut |
 
-The times were taken on 2026-12-25 on this machine's 8 cores, which two other jobs were using at the
-same time. Except for setup, every target ran with `.venv` in place.
+Each time is the wall-clock time of `make TARGET` alone, run one after another in a fresh clone with an
+empty HOME on 2026-12-25, on this machine's 8 cores with no other job running.
 
-The ngspice runs of characterise, rebuilt and check-rarray go up to one at a time for each core that
-the process may use (its CPU affinity, not the machine's count). To leave cores to other work, start
+characterise, rebuilt and check-rarray run their ngspice decks in parallel, at most one for each core
+that the process may use (its CPU affinity, not the machine's count). To leave cores to other work, start
 the target under taskset, for example `taskset -c 0-2 make characterise`.
 
 `make characterise` and `make netlist` rewrite committed files. On an unchanged tree `git status` shows
