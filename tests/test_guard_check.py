@@ -31,27 +31,23 @@ def test_clean_fixture_passes(tmp_path):
 
 
 def test_ring_removed_fails(tmp_path):
-    proc = run(draw(tmp_path / "noring.gds", ring=False, label=None))
-    assert proc.returncode == 1
-    assert "GR.ring: no closed p+ ring" in proc.stderr
+    expect(run(draw(tmp_path / "noring.gds", ring=False, label=None)), False, "GR.ring: no closed p+ ring")
 
 
 def test_ring_with_a_gap_fails(tmp_path):
     proc = run(draw(tmp_path / "gap.gds", edit=cut_ring))
-    assert proc.returncode == 1
-    assert "GR.ring: no closed p+ ring" in proc.stderr and "has a gap" in proc.stderr
+    expect(proc, False, "GR.ring: no closed p+ ring")
+    assert "has a gap" in proc.stderr
 
 
 def test_metal1_gap_alone_fails(tmp_path):
     proc = run(draw(tmp_path / "m1gap.gds", edit=cut_metal1))
-    assert proc.returncode == 1
-    assert "GR.ring: the p+ ring is closed but its Metal1 has a gap" in proc.stderr
+    expect(proc, False, "GR.ring: the p+ ring is closed but its Metal1 has a gap")
 
 
 def test_contacts_removed_fails(tmp_path):
     proc = run(draw(tmp_path / "nocont.gds", edit=strip_contacts))
-    assert proc.returncode == 1
-    assert "GR.cont: the ring is not contacted along its whole length (0 contacts" in proc.stderr
+    expect(proc, False, "GR.cont: the ring is not contacted along its whole length (0 contacts")
 
 
 @pytest.mark.parametrize("removed,passes", [(5, True), (6, False)])
@@ -63,8 +59,7 @@ def test_contact_gap_at_the_limit(tmp_path, removed, passes):
 
 def test_device_outside_fails(tmp_path):
     proc = run(draw(tmp_path / "out.gds", devices=DEVICES_UM + [(30.0, 0.0)]))
-    assert proc.returncode == 1
-    assert "GR.encl: 1 bipolar device(s) outside the ring, one centred at (32.450, 2.655) um" in proc.stderr
+    expect(proc, False, "GR.encl: 1 bipolar device(s) outside the ring, one centred at (32.450, 2.655) um")
 
 
 @pytest.mark.parametrize("order", ["first", "last"])
@@ -83,9 +78,7 @@ def test_only_partial_rings_fail_in_either_order(tmp_path, order):
     path = draw(tmp_path / f"partial_{order}.gds", extra_ring=order,
                 ring_box=(-1.5, -1.5, TRANS_W_UM + 1.0, TRANS_H_UM + 1.5),
                 extra_box=(7.0, -1.0, 8.0 + TRANS_W_UM + 1.0, TRANS_H_UM + 1.0))
-    proc = run(path)
-    assert proc.returncode == 1
-    assert "GR.encl: 1 bipolar device(s) outside the ring" in proc.stderr
+    expect(run(path), False, "GR.encl: 1 bipolar device(s) outside the ring")
 
 
 @pytest.mark.parametrize("space_um,passes", [(0.28, True), (0.26, False)])
@@ -96,20 +89,15 @@ def test_ring_space_to_trans_at_the_limit(tmp_path, space_um, passes):
 
 def test_ring_on_another_net_fails(tmp_path):
     proc = run(draw(tmp_path / "vdd.gds", label="VDD"))
-    assert proc.returncode == 1
-    assert "GR.net: the ring's Metal1 is on net VDD, not on VSS" in proc.stderr
+    expect(proc, False, "GR.net: the ring's Metal1 is on net VDD, not on VSS")
 
 
 def test_unlabelled_ring_fails(tmp_path):
-    proc = run(draw(tmp_path / "nolabel.gds", label=None))
-    assert proc.returncode == 1
-    assert "GR.net" in proc.stderr
+    expect(run(draw(tmp_path / "nolabel.gds", label=None)), False, "GR.net")
 
 
 def test_no_bipolar_fails(tmp_path):
-    proc = run(draw(tmp_path / "nodev.gds", devices=[]))
-    assert proc.returncode == 1
-    assert "GR.dev: no bipolar device" in proc.stderr
+    expect(run(draw(tmp_path / "nodev.gds", devices=[])), False, "GR.dev: no bipolar device")
 
 
 def test_missing_gds_fails(tmp_path):
@@ -146,6 +134,4 @@ def test_array_without_its_ring_fails(tmp_path, run_layout):
     gds = tmp_path / "jia_qarray.gds"
     assert run_layout("layout/qarray.py", params, gds).returncode == 0
     assert strip_guard_ring(gds) < 92.0 - 1.0
-    proc = run(gds, top="jia_qarray")
-    assert proc.returncode == 1
-    assert "GR.ring: no closed p+ ring" in proc.stderr
+    expect(run(gds, top="jia_qarray"), False, "GR.ring: no closed p+ ring")
