@@ -66,6 +66,11 @@ def read_table(path, columns):
     if len(lines) < 2:
         raise SpiceError(f"{path}: table is empty")
     head, rows = [name.lower() for name in lines[0]], lines[1:]
+
+    # Refuse a short row, which a run cut off mid-line leaves, whichever columns are asked for
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(head):
+            raise SpiceError(f"{path}: line {number} has {len(row)} fields, the header {len(head)}")
     table = {}
     for name in columns:
         if name.lower() not in head:
@@ -73,7 +78,7 @@ def read_table(path, columns):
         k = head.index(name.lower())
         try:
             values = [float(row[k]) for row in rows]
-        except (ValueError, IndexError):
+        except ValueError:
             raise SpiceError(f"{path}: column {name} has a line that is not a number") from None
         if not all(math.isfinite(v) for v in values):
             raise SpiceError(f"{path}: column {name} holds a value that is not finite")

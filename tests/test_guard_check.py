@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from cases.layout.guard_ring_layouts import (DEVICES_UM, TRANS_H_UM, TRANS_W_UM, cut_metal1, cut_ring, draw,
-                                      strip_contacts, strip_guard_ring, thin_contacts, write_garbled)
+                                      strip_contacts, strip_guard_ring, strip_psd, thin_contacts, write_garbled)
 from conftest import write_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +48,11 @@ def test_metal1_gap_alone_fails(tmp_path):
 def test_contacts_removed_fails(tmp_path):
     proc = run(draw(tmp_path / "nocont.gds", edit=strip_contacts))
     expect(proc, False, "GR.cont: the ring is not contacted along its whole length (0 contacts")
+
+
+def test_ring_without_psd_fails(tmp_path):
+    # Activ without pSD is n+ (the kit's default doping): no substrate tie, whatever its contacts
+    expect(run(draw(tmp_path / "nopsd.gds", edit=strip_psd)), False, "GR.ring: no closed p+ ring")
 
 
 @pytest.mark.parametrize("removed,passes", [(5, True), (6, False)])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from jiasize.params import ParamsError, load_params
+from jiasize.params import COUNT_KEYS, DEFAULT_PATH, LENGTH_KEYS, ParamsError, load_params
 
 CASES = Path(__file__).resolve().parent / "cases" / "params"
 
@@ -17,7 +17,15 @@ def write(tmp_path, text):
 
 def test_committed_params_load():
     params = load_params()
-    assert params["m1"] >= 1 and params["n"] >= 1
+    raw = json.loads(DEFAULT_PATH.read_text())
+    assert set(params) == set(raw)
+
+    # Check every count and length against the file as written, and its type
+    for key in COUNT_KEYS:
+        assert type(params[key]) is int and params[key] == raw[key], key
+    for key in LENGTH_KEYS:
+        assert type(params[key]) is float and params[key] == pytest.approx(raw[key], abs=1e-9), key
+    assert params["n"] >= 2, "N = 1 gives VBE1 - VBE2 = 0"
 
 
 def test_missing_file_names_it(tmp_path):
@@ -75,7 +83,10 @@ def test_count_not_whole(tmp_path, value):
 def test_smallest_counts_pass(tmp_path):
     # One unit of each is the least a pattern can hold: just inside the bound that 0 breaks.
     path = write(tmp_path, json.dumps({**GOOD, "m1": 1, "n": 1.0}))
-    assert load_params(path)["n"] == 1
+    params = load_params(path)
+    assert params["n"] == 1
+    # Check that a whole float comes back as an int, which range() and the patterns need
+    assert type(params["n"]) is int
 
 
 @pytest.mark.parametrize("value,ok", [(0.5, True), (0.49, False)])

@@ -107,9 +107,14 @@ def test_drawn_centroids_coincide(tmp_path, run_layout, m1, n):
         return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
 
     assert centre(q1) == pytest.approx(centre(q2), abs=1e-6)
-    # Check that a set moved by one pitch would be seen, as the bound is far below a pitch
-    moved = [(x + 6.3, y) for x, y in q1[:1]] + q1[1:]
-    assert centre(moved) != pytest.approx(centre(q2), abs=1e-6)
+
+    # Check every drawn unit against the pattern, so that a unit drawn on another net shows
+    unit = qarray.read_unit(layout, layout.cell(npn_instances(layout, top)[0].cell_index), kit_layers())
+    grid = qarray_pattern(m1, n)
+    collector = {"Q1": "C1", "Q2": "C2", "D": "VSS"}
+    for (x, y), net in nets.items():
+        kind = grid[round(y / unit.pitch_y_um)][round(x / unit.pitch_x_um)]
+        assert net == collector[kind], f"unit at ({x}, {y}) is {kind} but its collector is on {net}"
 
 
 def test_missing_kit_fails_naming_it(tmp_path, run_layout):

@@ -44,6 +44,11 @@ def test_empty_output():
         parse_figures("  \n", ("x_v",), "d.sp")
 
 
+def test_nonzero_exit_fails_though_the_value_printed(tmp_path):
+    with pytest.raises(SpiceError, match="deck.sp: ngspice exited with 3"):
+        run_deck((CASES / "quit_3.sp").read_text(), tmp_path / "r", ("va_v",))
+
+
 def test_garbled_deck_fails(tmp_path):
     with pytest.raises(SpiceError):
         run_deck((CASES / "garbled_deck.sp").read_text(), tmp_path / "r", ("va_v",))
@@ -141,6 +146,12 @@ def test_read_table_failures(tmp_path):
     with pytest.raises(SpiceError, match="nan.dat: column i\\(V1\\) holds a value that is not finite"):
         read_table(CASES / "nan.dat", ("i(V1)",))
     assert read_table(CASES / "good.dat", ("I(v1)",)) == {"I(v1)": [2e-6, 3e-6]}
+
+
+@pytest.mark.parametrize("column", ["v-sweep", "i(V2)"])
+def test_short_last_row_fails_whichever_column_is_read(column):
+    with pytest.raises(SpiceError, match="short_row.dat: line 3 has 2 fields, the header 3"):
+        read_table(CASES / "short_row.dat", (column,))
 
 
 def test_failed_lines():

@@ -67,6 +67,10 @@ def strip_contacts(layout, top, d):
     top.shapes(d.layer("Cont.drawing")).clear()
 
 
+def strip_psd(layout, top, d):
+    top.shapes(d.layer("pSD.drawing")).clear()
+
+
 def thin_contacts(removed):
     """An edit that takes the given number of contacts out of the middle of the ring's bottom row."""
     def edit(layout, top, d):
