@@ -263,6 +263,11 @@ def rppd_hand_ohm(res, w_um, l_um):
     return rsh * l_um / (w_um + 0.006) + 2 * rz / (w_um * 1e-6)
 
 
+def cmim_hand_ff(w_um, l_um):
+    """The kit's typical cap_carea times the plate area, in fF."""
+    return CAP_DENSITY_FF_UM2 * w_um * l_um
+
+
 def cap_deck(cap):
     return f"""cap_cmim {CAP_W_UM:g} x {CAP_L_UM:g} um: C from the current at {CAP_FREQ_HZ:g} Hz, {cap}
 .lib cornerCAP.lib {cap}
@@ -327,9 +332,8 @@ def characterise(params, runs):
         elif kind == "rppd_mm":
             rppd_mm.append(res["r_ohm"])
         elif kind == "cap":
-            area = CAP_W_UM * CAP_L_UM
             tables["cap_cmim"].append({"corner": key, "w_um": CAP_W_UM, "l_um": CAP_L_UM, "c_ff": res["c_ff"],
-                                       "hand_ff": CAP_DENSITY_FF_UM2 * area})
+                                       "hand_ff": cmim_hand_ff(CAP_W_UM, CAP_L_UM)})
     tables["npn13G2_mismatch"] = mismatch_rows(npn_mm)
     sd = sigma(rppd_mm)
     mean = sum(rppd_mm) / len(rppd_mm)

@@ -6,10 +6,17 @@ import pytest
 
 from jiasize import characterise as ch
 from jiasize.kit import KitError, corners, model_param, sections, spec_limit
+from jiasize.spice import SpiceError, run_deck
 
 DATA = Path(__file__).resolve().parent.parent / "data" / "devices"
 CASES = Path(__file__).resolve().parent / "cases"
 K_B_Q = ch.K_OVER_Q_V_PER_K
+BOLTZMANN_J_PER_K = 1.380649e-23
+CHARGE_C = 1.602176634e-19
+
+
+def vt_true_v(temp_c):
+    return BOLTZMANN_J_PER_K * (temp_c + 273.15) / CHARGE_C
 
 
 @pytest.fixture(scope="module")
@@ -45,6 +52,19 @@ def test_dvbe_dt_against_hand(tables):
     assert slope < 0 and slope == pytest.approx(hand, rel=0.10)
 
 
+def test_dvbe_dt_from_the_neighbours_of_27c():
+    # Curve VBE in T so that the difference over 25 to 30 C (-1.99 mV/K) differs from any that reaches -20 C
+    def vbe_v(temp_c):
+        return 0.6 - 0.002 * (temp_c - 27) + 1e-5 * (temp_c - 27) ** 2
+    rows = [{"corner": corner, "ic_ua": ic, "temp_c": float(temp), "vbe_v": vbe_v(temp) + offset}
+            for corner, offset in (("hbt_wcs", 0.01), ("hbt_typ", 0.0)) for ic in (0.2, 0.045)
+            for temp in (105, -20, 30, 27, 25)]
+    assert ch.dvbe_dt_mv_per_k(rows, "hbt_typ", 0.045) == pytest.approx(-1.99, abs=1e-9)
+    assert ch.dvbe_dt_mv_per_k(rows, "hbt_wcs", 0.2) == pytest.approx(-1.99, abs=1e-9)
+    with pytest.raises(ch.CharError, match="needs points on both sides of 27 C"):
+        ch.dvbe_dt_mv_per_k([r for r in rows if r["temp_c"] <= 27], "hbt_typ", 0.045)
+
+
 def test_beta_is_ic_over_ib(tables):
     row = one(tables["npn13G2_vbe"], corner="hbt_typ", ic_ua=0.045, temp_c=105)
     assert row["beta"] == pytest.approx(0.045e3 / row["ib_na"], rel=1e-4)
@@ -56,9 +76,12 @@ def test_beta_is_ic_over_ib(tables):
 def test_rppd_against_hand(tables):
     for res in sections("res"):
         row = one(tables["rppd_unit"], corner=res, temp_c=27)
-        assert row["r_ohm"] == pytest.approx(row["hand_27c_ohm"], rel=0.05)
+        # Hold 1.5 %: one head (rzspec / W, 35 ohm) is 1.4 % of the bar, and the committed bars sit 0.6 %
+        # under the hand value, so a bar that lost a head falls about 2 % under and fails.
+        assert row["r_ohm"] == pytest.approx(row["hand_27c_ohm"], rel=0.015)
         rsh = model_param("cornerRES.lib", "rsh_rppd", section=res)
         assert row["hand_27c_ohm"] == pytest.approx(rsh * 9.3 / 1.006 + 70, rel=1e-5)
+        assert ch.rppd_hand_ohm(res, 1.0, 9.3) == pytest.approx(rsh * 9.3 / 1.006 + 70, rel=1e-5)
 
 
 def test_cmim_against_hand(tables):
@@ -66,6 +89,20 @@ def test_cmim_against_hand(tables):
     assert row["c_ff"] == pytest.approx(1.5 * 10 * 10, rel=0.05)
     # Check that the corners bracket typical (wcs the larger cap, bcs the smaller)
     assert one(tables["cap_cmim"], corner="cap_bcs")["c_ff"] < row["c_ff"] < one(tables["cap_cmim"], corner="cap_wcs")["c_ff"]
+
+
+def test_cmim_hand_from_the_kit_density(tmp_path):
+    # Read cap_carea in F/um2: the kit's cap_cmim passes w and l to its model in um
+    density_ff_um2 = model_param("cornerCAP.lib", "cap_carea", section="cap_typ") * 1e15
+    assert ch.CAP_DENSITY_FF_UM2 == pytest.approx(density_ff_um2, rel=1e-9)
+    hand_ff = ch.cmim_hand_ff(ch.CAP_W_UM, ch.CAP_L_UM)
+    assert hand_ff == pytest.approx(density_ff_um2 * ch.CAP_W_UM * ch.CAP_L_UM, rel=1e-9)
+    assert ch.cmim_hand_ff(5.0, 20.0) == pytest.approx(density_ff_um2 * 100, rel=1e-9)
+
+    # Compare with one cap_typ run
+    print(f"ngspice: cap_cmim {ch.CAP_W_UM:g} x {ch.CAP_L_UM:g} um, cap_typ")
+    c_ff = run_deck(ch.cap_deck("cap_typ"), tmp_path / "cap", ("c_ff",))["c_ff"]
+    assert c_ff == pytest.approx(hand_ff, rel=0.05)
 
 
 def test_gmid_in_weak_inversion(tables):
@@ -77,6 +114,16 @@ def test_gmid_in_weak_inversion(tables):
                     and r["temp_c"] == 27 and r["l_um"] == l_um]
             top = ch.worst(rows, "gm_over_id", max)["gm_over_id"]
             assert 1 / (2 * vt) < top < 1 / vt, (kind, l_um, top)
+
+
+def test_gm_over_gds_from_a_run(tmp_path):
+    folder = tmp_path / "mos"
+    print(f"ngspice: sg13_lv_nmos, mos_tt, 27 C, L = 1 um, in {folder}")
+    run_deck(ch.mos_deck("nmos", "mos_tt", 27, (1.0,)), folder, ())
+    row = one(ch.mos_rows("nmos", "mos_tt", 27, (1.0,), folder), vgs_v=0.5)
+    # Expect about 20 (19.6 in the committed table). The band 14 to 28 shuts out half and twice that,
+    # and a gds of the wrong sign reads as inf.
+    assert 14 < row["gm_over_gds"] < 28, row
 
 
 def test_npn_mismatch_per_instance(tables):
@@ -123,6 +170,80 @@ def test_gmid_crossing_and_none():
 def test_interp_outside_the_sweep_fails():
     with pytest.raises(ch.CharError, match="outside the VBE sweep"):
         ch._interp_log([0.5, 0.6], [1e-9, 1e-8], 1e-6)
+
+
+def test_interp_between_grid_points():
+    vt = vt_true_v(27)
+    vbe = [round(0.5 + 0.001 * k, 3) for k in range(201)]
+    ic = [1e-17 * math.exp(v / vt) for v in vbe]
+    v, slope, k = ch._interp_log(vbe, ic, 1e-17 * math.exp(0.6004 / vt))
+    assert v == pytest.approx(0.6004, abs=1e-6)
+    assert slope == pytest.approx(1 / vt, rel=1e-9)
+    assert vbe[k] == 0.6
+
+
+def test_vt_from_the_physical_constants():
+    assert ch.vt_v(27) == pytest.approx(BOLTZMANN_J_PER_K * 300.15 / CHARGE_C, rel=1e-5)
+
+
+IDEAL_IS_A = 1e-16
+IDEAL_BETA = 250.0
+IDEAL_INJECTION = 0.004
+
+
+def write_ideal_npn(folder):
+    """wrdata tables of an ideal npn13G2 for every swept temperature, as the npn deck writes them:
+    the sense sources carry IC and IB as positive currents, and Q2 loses IDEAL_INJECTION of IC."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for tc in ch.NPN_TEMPS_C:
+        lines = ["v-sweep i(VC0) i(VSB0) i(VC2) i(VSB2)"]
+        for k in range(601):
+            vbe = round(0.3 + 0.001 * k, 3)
+            ic = IDEAL_IS_A * math.exp(vbe / vt_true_v(tc))
+            ib = ic / IDEAL_BETA
+            lines.append(f"{vbe!r} {ic!r} {ib!r} {ic * (1 - IDEAL_INJECTION)!r} {ib + ic * IDEAL_INJECTION!r}")
+        (folder / f"npn_{tc}.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_npn_rows_on_an_ideal_law(tmp_path):
+    vbe_rows, bc_rows = ch.npn_rows("hbt_typ", write_ideal_npn(tmp_path / "npn"))
+    assert len(vbe_rows) == len(ch.NPN_TEMPS_C) * len(ch.NPN_IC_UA)
+    assert len(bc_rows) == len(ch.BC_TEMPS_C) * len(ch.NPN_IC_UA)
+
+    # Check each row against the law: VT ln(IC / IS), the known beta, gm VT / IC = 1
+    for row in vbe_rows:
+        vt = vt_true_v(row["temp_c"])
+        vbe_v = vt * math.log(row["ic_ua"] * 1e-6 / IDEAL_IS_A)
+        assert row["vbe_v"] == pytest.approx(vbe_v, abs=1e-9), row
+        assert row["beta"] == pytest.approx(IDEAL_BETA, rel=1e-3), row
+        assert row["ib_na"] == pytest.approx(row["ic_ua"] * 1e3 / IDEAL_BETA, rel=1e-3), row
+        assert row["gm_us"] == pytest.approx(row["ic_ua"] / vt, rel=1e-6), row
+        assert row["gm_vt_over_ic"] == pytest.approx(1.0, rel=1e-6), row
+
+    # Check the injection as a positive share of IC
+    assert sorted({row["temp_c"] for row in bc_rows}) == sorted(ch.BC_TEMPS_C)
+    for row in bc_rows:
+        assert row["injection_pct"] == pytest.approx(IDEAL_INJECTION * 100, rel=1e-6), row
+        assert row["ic_vbc_fwd_ua"] == pytest.approx(row["ic_ua"] * (1 - IDEAL_INJECTION), rel=1e-9), row
+        assert row["vbe_v"] == pytest.approx(vt_true_v(row["temp_c"]) * math.log(row["ic_ua"] * 1e-6 / IDEAL_IS_A),
+                                             abs=1e-9), row
+
+
+def test_npn_rows_refuse_a_missing_table_and_a_reversed_base_current(tmp_path):
+    folder = write_ideal_npn(tmp_path / "npn")
+    (folder / "npn_105.dat").unlink()
+    with pytest.raises(SpiceError, match="npn_105.dat: table not written"):
+        ch.npn_rows("hbt_typ", folder)
+
+    # Turn the base current of one table negative, as a sense source the wrong way round would
+    folder = write_ideal_npn(tmp_path / "reversed")
+    path = folder / "npn_27.dat"
+    head, *rows = path.read_text().splitlines()
+    rows = [" ".join(f"{-float(x)!r}" if n == 2 else x for n, x in enumerate(row.split())) for row in rows]
+    path.write_text("\n".join([head] + rows) + "\n")
+    with pytest.raises(ch.CharError, match="hbt_typ 27 C: base current .* is not positive"):
+        ch.npn_rows("hbt_typ", folder)
 
 
 def test_sigma_needs_two_samples():
@@ -250,17 +371,21 @@ def test_mismatch_refuses_a_missing_row():
 
 # Report from synthetic tables
 
+BETA_SCALE = {"hbt_typ": 1.0, "hbt_bcs": 1.3, "hbt_wcs": 0.7}
+VBE_SHIFT_V = {"hbt_typ": 0.0, "hbt_bcs": 0.005, "hbt_wcs": 0.01}
+
+
 def synthetic_tables(injection, order, one_unit=0.08, eight=0.04):
-    """Every table the report reads, small: few temperatures and a coarse VGS grid."""
-    hbts = ("hbt_typ", "hbt_bcs", "hbt_wcs")
+    """Every table the report reads, small: few temperatures and a coarse VGS grid. The npn13G2 rows
+    follow the corners in order; beta is least at hbt_wcs and 105 C."""
     vbe = []
-    for shift, corner in enumerate(hbts):
+    for corner in order:
         for temp in (-20, 25, 27, 30, 105):
             for ic in ch.NPN_IC_UA:
                 vt = K_B_Q * (temp + 273.15)
-                beta = 500 * (1 + 0.3 * shift) * (300 / (temp + 273.15)) ** 2
+                beta = 500 * BETA_SCALE[corner] * (300 / (temp + 273.15)) ** 2
                 vbe.append({"corner": corner, "temp_c": float(temp), "ic_ua": ic,
-                            "vbe_v": 0.62 - 0.0017 * (temp - 27) + vt * math.log(ic / 0.2) + 0.005 * shift,
+                            "vbe_v": 0.62 - 0.0017 * (temp - 27) + vt * math.log(ic / 0.2) + VBE_SHIFT_V[corner],
                             "ib_na": ic * 1e3 / beta, "beta": beta, "gm_us": ic / vt, "gm_vt_over_ic": 1.0})
     mos = []
     for kind in ("nmos", "pmos"):
@@ -305,6 +430,14 @@ def test_report_names_the_worst_corner(tmp_path, order):
     assert f"({200:g} mV x 125 K) = {dvbe_mv / (200 * 125) * 1e6:.2f} ppm/C" in line
     assert "the tc row judges it at all three corners" in text
     assert "architecture" not in text and "plan" not in text and "DR-" not in text
+
+
+@pytest.mark.parametrize("order", [("hbt_wcs", "hbt_typ", "hbt_bcs"), ("hbt_bcs", "hbt_typ", "hbt_wcs")])
+def test_report_names_the_least_beta(tmp_path, order):
+    text = report(tmp_path, {"hbt_typ": 0.25, "hbt_bcs": 0.3, "hbt_wcs": 0.2}, order)
+    # Expect 500 x 0.7 x (300 / 378.15)^2 = 220
+    line = sentence(text, "The least beta at 0.045 uA")
+    assert line == "The least beta at 0.045 uA over corners and temperatures is 220 (hbt_wcs, 105 C)."
 
 
 def test_report_gives_the_mismatch_ratio(tmp_path):
