@@ -215,9 +215,11 @@ def mos_rows(kind, mos, temp_c, lengths, folder):
             gds = (idb[j] - ida[j]) / MOS_DVDS_V
             if not i > 0:
                 raise CharError(f"{folder}: {kind} L = {l} um: drain current {i!r} at VGS = {vgs[j]:.2f} V")
+            if not gds > 0:
+                raise CharError(f"{folder}: {kind} L = {l} um: gds {gds!r} S at VGS = {vgs[j]:.2f} V is not positive")
             rows.append({"device": f"sg13_lv_{kind}", "corner": mos, "temp_c": temp_c, "l_um": l,
                          "vgs_v": round(vgs[j], 4), "id_per_w_ua_um": i * 1e6 / MOS_W_UM,
-                         "gm_over_id": gm / i, "gm_over_gds": gm / gds if gds > 0 else float("inf")})
+                         "gm_over_id": gm / i, "gm_over_gds": gm / gds})
     return rows
 
 
@@ -344,8 +346,6 @@ def characterise(params, runs):
 
 def fmt(value):
     if isinstance(value, float):
-        if math.isinf(value):
-            return "inf"
         return f"{value:.6g}"
     return str(value)
 

@@ -48,7 +48,8 @@ def model_param(lib_file, name, section=None, subckt=None, kit=KIT):
         if not m:
             raise KitError(f"{path}: no .subckt {subckt}")
         text = m.group(1)
-    m = re.search(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    # Take the whole value up to the next space: an expression such as 0.9*1.5E-15 must fail, not read 0.9
+    m = re.search(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*(\S+)", text, re.M)
     if not m:
         where = f" in section {section}" if section else f" in .subckt {subckt}" if subckt else ""
         raise KitError(f"{path}: no parameter {name}{where}")
