@@ -1,14 +1,15 @@
 Design review
 =============
 
-This table holds every fault found in the plan of the bandgap and in the drawn cells, with the case
-that shows it, its severity, the fix, and what covers it. A fix that a later part of the work builds
+This table holds every fault found in the bandgap's circuit, sizing and benches and in the drawn cells,
+with the case that shows it, its severity, the fix, and what covers it. A fix that a later part of the work builds
 names its row of ``signoff/pending``, which CI prints on every run. Severity is serious where a
 specification row, a gate or a planted fault would give the wrong verdict, moderate where a figure or a
 margin would be off without a wrong verdict, and minor otherwise.
 
-Findings DR-1 to DR-11 come from the first review of the plan, R2-1 to R2-3 from the second, L-1 to
-L-5 from the review of the drawn arrays, and R3-1 to R3-5 from the review of the changed plan.
+Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
+and the start-up path, L-1 to L-5 the drawn arrays and the README, and R3-1 to R3-5 the sizing on the
+device tables and the noise sum.
 
 .. list-table::
    :header-rows: 1

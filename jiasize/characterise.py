@@ -47,7 +47,6 @@ RES_TEMPS_C = (-20, 27, 105)
 RES_DRIVE_V = 0.1
 CAP_W_UM = CAP_L_UM = 10.0
 CAP_FREQ_HZ = 1e6
-CAP_DENSITY_FF_UM2 = 1.5                 # the kit's cap_carea
 
 K_OVER_Q_V_PER_K = 8.617333e-5
 
@@ -265,9 +264,14 @@ def rppd_hand_ohm(res, w_um, l_um):
     return rsh * l_um / (w_um + 0.006) + 2 * rz / (w_um * 1e-6)
 
 
+def cmim_density_ff_um2():
+    """The kit's typical cap_carea (cornerCAP.lib, cap_typ), in fF/um2."""
+    return model_param("cornerCAP.lib", "cap_carea", section="cap_typ") * 1e15
+
+
 def cmim_hand_ff(w_um, l_um):
     """The kit's typical cap_carea times the plate area, in fF."""
-    return CAP_DENSITY_FF_UM2 * w_um * l_um
+    return cmim_density_ff_um2() * w_um * l_um
 
 
 def cap_deck(cap):
@@ -753,7 +757,7 @@ def write_report(out, version, limits=LIMITS_PATH):
     lines += [f"One bar's mismatch ({r['corner']}, {r['samples']:g} seeds) has a sigma of {r['sigma_ohm']:.2f} ohm, "
               f"{r['sigma_pct']:.3f} %.", ""]
     body = [[r["corner"], f"{r['w_um']:g} x {r['l_um']:g}", f"{r['c_ff']:.1f}", f"{r['hand_ff']:.1f}"] for r in t["cap_cmim"]]
-    lines += [_table(["corner", "um", "C (fF)", f"hand {CAP_DENSITY_FF_UM2:g} fF/um2 x area"], body), ""]
+    lines += [_table(["corner", "um", "C (fF)", f"hand {cmim_density_ff_um2():g} fF/um2 x area"], body), ""]
 
     # Draw the plots and caption them
     plots = write_plots(out, vbe, mos)

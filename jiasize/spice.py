@@ -109,7 +109,8 @@ def run_deck(deck_text, folder, names, kit=KIT, seed=None):
     out = proc.stdout + proc.stderr
     (folder / "deck.out").write_text(out)
     if proc.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited with {proc.returncode}: {out.strip().splitlines()[-1:] or ''}")
+        last = out.strip().splitlines()[-1] if out.strip() else "(no output)"
+        raise SpiceError(f"{deck}: ngspice exited with {proc.returncode}: {last}")
     return parse_figures(out, names, deck)
 
 

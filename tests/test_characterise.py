@@ -94,7 +94,7 @@ def test_cmim_against_hand(tables):
 def test_cmim_hand_from_the_kit_density(tmp_path):
     # Read cap_carea in F/um2: the kit's cap_cmim passes w and l to its model in um
     density_ff_um2 = model_param("cornerCAP.lib", "cap_carea", section="cap_typ") * 1e15
-    assert ch.CAP_DENSITY_FF_UM2 == pytest.approx(density_ff_um2, rel=1e-9)
+    assert density_ff_um2 == pytest.approx(1.5, rel=1e-9)
     hand_ff = ch.cmim_hand_ff(ch.CAP_W_UM, ch.CAP_L_UM)
     assert hand_ff == pytest.approx(density_ff_um2 * ch.CAP_W_UM * ch.CAP_L_UM, rel=1e-9)
     assert ch.cmim_hand_ff(5.0, 20.0) == pytest.approx(density_ff_um2 * 100, rel=1e-9)
