@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import (Drawer, LayoutError, bus, contact_row, new_layout, pcell, run_script,  # noqa: E402
-                    substrate_tie, write_gds)
+from common import (CONT_UM, Drawer, LayoutError, bus, contact_row, new_layout, pcell,  # noqa: E402
+                    run_script, substrate_tie, write_gds)
 
 from jiasize.arrays import DUMMY, Q1, Q2, count, qarray_pattern  # noqa: E402
 from jiasize.params import load_params  # noqa: E402
@@ -22,12 +22,13 @@ UNIT = {"Nx": 1}
 STRAP_W_UM = 0.3
 STRAP_X0_UM = 0.5              # where the collector and base straps start, inside their strips
 # Vertical Metal2 lines in the gap right of each column, one slot per net. The first slot stands
-# 0.275 um clear of the emitter's Metal2 pad (M2.b 0.21).
-NETS = ("VSS", "VREF", "C1", "C2", "B1", "B2")
+# 0.275 um clear of the emitter's Metal2 pad (M2.b 0.21). E1 is Q1's emitter return, a net of its own
+# up to the VSS pin, where its bus joins the VSS bus.
+NETS = ("VSS", "E1", "VREF", "C1", "C2", "B1", "B2")
+PORT_OF = {"E1": "VSS"}
 LINE_PAD_CLEAR_UM = 0.275
 LINE_PITCH_UM = 0.6
 LINE_W_UM = 0.3
-LINE_END_UM = 3.0              # above the top row's origin
 # Metal1 buses below the array, VSS first (it doubles as the substrate tie under the array).
 BUS_CLEAR_UM = 0.87            # from the bottom units' rings to the first bus
 BUS_W_UM = 0.6
@@ -40,15 +41,21 @@ TIE_PSD_ENC_UM = 0.1
 GUARD_W_UM = 0.6
 GUARD_CLEAR_UM = 1.0
 GUARD_PSD_ENC_UM = 0.1
+# The units' outer p+ rings abut into one grid. A Metal1 rail with a row of contacts runs along every
+# horizontal band of that grid and on into the guard ring's Metal1, so that no collector lies more than
+# a row from a contacted substrate tie.
+RAIL_W_UM = 0.3
+CONT_ENC_UM = 0.07             # Cnt.c, Activ beyond a contact
 
 # Connect each terminal of each kind of unit (collector, base, emitter)
-TERMINALS = {Q1: ("C1", "B1", "VSS"), Q2: ("C2", "B2", "VREF"), DUMMY: ("VSS", "VSS", "VSS")}
+TERMINALS = {Q1: ("C1", "B1", "E1"), Q2: ("C2", "B2", "VREF"), DUMMY: ("VSS", "VSS", "VSS")}
 
 
 @dataclass(frozen=True)
 class Unit:
     """The npn13G2 unit as the PCell draws it, about its origin (um)."""
     activ: db.DBox             # bounding box of its Activ, the outer p+ ring
+    ring_w_um: float           # the ring's narrowest side
     pad: db.DBox               # the emitter's Metal2 pad
     c_strip: tuple             # (bottom, top) of the collector strap
     b_strip: tuple
@@ -122,16 +129,22 @@ def read_unit(layout, cell, layers):
     for name, strip in (("collector", coll), ("base", base)):
         if not strip.left < STRAP_X0_UM < strip.right:
             fail(f"the {name} Metal1 {strip} does not reach x = {STRAP_X0_UM} um, where its strap starts")
-    unit = Unit(activ=ring, pad=pad,
+    # Measure the ring's narrowest side, which must hold a row of contacts
+    outer = max(activ.each(), key=lambda poly: poly.bbox().area())
+    if outer.holes() == 0:
+        fail(f"the Activ {ring} has no opening, so it is no ring")
+    hole = db.Polygon(list(outer.each_point_hole(0))).bbox().to_dtype(layout.dbu)
+    ring_w = min(hole.left - ring.left, ring.right - hole.right, hole.bottom - ring.bottom, ring.top - hole.top)
+    if ring_w < CONT_UM + 2 * CONT_ENC_UM - 1e-9:
+        fail(f"the outer p+ ring is {ring_w:.3f} um wide at its narrowest, too narrow for a row of contacts "
+             f"({CONT_UM} um with {CONT_ENC_UM} um of Activ each side)")
+    unit = Unit(activ=ring, ring_w_um=ring_w, pad=pad,
                 c_strip=(coll.bottom, coll.bottom + STRAP_W_UM), b_strip=(base.top - STRAP_W_UM, base.top),
                 e_strip=e_strip, e_x0_um=emitter.center().x)
 
-    # Check that the Metal2 lines reach the collector strap and fit between two columns' pads
-    if unit.c_strip[1] >= LINE_END_UM:
-        fail(f"the collector strap reaches y = {unit.c_strip[1]:.3f} um, past the top of the Metal2 lines "
-             f"at {LINE_END_UM} um")
+    # Check that the Metal2 lines fit between two columns' pads
     lines_end = line_x(unit, 0, NETS[-1]) + LINE_W_UM / 2 + LINE_PAD_CLEAR_UM
-    if lines_end > unit.pitch_x_um + unit.pad.left:
+    if lines_end > unit.pitch_x_um + unit.pad.left + 1e-9:
         fail(f"the {len(NETS)} Metal2 lines of a column need x up to {lines_end:.3f} um and run into the "
              f"next column's emitter pad at {unit.pitch_x_um + unit.pad.left:.3f} um")
     return unit
@@ -174,6 +187,20 @@ def draw_guard_ring(d, x1_um, y1_um, x2_um, y2_um):
     contact_row(d, y1_um, y2_um, x2_um + w / 2, vertical=True)
 
 
+def draw_rails(d, unit, rows, cols, x1_um, x2_um):
+    """A Metal1 rail with a row of contacts along every horizontal band of the units' p+ grid, from x1
+    to x2. The bands between two rows are two rings wide; the top and bottom ones are one ring."""
+    w = unit.ring_w_um
+    bands = [unit.activ.bottom + w / 2]
+    bands += [r * unit.pitch_y_um + unit.activ.bottom for r in range(1, rows)]
+    bands += [(rows - 1) * unit.pitch_y_um + unit.activ.top - w / 2]
+    grid_left, grid_right = unit.activ.left, (cols - 1) * unit.pitch_x_um + unit.activ.right
+    for y in bands:
+        d.rect("Metal1.drawing", x1_um, y - RAIL_W_UM / 2, x2_um, y + RAIL_W_UM / 2)
+        contact_row(d, grid_left, grid_right, y)
+    return bands
+
+
 def draw_qarray(layout, m1, n):
     """The array for m1 Q1 units and N = n; returns the top cell and the pattern."""
     grid = qarray_pattern(m1, n)
@@ -181,38 +208,44 @@ def draw_qarray(layout, m1, n):
     d = Drawer(layout, top)
     cell = pcell(layout, "npn13G2", UNIT)
     unit = read_unit(layout, cell, d.layers)
-    rows = len(grid)
+    rows, cols = len(grid), len(grid[0])
 
     # Place the units, their rings abutting, and strap each terminal to its net's line
-    used = {}  # net -> columns whose gap carries its line
+    reach = {}  # (net, column) -> top of the highest via on its line
     for r, row in enumerate(grid):
         for c, kind in enumerate(row):
             x, y = c * unit.pitch_x_um, r * unit.pitch_y_um
             origin = db.Point(round(x / layout.dbu), round(y / layout.dbu))
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(origin)))
-            coll, base, emit = TERMINALS[kind]
-            draw_strap(d, unit, x, y, unit.c_strip, STRAP_X0_UM, coll, c)
-            draw_strap(d, unit, x, y, unit.b_strip, STRAP_X0_UM, base, c)
-            draw_strap(d, unit, x, y, unit.e_strip, unit.e_x0_um, emit, c)
-            for net in (coll, base, emit):
-                used.setdefault(net, set()).add(c)
+            for net, strip, x0 in zip(TERMINALS[kind], (unit.c_strip, unit.b_strip, unit.e_strip),
+                                      (STRAP_X0_UM, STRAP_X0_UM, unit.e_x0_um)):
+                draw_strap(d, unit, x, y, strip, x0, net, c)
+                via_y = y + (strip[0] + strip[1]) / 2
+                reach[net, c] = max(reach.get((net, c), via_y), via_y)
 
-    # Run each line down to its net's bus, and tie the substrate under the VSS bus
-    y_top = (rows - 1) * unit.pitch_y_um + LINE_END_UM
-    for net, columns in used.items():
+    # Run each line from its net's bus up to its highest via, and no further
+    x1 = unit.activ.left
+    for net in NETS:
+        columns = sorted(c for n_, c in reach if n_ == net)
+        if not columns:
+            raise LayoutError(f"{CELL}: no unit connects to net {net}")
         yb = bus_y(unit, net)
-        for c in sorted(columns):
+        for c in columns:
             xl = line_x(unit, c, net)
-            d.rect("Metal2.drawing", xl - LINE_W_UM / 2, yb - BUS_W_UM / 2, xl + LINE_W_UM / 2, y_top)
+            d.rect("Metal2.drawing", xl - LINE_W_UM / 2, yb - BUS_W_UM / 2, xl + LINE_W_UM / 2,
+                   reach[net, c] + LINE_W_UM / 2)
             d.via1(xl, yb)
-        x1 = unit.activ.left
         x2 = max(line_x(unit, c, net) for c in columns) + LINE_W_UM / 2 + 0.2
-        bus(d, "Metal1", net, x1, x2, yb, BUS_W_UM, x1 + 0.3)
+        if net in PORT_OF:
+            d.rect("Metal1.drawing", x1, yb - BUS_W_UM / 2, x2, yb + BUS_W_UM / 2)
+        else:
+            bus(d, "Metal1", net, x1, x2, yb, BUS_W_UM, x1 + 0.3)
         if net == "VSS":
             substrate_tie(d, x1, yb - BUS_W_UM / 2, x2, yb + BUS_W_UM / 2, TIE_PSD_ENC_UM)
-    for net in NETS:
-        if net not in used:
-            raise LayoutError(f"{CELL}: no unit connects to port {net}")
+
+    # Join Q1's emitter return to the VSS bus under the VSS pin, so that no other current shares it
+    for net, port in PORT_OF.items():
+        d.rect("Metal1.drawing", x1, bus_y(unit, net), x1 + BUS_W_UM, bus_y(unit, port))
 
     # Surround everything with the guard ring, so that the substrate current the bipolars inject is
     # collected here and does not reach the rest of the block.
@@ -221,6 +254,9 @@ def draw_qarray(layout, m1, n):
     # Join the VSS bus to the ring's Metal1, which puts the ring on VSS
     yb = bus_y(unit, "VSS")
     d.rect("Metal1.drawing", inner.left - GUARD_W_UM / 2, yb - BUS_W_UM / 2, unit.activ.left, yb + BUS_W_UM / 2)
+
+    # Contact the units' p+ grid, with rails into the ring's Metal1 on both sides
+    draw_rails(d, unit, rows, cols, inner.left - GUARD_W_UM / 2, inner.right + GUARD_W_UM / 2)
     return top, grid
 
 

@@ -13,23 +13,24 @@ def kit_klayout_dir():
     return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
-@pytest.fixture
-def run_layout(tmp_path):
+def run_klayout(script, params, out, **env_over):
     """Runs a layout script with the klayout program and the kit's PCells; returns the process."""
     if shutil.which("klayout") is None:
         pytest.fail("the klayout program is not on PATH: the layout tests cannot run")
     if not kit_klayout_dir().is_dir():
         pytest.fail(f"{kit_klayout_dir()}: the kit's klayout folder is missing")
+    # A temporary folder of the run's own: the kit's PCell library writes a fixed name there.
+    tmp = Path(str(out) + ".tmp.d")
+    tmp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2", TMPDIR=str(tmp), **env_over)
+    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / script), "-rd", f"params={params}",
+                           "-rd", f"out={out}"], cwd=ROOT, env=env, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=300)
 
-    def run(script, params, out, **env_over):
-        # A temporary folder of the run's own: the kit's PCell library writes a fixed name there.
-        tmp = Path(str(out) + ".tmp.d")
-        tmp.mkdir(parents=True, exist_ok=True)
-        env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2", TMPDIR=str(tmp), **env_over)
-        return subprocess.run(["klayout", "-zz", "-r", str(ROOT / script), "-rd", f"params={params}",
-                               "-rd", f"out={out}"], cwd=ROOT, env=env, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=300)
-    return run
+
+@pytest.fixture
+def run_layout():
+    return run_klayout
 
 
 def write_params(path, **values):

@@ -1,7 +1,8 @@
 """Array pattern tests"""
 import pytest
 
-from jiasize.arrays import DUMMY, Q1, Q2, PatternError, centroid, count, qarray_pattern
+from jiasize.arrays import (DUMMY, MOMENT_TOL, Q1, Q2, PatternError, centroid, count, qarray_pattern,
+                            second_moments)
 
 PAIRS = [(8, 14), (6, 13), (5, 8), (1, 8)]
 
@@ -37,10 +38,58 @@ def test_dummy_ring(m1, n):
     assert {row[0] for row in grid} == {DUMMY} and {row[-1] for row in grid} == {DUMMY}
 
 
-def test_q1_in_the_middle():
-    # Q1 near the centre, Q2 around it: Q1's units are no farther out than any Q2 unit's nearest.
-    grid = qarray_pattern(8, 14)
-    assert [row[5:9] for row in grid[5:7]] == [[Q1] * 4, [Q1] * 4]
+def moments_of(grid, name):
+    """Mean (x^2, y^2, xy) about the grid's centre, in pitches squared, computed here apart from the
+    module's own."""
+    rc, cc = (len(grid) - 1) / 2, (len(grid[0]) - 1) / 2
+    cells = [(r - rc, c - cc) for r, row in enumerate(grid) for c, cell in enumerate(row) if cell == name]
+    return (sum(x * x for _, x in cells) / len(cells), sum(y * y for y, _ in cells) / len(cells),
+            sum(x * y for y, x in cells) / len(cells))
+
+
+def moment_error(grid):
+    q1, q2 = moments_of(grid, Q1), moments_of(grid, Q2)
+    return max(abs(q1[0] / q2[0] - 1), abs(q1[1] / q2[1] - 1), abs(q1[2] - q2[2]) / (q2[0] * q2[1]) ** 0.5)
+
+
+def test_moment_tolerance_is_pinned():
+    assert MOMENT_TOL == 0.05
+
+
+@pytest.mark.parametrize("m1,n", [(8, 14), (10, 18)])
+def test_q1_second_moments_match_q2(m1, n):
+    grid = qarray_pattern(m1, n)
+    error = moment_error(grid)
+    print(f"m1 = {m1} N = {n}: Q1 {moments_of(grid, Q1)} Q2 {moments_of(grid, Q2)} error {error:.4f}")
+    assert error <= MOMENT_TOL
+
+
+@pytest.mark.parametrize("m1,n", [(8, 14), (10, 18)])
+def test_q1_units_never_touch(m1, n):
+    grid = qarray_pattern(m1, n)
+    cells = {(r, c) for r, row in enumerate(grid) for c, cell in enumerate(row) if cell == Q1}
+    for r, c in cells:
+        near = {(r + dr, c + dc) for dr in (-1, 0, 1) for dc in (-1, 0, 1) if dr or dc}
+        assert not near & cells, f"Q1 unit at ({r}, {c}) touches another"
+
+
+def test_compact_block_fails_the_moment_tolerance():
+    # Q1 as one 2 x 4 block at the centre shares the centroid but not the second moments
+    grid = [[DUMMY] * 14] + [[DUMMY] + [Q2] * 12 + [DUMMY] for _ in range(10)] + [[DUMMY] * 14]
+    for r in (5, 6):
+        grid[r][5:9] = [Q1] * 4
+    assert centroid(grid, Q1) == centroid(grid, Q2)
+    assert moment_error(grid) > 10 * MOMENT_TOL
+
+
+def test_second_moments_on_a_small_grid():
+    # Q1 at two corners of a 3 x 3 grid, about its centre (1, 1): x^2 = y^2 = 1, xy = 1 and -1 averaged
+    grid = [[Q1, Q2, Q2], [Q2, Q2, Q2], [Q2, Q2, Q1]]
+    assert second_moments(grid, Q1) == (1.0, 1.0, 1.0)
+    grid = [[Q2, Q2, Q1], [Q2, Q2, Q2], [Q1, Q2, Q2]]
+    assert second_moments(grid, Q1) == (1.0, 1.0, -1.0)
+    grid = [[Q2, Q1, Q2], [Q2, Q2, Q2], [Q2, Q1, Q2]]
+    assert second_moments(grid, Q1) == (0.0, 1.0, 0.0)
 
 
 def test_centroid_sees_an_offset():

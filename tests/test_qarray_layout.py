@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from cases.layout.npn_unit_cells import SHAPES_UM, npn_unit, shifted
-from conftest import write_params
+from conftest import run_klayout, write_params
 from jiasize.arrays import qarray_pattern
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -231,23 +231,11 @@ def test_base_metal1_must_reach_the_strap_start(right_um, passes):
             qarray.read_unit(layout, cell, layers)
 
 
-@pytest.mark.parametrize("bottom_um,passes", [(2.695, True), (2.7, False)])
-def test_collector_strap_below_the_line_ends(bottom_um, passes):
-    # The strap is 0.3 um tall from the strip's bottom edge, and the lines end 3.0 um above the origin
-    collector = ("Metal1.drawing", (-0.925, bottom_um, 0.925, bottom_um + 0.24))
-    layout, cell, layers = npn_unit(collector=collector)
-    if passes:
-        assert qarray.read_unit(layout, cell, layers).c_strip[1] == pytest.approx(bottom_um + 0.3, abs=1e-9)
-    else:
-        with pytest.raises(LayoutError, match="past the top of the Metal2 lines at 3.0 um"):
-            qarray.read_unit(layout, cell, layers)
-
-
-@pytest.mark.parametrize("ring_right_um,passes", [(3.15, True), (2.555, True), (2.545, False)])
+@pytest.mark.parametrize("ring_right_um,passes", [(3.35, True), (3.15, True), (3.145, False)])
 def test_lines_fit_between_two_columns(ring_right_um, passes):
-    # The last line ends at x = 4.5 um and must stay 0.275 um clear of the next column's pad, whose left
-    # edge lies 0.925 um left of that column's origin. The ring's right edge sets the column pitch, so
-    # the limit is at 2.55 um.
+    # The seventh line ends at x = 5.1 um and must stay 0.275 um clear of the next column's pad, whose
+    # left edge lies 0.925 um left of that column's origin. The ring's right edge sets the column pitch,
+    # so the limit is at 3.15 um, where the PCell draws it today.
     ring = ("Activ.drawing", (-3.15, -3.13, ring_right_um, 3.58))
     layout, cell, layers = npn_unit(ring=ring)
     if passes:
@@ -255,3 +243,122 @@ def test_lines_fit_between_two_columns(ring_right_um, passes):
     else:
         with pytest.raises(LayoutError, match="run into the next column's emitter pad"):
             qarray.read_unit(layout, cell, layers)
+
+
+@pytest.mark.parametrize("ring_um,passes", [(0.3, True), (0.295, False)])
+def test_ring_must_hold_a_contact_row(ring_um, passes):
+    # A contact (0.16 um) with 0.07 um of Activ on each side needs a ring 0.3 um wide
+    layout, cell, layers = npn_unit(ring_width=ring_um)
+    if passes:
+        assert qarray.read_unit(layout, cell, layers).ring_w_um == pytest.approx(ring_um, abs=1e-9)
+    else:
+        with pytest.raises(LayoutError, match="too narrow for a row of contacts"):
+            qarray.read_unit(layout, cell, layers)
+
+
+# ---- the drawn (8, 14) array: lines, Q1's emitter return, the contacted p+ grid ----
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("qarray")
+    params = write_params(folder / "p.json", m1=8, n=14)
+    gds = folder / "jia_qarray.gds"
+    proc = run_klayout("layout/qarray.py", params, gds)
+    assert proc.returncode == 0, proc.stderr
+    layout, top = read(gds)
+    unit = qarray.read_unit(layout, layout.cell(npn_instances(layout, top)[0].cell_index), kit_layers())
+    return layout, top, unit
+
+
+def shapes_um(layout, top, name):
+    index = layout.find_layer(*kit_layers()[name])
+    return [s.dbbox() for s in top.shapes(index).each()]
+
+
+def test_lines_end_at_their_highest_via(drawn):
+    # Every Metal2 line stops 0.15 um above its highest Via1, and a C1 line in a column reaches no higher
+    # than that column's highest Q1 unit.
+    layout, top, unit = drawn
+    grid = qarray_pattern(8, 14)
+    vias = shapes_um(layout, top, "Via1.drawing")
+    lines = [b for b in shapes_um(layout, top, "Metal2.drawing") if b.width() == pytest.approx(0.3) and b.height() > 2]
+    assert lines, "no Metal2 line found"
+    for line in lines:
+        on = [v.center().y for v in vias if line.left < v.center().x < line.right and line.bottom < v.center().y < line.top]
+        assert on, f"Metal2 line {line} carries no Via1"
+        assert line.top == pytest.approx(max(on) + 0.15, abs=1e-6), f"Metal2 line {line} runs past its highest via"
+    c1_lines = {round(qarray.line_x(unit, c, "C1"), 3): c for c in range(len(grid[0]))}
+    found = 0
+    for line in lines:
+        col = c1_lines.get(round(line.center().x, 3))
+        if col is None:
+            continue
+        found += 1
+        q1_rows = [r for r, row in enumerate(grid) if row[col] == "Q1"]
+        assert q1_rows, f"a C1 line in column {col}, which holds no Q1 unit"
+        highest = max(q1_rows) * unit.pitch_y_um + sum(unit.c_strip) / 2
+        assert line.top == pytest.approx(highest + 0.15, abs=1e-6)
+    assert found == len({c for row in grid for c, cell in enumerate(row) if cell == "Q1"})
+
+
+def net_at(layout, top, point_um, layer="Metal1", cut=None):
+    """Name of the net at a point on Metal1 or Metal2, labels included; cut removes a box of Metal1."""
+    names = kit_layers()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    stack = ["Metal1", "Via1", "Metal2"]
+    indexes = {name: layout.find_layer(*names[f"{name}.drawing"]) for name in stack}
+    if cut is not None:
+        # Draw the cut Metal1 on a scratch layer of its own and extract that instead
+        scratch = layout.insert_layer(db.LayerInfo())
+        clipped = db.Region(top.begin_shapes_rec(indexes["Metal1"]))
+        top.shapes(scratch).insert(clipped - db.Region(cut.to_itype(layout.dbu)))
+        indexes["Metal1"] = scratch
+    handles = {name: l2n.make_layer(indexes[name], name) for name in stack}
+    for name in stack:
+        l2n.connect(handles[name])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(handles[lower], handles[upper])
+    for metal, key in (("Metal1", (8, 25)), ("Metal2", (10, 25))):
+        text = l2n.make_text_layer(layout.layer(*key), f"{metal}_text")
+        l2n.connect(handles[metal], text)
+    l2n.extract_netlist()
+    net = l2n.probe_net(handles[layer], db.DPoint(*point_um))
+    if cut is not None:
+        layout.delete_layer(scratch)
+    return None if net is None else (net.expanded_name(), net.cluster_id)
+
+
+def test_q1_emitters_join_vss_only_at_the_pin(drawn):
+    layout, top, unit = drawn
+    grid = qarray_pattern(8, 14)
+    r, c = next((r, c) for r, row in enumerate(grid) for c, cell in enumerate(row) if cell == "Q1")
+    strap = (c * unit.pitch_x_um + unit.e_x0_um + 0.2, r * unit.pitch_y_um + sum(unit.e_strip) / 2)
+    ring_point = (top.dbbox().left + 0.3, top.dbbox().bottom + 0.3)
+    assert net_at(layout, top, strap)[0] == "VSS"
+    assert net_at(layout, top, ring_point)[0] == "VSS"
+    # Cut the bridge under the pin: Q1's emitters then lose VSS, and the ring keeps it
+    x1 = unit.activ.left
+    bridge = db.DBox(x1, qarray.bus_y(unit, "E1") + 0.3 + 0.01, x1 + qarray.BUS_W_UM, qarray.bus_y(unit, "VSS") - 0.3 - 0.01)
+    emitters = net_at(layout, top, strap, cut=bridge)
+    ring = net_at(layout, top, ring_point, cut=bridge)
+    print(f"with the bridge cut: Q1 emitter strap on {emitters}, guard ring on {ring}")
+    assert ring[0] == "VSS" and emitters[0] != "VSS" and emitters[1] != ring[1]
+
+
+def test_every_grid_band_is_contacted_and_railed_to_the_ring(drawn):
+    layout, top, unit = drawn
+    rows, cols = len(qarray_pattern(8, 14)), len(qarray_pattern(8, 14)[0])
+    conts = shapes_um(layout, top, "Cont.drawing")
+    metal1 = db.Region(top.begin_shapes_rec(layout.find_layer(*kit_layers()["Metal1.drawing"]))).merged()
+    ring_point = (top.dbbox().left + 0.3, top.dbbox().bottom + 0.3)
+    ring_net = net_at(layout, top, ring_point)
+    bands = [unit.activ.bottom + unit.ring_w_um / 2]
+    bands += [r * unit.pitch_y_um + unit.activ.bottom for r in range(1, rows)]
+    bands += [(rows - 1) * unit.pitch_y_um + unit.activ.top - unit.ring_w_um / 2]
+    grid_right = (cols - 1) * unit.pitch_x_um + unit.activ.right
+    for y in bands:
+        row = [b for b in conts if abs(b.center().y - y) < 1e-6]
+        gaps = sorted(b.center().x for b in row)
+        assert row and gaps[0] - unit.activ.left < 0.5 and grid_right - gaps[-1] < 0.5, f"band at y = {y}"
+        assert max(b - a for a, b in zip(gaps, gaps[1:])) < 0.4
+        assert all((db.Region(b.to_itype(layout.dbu)) - metal1).is_empty() for b in row), f"band at y = {y}"
+        assert net_at(layout, top, (unit.activ.left + 1.0, y)) == ring_net, f"rail at y = {y} is not on the ring"

@@ -19,7 +19,7 @@ SHAPES_UM = {
 RING_W_UM = 0.3
 
 
-def npn_unit(omit=(), **change):
+def npn_unit(omit=(), ring_width=RING_W_UM, **change):
     """A layout holding one cell shaped like the PCell; returns (layout, cell, kit layers). omit names
     shapes to leave out, and each keyword of change gives a shape (layer, box) of its own."""
     layout = new_layout()
@@ -32,7 +32,7 @@ def npn_unit(omit=(), **change):
         if name == "ring":
             # Draw the outer ring as a frame, as the PCell does, with the device inside its hole
             x1, y1, x2, y2 = box_um
-            w = RING_W_UM
+            w = ring_width
             for side in ((x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)):
                 d.rect(layer, *side)
         else:
