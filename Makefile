@@ -47,10 +47,12 @@ layout:
 	  TMPDIR=$(CURDIR)/build/tmp/$$cell $(KLAYOUT) -zz -r layout/$$cell.py -rd params=$(PARAMS) -rd out=build/gds/jia_$$cell.gds; \
 	done
 
-# Check the guard ring of every cell with bipolars
+# Check the guard ring of every cell with bipolars, then LU.b and the space beside wide metal on
+# every cell that make layout draws
 BIPOLAR_CELLS := jia_qarray
 check-layout: $(PY)
 	@set -e; for cell in $(BIPOLAR_CELLS); do $(PY) layout/guard_check.py build/gds/$$cell.gds $$cell; done
+	@set -e; for cell in $(LAYOUT_CELLS); do $(PY) layout/kit_rules.py build/gds/jia_$$cell.gds jia_$$cell; done
 
 # Compare jia_rarray's extracted resistors with the schematic
 check-rarray: $(PY)

@@ -35,6 +35,14 @@ class LayoutError(RuntimeError):
     """A layout that cannot be drawn: missing kit, missing PCell, bad parameters."""
 
 
+class InputError(RuntimeError):
+    """A GDS or top cell that cannot be read."""
+
+
+class RuleError(RuntimeError):
+    """A failed rule; the message starts with the rule's name."""
+
+
 def kit_klayout_dir():
     try:
         root = kit_root(KIT)
@@ -46,8 +54,9 @@ def kit_klayout_dir():
     return path
 
 
-def kit_layers():
-    """name.purpose -> (layer, datatype), from the kit's layer properties file."""
+def kit_layers(required=()):
+    """name.purpose -> (layer, datatype), from the kit's layer properties file; the names in required
+    must be there besides those that every layout uses."""
     lyp = kit_klayout_dir() / "tech" / f"{TECH}.lyp"
     try:
         tree = ET.parse(lyp)
@@ -60,10 +69,27 @@ def kit_layers():
             layer, datatype = source.split("@")[0].split("/")
             layers[name] = (int(layer), int(datatype))
     for name in ("Activ.drawing", "pSD.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
-                 "Metal2.drawing", "TRANS.drawing", "EmWind.drawing"):
+                 "Metal2.drawing", "TRANS.drawing", "EmWind.drawing", *required):
         if name not in layers:
             raise LayoutError(f"{lyp}: layer {name} not found")
     return layers
+
+
+def read_top(gds, top_name):
+    """(layout, top cell) of a GDS, or InputError naming the file."""
+    path = Path(gds)
+    if not path.is_file():
+        raise InputError(f"{path}: GDS not found")
+    if path.stat().st_size == 0:
+        raise InputError(f"{path}: the GDS is empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise InputError(f"{path}: cannot read the GDS: {str(err).splitlines()[0]}") from None
+    if not layout.has_cell(top_name):
+        raise InputError(f"{path}: no cell named {top_name}")
+    return layout, layout.cell(top_name)
 
 
 def new_layout():

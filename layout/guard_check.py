@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import TEXT_LAYERS, LayoutError, kit_layers  # noqa: E402
+from common import TEXT_LAYERS, InputError, LayoutError, RuleError, kit_layers, read_top  # noqa: E402
 
 # The rules, each named in the failure it prints:
 #   GR.dev    the top cell holds at least one bipolar (TRANS, the kit's npn marker)
@@ -17,28 +17,6 @@ from common import TEXT_LAYERS, LayoutError, kit_layers  # noqa: E402
 VSS_LABEL = "VSS"
 CONT_GAP_UM = 2.0      # largest stretch of ring between two contacts
 TRANS_SPACE_UM = 0.27  # npnG2.e
-
-
-class InputError(RuntimeError):
-    """A GDS or top cell that cannot be read."""
-
-
-class RuleError(RuntimeError):
-    """A failed rule; the message starts with the rule's name."""
-
-
-def read_top(gds, top_name):
-    path = Path(gds)
-    if not path.is_file():
-        raise InputError(f"{path}: GDS not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise InputError(f"{path}: cannot read the GDS: {str(err).splitlines()[0]}") from None
-    if not layout.has_cell(top_name):
-        raise InputError(f"{path}: no cell named {top_name}")
-    return layout, layout.cell(top_name)
 
 
 def region(layout, top, key):

@@ -45,7 +45,7 @@ read `build/gds`.
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `.venv` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
-| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`) | printed | 0.26 s | after `make layout` |
+| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 0.26 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
 | rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.7 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |
@@ -118,6 +118,9 @@ The same command opens `build/gds/jia_rarray.gds`.
 - jia_rarray, the rppd resistor array that holds R1, R2, R4, R3a, R3b and R3c.
 - The guard-ring rule (`layout/guard_check.py`) and the resistance check of jia_rarray
   (`jiasize/rarray_check.py`).
+- The project's own measurement of two of the kit's rules on every layout (`layout/kit_rules.py`):
+  LU.b, which counts only contacted substrate ties, and the space beside wide metal (M1.e, M1.f, M2.e
+  to M5.e, M2.f to M5.f and TM2.bR).
 
 Both arrays pass DRC, LVS and extraction in `signoff run`, and
 [doc/arrays.md](doc/arrays.md) describes them. The amplifier, the start-up path, the top cell
