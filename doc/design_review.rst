@@ -134,24 +134,30 @@ device tables and the noise sum.
        and the tie under the VSS bus are contacted, so the N+ collectors at the centre of the 12 x 14
        grid lie about 39 um from a contacted tie. The kit's LU.b passes because it counts uncontacted p+ as a tie.
      - serious (a latch-up rule met only on paper)
-     - Contact the grid to VSS, and measure LU.b with a rule script of the project's that counts only
-       contacted ties.
-     - Open: ``todo:layout:qarray-substrate-ties``, ``todo:layout:kit-rules``.
+     - A Metal1 rail with a row of contacts runs along every horizontal band of the grid and into the
+       guard ring's Metal1. ``layout/kit_rules.py`` measures LU.b to contacts on p+ under Metal1 only.
+       The worst distance falls from 39.05 um to 2.52 um (``make check-layout``).
+     - ``tests/test_kit_rules.py`` (each LU.b case, and jia_qarray against a hand figure),
+       ``tests/test_qarray_layout.py`` (every band contacted and railed to the ring), ``make check-layout``.
    * - L-2
      - Q1's eight units form a 2 x 4 block at the centre. The centroids match, but Q1's second moments
        are far smaller than Q2's, so a quadratic gradient (stress, a thermal bowl) reaches
        VBE1 - VBE2 in full.
      - moderate
-     - Disperse Q1 so that centroid and second moments both match, with a test that asserts them.
-     - Open: ``todo:layout:qarray-q1-dispersed``.
+     - Q1's units are placed in mirror pairs by a search on their second moments
+       (``jiasize.arrays.qarray_pattern``), within 5 % of Q2's, and never side by side.
+     - ``tests/test_arrays.py`` (moments for m1, N = 8, 14 and 10, 18, a compact block that fails),
+       ``tests/test_qarray_layout.py`` (drawn units against the pattern).
    * - L-3
      - With parasitics "rc", signoff's extraction of jia_qarray reports no wiring resistor, and Magic
        warns of a missing terminal connection on the npn units. Q1's emitter return shares the VSS bus
        with the guard ring and Q2, worth about 50 uV in VREF, never checked.
      - moderate
-     - Find whether the layout or the tool causes it. If the tool, a ``tool:`` row and an own wire
-       check of the paths that matter. Q1's emitters get a return of their own.
-     - Open: ``todo:layout:qarray-wire-resistance``.
+     - The tool causes it: the kit's own npn13G2 cell gives the same log alone. jia_qarray stays at
+       "c", and ``jiasize/wire_check.py`` computes the paths that matter from the drawn GDS. Q1's
+       emitters return on a net of their own (E1), joined to VSS under the pin.
+     - ``tests/test_wire_check.py``, ``tests/test_qarray_layout.py`` (Q1's emitters lose VSS when the
+       bridge under the pin is cut), ``make check-wires``. Open: ``tool:extract:jia_qarray-rc``.
    * - L-4
      - R2's bars carry 12.8 vias a bar against 16.4 on R1. R2/R1 is off by 0.145 % of the 0.2 %
        allowed with typical via resistance, and near 0.21 % at the largest.

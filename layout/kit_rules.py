@@ -97,28 +97,47 @@ def halved(centres, halves):
     return centres, halves
 
 
+def near_contacts(area, contacts):
+    """The contacts that can be nearest to some point of one area box. The distance to a box is
+    convex, so its largest value over the area lies at a corner, and a contact farther from the whole
+    area than the nearest one's largest value is never nearest."""
+    x1, y1, x2, y2 = area
+    corners = np.array([[x1, y1], [x2, y1], [x1, y2], [x2, y2]])
+    dx = np.maximum(np.maximum(contacts[:, 0] - corners[:, 0:1], corners[:, 0:1] - contacts[:, 2]), 0.0)
+    dy = np.maximum(np.maximum(contacts[:, 1] - corners[:, 1:2], corners[:, 1:2] - contacts[:, 3]), 0.0)
+    bound = np.sqrt(dx * dx + dy * dy).max(axis=0).min()
+    gx = np.maximum(np.maximum(contacts[:, 0] - x2, x1 - contacts[:, 2]), 0.0)
+    gy = np.maximum(np.maximum(contacts[:, 1] - y2, y1 - contacts[:, 3]), 0.0)
+    return contacts[np.sqrt(gx * gx + gy * gy) <= bound + RESOLUTION_UM]
+
+
 def worst_distance(areas, contacts):
     """(largest distance from a point of the areas to the nearest contact, that point), to within
     RESOLUTION_UM."""
-    # Seed the search with every corner
-    corners = np.concatenate([areas[:, [0, 1]], areas[:, [2, 1]], areas[:, [0, 3]], areas[:, [2, 3]]])
-    values = nearest_um(corners, contacts)
-    best = int(np.argmax(values))
-    worst_um, where = float(values[best]), corners[best]
+    worst_um, where = -1.0, None
+    for area in areas:
+        near = near_contacts(area, contacts)
 
-    # Refine every cell that can still beat the best
-    # The distance changes no faster than the point moves, so nothing in a cell lies farther than its
-    # centre's value plus half its diagonal.
-    centres = (areas[:, :2] + areas[:, 2:]) / 2
-    halves = (areas[:, 2:] - areas[:, :2]) / 2
-    while len(centres):
-        values = nearest_um(centres, contacts)
+        # Seed the search with the area's corners
+        corners = np.array([area[[0, 1]], area[[2, 1]], area[[0, 3]], area[[2, 3]]])
+        values = nearest_um(corners, near)
         best = int(np.argmax(values))
         if values[best] > worst_um:
-            worst_um, where = float(values[best]), centres[best]
-        open_cells = values + np.hypot(halves[:, 0], halves[:, 1]) > worst_um
-        open_cells &= (halves > RESOLUTION_UM / 2).any(axis=1)
-        centres, halves = halved(centres[open_cells], halves[open_cells])
+            worst_um, where = float(values[best]), corners[best]
+
+        # Refine every cell that can still beat the best
+        # The distance changes no faster than the point moves, so nothing in a cell lies farther than its
+        # centre's value plus half its diagonal.
+        centres = ((area[:2] + area[2:]) / 2).reshape(1, 2)
+        halves = ((area[2:] - area[:2]) / 2).reshape(1, 2)
+        while len(centres):
+            values = nearest_um(centres, near)
+            best = int(np.argmax(values))
+            if values[best] > worst_um:
+                worst_um, where = float(values[best]), centres[best]
+            open_cells = values + np.hypot(halves[:, 0], halves[:, 1]) > worst_um
+            open_cells &= (halves > RESOLUTION_UM / 2).any(axis=1)
+            centres, halves = halved(centres[open_cells], halves[open_cells])
     return worst_um, (float(where[0]), float(where[1]))
 
 

@@ -13,7 +13,7 @@ PENDING = ROOT / "signoff" / "pending"
 FINDINGS = ([f"DR-{k}" for k in range(1, 12)] + [f"R2-{k}" for k in range(1, 4)]
             + [f"L-{k}" for k in range(1, 6)] + [f"R3-{k}" for k in range(1, 6)])
 SEVERITIES = ("serious", "moderate", "minor")
-PENDING_KEY = re.compile(r"\b((?:todo|bandgap|ldo|kit):[A-Za-z0-9_-]+(?::[A-Za-z0-9_-]+)*)")
+PENDING_KEY = re.compile(r"\b((?:todo|bandgap|ldo|kit|tool):[A-Za-z0-9_-]+(?::[A-Za-z0-9_-]+)*)")
 
 
 def table_rows(path):

@@ -178,6 +178,27 @@ def test_interior_worst_point_against_hand_figure(tmp_path):
     assert abs(x_um - 20.0) <= 0.005 and abs(y_um - 15.3) <= 0.005
 
 
+def test_far_contacts_change_nothing(tmp_path):
+    # The interior case again among 30 more ties beyond it: only the two near ones may count
+    far = [tie(100.0 + 2.0 * k, 50.0) for k in range(30)]
+    path = write(tmp_path / "crowd.gds", *far, tie(-0.16, -0.16), tie(40.0, -0.16), nplus(2.0, 15.0, 38.0, 15.3))
+    failed, results = measure(path)
+    worst_um, (x_um, y_um), _ = results["LU.b"]
+    assert abs(worst_um - math.hypot(20.0, 15.3)) <= 0.005 and abs(x_um - 20.0) <= 0.005
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_ties_unequally_near_both_ends(tmp_path, mirror):
+    # A 40 um strip with a tie 0.5 um beyond one end and one 3 um beyond the other: the farthest point
+    # lies where both are 21.75 um away, which only counts if the farther tie is kept
+    def x(value):
+        return 40.0 - value if mirror else value
+    ties = [tie(min(x(-0.5), x(-0.66)), 0.0), tie(min(x(43.0), x(43.16)), 0.0)]
+    failed, results = measure(write(tmp_path / "ends.gds", *ties, nplus(0.0, 0.0, 40.0, 0.16)))
+    worst_um, (x_um, _), verdict = results["LU.b"]
+    assert abs(worst_um - 21.75) <= 0.005 and abs(x_um - x(21.25)) <= 0.005 and verdict == "FAIL"
+
+
 def test_slanted_n_plus_against_hand_figure(tmp_path):
     # The far corner (16, 1) of a polygon with a slanted side, sqrt(16^2 + 1^2) from the contact corner
     path = write(tmp_path / "slant.gds", tie(-0.16, -0.16),
@@ -332,3 +353,34 @@ def test_command_line_fail(tmp_path):
     assert "LU.b worst_um = 21.000 limit_um = 20 at (21.160, 0.000) FAIL" in lines[1]
     assert "M1.e least_space_um = 0.210 limit_um = 0.22 at " in proc.stdout
     assert lines[-1] == "kit_rules: FAIL case: LU.b, M1.e"
+
+
+# jia_qarray against a hand figure
+
+def test_qarray_lu_b_against_hand_figure(tmp_path):
+    # The N+ collector strip of a unit lies under the rail of the p+ band above its row. Its bottom edge
+    # is the farthest part: the gap to the rail's contacts, taken from the drawn coordinates, plus at
+    # most half the 0.2 um space between two contacts sideways.
+    from conftest import run_klayout, write_params
+    import klayout.db as db
+    params = write_params(tmp_path / "p.json", m1=8, n=14)
+    gds = tmp_path / "jia_qarray.gds"
+    assert run_klayout("layout/qarray.py", params, gds).returncode == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("jia_qarray")
+    layers = kit_layers()
+    unit = next(layout.cell(i.cell_index) for i in top.each_inst() if layout.cell(i.cell_index).name.startswith("npn13G2"))
+    activ = db.Region(unit.shapes(layout.find_layer(*layers["Activ.drawing"]))).merged()
+    strip = min((p.bbox() for p in activ.each()), key=lambda b: b.area()).to_dtype(layout.dbu)
+    conts = [s.dbbox() for s in top.shapes(layout.find_layer(*layers["Cont.drawing"])).each()]
+    above = min(b.bottom for b in conts if b.bottom > strip.top and abs(b.center().x - strip.center().x) < 3)
+    gap_um = above - strip.bottom
+    hand_um = math.hypot(gap_um, 0.1)
+    _, results = measure(gds, "jia_qarray")
+    worst_um, where, verdict = results["LU.b"]
+    print(f"hand: contacts from y = {above:.3f} um, strip bottom y = {strip.bottom:.3f} um, "
+          f"gap {gap_um:.3f} um, worst at most {hand_um:.3f} um; kit_rules {worst_um} at {where}")
+    assert gap_um == pytest.approx(2.52, abs=1e-6)
+    assert gap_um - 0.005 <= worst_um <= hand_um + 0.005
+    assert verdict == "PASS"

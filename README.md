@@ -45,7 +45,7 @@ read `build/gds`.
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `.venv` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
-| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 0.26 s | after `make layout` |
+| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 2.6 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
 | rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.7 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |

@@ -14,8 +14,10 @@ jia_qarray contains Q1 and Q2 of the core as npn13G2 units of Nx = 1, each unit 
 kit's mismatch model draws one emitter-area error per instance, so only separate instances average
 their spread. Q1 has m1 = 8 units and Q2 has N x m1 = 112, and a ring of dummy units surrounds them, so
 that the outer active units see the same neighbours as the inner ones. Every unit brings its collector,
-base and emitter out on a Metal1 strap of its own to a Metal2 line of its net, and the lines end on six
-Metal1 buses below the array that carry the ports.
+base and emitter out on a Metal1 strap of its own to a Metal2 line of its net, and the lines end on
+seven Metal1 buses below the array. Six buses carry the ports. The seventh (E1) is the return of Q1's
+emitters, which joins the VSS bus only under the VSS pin, so that no current of the guard ring, the
+substrate ties or the dummies flows in it.
 
 ### Ports
 
@@ -26,7 +28,7 @@ Metal1 buses below the array that carry the ports.
 | C2 | C2 | collectors of the Q2 units | R3c from V1 and the other input of the amplifier |
 | B2 | B2 | bases of the Q2 units | R4 from V1 |
 | VREF | VREF | emitters of the Q2 units | R3b to VSS, the block's output and its load capacitor |
-| VSS | VSS | emitters of the Q1 units, every terminal of the dummies, the guard ring and the substrate tie under the VSS bus | the block's ground |
+| VSS | VSS | emitters of the Q1 units (through E1), every terminal of the dummies, the guard ring, the rails on the p+ grid and the substrate tie under the VSS bus | the block's ground |
 
 ### Units and size
 
@@ -37,8 +39,8 @@ Metal1 buses below the array that carry the ports.
 | dummy units | 48 |
 | grid, rows x columns | 12 x 14 |
 | unit pitch, x by y | 6.30 um by 6.71 um |
-| width x height | 92.00 um x 91.09 um |
-| area (signoff's jia_qarray.area_um2) | 8380.3 um2 |
+| width x height | 92.00 um x 92.19 um |
+| area (signoff's jia_qarray.area_um2) | 8481.5 um2 |
 
 The counts, grid and size are printed by `make layout`, and the area by
 `signoff run signoff/bandgap.toml`.
@@ -51,32 +53,42 @@ a dummy).
 
     . . . . . . . . . . . . . .
     . 2 2 2 2 2 2 2 2 2 2 2 2 .
+    . 2 2 2 1 2 2 2 2 2 2 1 2 .
+    . 2 2 2 2 2 1 2 2 2 2 2 2 .
+    . 2 1 2 2 2 2 2 2 2 2 2 2 .
     . 2 2 2 2 2 2 2 2 2 2 2 2 .
     . 2 2 2 2 2 2 2 2 2 2 2 2 .
-    . 2 2 2 2 2 2 2 2 2 2 2 2 .
-    . 2 2 2 2 1 1 1 1 2 2 2 2 .
-    . 2 2 2 2 1 1 1 1 2 2 2 2 .
-    . 2 2 2 2 2 2 2 2 2 2 2 2 .
-    . 2 2 2 2 2 2 2 2 2 2 2 2 .
-    . 2 2 2 2 2 2 2 2 2 2 2 2 .
+    . 2 2 2 2 2 2 2 2 2 2 1 2 .
+    . 2 2 2 2 2 2 1 2 2 2 2 2 .
+    . 2 1 2 2 2 2 2 2 1 2 2 2 .
     . 2 2 2 2 2 2 2 2 2 2 2 2 .
     . . . . . . . . . . . . . .
 
-Both Q1 and Q2 are placed point-symmetric about the centre of the grid, and their centroids coincide
-there exactly (row 5.5, column 6.5, counted from zero at the bottom left, by
-`jiasize.arrays.centroid`). A linear gradient across the array therefore shifts VBE1 and VBE2 alike. Note that Q1's eight units sit as a compact 2 x 4 block at the
-centre, so their second moments are far smaller than Q2's.
+Q1 and Q2 are both placed point-symmetric about the centre of the grid, so their centroids coincide
+there exactly (row 5.5, column 6.5, counted from zero at the bottom left), and a linear gradient
+shifts VBE1 and VBE2 alike. Q1's units are dispersed through the block so that their second moments
+match Q2's as well, and a quadratic gradient (package stress, a thermal bowl) shifts both alike too.
+The placement is a rule in `jiasize.arrays.qarray_pattern`, so the sizing step can redraw the array for
+any m1 and N. It starts from mirror pairs spread over the ellipse of the block's own rms spread, then
+swaps pairs while that lowers the moment error, and never lets two Q1 units touch where that can be
+avoided. The error must stay within 5 % (x^2 and y^2 each against Q2's own, xy against the root of
+their product).
 
 | spread about the centroid | Q1 | Q2 |
 |---|---|---|
-| rms distance in y | 3.4 um | 19.9 um |
-| rms distance in x | 7.0 um | 22.4 um |
+| rms distance in x | 21.60 um | 21.76 um |
+| rms distance in y | 19.27 um | 19.27 um |
+| mean xy | -10.6 um2 | 0.8 um2 |
 
-These were computed from the pattern and the unit pitch. A quadratic gradient (package stress, a
-thermal bowl) therefore reaches VBE1 - VBE2 in full. This is a known fault, listed as L-2 in the review
-table and open in `signoff/pending`.
+The xy moments differ by 2.7 % of Q2's rms x times rms y. These figures were computed with
+`jiasize.arrays.second_moments` and the unit pitch. Before the dispersal Q1
+sat as a 2 x 4 block at the centre, with 7.0 um and 3.4 um of rms spread.
 
-### Guard ring
+### Substrate ties and guard ring
+
+The units' own outer p+ rings abut into one grid. A Metal1 rail (0.3 um) with a row of contacts runs
+along every horizontal band of that grid, 13 rails in all, and on across the clearance into the guard
+ring's Metal1 at both sides. No N+ collector therefore lies more than 2.52 um from a contacted tie.
 
 A closed p+ ring surrounds the units, their dummies and the buses. It is 0.6 um of Activ in pSD with
 one row of contacts and Metal1 over its whole length, and the VSS bus runs into its Metal1, so the ring
@@ -84,35 +96,48 @@ is on VSS. Its inner edge is drawn 1.0 um clear of everything inside.
 
 | figure | value | made by |
 |---|---|---|
-| outside size | 91.80 um x 90.89 um | `make check-layout` |
+| outside size of the ring | 91.80 um x 91.99 um | `make check-layout` |
 | devices inside the ring | 168 of 168 | `make check-layout` |
-| contacts on the ring | 1004, none more than 2.0 um apart | `make check-layout` |
+| contacts on the ring | 1010, none more than 2.0 um apart | `make check-layout` |
 | net of the ring | VSS | `make check-layout` |
-| width | 0.6 um | measured on the GDS with klayout.db |
+| tie contacts (Cont on p+ under Metal1), ring, rails and bus tie | 4422 | `make check-layout` |
+| LU.b, worst distance from N+ to a tie contact | 2.52 um (limit 20 um) | `make check-layout` |
+| width of the ring | 0.6 um | measured on the GDS with klayout.db |
 | clearance to the units' own p+ | 1.2 um | measured on the GDS with klayout.db |
 | clearance to the nearest TRANS marker | 1.9 um (the rule asks 0.27 um) | measured on the GDS with klayout.db |
 
-Note that the units' own p+ rings merge into one p+ grid that carries no contact of its own. On the
-GDS of `make layout`, that grid (one p+ shape with 168 holes) holds no Cont, while the guard ring holds
-1004 and the tie under the VSS bus holds 240. The substrate at the centre of the array is therefore
-tied only through the guard ring and the bus tie, and the centre of the TRANS marker furthest from
-them lies 38.1 um from a contacted p+ shape. This is a known fault, listed as L-1 in the review
-table ([doc/design_review.rst](design_review.rst)) and open in `signoff/pending`.
+Note that LU.b is measured to the contacts, not to the p+ shape, because one contact anywhere on the
+merged grid would otherwise make all of it count as a tie. Before the rails were drawn the grid carried
+no contact, and the worst distance was 39.05 um.
 
 ### Checks
 
 | check | result | made by |
 |---|---|---|
-| drc | no violation | `signoff run signoff/bandgap.toml` |
+| drc (the kit's deck) | no violation | `signoff run signoff/bandgap.toml` |
 | lvs | 168 devices and 6 ports match, port order as configured | `signoff run signoff/bandgap.toml` |
-| pex | 756.4 fF and 0 resistors of wiring | `signoff run signoff/bandgap.toml` |
+| pex | 715.0 fF of wiring, no resistor (`parasitics = "c"`) | `signoff run signoff/bandgap.toml` |
 | guard-ring rule | PASS | `make check-layout` |
+| LU.b | 2.52 um, PASS | `make check-layout` |
+| space beside wide metal | least 0.500 um on Metal1 (M1.e, 0.22 um), 0.275 um on Metal2 (M2.e, 0.24 um), no wide line elsewhere | `make check-layout` |
 | fault q2_emitter_open | caught by lvs | `signoff run signoff/bandgap.toml` |
 | fault guard_ring_removed | caught by the guard-ring rule (GR.ring) | `signoff run signoff/bandgap.toml` |
 
-jia_qarray is extracted with `parasitics = "c"` in `signoff/bandgap.toml`, so the wiring resistance of
-its emitter and collector paths is not extracted today. The review table lists this as L-3, which
-records that an extraction with `parasitics = "rc"` gave no wiring resistor either.
+Every Metal2 line ends at its highest via, so the C1 and B1 lines run only up to the highest Q1 unit
+of their column. The wiring capacitance fell from 756.4 fF to 715.0 fF, although the array gained the
+E1 lines.
+
+### Wire resistance
+
+jia_qarray is extracted with `parasitics = "c"`, because Magic's resistance extraction finds no
+terminal of the kit's npn13g2 device. With `"rc"` it logs "Missing terminal connection of device" for
+the units and keeps no wiring resistor, and the kit's own npn13G2 cell alone shows the same. The item
+stands in `signoff/pending` as `tool:extract:jia_qarray-rc`. Until the tool can do it, `make
+check-wires` (`jiasize/wire_check.py`) builds a resistor network of the drawn Metal1, Via1 and Metal2
+from the GDS, with the kit's high-end sheet and via resistance, and works out what each path does to
+VREF.
+
+WIRE_TABLE
 
 ## jia_rarray
 
