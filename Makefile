@@ -10,7 +10,7 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup characterise netlist layout check-layout check-rarray rebuilt signoff test study-loop-cut clean
+.PHONY: all setup characterise netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut clean
 all: setup characterise netlist layout check-layout check-rarray signoff
 
 $(PY): pyproject.toml
@@ -56,6 +56,10 @@ check-layout: $(PY)
 check-rarray: $(PY)
 	signoff extract signoff/bandgap.toml jia_rarray
 	$(PY) -m jiasize.rarray_check --extracted build/extracted/jia_rarray.spice --schematic cells/jia_rarray.spice --params $(PARAMS)
+
+# Check the resistance of jia_qarray's drawn wiring and its effect on VREF
+check-wires: $(PY)
+	$(PY) -m jiasize.wire_check --gds build/gds/jia_qarray.gds --params $(PARAMS)
 
 signoff: layout rebuilt
 	signoff run signoff/bandgap.toml

@@ -1,0 +1,581 @@
+"""jia_qarray wiring resistance check"""
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# Keep numpy's BLAS on one thread unless told otherwise. The systems hold a few hundred nodes, and with
+# a thread for every core the solves took 0.26 s each instead of a few milliseconds.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import klayout.db as db  # noqa: E402
+import numpy as np  # noqa: E402
+
+from jiasize.arrays import DUMMY, Q1, Q2, PatternError, qarray_pattern
+from jiasize.characterise import CharError, _at, _interp_log, read_csv
+from jiasize.kit import KitError, kit_root, spec_limit
+from jiasize.params import ParamsError, load_params
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import qarray  # noqa: E402
+from common import TEXT_LAYERS, VIA1_UM, LayoutError, kit_layers  # noqa: E402
+
+CELL = qarray.CELL
+LAYERS = {"metal1": "Metal1.drawing", "via1": "Via1.drawing", "metal2": "Metal2.drawing"}
+TECH_FILE = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
+
+# Judge at the high-end corner of Magic's extraction, and print the typical beside it
+HIGH_VARIANT = ("hrhc", "hrlc")
+TYPICAL_VARIANT = ("", "lvs")
+
+# Hold the sum of every path's |effect on VREF| to 100 uV. That is 1/40 of the lv_yield row's window
+# (2 % of typical VREF, 4.0 mV at 200 mV), so that mismatch keeps nearly all of the window.
+LIMIT_UV = 100.0
+
+ROLES = ("collector", "base", "emitter")
+HBT_CORNER, HBT_TEMP_C = "hbt_typ", 27
+RES_CORNER, RES_TEMP_C = "res_typ", 27
+
+# Report the paths in this order, each named by the net of its lines
+PATHS = (("E1", "Q1 emitters to VSS"), ("VREF", "Q2 emitters to VREF"), ("C1", "Q1 collectors to C1"),
+         ("C2", "Q2 collectors to C2"), ("B1", "Q1 bases to B1"), ("B2", "Q2 bases to B2"))
+SERIES_NOTE = {"C1": "vref_uv is 0 because C1 is in series with R3a, whose current the amplifier sets",
+               "C2": "vref_uv is 0 because C2 is in series with R3c, whose current the amplifier sets"}
+
+
+class InputError(RuntimeError):
+    """A GDS, params file, table or kit file that cannot be read."""
+
+
+class OpenError(RuntimeError):
+    """A unit terminal with no wire to its pin."""
+
+
+@dataclass(frozen=True)
+class Sheets:
+    """One variant of the kit's wiring resistance."""
+    metal1: float              # ohm per square
+    metal2: float              # ohm per square
+    via1: float                # ohm per cut
+
+
+@dataclass(frozen=True)
+class Source:
+    """A unit terminal drawing current from its path."""
+    name: str
+    point_um: tuple
+    current_a: float
+
+
+@dataclass(frozen=True)
+class PathFigures:
+    pin: str
+    current_a: float
+    mean_v: float              # current-weighted mean terminal voltage
+    worst_v: float
+    worst_unit: str
+
+    @property
+    def r_ohm(self):
+        return self.mean_v / self.current_a
+
+
+# Kit values
+
+def variant_name(variants):
+    return ",".join(f"({name})" for name in variants) if variants else "none"
+
+
+def read_sheets(path=None):
+    """{"high": Sheets, "typical": Sheets} from the ngspice style of Magic's extraction tech file."""
+    path = Path(path) if path else kit_root() / TECH_FILE
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as err:
+        raise InputError(f"{path}: cannot read the kit's extraction tech file: {err.strerror}") from None
+
+    # Collect metal1, metal2 and via1 of each variant block in the extract section
+    found, variants, inside = {}, None, False
+    for number, raw in enumerate(lines, start=1):
+        words = raw.split("#")[0].split()
+        if not words:
+            continue
+        if not inside:
+            inside = words == ["extract"]
+            continue
+        if words == ["end"]:
+            break
+        if words[0] == "variants":
+            variants = tuple(name.strip("()") for name in "".join(words[1:]).split(","))
+            continue
+        key = None
+        if words[0] == "resist" and len(words) == 3 and words[1] in ("(allm1)/metal1", "(allm2)/metal2"):
+            key = words[1].split("/")[1]
+        elif words[0] == "contact" and len(words) == 3 and words[1] == "via1":
+            key = "via1"
+        if key is None:
+            continue
+        try:
+            value_mohm = float(words[2])
+        except ValueError:
+            raise InputError(f"{path}: line {number}: {key} = {words[2]!r} is not a number") from None
+        block = found.setdefault(variants, {})
+        if key in block:
+            raise InputError(f"{path}: line {number}: {key} given twice for variants {variant_name(variants)}")
+        # Magic gives metal in milliohm per square and a via1 cut in milliohm
+        block[key] = value_mohm / 1000
+
+    # Pick the high-end and the typical block
+    sheets = {}
+    for name, variant in (("high", HIGH_VARIANT), ("typical", TYPICAL_VARIANT)):
+        block = found.get(variant, {})
+        missing = [key for key in ("metal1", "metal2", "via1") if key not in block]
+        if missing:
+            raise InputError(f"{path}: no {', '.join(missing)} resistance in the extract section for variants "
+                             f"{variant_name(variant)}")
+        sheets[name] = Sheets(block["metal1"], block["metal2"], block["via1"])
+    return sheets
+
+
+# GDS
+
+def read_gds(path, cell=CELL):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: GDS not found")
+    if path.stat().st_size == 0:
+        raise InputError(f"{path}: GDS is empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise InputError(f"{path}: cannot read the GDS: {str(err).splitlines()[0]}") from None
+    if not layout.has_cell(cell):
+        raise InputError(f"{path}: no cell named {cell}")
+    return layout, layout.cell(cell)
+
+
+@dataclass
+class Wiring:
+    """The top cell's own boxes on each layer and its Metal1 pin labels, in doubled database units."""
+    path: Path
+    cell: str
+    dbu: float
+    boxes: dict                # layer -> [(x1, y1, x2, y2)]
+    pins: dict                 # name -> (x, y)
+
+
+def read_wiring(layout, top, path, layer_keys=None):
+    """The top cell's Metal1, Via1 and Metal2 boxes and its Metal1 labels; only the top cell, because a
+    PCell's own metal belongs to its device model."""
+    layer_keys = layer_keys or {key: kit_layers()[name] for key, name in LAYERS.items()}
+    boxes = {}
+    for key, (layer, datatype) in layer_keys.items():
+        index = layout.find_layer(layer, datatype)
+        boxes[key] = []
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                continue
+            if shape.is_box():
+                box = shape.box
+            elif (shape.is_polygon() or shape.is_path()) and shape.polygon.is_box():
+                box = shape.polygon.bbox()
+            else:
+                raise InputError(f"{path}: {top.name} has a shape on {LAYERS[key]} ({layer}/{datatype}) that is "
+                                 f"not a rectangle: {shape.to_s()} (um: {shape.dbbox()})")
+            if box.width() <= 0 or box.height() <= 0:
+                raise InputError(f"{path}: {top.name} has an empty box on {LAYERS[key]}: {box.to_dtype(layout.dbu)}")
+            boxes[key].append((2 * box.left, 2 * box.bottom, 2 * box.right, 2 * box.top))
+
+    # Check every Via1 as one cut of the kit's size
+    cut = round(VIA1_UM / layout.dbu) * 2
+    for x1, y1, x2, y2 in boxes["via1"]:
+        if x2 - x1 != cut or y2 - y1 != cut:
+            where = db.DBox(x1 / 2 * layout.dbu, y1 / 2 * layout.dbu, x2 / 2 * layout.dbu, y2 / 2 * layout.dbu)
+            raise InputError(f"{path}: {top.name} has a Via1 box {where} that is not one {VIA1_UM} um cut")
+
+    pins = {}
+    index = layout.find_layer(*TEXT_LAYERS["Metal1"])
+    if index is not None:
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                name = shape.text.string
+                if name in pins:
+                    raise InputError(f"{path}: {top.name} has two Metal1 labels {name}")
+                pins[name] = (2 * shape.text.x, 2 * shape.text.y)
+    return Wiring(Path(path), top.name, layout.dbu, boxes, pins)
+
+
+# Resistor network
+
+class Network:
+    """Every box a wire along its long axis, with a node wherever something connects to it.
+
+    Current spreading across a box's width and across an overlap is neglected: a joint is a point at
+    the overlap's centre, and each piece between two nodes is sheet x length / width."""
+
+    BUCKET = 20000             # doubled dbu, 10 um
+
+    def __init__(self, wiring, points_um=()):
+        self.wiring = wiring
+        self.parent = {}
+        self.attached = {(layer, i): set() for layer in ("metal1", "metal2") for i in range(len(wiring.boxes[layer]))}
+        self.buckets = {layer: self._index(wiring.boxes[layer]) for layer in ("metal1", "metal2")}
+        self.vias = []
+
+        # Join boxes of a layer where they overlap or share an edge
+        for layer in ("metal1", "metal2"):
+            boxes = wiring.boxes[layer]
+            order = sorted(range(len(boxes)), key=lambda i: boxes[i][0])
+            for n, i in enumerate(order):
+                a = boxes[i]
+                for j in order[n + 1:]:
+                    b = boxes[j]
+                    if b[0] > a[2]:
+                        break
+                    dx, dy = min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1])
+                    if dx < 0 or dy < 0 or (dx == 0 and dy == 0):
+                        continue
+                    node = (layer, (max(a[0], b[0]) + min(a[2], b[2])) // 2, (max(a[1], b[1]) + min(a[3], b[3])) // 2)
+                    self._attach(node, (i, j))
+
+        # Give each Via1 cut a node on each metal at its centre
+        for x1, y1, x2, y2 in wiring.boxes["via1"]:
+            ends = []
+            for layer in ("metal1", "metal2"):
+                ends.append(self.attach(layer, ((x1 + x2) // 2, (y1 + y2) // 2)))
+            if None not in ends:
+                self.vias.append(tuple(ends))
+
+        # Add the pins and the caller's points on Metal1
+        for point in wiring.pins.values():
+            self.attach("metal1", point)
+        for point in points_um:
+            self.attach("metal1", self.doubled(point))
+
+        self.resistors = self._pieces()
+
+    def doubled(self, point_um):
+        return tuple(2 * round(v / self.wiring.dbu) for v in point_um)
+
+    def _index(self, boxes):
+        buckets = {}
+        for i, (x1, y1, x2, y2) in enumerate(boxes):
+            for bx in range(x1 // self.BUCKET, x2 // self.BUCKET + 1):
+                for by in range(y1 // self.BUCKET, y2 // self.BUCKET + 1):
+                    buckets.setdefault((bx, by), []).append(i)
+        return buckets
+
+    def boxes_at(self, layer, point):
+        x, y = point
+        boxes = self.wiring.boxes[layer]
+        return [i for i in self.buckets[layer].get((x // self.BUCKET, y // self.BUCKET), [])
+                if boxes[i][0] <= x <= boxes[i][2] and boxes[i][1] <= y <= boxes[i][3]]
+
+    def _attach(self, node, box_indexes):
+        self.parent.setdefault(node, node)
+        for i in box_indexes:
+            self.attached[node[0], i].add(node)
+
+    def attach(self, layer, point):
+        """The node at point on the layer, on every box that holds it; None if no box does."""
+        found = self.boxes_at(layer, point)
+        if not found:
+            return None
+        node = (layer, *point)
+        self._attach(node, found)
+        return node
+
+    def find(self, node):
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def _pieces(self):
+        """(node, node, squares or cuts, layer) for every piece of wire and every via cut."""
+        pieces = []
+        for (layer, i), nodes in self.attached.items():
+            x1, y1, x2, y2 = self.wiring.boxes[layer][i]
+            along_x = x2 - x1 >= y2 - y1
+            width = (y2 - y1) if along_x else (x2 - x1)
+            ordered = sorted(nodes, key=lambda node: node[1] if along_x else node[2])
+            for a, b in zip(ordered, ordered[1:]):
+                length = (b[1] - a[1]) if along_x else (b[2] - a[2])
+                if length == 0:
+                    self.parent[self.find(a)] = self.find(b)
+                else:
+                    pieces.append((a, b, length / width, layer))
+        pieces += [(m1, m2, 1.0, "via1") for m1, m2 in self.vias]
+        return [(self.find(a), self.find(b), count, layer) for a, b, count, layer in pieces
+                if self.find(a) != self.find(b)]
+
+    def node_at(self, point_um):
+        """The Metal1 node at a point given in um, or None."""
+        node = ("metal1", *self.doubled(point_um))
+        return self.find(node) if node in self.parent else None
+
+    def solve(self, sheets, pin, sources):
+        """PathFigures for currents drawn at the sources, the pin at 0 V; OpenError for sources that
+        no wire joins to the pin."""
+        if pin not in self.wiring.pins:
+            raise InputError(f"{self.wiring.path}: {self.wiring.cell} has no Metal1 pin label {pin}")
+        ground = ("metal1", *self.wiring.pins[pin])
+        if ground not in self.parent:
+            raise InputError(f"{self.wiring.path}: {self.wiring.cell}: pin label {pin} lies on no Metal1 box of "
+                             f"the top cell")
+        ground = self.find(ground)
+        total_a = sum(source.current_a for source in sources)
+        if not total_a > 0:
+            raise InputError(f"{self.wiring.path}: {self.wiring.cell}: no current is drawn from pin {pin}")
+
+        # Find the connected part that holds the pin
+        links = {}
+        for a, b, _, _ in self.resistors:
+            links.setdefault(a, []).append(b)
+            links.setdefault(b, []).append(a)
+        part, todo = {ground}, [ground]
+        while todo:
+            for other in links.get(todo.pop(), ()):
+                if other not in part:
+                    part.add(other)
+                    todo.append(other)
+        nodes = [self.node_at(source.point_um) for source in sources]
+        open_ = [f"{source.name} at ({source.point_um[0]:.3f}, {source.point_um[1]:.3f}) um"
+                 for source, node in zip(sources, nodes) if node not in part]
+        if open_:
+            shown = "; ".join(open_[:4]) + (f"; and {len(open_) - 4} more" if len(open_) > 4 else "")
+            raise OpenError(f"{self.wiring.cell}: {len(open_)} terminal(s) not connected to pin {pin}: {shown}")
+
+        # Solve the nodal equations with the pin grounded
+        index = {node: k for k, node in enumerate(sorted(part - {ground}))}
+        g = np.zeros((len(index), len(index)))
+        for a, b, count, layer in self.resistors:
+            if a not in part:
+                continue
+            conductance = 1.0 / (count * getattr(sheets, layer))
+            for p, q in ((a, b), (b, a)):
+                if p in index:
+                    g[index[p], index[p]] += conductance
+                    if q in index:
+                        g[index[p], index[q]] -= conductance
+        drawn = np.zeros(len(index))
+        for source, node in zip(sources, nodes):
+            if node in index:
+                drawn[index[node]] += source.current_a
+        volts = np.linalg.solve(g, drawn) if len(index) else drawn
+
+        # Take drops along the current, so every drop is positive
+        unit_v = [float(volts[index[node]]) if node in index else 0.0 for node in nodes]
+        mean_v = sum(source.current_a * v for source, v in zip(sources, unit_v)) / total_a
+        worst = max(range(len(sources)), key=unit_v.__getitem__)
+        return PathFigures(pin, total_a, mean_v, unit_v[worst], sources[worst].name)
+
+
+# Units and currents
+
+def unit_terminals(layout, top, params, path):
+    """(name, kind, role, net, point in um) of every terminal of every unit, from the npn13G2 instances."""
+    instances = list(top.each_inst())
+    if not instances:
+        raise InputError(f"{path}: {top.name} holds no npn13G2 unit")
+    for inst in instances:
+        name = layout.cell(inst.cell_index).name
+        trans = inst.dcplx_trans
+        if not name.startswith("npn13G2") or inst.size() != 1:
+            raise InputError(f"{path}: {top.name} holds an instance of {name} that is not one npn13G2 unit")
+        if trans.angle != 0 or trans.is_mirror() or trans.mag != 1:
+            raise InputError(f"{path}: {top.name}: the npn13G2 unit at {trans.disp} is rotated, mirrored or scaled")
+    variants = {inst.cell_index for inst in instances}
+    if len(variants) != 1:
+        raise InputError(f"{path}: {top.name} holds {len(variants)} variants of the npn13G2 unit, not one")
+    try:
+        unit = qarray.read_unit(layout, layout.cell(variants.pop()), kit_layers())
+        grid = qarray_pattern(params["m1"], params["n"])
+    except (LayoutError, PatternError) as err:
+        raise InputError(f"{path}: {err}") from None
+
+    # Place every unit on the pattern's grid
+    placed = {}
+    for inst in instances:
+        x, y = inst.dcplx_trans.disp.x, inst.dcplx_trans.disp.y
+        c, r = round(x / unit.pitch_x_um), round(y / unit.pitch_y_um)
+        off = abs(x - c * unit.pitch_x_um) > layout.dbu or abs(y - r * unit.pitch_y_um) > layout.dbu
+        if off or not (0 <= r < len(grid) and 0 <= c < len(grid[0])) or (r, c) in placed:
+            raise InputError(f"{path}: {top.name}: the unit at ({x:.3f}, {y:.3f}) um is not on a free slot of "
+                             f"the {len(grid)} x {len(grid[0])} grid of m1 = {params['m1']}, N = {params['n']}")
+        placed[r, c] = (x, y)
+    if len(placed) != len(grid) * len(grid[0]):
+        raise InputError(f"{path}: {top.name} holds {len(placed)} units, the pattern of m1 = {params['m1']}, "
+                         f"N = {params['n']} has {len(grid) * len(grid[0])}")
+
+    # Start every terminal where its strap starts
+    terminals = []
+    for (r, c), (x, y) in sorted(placed.items()):
+        kind = grid[r][c]
+        strips = (unit.c_strip, unit.b_strip, unit.e_strip)
+        starts = (qarray.STRAP_X0_UM, qarray.STRAP_X0_UM, unit.e_x0_um)
+        for role, net, strip, x0 in zip(ROLES, qarray.TERMINALS[kind], strips, starts):
+            label = "dummy" if kind == DUMMY else kind
+            point = (x + x0, y + (strip[0] + strip[1]) / 2)
+            terminals.append((f"{label} unit at row {r} column {c} {role}", kind, role, net, point))
+    return terminals
+
+
+def beta_at(rows, ic_ua, path):
+    """npn13G2 beta at a unit current, interpolated in ln(IC) between the table's hbt_typ 27 C rows."""
+    rows = sorted((r for r in rows if r.get("corner") == HBT_CORNER and r.get("temp_c") == HBT_TEMP_C),
+                  key=lambda r: r["ic_ua"])
+    if len(rows) < 2:
+        raise InputError(f"{path}: fewer than two {HBT_CORNER} rows at {HBT_TEMP_C} C")
+    vbe, ic, beta = [r["vbe_v"] for r in rows], [r["ic_ua"] for r in rows], [r["beta"] for r in rows]
+    try:
+        v, _, k = _interp_log(vbe, ic, ic_ua)
+    except CharError:
+        raise InputError(f"{path}: IC = {ic_ua:.4g} uA a unit is outside the table's {HBT_CORNER} {HBT_TEMP_C} C "
+                         f"rows ({ic[0]:g} to {ic[-1]:g} uA)") from None
+    return _at(vbe, beta, k, v)
+
+
+@dataclass(frozen=True)
+class Currents:
+    vref_mv: float
+    r3_ohm: float
+    ic_a: float                # a branch
+    beta1: float
+    beta2: float
+
+    def unit_a(self, kind, role, units):
+        """The current of one unit's terminal; units is the count of that kind."""
+        beta = self.beta1 if kind == Q1 else self.beta2
+        ic = self.ic_a / units
+        return {"collector": ic, "base": ic / beta, "emitter": ic * (1 + 1 / beta)}[role]
+
+
+def branch_currents(params, devices):
+    """IC = VREF / R3 a branch, with VREF the centre of the vref row, and beta at each unit's current."""
+    bar_path, npn_path = Path(devices) / "rppd_unit.csv", Path(devices) / "npn13G2_vbe.csv"
+    try:
+        vref_mv = (spec_limit("vref", "min", unit="mV") + spec_limit("vref", "max", unit="mV")) / 2
+        bars, npn = read_csv(bar_path), read_csv(npn_path)
+    except (KitError, CharError) as err:
+        raise InputError(str(err)) from None
+    bar = [r for r in bars if r.get("corner") == RES_CORNER and r.get("temp_c") == RES_TEMP_C]
+    if len(bar) != 1:
+        raise InputError(f"{bar_path}: expected one {RES_CORNER} row at {RES_TEMP_C} C, found {len(bar)}")
+    bar = bar[0]
+    if (bar.get("w_um"), bar.get("l_um")) != (params["rppd_unit_w_um"], params["rppd_unit_l_um"]):
+        raise InputError(f"{bar_path}: the bar is w {bar.get('w_um')} um, l {bar.get('l_um')} um, the params "
+                         f"ask w {params['rppd_unit_w_um']} um, l {params['rppd_unit_l_um']} um")
+    if not isinstance(bar.get("r_ohm"), float) or not bar["r_ohm"] > 0:
+        raise InputError(f"{bar_path}: r_ohm {bar.get('r_ohm')!r} is not a positive resistance")
+    r3_ohm = params["r3_units"] * bar["r_ohm"]
+    ic_a = vref_mv * 1e-3 / r3_ohm
+    m1, q2_units = params["m1"], params["n"] * params["m1"]
+    beta1 = beta_at(npn, ic_a / m1 * 1e6, npn_path)
+    beta2 = beta_at(npn, ic_a / q2_units * 1e6, npn_path)
+    return Currents(vref_mv, r3_ohm, ic_a, beta1, beta2)
+
+
+# Effect on VREF
+
+def vref_effects_uv(drops_uv, r2_over_r1):
+    """Each path's effect on VREF from its mean drop, by (6).
+
+    Q1's emitter return and B1's lines raise VBE1 as seen at the divider, which (4) multiplies by
+    1 + R2/R1. Q2's emitter path and B2's lines lie between V1 and VREF, which (5) subtracts. C1 and C2
+    are in series with R3a and R3c, whose currents the amplifier sets."""
+    gain = {"E1": 1 + r2_over_r1, "B1": 1 + r2_over_r1, "VREF": -1.0, "B2": -1.0, "C1": 0.0, "C2": 0.0}
+    return {name: gain[name] * drop for name, drop in drops_uv.items()}
+
+
+def judge(cell, effects_uv, limit_uv=LIMIT_UV):
+    """Prints the total line and returns the exit status."""
+    total_uv = sum(abs(value) for value in effects_uv.values())
+    verdict = "PASS" if total_uv <= limit_uv else "FAIL"
+    print(f"wire_check: {cell} total |vref| = {total_uv:.1f} uV limit {limit_uv:g} uV {verdict}")
+    return 0 if verdict == "PASS" else 1
+
+
+# Whole check
+
+def sig(value, digits=3):
+    """value to digits significant figures, in fixed point."""
+    if value == 0:
+        return "0"
+    return f"{value:.{max(digits - 1 - math.floor(math.log10(abs(value))), 0)}f}"
+
+
+def check(gds, params_path, devices):
+    # Read the sizes, the branch current and the kit's resistances
+    params = load_params(params_path)
+    currents = branch_currents(params, devices)
+    print(f"wire_check: IC = {currents.ic_a * 1e6:.4g} uA a branch (VREF {currents.vref_mv:g} mV / R3 "
+          f"{currents.r3_ohm:.1f} ohm), beta1 = {currents.beta1:.1f}, beta2 = {currents.beta2:.1f} "
+          f"({HBT_CORNER}, {HBT_TEMP_C} C)")
+    sheets = read_sheets()
+    high, typ = sheets["high"], sheets["typical"]
+    print(f"wire_check: {kit_root() / TECH_FILE}: variants {variant_name(HIGH_VARIANT)} metal1 {high.metal1:g} and "
+          f"metal2 {high.metal2:g} ohm/sq, via1 {high.via1:g} ohm a cut (typical {variant_name(TYPICAL_VARIANT)}: "
+          f"{typ.metal1:g}, {typ.metal2:g}, {typ.via1:g})")
+
+    # Build the network with a node at every unit terminal
+    layout, top = read_gds(gds)
+    wiring = read_wiring(layout, top, gds)
+    pins = dict.fromkeys(qarray.PORT_OF.get(net, net) for net, _ in PATHS)
+    missing = [pin for pin in pins if pin not in wiring.pins]
+    if missing:
+        raise InputError(f"{gds}: {CELL} has no Metal1 pin label {', '.join(missing)}")
+    terminals = unit_terminals(layout, top, params, gds)
+    network = Network(wiring, [point for *_, point in terminals])
+    print(f"wire_check: {CELL} {gds}: {len(wiring.boxes['metal1'])} Metal1, {len(wiring.boxes['via1'])} Via1 and "
+          f"{len(wiring.boxes['metal2'])} Metal2 boxes, {len(terminals) // 3} units, "
+          f"{len(network.resistors)} resistors")
+
+    # Solve each path at both variants and weigh its drop into VREF
+    r2_over_r1 = params["r2_units"] / params["r1_units"]
+    units = {Q1: params["m1"], Q2: params["n"] * params["m1"]}
+    effects, typical = {}, {}
+    for net, about in PATHS:
+        sources = [Source(name, point, currents.unit_a(kind, role, units[kind]))
+                   for name, kind, role, net_, point in terminals if net_ == net]
+        pin = qarray.PORT_OF.get(net, net)
+        figures = network.solve(high, pin, sources)
+        figures_typ = network.solve(typ, pin, sources)
+        effects[net] = vref_effects_uv({net: figures.mean_v * 1e6}, r2_over_r1)[net]
+        typical[net] = vref_effects_uv({net: figures_typ.mean_v * 1e6}, r2_over_r1)[net]
+        note = f" ({SERIES_NOTE[net]})" if net in SERIES_NOTE else ""
+        print(f"wire_check: {CELL} {net} ({about}) r_ohm = {figures.r_ohm:.3f} "
+              f"i_ua = {sig(figures.current_a * 1e6, 4)} worst_unit_uv = {sig(figures.worst_v * 1e6)} "
+              f"vref_uv = {sig(effects[net])} typical_r_ohm = {figures_typ.r_ohm:.3f} "
+              f"typical_vref_uv = {sig(typical[net])} worst_unit = {figures.worst_unit}{note}")
+
+    print(f"wire_check: {CELL} total |vref| at the typical variants {variant_name(TYPICAL_VARIANT)} = "
+          f"{sum(abs(v) for v in typical.values()):.1f} uV, not judged")
+    return judge(CELL, effects)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m jiasize.wire_check",
+                                 description="Resistance of jia_qarray's drawn wiring and its effect on VREF.")
+    ap.add_argument("--gds", default="build/gds/jia_qarray.gds")
+    ap.add_argument("--params", default="data/bandgap.params.json")
+    ap.add_argument("--devices", default="data/devices", help="folder of the device tables")
+    args = ap.parse_args(argv)
+    try:
+        return check(args.gds, args.params, args.devices)
+    except OpenError as err:
+        print(f"wire_check: FAIL: {err}", file=sys.stderr)
+        return 1
+    except (InputError, ParamsError, KitError, LayoutError) as err:
+        print(f"wire_check: error: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -36,8 +36,8 @@ Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty H
 58.8 s. `git status` showed no change afterwards.
 
 `make` runs setup, characterise, netlist, layout, check-layout, check-rarray and signoff, in that order.
-You can run each target alone. Run `make layout` before check-layout and check-rarray, because both
-read `build/gds`.
+You can run each target alone. Run `make layout` before check-layout, check-rarray and check-wires,
+because all three read `build/gds`.
 
 | target | what it does | output | time | state before |
 |---|---|---|---|---|
@@ -47,6 +47,7 @@ read `build/gds`.
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`) | printed | 0.26 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
+| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`), not run by `make` | printed | 1.2 s, timed alone in a working clone | after `make layout` |
 | rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.7 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 58.8 s | `.venv` |

@@ -109,10 +109,40 @@ table ([doc/design_review.rst](design_review.rst)) and open in `signoff/pending`
 | guard-ring rule | PASS | `make check-layout` |
 | fault q2_emitter_open | caught by lvs | `signoff run signoff/bandgap.toml` |
 | fault guard_ring_removed | caught by the guard-ring rule (GR.ring) | `signoff run signoff/bandgap.toml` |
+| wiring resistance | FAIL, 153.2 uV on VREF against a limit of 100 uV | `make check-wires` |
 
 jia_qarray is extracted with `parasitics = "c"` in `signoff/bandgap.toml`, so the wiring resistance of
 its emitter and collector paths is not extracted today. The review table lists this as L-3, which
 records that an extraction with `parasitics = "rc"` gave no wiring resistor either.
+
+### Wiring resistance
+
+`make check-wires` stands in for the missing extraction. It builds a resistor network from the
+Metal1, Via1 and Metal2 boxes drawn in the top cell, each box a wire along its long axis and each Via1
+cut a resistor of its own. The units' own metal belongs to the device model and is left out. Sheet and
+via resistances are read from the kit's Magic extraction tech file at its high-end corner (variants
+hrhc and hrlc: 0.135 ohm/sq on Metal1, 0.103 ohm/sq on Metal2, 20 ohm a Via1 cut). Every unit terminal
+draws its share of the branch current IC = VREF / R3, which is 5.08 uA at the centre of the vref row,
+with beta read from `data/devices/npn13G2_vbe.csv` at each unit's current.
+
+Each path's drop enters VREF by equation (6). Drops in Q1's emitter return and in B1's lines count
+1 + R2/R1, and drops in Q2's emitter path and in B2's lines count -1. Drops in C1 and C2 count nothing,
+because they are in series with R3a and R3c, whose currents the amplifier sets. The sum of the
+magnitudes must stay within 100 uV, which is 1/40 of the lv_yield row's window of 2 % of VREF.
+
+| path | r_ohm | i_ua | worst unit (uV) | effect on VREF (uV) | typical r_ohm |
+|---|---|---|---|---|---|
+| E1, Q1 emitters to VSS | 16.450 | 5.090 | 113 | 99.9 | 11.217 |
+| VREF, Q2 emitters to VREF | 10.411 | 5.092 | 69.9 | -53.0 | 7.843 |
+| C1, Q1 collectors to C1 | 16.796 | 5.083 | 115 | 0 | 11.508 |
+| C2, Q2 collectors to C2 | 10.781 | 5.083 | 71.7 | 0 | 8.148 |
+| B1, Q1 bases to B1 | 17.125 | 0.007687 | 0.177 | 0.157 | 11.776 |
+| B2, Q2 bases to B2 | 11.052 | 0.009278 | 0.133 | -0.103 | 8.369 |
+
+The figures were printed by `make check-wires` on the array of `make layout`. The sum is 153.2 uV,
+so the check fails, and Q1's emitter return alone uses 99.9 uV of the 100 uV. At the typical variants
+the sum is 108.2 uV. Note that the network neglects current spreading across a box's width and across
+overlaps.
 
 ## jia_rarray
 
