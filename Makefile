@@ -11,7 +11,7 @@ export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all setup characterise netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut clean
-all: setup characterise netlist layout check-layout check-rarray signoff
+all: setup characterise netlist layout check-layout check-wires check-rarray signoff
 
 $(PY): pyproject.toml
 	rm -rf $(VENV)

@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import (CONT_UM, Drawer, LayoutError, bus, contact_row, new_layout, pcell,  # noqa: E402
-                    run_script, substrate_tie, write_gds)
+from common import (CONT_UM, VIA1_PITCH_UM, VIA1_UM, Drawer, LayoutError, bus, contact_row,  # noqa: E402
+                    new_layout, pcell, run_script, substrate_tie, write_gds)
 
 from jiasize.arrays import DUMMY, Q1, Q2, count, qarray_pattern  # noqa: E402
 from jiasize.params import load_params  # noqa: E402
@@ -32,7 +32,12 @@ LINE_W_UM = 0.3
 # Metal1 buses below the array, VSS first (it doubles as the substrate tie under the array).
 BUS_CLEAR_UM = 0.87            # from the bottom units' rings to the first bus
 BUS_W_UM = 0.6
-BUS_PITCH_UM = 1.1
+BUS_GAP_UM = 0.5
+# The emitter returns carry the branch currents, so their buses are wide and every junction of theirs
+# has a column of vias: Q1's emitter return must keep VREF within make check-wires' budget.
+WIDE_BUS_UM = {"E1": 2.0, "VREF": 2.0}
+STRAP_VIAS = {"E1": 2, "VREF": 2}
+VIA_ENC_UM = 0.055             # Metal1 and Metal2 beyond a Via1 where a column of them lands
 TIE_PSD_ENC_UM = 0.1
 # The guard ring: 0.6 um of p+ Activ with one row of contacts and Metal1 of the same footprint, pSD
 # 0.1 um beyond it (pSD.c1 0.03). Its inner edge stands 1.0 um clear of everything inside, so its
@@ -156,16 +161,36 @@ def line_x(unit, col, net):
     return col * unit.pitch_x_um + x0 + NETS.index(net) * LINE_PITCH_UM + LINE_W_UM / 2
 
 
+def bus_w(net):
+    return WIDE_BUS_UM.get(net, BUS_W_UM)
+
+
 def bus_y(unit, net):
-    """Centre of the net's bus."""
-    return unit.activ.bottom - BUS_CLEAR_UM - BUS_W_UM / 2 - NETS.index(net) * BUS_PITCH_UM
+    """Centre of the net's bus. The buses stack downwards in the order of NETS."""
+    above = NETS[:NETS.index(net)]
+    return (unit.activ.bottom - BUS_CLEAR_UM - sum(bus_w(n) + BUS_GAP_UM for n in above) - bus_w(net) / 2)
+
+
+def via_column(d, x_um, y_um, count):
+    """count Via1 cuts one above the other at their least pitch, centred on (x, y); returns their
+    centres."""
+    centres = [y_um + (k - (count - 1) / 2) * VIA1_PITCH_UM for k in range(count)]
+    for yc in centres:
+        d.via1(x_um, yc)
+    return centres
 
 
 def draw_strap(d, unit, x_um, y_um, strip_um, x0_um, net, col):
-    """A Metal1 strap of one terminal to its net's line, with its Via1."""
+    """A Metal1 strap of one terminal to its net's line, with its vias; returns the highest via's
+    centre. Where a net takes more than one via, a Metal1 pad holds the column over the line."""
     xl = line_x(unit, col, net)
+    mid = y_um + (strip_um[0] + strip_um[1]) / 2
     d.rect("Metal1.drawing", x_um + x0_um, y_um + strip_um[0], xl + LINE_W_UM / 2, y_um + strip_um[1])
-    d.via1(xl, y_um + (strip_um[0] + strip_um[1]) / 2)
+    count = STRAP_VIAS.get(net, 1)
+    if count > 1:
+        half = ((count - 1) * VIA1_PITCH_UM + VIA1_UM) / 2 + VIA_ENC_UM
+        d.rect("Metal1.drawing", xl - LINE_W_UM / 2, mid - half, xl + LINE_W_UM / 2, mid + half)
+    return max(via_column(d, xl, mid, count))
 
 
 def draw_guard_ring(d, x1_um, y1_um, x2_um, y2_um):
@@ -219,8 +244,7 @@ def draw_qarray(layout, m1, n):
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(origin)))
             for net, strip, x0 in zip(TERMINALS[kind], (unit.c_strip, unit.b_strip, unit.e_strip),
                                       (STRAP_X0_UM, STRAP_X0_UM, unit.e_x0_um)):
-                draw_strap(d, unit, x, y, strip, x0, net, c)
-                via_y = y + (strip[0] + strip[1]) / 2
+                via_y = draw_strap(d, unit, x, y, strip, x0, net, c)
                 reach[net, c] = max(reach.get((net, c), via_y), via_y)
 
     # Run each line from its net's bus up to its highest via, and no further
@@ -229,23 +253,24 @@ def draw_qarray(layout, m1, n):
         columns = sorted(c for n_, c in reach if n_ == net)
         if not columns:
             raise LayoutError(f"{CELL}: no unit connects to net {net}")
-        yb = bus_y(unit, net)
+        yb, w = bus_y(unit, net), bus_w(net)
+        vias = int((w - 2 * VIA_ENC_UM - VIA1_UM) // VIA1_PITCH_UM) + 1
         for c in columns:
             xl = line_x(unit, c, net)
-            d.rect("Metal2.drawing", xl - LINE_W_UM / 2, yb - BUS_W_UM / 2, xl + LINE_W_UM / 2,
+            d.rect("Metal2.drawing", xl - LINE_W_UM / 2, yb - w / 2, xl + LINE_W_UM / 2,
                    reach[net, c] + LINE_W_UM / 2)
-            d.via1(xl, yb)
+            via_column(d, xl, yb, vias)
         x2 = max(line_x(unit, c, net) for c in columns) + LINE_W_UM / 2 + 0.2
         if net in PORT_OF:
-            d.rect("Metal1.drawing", x1, yb - BUS_W_UM / 2, x2, yb + BUS_W_UM / 2)
+            d.rect("Metal1.drawing", x1, yb - w / 2, x2, yb + w / 2)
         else:
-            bus(d, "Metal1", net, x1, x2, yb, BUS_W_UM, x1 + 0.3)
+            bus(d, "Metal1", net, x1, x2, yb, w, x1 + 0.3)
         if net == "VSS":
-            substrate_tie(d, x1, yb - BUS_W_UM / 2, x2, yb + BUS_W_UM / 2, TIE_PSD_ENC_UM)
+            substrate_tie(d, x1, yb - w / 2, x2, yb + w / 2, TIE_PSD_ENC_UM)
 
     # Join Q1's emitter return to the VSS bus under the VSS pin, so that no other current shares it
     for net, port in PORT_OF.items():
-        d.rect("Metal1.drawing", x1, bus_y(unit, net), x1 + BUS_W_UM, bus_y(unit, port))
+        d.rect("Metal1.drawing", x1, bus_y(unit, net), x1 + bus_w(net), bus_y(unit, port))
 
     # Surround everything with the guard ring, so that the substrate current the bipolars inject is
     # collected here and does not reach the rest of the block.
@@ -253,7 +278,8 @@ def draw_qarray(layout, m1, n):
     draw_guard_ring(d, inner.left, inner.bottom, inner.right, inner.top)
     # Join the VSS bus to the ring's Metal1, which puts the ring on VSS
     yb = bus_y(unit, "VSS")
-    d.rect("Metal1.drawing", inner.left - GUARD_W_UM / 2, yb - BUS_W_UM / 2, unit.activ.left, yb + BUS_W_UM / 2)
+    w = bus_w("VSS")
+    d.rect("Metal1.drawing", inner.left - GUARD_W_UM / 2, yb - w / 2, unit.activ.left, yb + w / 2)
 
     # Contact the units' p+ grid, with rails into the ring's Metal1 on both sides
     draw_rails(d, unit, rows, cols, inner.left - GUARD_W_UM / 2, inner.right + GUARD_W_UM / 2)

@@ -337,7 +337,8 @@ def test_q1_emitters_join_vss_only_at_the_pin(drawn):
     assert net_at(layout, top, ring_point)[0] == "VSS"
     # Cut the bridge under the pin: Q1's emitters then lose VSS, and the ring keeps it
     x1 = unit.activ.left
-    bridge = db.DBox(x1, qarray.bus_y(unit, "E1") + 0.3 + 0.01, x1 + qarray.BUS_W_UM, qarray.bus_y(unit, "VSS") - 0.3 - 0.01)
+    bridge = db.DBox(x1, qarray.bus_y(unit, "E1") + qarray.bus_w("E1") / 2 + 0.01, x1 + qarray.bus_w("E1"),
+                     qarray.bus_y(unit, "VSS") - qarray.bus_w("VSS") / 2 - 0.01)
     emitters = net_at(layout, top, strap, cut=bridge)
     ring = net_at(layout, top, ring_point, cut=bridge)
     print(f"with the bridge cut: Q1 emitter strap on {emitters}, guard ring on {ring}")
@@ -362,3 +363,27 @@ def test_every_grid_band_is_contacted_and_railed_to_the_ring(drawn):
         assert max(b - a for a, b in zip(gaps, gaps[1:])) < 0.4
         assert all((db.Region(b.to_itype(layout.dbu)) - metal1).is_empty() for b in row), f"band at y = {y}"
         assert net_at(layout, top, (unit.activ.left + 1.0, y)) == ring_net, f"rail at y = {y} is not on the ring"
+
+
+def test_emitter_returns_have_via_columns(drawn):
+    # Two cuts where each emitter strap meets its E1 or VREF line, five where those lines land on their
+    # 2 um buses (5 cuts at a 0.41 um pitch span 1.83 um), one elsewhere
+    layout, top, unit = drawn
+    grid = qarray_pattern(8, 14)
+    vias = [v.center() for v in shapes_um(layout, top, "Via1.drawing")]
+
+    def cuts(x_um, y_um, reach_um):
+        return sum(1 for v in vias if abs(v.x - x_um) < 1e-6 and abs(v.y - y_um) <= reach_um)
+
+    for r, row in enumerate(grid):
+        for c, kind in enumerate(row):
+            net = {"Q1": "E1", "Q2": "VREF"}.get(kind)
+            y_e = r * unit.pitch_y_um + sum(unit.e_strip) / 2
+            y_c = r * unit.pitch_y_um + sum(unit.c_strip) / 2
+            if net:
+                assert cuts(qarray.line_x(unit, c, net), y_e, 0.3) == 2, f"{kind} at row {r} column {c}"
+                assert cuts(qarray.line_x(unit, c, "C1" if kind == "Q1" else "C2"), y_c, 0.3) == 1
+    for net, count in (("E1", 5), ("VREF", 5), ("VSS", 1), ("C1", 1), ("B2", 1)):
+        columns = {c for row in grid for c, kind in enumerate(row) if net in qarray.TERMINALS[kind]}
+        for c in columns:
+            assert cuts(qarray.line_x(unit, c, net), qarray.bus_y(unit, net), qarray.bus_w(net) / 2) == count, (net, c)

@@ -236,16 +236,30 @@ def test_one_q1_emitter_path_by_hand(drawn):
     start = (c * unit.pitch_x_um + unit.e_x0_um, r * unit.pitch_y_um + sum(unit.e_strip) / 2)
     figures = solve(gds, "VSS", [Source("Q1 unit", start, 1e-6)])
 
-    # Add the strap, the line down to the E1 bus, the bus to the bridge under the pin, and the bridge
-    x_line, x_bridge = qarray.line_x(unit, c, "E1"), unit.activ.left + 0.6 / 2
+    # Add the strap, its two vias, the line down to the E1 bus and its five vias (a 2 um bus holds 5 cuts
+    # at a 0.41 um pitch, 1.83 um, within its 1.89 um less the enclosure), the bus to the bridge under the
+    # pin, and the bridge up to the pin, which lies on its top edge
+    pitch, w_e1 = 0.41, qarray.bus_w("E1")
+    x_line, x1 = qarray.line_x(unit, c, "E1"), unit.activ.left
     y_e1, y_vss = qarray.bus_y(unit, "E1"), qarray.bus_y(unit, "VSS")
     strap_ohm = (x_line - start[0]) / 0.3 * M1
-    line_ohm = (start[1] - y_e1) / 0.3 * M2
-    bus_ohm = (x_line - x_bridge) / 0.6 * M1
-    bridge_ohm = ((y_vss - 0.6 / 4) - (y_e1 + 0.6 / 4)) / 0.6 * M1
-    hand_ohm = strap_ohm + VIA + line_ohm + VIA + bus_ohm + bridge_ohm
+
+    # The strap lands on the middle of a 0.3 um pad with a via half a pitch above and below
+    upper_ohm = pitch / 2 / 0.3 * M1 + VIA + pitch / 0.3 * M2
+    lower_ohm = pitch / 2 / 0.3 * M1 + VIA
+    pair_ohm = upper_ohm * lower_ohm / (upper_ohm + lower_ohm)
+    line_ohm = ((start[1] - pitch / 2) - (y_e1 + 2 * pitch)) / 0.3 * M2
+
+    # Reduce the ladder of five cuts on the bus from the bottom one up
+    ladder_ohm = VIA
+    for _ in range(4):
+        ladder_ohm = VIA * (pitch / 0.3 * M2 + ladder_ohm) / (VIA + pitch / 0.3 * M2 + ladder_ohm)
+    bus_ohm = (x_line - (x1 + w_e1 / 2)) / w_e1 * M1
+    bridge_ohm = (y_vss - (y_e1 + w_e1 / 4)) / w_e1 * M1
+    hand_ohm = strap_ohm + pair_ohm + line_ohm + ladder_ohm + bus_ohm + bridge_ohm
     print(f"Q1 unit at row {r} column {c}: {figures.r_ohm:.4f} ohm, by hand {hand_ohm:.4f} ohm (strap "
-          f"{strap_ohm:.3f}, line {line_ohm:.3f}, bus {bus_ohm:.3f}, bridge {bridge_ohm:.3f}, vias {2 * VIA:g})")
+          f"{strap_ohm:.3f}, via pair {pair_ohm:.3f}, line {line_ohm:.3f}, bus vias {ladder_ohm:.3f}, bus "
+          f"{bus_ohm:.3f}, bridge {bridge_ohm:.3f})")
     assert figures.r_ohm == pytest.approx(hand_ohm, rel=0.02)
 
 

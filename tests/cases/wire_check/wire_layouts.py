@@ -99,7 +99,8 @@ def two_units(path, order):
 
 
 def edited_qarray(source, path, drop_label=None, drop_via_um=None):
-    """A copy of a drawn jia_qarray without one Metal1 label, or without the Via1 centred on a point."""
+    """A copy of a drawn jia_qarray without one Metal1 label, or without the Via1 cuts within 0.3 um of a
+    point (an emitter strap's pair)."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.cell(CELL)
@@ -112,9 +113,10 @@ def edited_qarray(source, path, drop_label=None, drop_via_um=None):
     if drop_via_um:
         shapes = top.shapes(d.layer("Via1.drawing"))
         centre = db.DPoint(*drop_via_um)
-        found = [s for s in shapes.each() if s.dbbox().center().distance(centre) < 0.002]
-        assert len(found) == 1, f"{source}: expected one Via1 at {drop_via_um}"
-        shapes.erase(found[0])
+        found = [s for s in shapes.each() if s.dbbox().center().distance(centre) < 0.3]
+        assert found, f"{source}: expected a Via1 within 0.3 um of {drop_via_um}"
+        for shape in found:
+            shapes.erase(shape)
     layout.write(str(path))
     return path
 

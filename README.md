@@ -35,7 +35,8 @@ Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty H
 73.0 s and ended with `SIGNOFF OPEN` for both configurations, and `make test` then passed 220 tests in
 58.8 s. `git status` showed no change afterwards.
 
-`make` runs setup, characterise, netlist, layout, check-layout, check-rarray and signoff, in that order.
+`make` runs setup, characterise, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
+that order.
 You can run each target alone. Run `make layout` before check-layout, check-rarray and check-wires,
 because all three read `build/gds`.
 
@@ -47,7 +48,7 @@ because all three read `build/gds`.
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 2.6 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
-| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`), not run by `make` | printed | 1.2 s, timed alone in a working clone | after `make layout` |
+| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 1.2 s | after `make layout` |
 | rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.7 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 58.8 s | `.venv` |
@@ -115,10 +116,12 @@ The same command opens `build/gds/jia_rarray.gds`.
   injection of npn13G2 per hbt corner, its mismatch over 40 fixed seeds, gm/ID tables of sg13_lv_nmos
   and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. Every ngspice run goes through
   `jiasize/spice.py`, in a folder of its own with the kit's `.spiceinit`, one thread and fixed seeds.
-- jia_qarray, the Q1 and Q2 bipolar array in common centroid with dummies and a p+ guard ring.
+- jia_qarray, the Q1 and Q2 bipolar array in common centroid, with Q1 dispersed to match Q2's second
+  moments, dummies, a contacted p+ grid and a p+ guard ring.
 - jia_rarray, the rppd resistor array that holds R1, R2, R4, R3a, R3b and R3c.
-- The guard-ring rule (`layout/guard_check.py`) and the resistance check of jia_rarray
-  (`jiasize/rarray_check.py`).
+- The guard-ring rule (`layout/guard_check.py`), the resistance check of jia_rarray
+  (`jiasize/rarray_check.py`), and the wiring resistance of jia_qarray with its effect on VREF
+  (`jiasize/wire_check.py`), which stands in for an extraction that Magic cannot make on the npn units.
 - The project's own measurement of two of the kit's rules on every layout (`layout/kit_rules.py`):
   LU.b, which counts only contacted substrate ties, and the space beside wide metal (M1.e, M1.f, M2.e
   to M5.e, M2.f to M5.f and TM2.bR).

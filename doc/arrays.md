@@ -39,8 +39,8 @@ substrate ties or the dummies flows in it.
 | dummy units | 48 |
 | grid, rows x columns | 12 x 14 |
 | unit pitch, x by y | 6.30 um by 6.71 um |
-| width x height | 92.00 um x 92.19 um |
-| area (signoff's jia_qarray.area_um2) | 8481.5 um2 |
+| width x height | 92.00 um x 94.99 um |
+| area (signoff's jia_qarray.area_um2) | 8739.1 um2 |
 
 The counts, grid and size are printed by `make layout`, and the area by
 `signoff run signoff/bandgap.toml`.
@@ -96,11 +96,11 @@ is on VSS. Its inner edge is drawn 1.0 um clear of everything inside.
 
 | figure | value | made by |
 |---|---|---|
-| outside size of the ring | 91.80 um x 91.99 um | `make check-layout` |
+| outside size of the ring | 91.80 um x 94.79 um | `make check-layout` |
 | devices inside the ring | 168 of 168 | `make check-layout` |
-| contacts on the ring | 1010, none more than 2.0 um apart | `make check-layout` |
+| contacts on the ring | 1026, none more than 2.0 um apart | `make check-layout` |
 | net of the ring | VSS | `make check-layout` |
-| tie contacts (Cont on p+ under Metal1), ring, rails and bus tie | 4422 | `make check-layout` |
+| tie contacts (Cont on p+ under Metal1), ring, rails and bus tie | 4438 | `make check-layout` |
 | LU.b, worst distance from N+ to a tie contact | 2.52 um (limit 20 um) | `make check-layout` |
 | width of the ring | 0.6 um | measured on the GDS with klayout.db |
 | clearance to the units' own p+ | 1.2 um | measured on the GDS with klayout.db |
@@ -116,58 +116,56 @@ no contact, and the worst distance was 39.05 um.
 |---|---|---|
 | drc (the kit's deck) | no violation | `signoff run signoff/bandgap.toml` |
 | lvs | 168 devices and 6 ports match, port order as configured | `signoff run signoff/bandgap.toml` |
-| pex | 715.0 fF of wiring, no resistor (`parasitics = "c"`) | `signoff run signoff/bandgap.toml` |
+| pex | 742.6 fF of wiring, no resistor (`parasitics = "c"`) | `signoff run signoff/bandgap.toml` |
 | guard-ring rule | PASS | `make check-layout` |
 | LU.b | 2.52 um, PASS | `make check-layout` |
 | space beside wide metal | least 0.500 um on Metal1 (M1.e, 0.22 um), 0.275 um on Metal2 (M2.e, 0.24 um), no wide line elsewhere | `make check-layout` |
 | fault q2_emitter_open | caught by lvs | `signoff run signoff/bandgap.toml` |
 | fault guard_ring_removed | caught by the guard-ring rule (GR.ring) | `signoff run signoff/bandgap.toml` |
-| wiring resistance | FAIL, 153.2 uV on VREF against a limit of 100 uV | `make check-wires` |
+| wiring resistance | 60.1 uV on VREF, limit 100 uV, PASS | `make check-wires` |
 
 Every Metal2 line ends at its highest via, so the C1 and B1 lines run only up to the highest Q1 unit
-of their column. The wiring capacitance fell from 756.4 fF to 715.0 fF, although the array gained the
-E1 lines.
-
-### Wire resistance
-
-jia_qarray is extracted with `parasitics = "c"`, because Magic's resistance extraction finds no
-terminal of the kit's npn13g2 device. With `"rc"` it logs "Missing terminal connection of device" for
-the units and keeps no wiring resistor, and the kit's own npn13G2 cell alone shows the same. The item
-stands in `signoff/pending` as `tool:extract:jia_qarray-rc`. Until the tool can do it, `make
-check-wires` (`jiasize/wire_check.py`) builds a resistor network of the drawn Metal1, Via1 and Metal2
-from the GDS, with the kit's high-end sheet and via resistance, and works out what each path does to
-VREF.
-
-WIRE_TABLE
+of their column. With the lines shortened, the wiring capacitance was 715.0 fF against 756.4 fF before,
+although the array gained the E1 lines. The wide emitter buses then raised it to 742.6 fF.
 
 ### Wiring resistance
 
-`make check-wires` stands in for the missing extraction. It builds a resistor network from the
-Metal1, Via1 and Metal2 boxes drawn in the top cell, each box a wire along its long axis and each Via1
-cut a resistor of its own. The units' own metal belongs to the device model and is left out. Sheet and
-via resistances are read from the kit's Magic extraction tech file at its high-end corner (variants
-hrhc and hrlc: 0.135 ohm/sq on Metal1, 0.103 ohm/sq on Metal2, 20 ohm a Via1 cut). Every unit terminal
-draws its share of the branch current IC = VREF / R3, which is 5.08 uA at the centre of the vref row,
-with beta read from `data/devices/npn13G2_vbe.csv` at each unit's current.
+jia_qarray is extracted with `parasitics = "c"`, because Magic's resistance extraction finds no
+terminal of the kit's npn13g2 device. With `"rc"` it logs "Missing terminal connection of device" for
+the units and signoff keeps no wiring resistor, and the kit's own npn13G2 cell alone shows the same.
+The item stands in `signoff/pending` as `tool:extract:jia_qarray-rc`.
+
+`make check-wires` (`jiasize/wire_check.py`) stands in for the missing extraction. It builds a
+resistor network from the Metal1, Via1 and Metal2 boxes drawn in the top cell, each box a wire along
+its long axis and each Via1 cut a resistor of its own. The units' own metal belongs to the device
+model and is left out. Sheet and via resistances are read from the kit's Magic extraction tech file at
+its high-end corner (variants hrhc and hrlc: 0.135 ohm/sq on Metal1, 0.103 ohm/sq on Metal2, 20 ohm a
+Via1 cut). Every unit terminal draws its share of the branch current IC = VREF / R3, which is
+5.08 uA at the centre of the vref row, with beta read from `data/devices/npn13G2_vbe.csv` at each
+unit's current.
 
 Each path's drop enters VREF by equation (6). Drops in Q1's emitter return and in B1's lines count
 1 + R2/R1, and drops in Q2's emitter path and in B2's lines count -1. Drops in C1 and C2 count nothing,
 because they are in series with R3a and R3c, whose currents the amplifier sets. The sum of the
 magnitudes must stay within 100 uV, which is 1/40 of the lv_yield row's window of 2 % of VREF.
 
+Because of that budget the two emitter returns are drawn heavier than the other nets. Their buses are
+2.0 um wide, each of their lines lands on its bus with five cuts, and each emitter strap meets its line
+with two cuts on a Metal1 pad. With every net drawn as the others (0.6 um buses, one cut a junction)
+the sum was 153.2 uV, with 99.9 uV from Q1's emitter return alone.
+
 | path | r_ohm | i_ua | worst unit (uV) | effect on VREF (uV) | typical r_ohm |
 |---|---|---|---|---|---|
-| E1, Q1 emitters to VSS | 16.450 | 5.090 | 113 | 99.9 | 11.217 |
-| VREF, Q2 emitters to VREF | 10.411 | 5.092 | 69.9 | -53.0 | 7.843 |
-| C1, Q1 collectors to C1 | 16.796 | 5.083 | 115 | 0 | 11.508 |
-| C2, Q2 collectors to C2 | 10.781 | 5.083 | 71.7 | 0 | 8.148 |
-| B1, Q1 bases to B1 | 17.125 | 0.007687 | 0.177 | 0.157 | 11.776 |
-| B2, Q2 bases to B2 | 11.052 | 0.009278 | 0.133 | -0.103 | 8.369 |
+| E1, Q1 emitters to VSS | 6.754 | 5.090 | 49.3 | 41.0 | 4.868 |
+| VREF, Q2 emitters to VREF | 3.702 | 5.092 | 25.3 | -18.9 | 2.900 |
+| C1, Q1 collectors to C1 | 16.976 | 5.083 | 117 | 0 | 11.662 |
+| C2, Q2 collectors to C2 | 10.861 | 5.083 | 72.2 | 0 | 8.217 |
+| B1, Q1 bases to B1 | 17.306 | 0.007687 | 0.179 | 0.159 | 11.930 |
+| B2, Q2 bases to B2 | 11.132 | 0.009278 | 0.134 | -0.103 | 8.438 |
 
-The figures were printed by `make check-wires` on the array of `make layout`. The sum is 153.2 uV,
-so the check fails, and Q1's emitter return alone uses 99.9 uV of the 100 uV. At the typical variants
-the sum is 108.2 uV. Note that the network neglects current spreading across a box's width and across
-overlaps.
+The figures were printed by `make check-wires` on the array of `make layout`. The sum is 60.1 uV
+against the 100 uV limit, and 44.5 uV at the typical variants. Note that the network neglects current
+spreading across a box's width and across overlaps.
 
 ## jia_rarray
 
