@@ -21,7 +21,8 @@ from jiasize.params import ParamsError, load_params
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import qarray  # noqa: E402
-from common import TEXT_LAYERS, VIA1_UM, LayoutError, kit_layers  # noqa: E402
+from common import InputError as GdsError  # noqa: E402
+from common import TEXT_LAYERS, VIA1_UM, LayoutError, kit_layers, read_top  # noqa: E402
 
 CELL = qarray.CELL
 LAYERS = {"metal1": "Metal1.drawing", "via1": "Via1.drawing", "metal2": "Metal2.drawing"}
@@ -143,19 +144,10 @@ def read_sheets(path=None):
 # GDS
 
 def read_gds(path, cell=CELL):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: GDS not found")
-    if path.stat().st_size == 0:
-        raise InputError(f"{path}: GDS is empty")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise InputError(f"{path}: cannot read the GDS: {str(err).splitlines()[0]}") from None
-    if not layout.has_cell(cell):
-        raise InputError(f"{path}: no cell named {cell}")
-    return layout, layout.cell(cell)
+        return read_top(path, cell)
+    except GdsError as err:
+        raise InputError(str(err)) from None
 
 
 @dataclass

@@ -40,3 +40,12 @@ def write_params(path, **values):
     params.update(values)
     path.write_text(json.dumps(params))
     return path
+
+
+def drawn_qarray(folder, m1=8, n=14):
+    """(GDS, params file) of jia_qarray drawn for m1 and N in a folder."""
+    params = write_params(folder / "p.json", m1=m1, n=n)
+    gds = folder / "jia_qarray.gds"
+    proc = run_klayout("layout/qarray.py", params, gds)
+    assert proc.returncode == 0, proc.stderr
+    return gds, params

@@ -6,8 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
+from conftest import drawn_qarray
 from cases.kit_rules.kit_rule_layouts import (TOP, nplus, nplus_polygon, pplus, rect, tie, wide_pair,
                                               write)
 
@@ -361,11 +363,7 @@ def test_qarray_lu_b_against_hand_figure(tmp_path):
     # The N+ collector strip of a unit lies under the rail of the p+ band above its row. Its bottom edge
     # is the farthest part: the gap to the rail's contacts, taken from the drawn coordinates, plus at
     # most half the 0.2 um space between two contacts sideways.
-    from conftest import run_klayout, write_params
-    import klayout.db as db
-    params = write_params(tmp_path / "p.json", m1=8, n=14)
-    gds = tmp_path / "jia_qarray.gds"
-    assert run_klayout("layout/qarray.py", params, gds).returncode == 0
+    gds, _ = drawn_qarray(tmp_path)
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell("jia_qarray")

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from cases.layout.npn_unit_cells import SHAPES_UM, npn_unit, shifted
-from conftest import run_klayout, write_params
+from conftest import drawn_qarray, write_params
 from jiasize.arrays import qarray_pattern
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -259,11 +259,7 @@ def test_ring_must_hold_a_contact_row(ring_um, passes):
 # ---- the drawn (8, 14) array: lines, Q1's emitter return, the contacted p+ grid ----
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("qarray")
-    params = write_params(folder / "p.json", m1=8, n=14)
-    gds = folder / "jia_qarray.gds"
-    proc = run_klayout("layout/qarray.py", params, gds)
-    assert proc.returncode == 0, proc.stderr
+    gds, _ = drawn_qarray(tmp_path_factory.mktemp("qarray"))
     layout, top = read(gds)
     unit = qarray.read_unit(layout, layout.cell(npn_instances(layout, top)[0].cell_index), kit_layers())
     return layout, top, unit

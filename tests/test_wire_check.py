@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from cases.wire_check import wire_layouts as cases
-from conftest import run_klayout, write_params
+from conftest import drawn_qarray
 from jiasize import wire_check
 from jiasize.arrays import qarray_pattern
 from jiasize.characterise import read_csv
@@ -218,11 +218,7 @@ def test_garbled_table_exits_2_naming_it(tmp_path, capsys):
 # ---- the drawn (8, 14) array ----
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("wire_qarray")
-    params = write_params(folder / "p.json", m1=8, n=14)
-    gds = folder / "jia_qarray.gds"
-    proc = run_klayout("layout/qarray.py", params, gds)
-    assert proc.returncode == 0, proc.stderr
+    gds, params = drawn_qarray(tmp_path_factory.mktemp("wire_qarray"))
     layout, top = wire_check.read_gds(gds)
     inst = next(top.each_inst())
     unit = qarray.read_unit(layout, layout.cell(inst.cell_index), kit_layers())
