@@ -154,8 +154,10 @@ device tables and the noise sum.
        with the guard ring and Q2, worth about 50 uV in VREF, never checked.
      - moderate
      - The tool causes it: the kit's own npn13G2 cell gives the same log alone. jia_qarray stays at
-       "c", and ``jiasize/wire_check.py`` computes the paths that matter from the drawn GDS. Q1's
-       emitters return on a net of their own (E1), joined to VSS under the pin.
+       "c", and ``jiasize/wire_check.py`` computes the paths that matter from the drawn GDS against
+       100 uV on VREF. Q1's emitters return on a net of their own (E1), joined to VSS under the pin.
+       With plain wiring that check read 153.2 uV, so both emitter returns run on 2 um buses with via
+       columns, and it reads 60.1 uV.
      - ``tests/test_wire_check.py``, ``tests/test_qarray_layout.py`` (Q1's emitters lose VSS when the
        bridge under the pin is cut), ``make check-wires``. Open: ``tool:extract:jia_qarray-rc``.
    * - L-4
