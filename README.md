@@ -32,8 +32,8 @@ that failed is listed in `signoff/pending`.
     make test     # the tests (pytest)
 
 Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty HOME, `make` took
-73.0 s and ended with `SIGNOFF OPEN` for both configurations, and `make test` then passed 220 tests in
-58.8 s. `git status` showed no change afterwards.
+107.8 s and ended with `SIGNOFF OPEN` for both configurations, and `make test` then passed 338 tests in
+145.0 s. `git status` showed no change afterwards.
 
 `make` runs setup, characterise, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
 that order.
@@ -46,12 +46,12 @@ because all three read `build/gds`.
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `.venv` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
-| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 2.6 s | after `make layout` |
+| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 2.2 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
-| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 1.2 s | after `make layout` |
+| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 1.4 s | after `make layout` |
 | rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.7 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |
-| test | runs pytest on `tests/` | printed | 58.8 s | `.venv` |
+| test | runs pytest on `tests/` | printed | 145.0 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
 | clean | removes `build` | none | 0.04 s | after study-loop-cut |
 
