@@ -223,7 +223,6 @@ def draw_rails(d, unit, rows, cols, x1_um, x2_um):
     for y in bands:
         d.rect("Metal1.drawing", x1_um, y - RAIL_W_UM / 2, x2_um, y + RAIL_W_UM / 2)
         contact_row(d, grid_left, grid_right, y)
-    return bands
 
 
 def draw_qarray(layout, m1, n):
@@ -250,7 +249,7 @@ def draw_qarray(layout, m1, n):
     # Run each line from its net's bus up to its highest via, and no further
     x1 = unit.activ.left
     for net in NETS:
-        columns = sorted(c for n_, c in reach if n_ == net)
+        columns = sorted(c for name, c in reach if name == net)
         if not columns:
             raise LayoutError(f"{CELL}: no unit connects to net {net}")
         yb, w = bus_y(unit, net), bus_w(net)
