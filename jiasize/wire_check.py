@@ -1,17 +1,12 @@
 """jia_qarray wiring resistance check"""
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Keep numpy's BLAS on one thread unless told otherwise. The systems hold a few hundred nodes, and with
-# a thread for every core the solves took 0.26 s each instead of a few milliseconds.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-
-import klayout.db as db  # noqa: E402
-import numpy as np  # noqa: E402
+import klayout.db as db
+import numpy as np
 
 from jiasize.arrays import DUMMY, Q1, Q2, PatternError, qarray_pattern
 from jiasize.characterise import CharError, _at, _interp_log, read_csv
@@ -21,8 +16,7 @@ from jiasize.params import ParamsError, load_params
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import qarray  # noqa: E402
-from common import InputError as GdsError  # noqa: E402
-from common import TEXT_LAYERS, VIA1_UM, LayoutError, kit_layers, read_top  # noqa: E402
+from common import TEXT_LAYERS, VIA1_UM, InputError, LayoutError, kit_layers, read_top  # noqa: E402
 
 CELL = qarray.CELL
 LAYERS = {"metal1": "Metal1.drawing", "via1": "Via1.drawing", "metal2": "Metal2.drawing"}
@@ -45,10 +39,6 @@ PATHS = (("E1", "Q1 emitters to VSS"), ("VREF", "Q2 emitters to VREF"), ("C1", "
          ("C2", "Q2 collectors to C2"), ("B1", "Q1 bases to B1"), ("B2", "Q2 bases to B2"))
 SERIES_NOTE = {"C1": "vref_uv is 0 because C1 is in series with R3a, whose current the amplifier sets",
                "C2": "vref_uv is 0 because C2 is in series with R3c, whose current the amplifier sets"}
-
-
-class InputError(RuntimeError):
-    """A GDS, params file, table or kit file that cannot be read."""
 
 
 class OpenError(RuntimeError):
@@ -143,11 +133,8 @@ def read_sheets(path=None):
 
 # GDS
 
-def read_gds(path, cell=CELL):
-    try:
-        return read_top(path, cell)
-    except GdsError as err:
-        raise InputError(str(err)) from None
+def read_gds(path):
+    return read_top(path, CELL)
 
 
 @dataclass

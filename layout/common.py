@@ -36,7 +36,7 @@ class LayoutError(RuntimeError):
 
 
 class InputError(RuntimeError):
-    """A GDS or top cell that cannot be read."""
+    """Input that cannot be read: a GDS, its top cell, a table or a kit file."""
 
 
 class RuleError(RuntimeError):
@@ -90,6 +90,30 @@ def read_top(gds, top_name):
     if not layout.has_cell(top_name):
         raise InputError(f"{path}: no cell named {top_name}")
     return layout, layout.cell(top_name)
+
+
+def merged_region(layout, top, key):
+    """The top cell's shapes on a (layer, datatype), its subcells' included, merged."""
+    return db.Region(top.begin_shapes_rec(layout.layer(*key))).merged()
+
+
+def rule_main(script, check, argv=None, fail_stream=None):
+    """Runs a rule script's check(GDS, TOPCELL, log) from the command line; exits 0 on a pass, 1 on a
+    failed rule and 2 on input that cannot be read. fail_stream takes the FAIL line (stderr unless
+    given)."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print(f"usage: {script}.py GDS TOPCELL", file=sys.stderr)
+        return 2
+    try:
+        check(*argv, log=lambda line: print(line, flush=True))
+    except (InputError, LayoutError) as err:
+        print(f"{script}: error: {err}", file=sys.stderr)
+        return 2
+    except RuleError as err:
+        print(f"{script}: FAIL {argv[1]}: {err}", file=fail_stream or sys.stderr, flush=True)
+        return 1
+    return 0
 
 
 def new_layout():

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import TEXT_LAYERS, InputError, LayoutError, RuleError, kit_layers, read_top  # noqa: E402
+from common import TEXT_LAYERS, RuleError, kit_layers, merged_region, read_top, rule_main  # noqa: E402
 
 # The rules, each named in the failure it prints:
 #   GR.dev    the top cell holds at least one bipolar (TRANS, the kit's npn marker)
@@ -17,10 +17,6 @@ from common import TEXT_LAYERS, InputError, LayoutError, RuleError, kit_layers, 
 VSS_LABEL = "VSS"
 CONT_GAP_UM = 2.0      # largest stretch of ring between two contacts
 TRANS_SPACE_UM = 0.27  # npnG2.e
-
-
-def region(layout, top, key):
-    return db.Region(top.begin_shapes_rec(layout.layer(*key))).merged()
 
 
 def enclosing(ring_polys, devices):
@@ -68,7 +64,7 @@ def check(gds, top_name, log=print):
     dbu = layout.dbu
 
     # Find the bipolars
-    devices = region(layout, top, names["TRANS.drawing"])
+    devices = merged_region(layout, top, names["TRANS.drawing"])
     npn_cells = sum(1 for inst in top.each_inst() if layout.cell(inst.cell_index).name.startswith("npn13G2"))
     log(f"guard_check: {gds} {top_name}: {devices.count()} bipolar devices (TRANS), "
         f"{npn_cells} npn13G2 instances in the top cell")
@@ -76,8 +72,8 @@ def check(gds, top_name, log=print):
         raise RuleError("GR.dev: no bipolar device (TRANS) in the cell: nothing to guard")
 
     # Find the ring that encloses the most of them
-    pplus = region(layout, top, names["Activ.drawing"]) & region(layout, top, names["pSD.drawing"])
-    metal1 = region(layout, top, names["Metal1.drawing"])
+    pplus = merged_region(layout, top, names["Activ.drawing"]) & merged_region(layout, top, names["pSD.drawing"])
+    metal1 = merged_region(layout, top, names["Metal1.drawing"])
     ring_poly, inside = enclosing((pplus & metal1).merged(), devices)
     if ring_poly is None:
         if enclosing(pplus, devices)[1].count() == devices.count():
@@ -95,7 +91,7 @@ def check(gds, top_name, log=print):
                         f"one centred at ({c.x * dbu:.3f}, {c.y * dbu:.3f}) um")
 
     # Check the contacts along the ring
-    conts = region(layout, top, names["Cont.drawing"]) & ring
+    conts = merged_region(layout, top, names["Cont.drawing"]) & ring
     reach = int(round(CONT_GAP_UM / 2 / dbu))
     bare = ring - conts.sized(reach)
     if conts.is_empty() or not bare.is_empty():
@@ -119,20 +115,7 @@ def check(gds, top_name, log=print):
 
 
 def main(argv=None):
-    # Exit 0 on a pass, 1 on a failed rule and 2 on input that cannot be read
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: guard_check.py GDS TOPCELL", file=sys.stderr)
-        return 2
-    try:
-        check(*argv)
-    except (InputError, LayoutError) as err:
-        print(f"guard_check: error: {err}", file=sys.stderr)
-        return 2
-    except RuleError as err:
-        print(f"guard_check: FAIL {argv[1]}: {err}", file=sys.stderr)
-        return 1
-    return 0
+    return rule_main("guard_check", check, argv)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import klayout.db as db
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import InputError, LayoutError, RuleError, kit_layers, read_top  # noqa: E402
+from common import RuleError, kit_layers, merged_region, read_top, rule_main  # noqa: E402
 
 
 @dataclass(frozen=True)
@@ -45,10 +45,6 @@ RULE_LAYERS = ("Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PW
 REACH_FACTOR = 5         # spacing search reach, in multiples of the limit
 RESOLUTION_UM = 0.005    # LU.b cell size at which the search stops
 CHUNK = 4_000_000        # point-to-contact distances held in memory at once
-
-
-def region(layout, top, layers, name):
-    return db.Region(top.begin_shapes_rec(layout.layer(*layers[name]))).merged()
 
 
 def boxes_um(area, dbu):
@@ -144,19 +140,19 @@ def worst_distance(areas, contacts):
 def latch_up(layout, top, layers, log):
     """LU.b figures: (worst_um or None without N+, where, note)."""
     dbu = layout.dbu
-    activ = region(layout, top, layers, "Activ.drawing")
-    psd = region(layout, top, layers, "pSD.drawing")
-    nwell = region(layout, top, layers, "NWell.drawing")
+    activ = merged_region(layout, top, layers["Activ.drawing"])
+    psd = merged_region(layout, top, layers["pSD.drawing"])
+    nwell = merged_region(layout, top, layers["NWell.drawing"])
 
     # Derive N+ Activ as the kit's deck does
-    nplus = activ - (psd + region(layout, top, layers, "nSD.block")) - nwell
-    nplus -= region(layout, top, layers, "PWell.block")
+    nplus = activ - (psd + merged_region(layout, top, layers["nSD.block"])) - nwell
+    nplus -= merged_region(layout, top, layers["PWell.block"])
 
     # Find the tie contacts
     # Measure to the contacts, not to the p+ Activ: the npn units' p+ rings merge into one grid, and
     # a single contact anywhere on it would make the whole uncontacted grid count as a tie.
     pplus = (activ & psd) - nwell
-    ties = region(layout, top, layers, "Cont.drawing") & pplus & region(layout, top, layers, "Metal1.drawing")
+    ties = merged_region(layout, top, layers["Cont.drawing"]) & pplus & merged_region(layout, top, layers["Metal1.drawing"])
     areas, contacts = boxes_um(nplus, dbu), boxes_um(ties, dbu)
     log(f"kit_rules: {top.name}: {nplus.count()} N+ Activ areas outside NWell, {len(contacts)} tie contacts "
         f"(Cont on p+ Activ under Metal1)")
@@ -171,7 +167,7 @@ def latch_up(layout, top, layers, log):
 def least_space(layout, top, layers, rule):
     """(least space in um beside the rule's wide lines, where), or (None, None) within the reach."""
     dbu = layout.dbu
-    metal = region(layout, top, layers, f"{rule.layer}.drawing")
+    metal = merged_region(layout, top, layers[f"{rule.layer}.drawing"])
 
     # Take the wide parts, so that a line exactly as wide as the limit is not wide
     half = int(round(rule.wide_um / 2 / dbu))
@@ -234,20 +230,7 @@ def check(gds, top_name, log=print):
 
 
 def main(argv=None):
-    # Exit 0 on a pass, 1 on a failed rule and 2 on input that cannot be read
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: kit_rules.py GDS TOPCELL", file=sys.stderr)
-        return 2
-    try:
-        check(*argv, log=lambda line: print(line, flush=True))
-    except (InputError, LayoutError) as err:
-        print(f"kit_rules: error: {err}", file=sys.stderr)
-        return 2
-    except RuleError as err:
-        print(f"kit_rules: FAIL {argv[1]}: {err}", flush=True)
-        return 1
-    return 0
+    return rule_main("kit_rules", check, argv, fail_stream=sys.stdout)
 
 
 if __name__ == "__main__":
