@@ -21,9 +21,10 @@ SEEDS = (1009, 1013, 1019, 1021, 1031, 1033, 1039, 1049, 1051, 1061,
 # Sweep points
 NPN_TEMPS_C = tuple(sorted(set(range(-20, 106, 5)) | {27}))
 
-# Collector currents per unit (uA). 0.045 uA is the current of one Q2 unit in the core, where beta
-# and the base-collector injection are read.
-NPN_IC_UA = (0.02, 0.045, 0.05, 0.2, 0.6, 2.0, 5.0)
+# Collector currents per unit (uA), 1 nA to 10 uA, so that every current of the sizing and of the
+# noise study lies inside the table. 0.045 uA is one Q2 unit of the first plan, where the report reads
+# beta and the base-collector injection.
+NPN_IC_UA = (0.001, 0.002, 0.005, 0.01, 0.02, 0.045, 0.05, 0.1, 0.2, 0.5, 0.6, 1.0, 2.0, 5.0, 10.0)
 
 # Keep the VBE sweep in 1 mV steps. With 2 mV steps the hbt_bcs sweep at 90 C failed to converge at
 # VBE = 0.49 V ("The temperature limiting function received NaN", the model's self-heating node).
@@ -31,7 +32,7 @@ NPN_IC_UA = (0.02, 0.045, 0.05, 0.2, 0.6, 2.0, 5.0)
 NPN_VBE_LO_V, NPN_VBE_STEP_V = 0.25, 0.001
 NPN_VBE_HI_V = lambda temp_c: round(0.85 - 0.0012 * (temp_c + 20), 3)  # noqa: E731
 VBC_FWD_V = 0.2
-BC_TEMPS_C = (-20, 27, 105)
+BC_TEMPS_C = NPN_TEMPS_C
 MM_TEMPS_C = (27, 105)
 MM_IC_UA = 1.0                           # per unit, the area spread sets sigma(VBE) at any current
 MM_PARALLEL = 8
@@ -106,7 +107,7 @@ def npn_rows(hbt, folder):
     vbe_rows, bc_rows = [], []
     for tc in NPN_TEMPS_C:
         t = read_table(Path(folder) / f"npn_{tc}.dat", ("v-sweep", "i(vc0)", "i(vsb0)", "i(vc2)", "i(vsb2)"))
-        vbe, ic0, ib0, ic2 = t["v-sweep"], t["i(vc0)"], t["i(vsb0)"], t["i(vc2)"]
+        vbe, ic0, ib0, ic2, ib2 = t["v-sweep"], t["i(vc0)"], t["i(vsb0)"], t["i(vc2)"], t["i(vsb2)"]
         for ic_ua in NPN_IC_UA:
             target = ic_ua * 1e-6
             v, slope, k = _interp_log(vbe, ic0, target)
@@ -119,9 +120,11 @@ def npn_rows(hbt, folder):
                              "beta": target / ib, "gm_us": gm * 1e6, "gm_vt_over_ic": gm * vt / target})
             if tc in BC_TEMPS_C:
                 ic2_at = math.exp(_at(vbe, [math.log(max(c, 1e-30)) for c in ic2], k, v))
+                ib2_at = _at(vbe, ib2, k, v)
                 bc_rows.append({"corner": hbt, "temp_c": tc, "ic_ua": ic_ua, "vbc_v": VBC_FWD_V,
                                 "vbe_v": v, "ic_vbc_fwd_ua": ic2_at * 1e6,
-                                "injection_pct": (1 - ic2_at / target) * 100})
+                                "injection_pct": (1 - ic2_at / target) * 100,
+                                "ib_vbc_fwd_na": ib2_at * 1e9, "ibc_fwd_na": (ib2_at - ib) * 1e9})
     return vbe_rows, bc_rows
 
 

@@ -226,6 +226,9 @@ def test_npn_rows_on_an_ideal_law(tmp_path):
     for row in bc_rows:
         assert row["injection_pct"] == pytest.approx(IDEAL_INJECTION * 100, rel=1e-6), row
         assert row["ic_vbc_fwd_ua"] == pytest.approx(row["ic_ua"] * (1 - IDEAL_INJECTION), rel=1e-9), row
+        assert row["ibc_fwd_na"] == pytest.approx(row["ic_ua"] * 1e3 * IDEAL_INJECTION, rel=1e-3), row
+        assert row["ib_vbc_fwd_na"] == pytest.approx(row["ic_ua"] * 1e3 * (1 / IDEAL_BETA + IDEAL_INJECTION),
+                                                     rel=1e-3), row
         assert row["vbe_v"] == pytest.approx(vt_true_v(row["temp_c"]) * math.log(row["ic_ua"] * 1e-6 / IDEAL_IS_A),
                                              abs=1e-9), row
 
