@@ -1,0 +1,204 @@
+"""Device tables for the sizing"""
+import bisect
+import math
+from pathlib import Path
+
+from jiasize.characterise import CharError, read_csv
+
+DEVICES_PATH = Path(__file__).resolve().parent.parent / "data" / "devices"
+
+# Bounds are compared with this relative slack, so that a table's own end point (1e-9 A read back
+# from 0.001 uA) is inside.
+EDGE_SLACK = 1e-9
+
+
+class TableError(ValueError):
+    """A device table that is missing or garbled, or a lookup outside its range."""
+
+
+def _read(path):
+    try:
+        return read_csv(path)
+    except CharError as err:
+        raise TableError(str(err)) from None
+
+
+def _number(path, row, key):
+    value = row.get(key)
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise TableError(f"{path}: column {key} holds {value!r}, not a number")
+    return value
+
+
+def _axis_index(axis, value, path, what, shown):
+    """The segment of a sorted axis that holds value; raises outside the axis, never clamps."""
+    lo, hi = axis[0], axis[-1]
+    slack = EDGE_SLACK * max(abs(lo), abs(hi), 1.0)
+    if not math.isfinite(value) or value < lo - slack or value > hi + slack:
+        raise TableError(f"{path}: {what} = {shown(value)} is outside the table ({shown(lo)} to {shown(hi)})")
+    k = bisect.bisect_right(axis, value) - 1
+    return min(max(k, 0), len(axis) - 2)
+
+
+class Grid:
+    """Columns of one corner on a full grid of temperature and ln IC, read by bilinear interpolation."""
+
+    def __init__(self, path, rows, columns):
+        self.path = path
+        self.temps = sorted({_number(path, r, "temp_c") for r in rows})
+        self.currents_ua = sorted({_number(path, r, "ic_ua") for r in rows})
+        if len(self.temps) < 2 or len(self.currents_ua) < 2:
+            raise TableError(f"{path}: a corner needs two temperatures and two currents or more")
+        if self.currents_ua[0] <= 0:
+            raise TableError(f"{path}: collector current {self.currents_ua[0]!r} uA is not positive")
+        self.ln_ic = [math.log(ic * 1e-6) for ic in self.currents_ua]
+        self.values = {}
+        for r in rows:
+            at = (_number(path, r, "temp_c"), _number(path, r, "ic_ua"))
+            if at in self.values:
+                raise TableError(f"{path}: two rows at {at[0]:g} C and {at[1]:g} uA")
+            self.values[at] = {c: _number(path, r, c) for c in columns}
+        missing = [(t, i) for t in self.temps for i in self.currents_ua if (t, i) not in self.values]
+        if missing:
+            raise TableError(f"{path}: no row at {missing[0][0]:g} C and {missing[0][1]:g} uA, so the grid "
+                             "is not full")
+
+    def at(self, column, ic_a, temp_c):
+        if not ic_a > 0:
+            raise TableError(f"{self.path}: collector current {ic_a!r} A is not positive")
+        i = _axis_index(self.temps, temp_c, self.path, "temperature", lambda v: f"{v:g} C")
+        j = _axis_index(self.ln_ic, math.log(ic_a), self.path, "collector current",
+                        lambda v: f"{math.exp(v) * 1e6:.4g} uA")
+        t0, t1 = self.temps[i], self.temps[i + 1]
+        c0, c1 = self.currents_ua[j], self.currents_ua[j + 1]
+        ft = (temp_c - t0) / (t1 - t0)
+        fi = (math.log(ic_a) - self.ln_ic[j]) / (self.ln_ic[j + 1] - self.ln_ic[j])
+        v = self.values
+        low = v[(t0, c0)][column] + fi * (v[(t0, c1)][column] - v[(t0, c0)][column])
+        high = v[(t1, c0)][column] + fi * (v[(t1, c1)][column] - v[(t1, c0)][column])
+        return low + ft * (high - low)
+
+
+def _by_corner(path, rows):
+    corners = {}
+    for r in rows:
+        corner = r.get("corner")
+        if not isinstance(corner, str) or not corner:
+            raise TableError(f"{path}: a row has no corner name")
+        corners.setdefault(corner, []).append(r)
+    return corners
+
+
+class Npn:
+    """npn13G2 unit (Nx = 1): VBE, beta and gm at VBC = 0, the injection at VBC = +0.2 V."""
+
+    def __init__(self, folder=DEVICES_PATH):
+        folder = Path(folder)
+        self.vbe_path = folder / "npn13G2_vbe.csv"
+        self.bc_path = folder / "npn13G2_bc.csv"
+        vbe = _by_corner(self.vbe_path, _read(self.vbe_path))
+        bc = _by_corner(self.bc_path, _read(self.bc_path))
+        self.unit = {c: Grid(self.vbe_path, rows, ("vbe_v", "beta", "gm_vt_over_ic")) for c, rows in vbe.items()}
+        self.bc = {c: Grid(self.bc_path, rows, ("injection_pct", "ibc_fwd_na", "vbc_v")) for c, rows in bc.items()}
+        vbc = {round(row["vbc_v"], 6) for grid in self.bc.values() for row in grid.values.values()}
+        if len(vbc) != 1:
+            raise TableError(f"{self.bc_path}: the rows mix base-collector voltages {sorted(vbc)}")
+        self.vbc_fwd_v = vbc.pop()
+
+    def _grid(self, table, path, corner):
+        if corner not in table:
+            raise TableError(f"{path}: no corner {corner} (has {', '.join(sorted(table))})")
+        return table[corner]
+
+    def vbe_v(self, corner, ic_a, temp_c):
+        return self._grid(self.unit, self.vbe_path, corner).at("vbe_v", ic_a, temp_c)
+
+    def beta(self, corner, ic_a, temp_c):
+        return self._grid(self.unit, self.vbe_path, corner).at("beta", ic_a, temp_c)
+
+    def ideality(self, corner, ic_a, temp_c):
+        """IC / (gm VT), the emission coefficient the table shows."""
+        return 1 / self._grid(self.unit, self.vbe_path, corner).at("gm_vt_over_ic", ic_a, temp_c)
+
+    def dvbe_dt_v_per_k(self, corner, ic_a, temp_c, step_k=2.5):
+        """dVBE/dT at a fixed IC, a central difference over +-step_k."""
+        return (self.vbe_v(corner, ic_a, temp_c + step_k) - self.vbe_v(corner, ic_a, temp_c - step_k)) / (2 * step_k)
+
+    def injection(self, corner, ic_a, temp_c):
+        """Share of IC lost at VBC = +0.2 V."""
+        return self._grid(self.bc, self.bc_path, corner).at("injection_pct", ic_a, temp_c) / 100
+
+    def ibc_fwd_a(self, corner, ic_a, temp_c):
+        """Forward base-collector current that flows in the base at VBC = +0.2 V."""
+        return self._grid(self.bc, self.bc_path, corner).at("ibc_fwd_na", ic_a, temp_c) * 1e-9
+
+
+class Rppd:
+    """The rppd unit bar per res corner against temperature, and its mismatch."""
+
+    def __init__(self, folder=DEVICES_PATH):
+        folder = Path(folder)
+        self.path = folder / "rppd_unit.csv"
+        self.mismatch_path = folder / "rppd_mismatch.csv"
+        rows = _read(self.path)
+        sizes = {(_number(self.path, r, "w_um"), _number(self.path, r, "l_um")) for r in rows}
+        if len(sizes) != 1:
+            raise TableError(f"{self.path}: the rows hold {len(sizes)} bar sizes, not one")
+        self.w_um, self.l_um = sizes.pop()
+        self.points = {}
+        for corner, group in _by_corner(self.path, rows).items():
+            points = sorted((_number(self.path, r, "temp_c"), _number(self.path, r, "r_ohm")) for r in group)
+            if len(points) != 3 or len({t for t, _ in points}) != 3:
+                raise TableError(f"{self.path}: {corner} needs rows at three temperatures, has {len(points)}")
+            if not all(r > 0 for _, r in points):
+                raise TableError(f"{self.path}: {corner} holds a resistance that is not positive")
+            self.points[corner] = points
+        mm = _read(self.mismatch_path)
+        if len(mm) != 1:
+            raise TableError(f"{self.mismatch_path}: expected one row, found {len(mm)}")
+        self.sigma = _number(self.mismatch_path, mm[0], "sigma_pct") / 100
+        if not 0 < self.sigma < 0.1:
+            raise TableError(f"{self.mismatch_path}: sigma {self.sigma * 100!r} % is not a plausible bar mismatch")
+
+    def r_ohm(self, corner, temp_c):
+        """The bar's resistance, on the parabola through the corner's three temperatures (the model's
+        own tc1 and tc2 law)."""
+        if corner not in self.points:
+            raise TableError(f"{self.path}: no corner {corner} (has {', '.join(sorted(self.points))})")
+        (t0, r0), (t1, r1), (t2, r2) = self.points[corner]
+        _axis_index([t0, t2], temp_c, self.path, "temperature", lambda v: f"{v:g} C")
+        return (r0 * (temp_c - t1) * (temp_c - t2) / ((t0 - t1) * (t0 - t2))
+                + r1 * (temp_c - t0) * (temp_c - t2) / ((t1 - t0) * (t1 - t2))
+                + r2 * (temp_c - t0) * (temp_c - t1) / ((t2 - t0) * (t2 - t1)))
+
+
+class Cmim:
+    """cap_cmim capacitance per area, per cap corner."""
+
+    def __init__(self, folder=DEVICES_PATH):
+        self.path = Path(folder) / "cap_cmim.csv"
+        self.density = {}
+        for r in _read(self.path):
+            area = _number(self.path, r, "w_um") * _number(self.path, r, "l_um")
+            c_ff = _number(self.path, r, "c_ff")
+            if not (area > 0 and c_ff > 0):
+                raise TableError(f"{self.path}: {r.get('corner')} has a plate or capacitance that is not positive")
+            self.density[r["corner"]] = c_ff / area
+        self.unit_um = (_number(self.path, r, "w_um"), _number(self.path, r, "l_um"))
+
+    def ff_per_um2(self, corner):
+        if corner not in self.density:
+            raise TableError(f"{self.path}: no corner {corner}")
+        return self.density[corner]
+
+
+class Devices:
+    """Every table the sizing reads, from one folder."""
+
+    def __init__(self, folder=DEVICES_PATH):
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise TableError(f"{self.folder}: device table folder not found")
+        self.npn = Npn(folder)
+        self.rppd = Rppd(folder)
+        self.cmim = Cmim(folder)

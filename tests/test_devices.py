@@ -1,0 +1,142 @@
+"""Device table lookup tests"""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jiasize.devices import Devices, Npn, Rppd, TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "data" / "devices"
+
+
+@pytest.fixture(scope="module")
+def dev():
+    return Devices(TABLES)
+
+
+def copy_tables(tmp_path):
+    folder = tmp_path / "devices"
+    shutil.copytree(TABLES, folder)
+    return folder
+
+
+def test_lookup_at_a_table_point(dev):
+    # Rows of npn13G2_vbe.csv and rppd_unit.csv
+    assert dev.npn.vbe_v("hbt_typ", 1e-6, 27) == pytest.approx(0.6654, abs=1e-4)
+    assert dev.npn.beta("hbt_typ", 0.045e-6, 105) == pytest.approx(388, abs=1)
+    assert dev.rppd.r_ohm("res_typ", 27) == pytest.approx(2459.33, abs=0.01)
+    assert dev.npn.injection("hbt_bcs", 0.045e-6, 105) == pytest.approx(0.00222, abs=2e-5)
+
+
+def test_lookup_between_points_is_in_ln_ic():
+    # Halfway in ln IC between 1 and 2 uA is sqrt(2) uA, where VBE is the mean of the two rows
+    npn = Npn(TABLES)
+    mid = npn.vbe_v("hbt_typ", 2 ** 0.5 * 1e-6, 27)
+    assert mid == pytest.approx((npn.vbe_v("hbt_typ", 1e-6, 27) + npn.vbe_v("hbt_typ", 2e-6, 27)) / 2, abs=1e-9)
+
+
+def test_slope_by_hand(dev):
+    # dVBE/dT at 1 uA and 27 C from the README's table: -1.407 mV/K
+    assert dev.npn.dvbe_dt_v_per_k("hbt_typ", 1e-6, 27) == pytest.approx(-1.407e-3, abs=0.01e-3)
+
+
+@pytest.mark.parametrize("ic_a", [0.001e-6, 10e-6])
+def test_current_just_inside_each_end(dev, ic_a):
+    dev.npn.vbe_v("hbt_typ", ic_a, 27)
+    dev.npn.injection("hbt_typ", ic_a, 27)
+
+
+@pytest.mark.parametrize("ic_a", [0.00099e-6, 10.01e-6])
+def test_current_just_outside_each_end_raises(dev, ic_a):
+    with pytest.raises(TableError, match=r"npn13G2_vbe.csv: collector current .* is outside the table"):
+        dev.npn.vbe_v("hbt_typ", ic_a, 27)
+    with pytest.raises(TableError, match=r"npn13G2_bc.csv: collector current"):
+        dev.npn.ibc_fwd_a("hbt_typ", ic_a, 27)
+
+
+@pytest.mark.parametrize("temp_c", [-20, 105])
+def test_temperature_just_inside_each_end(dev, temp_c):
+    dev.npn.vbe_v("hbt_wcs", 1e-6, temp_c)
+    dev.rppd.r_ohm("res_wcs", temp_c)
+
+
+@pytest.mark.parametrize("temp_c", [-20.1, 105.1])
+def test_temperature_just_outside_each_end_raises(dev, temp_c):
+    with pytest.raises(TableError, match=r"npn13G2_vbe.csv: temperature = .* is outside the table"):
+        dev.npn.beta("hbt_wcs", 1e-6, temp_c)
+    with pytest.raises(TableError, match=r"rppd_unit.csv: temperature"):
+        dev.rppd.r_ohm("res_wcs", temp_c)
+
+
+def test_slope_near_an_end_raises(dev):
+    # The central difference reaches 2.5 K past 105 C
+    with pytest.raises(TableError, match="outside the table"):
+        dev.npn.dvbe_dt_v_per_k("hbt_typ", 1e-6, 104)
+
+
+def test_unknown_corner_raises(dev):
+    with pytest.raises(TableError, match="npn13G2_vbe.csv: no corner hbt_nokit"):
+        dev.npn.vbe_v("hbt_nokit", 1e-6, 27)
+    with pytest.raises(TableError, match="rppd_unit.csv: no corner res_nokit"):
+        dev.rppd.r_ohm("res_nokit", 27)
+
+
+@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "rppd_unit.csv", "rppd_mismatch.csv",
+                                  "cap_cmim.csv"])
+def test_missing_table_names_the_file(tmp_path, name):
+    folder = copy_tables(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(TableError, match=f"{name}: table not found"):
+        Devices(folder)
+
+
+@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "rppd_unit.csv"])
+def test_empty_table_names_the_file(tmp_path, name):
+    folder = copy_tables(tmp_path)
+    (folder / name).write_text("")
+    with pytest.raises(TableError, match=name):
+        Devices(folder)
+
+
+def test_garbled_number_names_the_file(tmp_path):
+    folder = copy_tables(tmp_path)
+    path = folder / "npn13G2_vbe.csv"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split(",")[3], "0.6x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TableError, match="npn13G2_vbe.csv: column vbe_v holds '0.6x'"):
+        Devices(folder)
+
+
+def test_short_line_names_the_file(tmp_path):
+    folder = copy_tables(tmp_path)
+    path = folder / "npn13G2_bc.csv"
+    lines = path.read_text().splitlines()
+    lines[7] = ",".join(lines[7].split(",")[:-2])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TableError, match="npn13G2_bc.csv: line 8 has the wrong number of fields"):
+        Devices(folder)
+
+
+def test_missing_row_names_the_file(tmp_path):
+    folder = copy_tables(tmp_path)
+    path = folder / "npn13G2_vbe.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:10] + lines[11:]) + "\n")
+    with pytest.raises(TableError, match="npn13G2_vbe.csv: no row at .* so the grid is not full"):
+        Devices(folder)
+
+
+def test_rppd_needs_three_temperatures(tmp_path):
+    folder = copy_tables(tmp_path)
+    path = folder / "rppd_unit.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(TableError, match="rppd_unit.csv: res_bcs needs rows at three temperatures"):
+        Rppd(folder)
+
+
+def test_missing_folder_names_it(tmp_path):
+    with pytest.raises(TableError, match="nowhere: device table folder not found"):
+        Devices(tmp_path / "nowhere")
