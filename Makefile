@@ -10,8 +10,8 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup characterise netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut clean
-all: setup characterise netlist layout check-layout check-wires check-rarray signoff
+.PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut clean
+all: setup characterise size netlist layout check-layout check-wires check-rarray signoff
 
 $(PY): pyproject.toml
 	rm -rf $(VENV)
@@ -25,6 +25,14 @@ setup: $(PY)
 characterise: $(PY)
 	$(PY) -m jiasize.characterise --out data/devices --params $(PARAMS)
 
+# Size the core into data/bandgap.params.json, data/sizing.md and data/sizing_vref.png
+size: $(PY)
+	$(PY) -m jiasize.size --devices data/devices --out data --runs build/runs/size
+
+# Run the sizing's own tests
+test-size: $(PY)
+	$(PY) -m pytest -q tests/test_equations.py tests/test_size.py
+
 # Write the schematics
 netlist: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out cells
@@ -33,6 +41,7 @@ netlist: $(PY)
 rebuilt: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
 	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS)
+	$(PY) -m jiasize.size --devices build/devices --out build/size --runs build/runs/size-rebuilt
 
 # Draw the layouts. They are always redrawn (seconds), because a fault patch changes a script and
 # signoff's copy must not reuse a GDS. Each KLayout run gets a TMPDIR of its own: the kit's PCell library
