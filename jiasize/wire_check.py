@@ -10,6 +10,7 @@ import numpy as np
 
 from jiasize.arrays import DUMMY, Q1, Q2, PatternError, qarray_pattern
 from jiasize.characterise import CharError, _at, _interp_log, read_csv
+from jiasize.extract_tech import HIGH_VARIANT, TECH_FILE, TYPICAL_VARIANT, read_values, variant_name
 from jiasize.kit import KitError, kit_root, spec_limit
 from jiasize.params import ParamsError, load_params
 
@@ -20,11 +21,6 @@ from common import TEXT_LAYERS, VIA1_UM, InputError, LayoutError, kit_layers, re
 
 CELL = qarray.CELL
 LAYERS = {"metal1": "Metal1.drawing", "via1": "Via1.drawing", "metal2": "Metal2.drawing"}
-TECH_FILE = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
-
-# Judge at the high-end corner of Magic's extraction, and print the typical beside it
-HIGH_VARIANT = ("hrhc", "hrlc")
-TYPICAL_VARIANT = ("", "lvs")
 
 # Hold the sum of every path's |effect on VREF| to 100 uV. That is 1/40 of the lv_yield row's window
 # (2 % of typical VREF, 4.0 mV at 200 mV), so that mismatch keeps nearly all of the window.
@@ -76,59 +72,10 @@ class PathFigures:
 
 # Kit values
 
-def variant_name(variants):
-    return ",".join(f"({name})" for name in variants) if variants else "none"
-
-
 def read_sheets(path=None):
     """{"high": Sheets, "typical": Sheets} from the ngspice style of Magic's extraction tech file."""
-    path = Path(path) if path else kit_root() / TECH_FILE
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as err:
-        raise InputError(f"{path}: cannot read the kit's extraction tech file: {err.strerror}") from None
-
-    # Collect metal1, metal2 and via1 of each variant block in the extract section
-    found, variants, inside = {}, None, False
-    for number, raw in enumerate(lines, start=1):
-        words = raw.split("#")[0].split()
-        if not words:
-            continue
-        if not inside:
-            inside = words == ["extract"]
-            continue
-        if words == ["end"]:
-            break
-        if words[0] == "variants":
-            variants = tuple(name.strip("()") for name in "".join(words[1:]).split(","))
-            continue
-        key = None
-        if words[0] == "resist" and len(words) == 3 and words[1] in ("(allm1)/metal1", "(allm2)/metal2"):
-            key = words[1].split("/")[1]
-        elif words[0] == "contact" and len(words) == 3 and words[1] == "via1":
-            key = "via1"
-        if key is None:
-            continue
-        try:
-            value_mohm = float(words[2])
-        except ValueError:
-            raise InputError(f"{path}: line {number}: {key} = {words[2]!r} is not a number") from None
-        block = found.setdefault(variants, {})
-        if key in block:
-            raise InputError(f"{path}: line {number}: {key} given twice for variants {variant_name(variants)}")
-        # Magic gives metal in milliohm per square and a via1 cut in milliohm
-        block[key] = value_mohm / 1000
-
-    # Pick the high-end and the typical block
-    sheets = {}
-    for name, variant in (("high", HIGH_VARIANT), ("typical", TYPICAL_VARIANT)):
-        block = found.get(variant, {})
-        missing = [key for key in ("metal1", "metal2", "via1") if key not in block]
-        if missing:
-            raise InputError(f"{path}: no {', '.join(missing)} resistance in the extract section for variants "
-                             f"{variant_name(variant)}")
-        sheets[name] = Sheets(block["metal1"], block["metal2"], block["via1"])
-    return sheets
+    values = read_values(("metal1", "metal2", "via1"), path)
+    return {name: Sheets(**block) for name, block in values.items()}
 
 
 # GDS
