@@ -57,7 +57,7 @@ check-layout: $(PY)
 # Compare jia_rarray's extracted resistors with the schematic
 check-rarray: $(PY)
 	signoff extract signoff/bandgap.toml jia_rarray
-	$(PY) -m jiasize.rarray_check --extracted build/extracted/jia_rarray.spice --schematic cells/jia_rarray.spice --params $(PARAMS)
+	$(PY) -m jiasize.rarray_check --extracted build/extracted/jia_rarray.spice --schematic cells/jia_rarray.spice --gds build/gds/jia_rarray.gds --params $(PARAMS)
 
 # Check the resistance of jia_qarray's drawn wiring and its effect on VREF
 check-wires: $(PY)

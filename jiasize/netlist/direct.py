@@ -32,6 +32,8 @@ RARRAY_PORTS = ("V1", "B1", "C1", "C2", "B2", "VREF", "VSS")
 # from V1 to the collectors, R3b from VREF to VSS.
 RARRAY_ENDS = {R2: ("V1", "B1"), R1: ("B1", "VSS"), R4: ("V1", "B2"),
                R3A: ("V1", "C1"), R3C: ("V1", "C2"), R3B: ("VREF", "VSS")}
+# The ratios that set VREF and its TC (R2/R1) and IC1 = IC2 (R3a/R3b, R3c/R3b)
+RARRAY_RATIOS = ((R2, R1), (R3A, R3B), (R3C, R3B))
 
 
 def rppd_unit(params):
