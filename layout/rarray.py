@@ -1,5 +1,6 @@
 """jia_rarray resistor array"""
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -9,7 +10,7 @@ from common import (VIA1_PITCH_UM, VIA1_UM, Drawer, LayoutError, bus, new_layout
                     substrate_tie, um, write_gds)
 
 from jiasize.arrays import DUMMY, count  # noqa: E402
-from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, rarray_grid  # noqa: E402
+from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, RARRAY_RATIOS, rarray_grid  # noqa: E402
 from jiasize.params import load_params  # noqa: E402
 
 # ---- parameters (um) ----
@@ -20,13 +21,20 @@ BAR_PITCH_UM = 1.9
 TRACK_W_UM = 0.7
 TRACK_PITCH_UM = 1.0
 CHANNEL_MARGIN_UM = 0.5         # from a row's pSD edge to the nearest track's edge
-# Every joint between Metal1 and a Metal2 track has two rows of three Via1, about 1.5 ohm in all (one
+# A full joint between Metal1 and a Metal2 track has two rows of three Via1, about 1.5 ohm in all (one
 # via is about 9 ohm by the kit's extraction rules). The wiring must stay well under 0.5 % of a unit bar
-# of about 2.5 kOhm, and each bar has two joints. Stubs and risers are as wide as a row of vias, and
-# tracks as tall as two rows.
+# of about 2.5 kOhm, and each bar has two joints. balance leaves some stub joints with as few as two
+# cuts (4.5 ohm), to even out the Via1 a bar of matched resistors. Stubs and risers are as wide as a row
+# of vias, and tracks as tall as two rows.
 JOINT_COLS, JOINT_ROWS = 3, 2
 JOINT_W_UM = (JOINT_COLS - 1) * VIA1_PITCH_UM + VIA1_UM + 2 * 0.05   # 0.05 um endcap (V1.c1, M2.c1)
 STUB_W_UM = JOINT_W_UM
+# The cuts a joint keeps, as (column, row) on the 3 x 2 grid, from the full joint down to two cuts
+JOINT_PATTERNS = {6: tuple((i, j) for i in range(JOINT_COLS) for j in range(JOINT_ROWS)),
+                  4: ((0, 0), (0, 1), (2, 0), (2, 1)),
+                  3: ((0, 0), (1, 0), (2, 0)),
+                  2: ((1, 0), (1, 1))}
+JOINT_LEVELS = (6, 4, 3, 2)
 RISER_W_UM = JOINT_W_UM
 RISER_PITCH_UM = JOINT_W_UM + 0.4
 RISER_CLEAR_UM = 0.4            # vertical clearance between two risers on one slot
@@ -125,15 +133,19 @@ class Router:
         self.cols = len(grid[0])
         self.risers = {side: [] for side in SIDES}   # (y_lo, y_hi, slot)
         self.riser_jobs = []
+        self.joints = []                              # [resistor, x, y, kind, cuts]
         left_bar = bar.bbox.left
         right_bar = (self.cols - 1) * BAR_PITCH_UM + bar.bbox.right
         self.rail_x = {"left": left_bar - RAIL_GAP_UM - RAIL_PSD_ENC_UM - RAIL_W_UM / 2,
                        "right": right_bar + RAIL_GAP_UM + RAIL_PSD_ENC_UM + RAIL_W_UM / 2}
 
-    def joint(self, x, y):
-        """Rows of Via1 on a track, centred on (x, y)."""
-        for i in range(JOINT_COLS):
-            for j in range(JOINT_ROWS):
+    def joint(self, name, x, y, kind):
+        """A joint of Via1 on a track, centred on (x, y); draw_joints draws its cuts."""
+        self.joints.append([name, x, y, kind, JOINT_LEVELS[0]])
+
+    def draw_joints(self):
+        for _, x, y, _, cuts in self.joints:
+            for i, j in JOINT_PATTERNS[cuts]:
                 self.d.via1(x + (i - (JOINT_COLS - 1) / 2) * VIA1_PITCH_UM,
                             y + (j - (JOINT_ROWS - 1) / 2) * VIA1_PITCH_UM)
 
@@ -148,7 +160,7 @@ class Router:
         y_track = self.tracks[track_of(row, head, name)]
         h = STUB_W_UM / 2
         self.d.rect("Metal1.drawing", x - h, y_head, x + h, y_track + (-TRACK_W_UM / 2 if head == "bottom" else TRACK_W_UM / 2))
-        self.joint(x, y_track)
+        self.joint(name, x, y_track, "stub")
         return x, y_track
 
     def segment(self, y, x1, x2):
@@ -156,16 +168,17 @@ class Router:
         h, e = TRACK_W_UM / 2, JOINT_W_UM / 2
         self.d.rect("Metal2.drawing", min(x1, x2) - e, y - h, max(x1, x2) + e, y + h)
 
-    def riser(self, side, x_from, y_from, y_to, x_to=None):
-        """A riser on one side from the track at y_from (reached from x_from) to y_to, which is another
-        track continued to x_to or a bus. place_risers draws it once every riser is known."""
-        self.riser_jobs.append((side, x_from, y_from, y_to, x_to))
+    def riser(self, name, side, x_from, y_from, y_to, x_to=None):
+        """A riser of one resistor on one side from the track at y_from (reached from x_from) to y_to,
+        which is another track continued to x_to or a bus. place_risers draws it once every riser is
+        known."""
+        self.riser_jobs.append((name, side, x_from, y_from, y_to, x_to))
 
     def place_risers(self):
         """Draws every riser with its segments in a slot on its side, and returns the risers' x.
         Risers that overlap in y never share a slot."""
         xs = []
-        for side, x_from, y_from, y_to, x_to in self.riser_jobs:
+        for name, side, x_from, y_from, y_to, x_to in self.riser_jobs:
             lo, hi = min(y_from, y_to), max(y_from, y_to)
             slot = 0
             while any(s == slot and lo - RISER_CLEAR_UM - TRACK_W_UM < b and a < hi + RISER_CLEAR_UM + TRACK_W_UM
@@ -175,10 +188,10 @@ class Router:
             sign = -1 if side == "left" else 1
             x = self.rail_x[side] + sign * (RAIL_W_UM / 2 + RISER_ZONE_GAP_UM + RISER_W_UM / 2 + slot * RISER_PITCH_UM)
             self.segment(y_from, x_from, x)
-            self.joint(x, y_from)
+            self.joint(name, x, y_from, "riser")
             h = RISER_W_UM / 2
             self.d.rect("Metal1.drawing", x - h, lo - TRACK_W_UM / 2, x + h, hi + TRACK_W_UM / 2)
-            self.joint(x, y_to)
+            self.joint(name, x, y_to, "riser")
             if x_to is not None:
                 self.segment(y_to, x, x_to)
             xs.append(x)
@@ -193,17 +206,56 @@ class Router:
         # Take the first bar's entry head to the start bus, on the side where its row begins
         r0, c0, entry, _ = order[0]
         x, y = self.stub(r0, c0, entry, name)
-        self.riser(side_of_row_start(r0), x, y, bus_y[start])
+        self.riser(name, side_of_row_start(r0), x, y, bus_y[start])
         for (r, c, _, out), (r2, c2, into, _) in zip(order, order[1:]):
             xa, ya = self.stub(r, c, out, name)
             xb, yb = self.stub(r2, c2, into, name)
             if r == r2:
                 self.segment(ya, xa, xb)
             else:
-                self.riser(side_of_row_end(r), xa, ya, yb, xb)
+                self.riser(name, side_of_row_end(r), xa, ya, yb, xb)
         rl, cl, _, out = order[-1]
         x, y = self.stub(rl, cl, out, name)
-        self.riser(side_of_row_end(rl), x, y, bus_y[end])
+        self.riser(name, side_of_row_end(rl), x, y, bus_y[end])
+
+
+def via_series(joints, name):
+    """The resistor's Via1 in series, a joint of n cuts as 1/n."""
+    return sum(Fraction(1, joint[4]) for joint in joints if joint[0] == name)
+
+
+def balance(joints, units, ratios=RARRAY_RATIOS):
+    """Trims stub joints until every resistor of a matched group has the same Via1 a bar.
+
+    joints are [resistor, x, y, kind, cuts] with kind "stub" or "riser". Each resistor's risers add the
+    same few joints whatever its length, so a short resistor carries more Via1 a bar than a long one and
+    their ratio moves with the via resistance. The resistor with the most Via1 a bar keeps its joints,
+    and the others lose cuts from stub joints spread along their chain. Every joint keeps two cuts at
+    least."""
+    for group in matched_groups(ratios):
+        target = max(via_series(joints, name) / units[name] for name in group)
+        for name in sorted(group):
+            short = target * units[name] - via_series(joints, name)
+            stubs = [joint for joint in joints if joint[0] == name and joint[3] == "stub"]
+            for level, next_level in zip(JOINT_LEVELS, JOINT_LEVELS[1:]):
+                step = Fraction(1, next_level) - Fraction(1, level)
+                eligible = [joint for joint in stubs if joint[4] == level]
+                trims = min(len(eligible), max(0, round(short / step)))
+                for k in range(trims):
+                    eligible[(2 * k + 1) * len(eligible) // (2 * trims)][4] = next_level
+                short -= trims * step
+            if short > (Fraction(1, JOINT_LEVELS[-1]) - Fraction(1, JOINT_LEVELS[-2])) / 2:
+                raise LayoutError(f"{CELL}: {name} is {float(short):.3f} cuts short of the Via1 a bar of its "
+                                  f"matched group with two cuts a joint")
+
+
+def matched_groups(ratios):
+    """The resistors that the ratios tie together, as sets."""
+    groups = []
+    for pair in ratios:
+        joined = [group for group in groups if group & set(pair)]
+        groups = [group for group in groups if group not in joined] + [set(pair).union(*joined)]
+    return groups
 
 
 def draw_rail(d, x_um, y1_um, y2_um):
@@ -230,6 +282,8 @@ def draw_rarray(layout, params):
     for name in RARRAY_ENDS:
         router.route(name, bus_y)
     xs = router.place_risers()
+    balance(router.joints, {name: count(grid, name) for name in RARRAY_ENDS})
+    router.draw_joints()
 
     # Strap the dummies at both heads to the rails, and run the rails down to the VSS bus
     y_rail_top = row_y[-1] + bar.bbox.top
@@ -259,19 +313,21 @@ def draw_rarray(layout, params):
     missing = [p for p in RARRAY_PORTS if p not in BUS_NETS]
     if missing:
         raise LayoutError(f"{CELL}: ports without a bus: {missing}")
-    return top, grid
+    return top, grid, router
 
 
 def main(params_path, out_path):
     params = load_params(params_path)
     layout = new_layout()
-    top, grid = draw_rarray(layout, params)
+    top, grid, router = draw_rarray(layout, params)
     bbox = top.dbbox()
     write_gds(layout, top, out_path)
     units = {name: count(grid, name) for name in RARRAY_ENDS}
     print(f"{CELL}: bars = {sum(len(r) for r in grid)} dummies = {count(grid, DUMMY)} "
           + " ".join(f"{k.lower()}_units = {v}" for k, v in units.items())
           + f" rows = {len(grid)} width_um = {bbox.width():.2f} height_um = {bbox.height():.2f} -> {out_path}")
+    print(f"{CELL}: Via1 in series a bar, a joint of n cuts as 1/n: "
+          + " ".join(f"{k.lower()} = {float(via_series(router.joints, k) / v):.4f}" for k, v in units.items()))
 
 
 if __name__ == "__main__":
