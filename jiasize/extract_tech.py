@@ -11,8 +11,8 @@ from common import InputError  # noqa: E402
 
 TECH_FILE = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
 
-# The high-end block is the kit's largest specified wiring resistance, and the first block is what
-# Magic's ngspice extraction uses by default
+# The high-end block holds the kit's largest specified wiring resistance, and the typical block, (), is
+# the one Magic's ngspice style takes when no variant is named
 HIGH_VARIANT = ("hrhc", "hrlc")
 TYPICAL_VARIANT = ("", "lvs")
 
