@@ -28,8 +28,10 @@ device tables and the noise sum.
      - Q1 and Q2 are m1 and N x m1 separate unit instances in netlist and layout, and m1 comes from the
        mismatch budget.
      - ``tests/test_netlist.py`` (every unit its own instance, no ``m=``), ``tests/test_qarray_layout.py``
-       (one instance per unit in the GDS), LVS of jia_qarray. Open: ``todo:size:equations`` (m1 from
-       the budget), ``todo:mc:array-sigma``, ``bandgap:spec:lv_yield``.
+       (one instance per unit in the GDS), LVS of jia_qarray. ``make size`` takes m1 = 10 from 200
+       samples at the picked counts (sigma(VREF) 1.435 mV at 105 C, 2.64 sigma of margin, where m1 = 8
+       gave 2.20), ``tests/test_size.py`` (the margin just inside and past 2.5 sigma, sigma(VREF) by
+       hand). Open: ``todo:mc:array-sigma``, ``bandgap:spec:lv_yield``.
    * - DR-2
      - The loop, low-voltage and start-up benches probe the wire from g0 to M0's gate, inside the
        block. signoff supplies its own flat netlist with renumbered devices, so a probe written into a
@@ -59,12 +61,17 @@ device tables and the noise sum.
      - serious
      - The design targets VREF_typ of 200 to 210 mV, a sizing test asserts that the faulted VREF
        exceeds 225 mV, and the fault entries rebuild with ``make netlist layout``.
-     - Open: ``todo:size:equations``, ``todo:fault:r2r1_scaled:vref``, ``todo:fault:r2r1_scaled:tc``.
+     - ``make size`` gives VREF_typ 205.90 mV and 231.24 mV with R2 x 1.2.
+       ``tests/test_size.py::test_r2_over_r1_scaled_by_1_2_puts_vref_above_225_mv`` and the aim's edges
+       (199.9, 200.1, 209.9 and 210.1 mV). Open: ``todo:fault:r2r1_scaled:vref``,
+       ``todo:fault:r2r1_scaled:tc``.
    * - DR-6
      - A fixed LDO divider of 5 gives 1.035 V from a 207 mV reference, outside 0.97 to 1.03 V at tt.
      - serious
      - The divider is 1.0 V / VREF_typ in whole rppd units, written by the sizing.
-     - Open: ``todo:size:equations``, ``ldo:spec:ldo_vout``.
+     - ``make size`` writes the divider as 27 + 7 units, (27 + 7) / 7 = 4.8571 against 1.0 V / 205.90 mV
+       = 4.8568 (+0.008 %), and ``tests/test_size.py`` checks it by hand and at 0.5 %. Open:
+       ``ldo:spec:ldo_vout``.
    * - DR-7
      - A start-up path too weak at ss and -20 C leaves the core at zero current. A plain .op from zero
        finds the same state, so "within 1 % of the DC value" holds and startup_ok = 1.
@@ -92,8 +99,9 @@ device tables and the noise sum.
      - moderate (the area row is a stretch row)
      - Miller compensation from g0 to V1, the loop row at 1 and 10 pF with 50 pF as a stretch row, and
        the sizing adds up the area against 40,000 um2.
-     - Open: ``bandgap:spec:loop_pm``, ``todo:stretch:loop_pm_50p``, ``todo:stretch:area``,
-       ``todo:size:equations``.
+     - ``make size`` adds up the area: 39459 um2 against 40,000 um2 (``data/sizing.md``), with the
+       Miller cap at 5 pF as an allowance. Open: ``bandgap:spec:loop_pm``, ``todo:stretch:loop_pm_50p``,
+       ``todo:stretch:area``.
    * - DR-11
      - R3a and R3c return to V1, so Q2's base-collector junction sits about 0.2 V forward. At 45 nA a
        unit and 105 C the collector loses 0.205 % (hbt_typ), 0.222 % (hbt_bcs) and 0.187 % (hbt_wcs)
@@ -103,8 +111,10 @@ device tables and the noise sum.
        input 0.2 V under the supply and the supply's ripple on both collectors. The sizing carries the
        injection as a term of equation (6).
      - ``data/devices/npn13G2_bc.csv`` and ``data/devices/README.md`` (``make characterise``),
-       ``tests/test_characterise.py`` (sense of the injection, its VBE error by hand). Open:
-       ``todo:size:equations`` (the term of equation (6)), ``bandgap:spec:tc``.
+       ``tests/test_characterise.py`` (sense of the injection, its VBE error by hand). ``make size``
+       carries the term in equation (6) (-0.0038 mV at tt, 27 C) and gives the box TC with and without
+       it at every corner in ``data/sizing.md`` (tt 14.41 against 15.08 ppm/C); ``tests/test_size.py``.
+       Open: ``bandgap:spec:tc``.
    * - R2-1
      - The Tian probe at M0's gate leaves Cc on g0, so it reads (1 + A)(1 + L) - 1. With A = 2 a main
        loop of 35 degrees reads about 85 to 105 degrees, and both loop_pm and lv_yield pass.
@@ -161,12 +171,17 @@ device tables and the noise sum.
      - ``tests/test_wire_check.py``, ``tests/test_qarray_layout.py`` (Q1's emitters lose VSS when the
        bridge under the pin is cut), ``make check-wires``. Open: ``tool:extract:jia_qarray-rc``.
    * - L-4
-     - R2's bars carry 12.8 vias a bar against 16.4 on R1. R2/R1 is off by 0.145 % of the 0.2 %
-       allowed with typical via resistance, and near 0.21 % at the largest.
+     - R1 carried 12.8 Via1 cuts a bar and R2 16.4, because each resistor's risers add a fixed number
+       of joints. R2/R1 read +0.145 % of the 0.2 % allowed at typical via resistance and +0.188 % with
+       every cut at the kit's largest (via1 20 ohm, pc 20 ohm, from Magic's tech file).
      - moderate
-     - Balance the two paths when the sizing redraws the array, and add the via corner to the
-       resistance check.
-     - ``make check-rarray`` (R2/R1 +0.145 % today). Open: ``todo:layout:rarray-via-balance``.
+     - The router trims stub joints of the resistor with less Via1 a bar, never below 2 cuts, until
+       matched resistors carry the same Via1 in series a bar, and ``make check-rarray`` counts the cuts
+       in the GDS and judges each ratio again at the via corner. At the sized counts R1 and R2 carry
+       0.4760 and 0.4762 Via1 a bar. About 0.12 % of R2/R1 comes from wire metal (R2's tracks), which
+       the via corner does not scale. R4, the shortest resistor, reads +0.490 % of its 0.5 %.
+     - ``make check-rarray`` (R2/R1 +0.120 % typical, +0.119 % at the via corner),
+       ``tests/test_rarray_check.py``, ``tests/test_rarray_layout.py``.
    * - L-5
      - A new user found the machine's prerequisites last in the README, no steps, corners or results,
        nothing on opening a layout, and device plots of the typical corner only.
@@ -182,7 +197,8 @@ device tables and the noise sum.
      - serious
      - The sizing solves N, R2/R1 and m1 together at the unit currents they imply, and a test
        recomputes VREF_typ at the chosen m1. The interim 8 + 112 units are not a design.
-     - Open: ``todo:size:equations``.
+     - ``make size`` solves the three together at each m1 and picks N = 23, m1 = 10 (VREF_typ
+       205.90 mV). ``tests/test_size.py::test_vref_typ_recomputed_from_the_tables``.
    * - R3-2
      - The tables give gm VT / IC of 0.985 at -20 C and 0.964 at 105 C, so the tabulated VBE1 - VBE2
        rises about 7.5 % faster than (k/q) ln(N). R2/R1 solved with VT ln(N) comes out about 7 % low,
@@ -190,7 +206,11 @@ device tables and the noise sum.
      - serious
      - Solve on the tabulated VBE1 - VBE2 and report equation (3) as published beside it. Synthetic
        data of ideality 1.03 must move R2/R1 by about 7 %, and the slope check is bounded in ppm/C too.
-     - Open: ``todo:size:equations``, ``todo:report:prediction``.
+     - ``make size`` reports (3) as published beside the tabulated design: R2/R1 0.18115 by (3)
+       against 0.19184 on the tables, and the (3) value would give 80.1 ppm/C at tt.
+       ``tests/test_size.py::test_ideality_moves_r2_over_r1_by_about_7_percent`` (an ideality rising
+       from 1.015 to 1.037 moves R2/R1 by 7.9 %, a steady 1.03 by 2.9 %). Open:
+       ``todo:report:prediction``.
    * - R3-3
      - C2 = V1 - IC2 R3c is about VBE2 once running, so a C2 trip must sit below 0.43 V to release at
        105 C. At -20 C that trip is reached at V1 = 0.43 V with IC2 near 0.2 nA, 0.008 mV against 5 mV
@@ -214,7 +234,10 @@ device tables and the noise sum.
      - moderate
      - Characterise from 1 nA to 10 uA a unit, with the base current at VBC = +0.2 V, and make every
        lookup raise outside its table.
-     - Open: ``todo:char:npn-range``.
+     - ``data/devices/npn13G2_vbe.csv`` and ``npn13G2_bc.csv`` span 1 nA to 10 uA a unit at every
+       temperature from -20 to 105 C, with the forward base-collector current (``ibc_fwd_na``).
+       ``tests/test_devices.py`` looks up just inside and just outside each end of current and
+       temperature.
 
 The review of the changed plan also noted that the amplifier's input common mode is about 0.44 V at
 105 C, not 0.55 V, so an NMOS input pair keeps about 0.15 V for its tail at slow_highbeta and must run

@@ -160,10 +160,19 @@ def test_command_fails_on_one_r1_bar_at_15_um(tmp_path, drawn_gds, capsys):
     assert "PASS" not in captured.out
 
 
-def test_command_fails_on_one_r3c_bar_at_9_7_um(tmp_path, drawn_gds, capsys):
-    # One of R3C's 16 bars at 9.7 um moves R3C by about +0.26 %: inside the value limit, past the ratio's
-    assert run_main(tmp_path, one_bar_longer(tmp_path, "XR3C_0", 9.7), drawn_gds) == 1
+def test_command_passes_one_r3c_bar_at_9_7_um(tmp_path, drawn_gds, capsys):
+    # One of R3C's 21 bars at 9.7 um moves R3C by about +0.19 %: just inside the ratio's limit
+    assert run_main(tmp_path, one_bar_longer(tmp_path, "XR3C_0", 9.7), drawn_gds) == 0
     captured = capsys.readouterr()
+    print(captured.out)
+    assert "rarray_check: PASS" in captured.out
+
+
+def test_command_fails_on_one_r3c_bar_at_9_8_um(tmp_path, drawn_gds, capsys):
+    # At 9.8 um the same bar moves R3C by about +0.24 %: inside the value limit, past the ratio's
+    assert run_main(tmp_path, one_bar_longer(tmp_path, "XR3C_0", 9.8), drawn_gds) == 1
+    captured = capsys.readouterr()
+    print(captured.err)
     assert f"rarray_check: FAIL R3C/R3B, R3C/R3B {CORNER_TAG};" in captured.err
 
 

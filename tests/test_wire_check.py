@@ -156,9 +156,10 @@ def test_beta_is_read_in_ln_ic_and_never_clamped():
     rows = read_csv(path)
     at = {r["ic_ua"]: r["beta"] for r in rows if r["corner"] == "hbt_typ" and r["temp_c"] == 27}
     assert wire_check.beta_at(rows, 0.6, path) == pytest.approx(at[0.6])
-    # Read beta at the geometric mean of 0.2 and 0.6 uA, halfway between them in ln(IC)
-    assert wire_check.beta_at(rows, (0.2 * 0.6) ** 0.5, path) == pytest.approx((at[0.2] + at[0.6]) / 2)
-    for ic_ua in (0.019, 5.1):
+    # Read beta at the geometric mean of the adjacent 0.5 and 0.6 uA, halfway between them in ln(IC)
+    assert wire_check.beta_at(rows, (0.5 * 0.6) ** 0.5, path) == pytest.approx((at[0.5] + at[0.6]) / 2)
+    # Check just outside both ends of the 0.001 to 10 uA table
+    for ic_ua in (0.00099, 10.1):
         with pytest.raises(InputError, match=rf"{re.escape(str(path))}: IC = {ic_ua:g} uA a unit is outside"):
             wire_check.beta_at(rows, ic_ua, path)
 

@@ -35,7 +35,7 @@ Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty H
 107.8 s and ended with `SIGNOFF OPEN` for both configurations, and `make test` then passed 338 tests in
 145.0 s. `git status` showed no change afterwards.
 
-`make` runs setup, characterise, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
+`make` runs setup, characterise, size, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
 that order.
 You can run each target alone. Run `make layout` before check-layout, check-rarray and check-wires,
 because all three read `build/gds`.
@@ -44,12 +44,14 @@ because all three read `build/gds`.
 |---|---|---|---|---|
 | setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 22.8 s | no `.venv` |
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
+| size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | SIZE_S s | `.venv` |
+| test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | TESTSIZE_S s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `.venv` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 2.2 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
 | check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 1.4 s | after `make layout` |
-| rebuilt | generates schematics and device tables afresh beside the committed ones | `build/cells`, `build/devices` | 3.7 s | `.venv` |
+| rebuilt | generates schematics, device tables and the sizing afresh beside the committed ones | `build/cells`, `build/devices`, `build/size` | 3.7 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 145.0 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
@@ -58,13 +60,33 @@ because all three read `build/gds`.
 Each time is the wall-clock time of `make TARGET` alone, run one after another in a fresh clone with an
 empty HOME on 2026-12-25, on this machine's 8 cores with no other job running.
 
-characterise, rebuilt and check-rarray run their ngspice decks in parallel, at most one for each core
+characterise, size, rebuilt and check-rarray run their ngspice decks in parallel, at most one for each core
 that the process may use (its CPU affinity, not the machine's count). To leave cores to other work, start
 the target under taskset, for example `taskset -c 0-2 make characterise`.
 
-`make characterise` and `make netlist` rewrite committed files. On an unchanged tree `git status` shows
+`make characterise`, `make size` and `make netlist` rewrite committed files. On an unchanged tree `git status` shows
 no change afterwards. A difference means that a generator or the kit has changed, and `signoff run`
 reports it under its rebuilt check.
+
+## The sized core
+
+`make size` wrote the figures below into `data/bandgap.params.json` and `data/sizing.md`, where you find
+each equation's inputs and the tables behind every choice. The model holds the amplifier ideal, so the
+core schematic will be judged on its own benches.
+
+| figure | value | limit or aim |
+|---|---|---|
+| N, m1 (Q2 has N x m1 units) | 23, 10 | |
+| IC, each branch | 4 uA | |
+| R2/R1 solved, realised | 0.19184, 0.19178 (14 / 73 bars) | within 0.1 % |
+| R1, R2, R3a = R3b = R3c, R4 | 73, 14, 21 and 10 bars of 2459.33 ohm | whole bars |
+| VREF_typ (tt, 27 C) | 205.90 mV | aim 200 to 210 mV |
+| worst predicted box TC | 40.91 ppm/C (fast_lowbeta) | 50 ppm/C |
+| sigma(VREF) at 105 C, margin | 1.435 mV, 2.64 sigma | at least 2.5 sigma |
+| VDDmin by (7) at -20 C | 1.0019 V (slow) | under 1.09 V |
+| supply current, worst | 17.90 uA (fast_lowbeta, -20 C) | 25 uA |
+| LDO divider | (27 + 7) / 7, +0.008 % | within 0.5 % |
+| area sum | 39459 um2 | 40000 um2 (stretch row) |
 
 ## Corners
 
@@ -99,12 +121,12 @@ The same command opens `build/gds/jia_rarray.gds`.
 | result | where | made by |
 |---|---|---|
 | device tables, their report and three plots | `data/devices/` | `make characterise` |
-| sizes (interim values for now) | `data/bandgap.params.json` | typed in until the sizing code writes it |
+| sizes, and the sizing report with its plot | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | `make size` |
 | schematics, generated and committed | `cells/*.spice` | `make netlist` |
 | layouts, never committed | `build/gds/*.gds` | `make layout` |
 | extracted jia_rarray for the resistance check | `build/extracted/jia_rarray.spice` | `make check-rarray` |
 | sign-off report, logs and extracted netlists | `build/signoff/NAME/` (`report.json`) | `make signoff` |
-| ngspice run folders | `build/runs/` | characterise, check-rarray, study-loop-cut |
+| ngspice run folders | `build/runs/` | characterise, size, check-rarray, study-loop-cut |
 | what is not met or not built yet | `signoff/pending` | kept by hand |
 | the review table | [doc/design_review.rst](doc/design_review.rst) | kept by hand |
 | the rules of the benches | [doc/benches.md](doc/benches.md) | kept by hand |
@@ -116,6 +138,10 @@ The same command opens `build/gds/jia_rarray.gds`.
   injection of npn13G2 per hbt corner, its mismatch over 40 fixed seeds, gm/ID tables of sg13_lv_nmos
   and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. Every ngspice run goes through
   `jiasize/spice.py`, in a folder of its own with the kit's `.spiceinit`, one thread and fixed seeds.
+- The sizing (`jiasize/size.py`, with `jiasize/equations.py` for equations (3) to (7) and (17) and
+  `jiasize/devices.py` for the table lookups). It solves N, R2/R1 and m1 together on the tabulated VBE
+  of both transistors at their unit currents, takes m1 from a mismatch run at the picked counts, and
+  writes whole rppd units for every resistor. `data/sizing.md` gives every choice and margin.
 - jia_qarray, the Q1 and Q2 bipolar array in common centroid, with Q1 dispersed to match Q2's second
   moments, dummies, a contacted p+ grid and a p+ guard ring.
 - jia_rarray, the rppd resistor array that holds R1, R2, R4, R3a, R3b and R3c.
@@ -149,8 +175,8 @@ the committed views against a fresh generation, and the planted faults. It write
 project with `../shared/lock`, so in a clone without that folder beside it the check reads N/A.
 
 A planted fault is a patch under `tests/faults/` that breaks the design on purpose. For each built
-fault, `signoff run` applies the patch to a copy of the project, rebuilds it with `make layout` and
-requires the named check to fail.
+fault, `signoff run` applies the patch to a copy of the project, rebuilds it (`make layout`) and
+requires the named check or command to fail.
 
 | fault | patch | must fail | state |
 |---|---|---|---|
@@ -159,5 +185,5 @@ requires the named check to fail.
 | guard_ring_removed | `tests/faults/guard_ring_removed.patch` | the guard-ring rule (`make check-layout`) | built |
 | R2/R1 x 1.2 | none yet | the vref and tc rows | not built, in `signoff/pending` |
 | R3b shorted in layout | none yet | the current row and lvs | not built, in `signoff/pending` |
-| ln(1/N) in jiasize | none yet | the sizing tests | not built, in `signoff/pending` |
+| ln_one_over_n | `tests/faults/ln_one_over_n.patch` | the sizing tests (`make test-size`) | built |
 | start-up path removed | none yet | startup_ok of the startup row | not built, in `signoff/pending` |
