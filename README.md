@@ -32,8 +32,8 @@ that failed is listed in `signoff/pending`.
     make test     # the tests (pytest)
 
 Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty HOME, `make` took
-107.8 s and ended with `SIGNOFF OPEN` for both configurations, and `make test` then passed 338 tests in
-145.0 s. `git status` showed no change afterwards.
+107.1 s and ended with `SIGNOFF OPEN` for both configurations, and `make test` then passed 446 tests in
+87.1 s. `git status` showed no change afterwards.
 
 `make` runs setup, characterise, size, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
 that order.
@@ -42,23 +42,24 @@ because all three read `build/gds`.
 
 | target | what it does | output | time | state before |
 |---|---|---|---|---|
-| setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 22.8 s | no `.venv` |
-| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
-| size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | SIZE_S s | `.venv` |
-| test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | TESTSIZE_S s | `.venv` |
-| netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `.venv` |
-| layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 6.1 s | after `make clean` |
-| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 2.2 s | after `make layout` |
-| check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 4.9 s | after `make layout` |
-| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 1.4 s | after `make layout` |
-| rebuilt | generates schematics, device tables and the sizing afresh beside the committed ones | `build/cells`, `build/devices`, `build/size` | 3.7 s | `.venv` |
-| signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 39.9 s | after `make clean` |
-| test | runs pytest on `tests/` | printed | 145.0 s | `.venv` |
+| setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 14.3 s | no `.venv` |
+| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
+| size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
+| test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
+| netlist | writes the schematics from the sizes | `cells/*.spice` | 0.22 s | `.venv` |
+| layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 4.4 s | after `make clean` |
+| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 1.2 s | after `make layout` |
+| check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 8.2 s | after `make layout` |
+| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 0.62 s | after `make layout` |
+| rebuilt | generates schematics, device tables and the sizing afresh beside the committed ones | `build/cells`, `build/devices`, `build/size` | 26.4 s | `.venv` |
+| signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 62.5 s | after `make clean` |
+| test | runs pytest on `tests/` | printed | 87.1 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
-| clean | removes `build` | none | 0.04 s | after study-loop-cut |
+| clean | removes `build` | none | 1.2 s | after study-loop-cut |
 
 Each time is the wall-clock time of `make TARGET` alone, run one after another in a fresh clone with an
-empty HOME on 2026-12-25, on this machine's 8 cores with no other job running.
+empty HOME on 2026-12-25, on this machine's 8 cores. Two other jobs of up to three ngspice runs each
+shared the machine during these runs, so a target that runs in parallel may run faster alone.
 
 characterise, size, rebuilt and check-rarray run their ngspice decks in parallel, at most one for each core
 that the process may use (its CPU affinity, not the machine's count). To leave cores to other work, start
