@@ -10,7 +10,7 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut clean
+.PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut study-noise clean
 all: setup characterise size netlist layout check-layout check-wires check-rarray signoff
 
 $(PY): pyproject.toml
@@ -42,6 +42,7 @@ rebuilt: $(PY)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
 	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS)
 	$(PY) -m jiasize.size --devices build/devices --out build/size --runs build/runs/size-rebuilt
+	$(PY) -m jiasize.noise --devices build/devices --params $(PARAMS) --cells build/cells --out build/noise --runs build/runs/noise-rebuilt
 
 # Draw the layouts. They are always redrawn (seconds), because a fault patch changes a script and
 # signoff's copy must not reuse a GDS. Each KLayout run gets a TMPDIR of its own: the kit's PCell library
@@ -85,6 +86,10 @@ study-loop-cut:
 	cp benches/studies/loop_cut.sp build/runs/study/loop_cut/
 	cd build/runs/study/loop_cut && OMP_NUM_THREADS=1 ngspice -b loop_cut.sp > loop_cut.out 2>&1
 	@grep -E '^[a-z_]+ *= ' build/runs/study/loop_cut/loop_cut.out
+
+# Run the noise sum, the (19) study and the ideal-amplifier noise bench
+study-noise: $(PY)
+	$(PY) -m jiasize.noise --devices data/devices --params $(PARAMS) --cells cells --out data --runs build/runs/noise
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import bisect
 import math
 from pathlib import Path
 
-from jiasize.characterise import CharError, read_csv
+from jiasize.characterise import CharError, read_csv, vt_v
 
 DEVICES_PATH = Path(__file__).resolve().parent.parent / "data" / "devices"
 
@@ -128,6 +128,10 @@ class Npn:
         """Share of IC lost at VBC = +0.2 V."""
         return self._grid(self.bc, self.bc_path, corner).at("injection_pct", ic_a, temp_c) / 100
 
+    def gm_s(self, corner, ic_a, temp_c):
+        """Transconductance of one unit at IC, from the table's gm VT / IC."""
+        return ic_a * self._grid(self.unit, self.vbe_path, corner).at("gm_vt_over_ic", ic_a, temp_c) / vt_v(temp_c)
+
     def ibc_fwd_a(self, corner, ic_a, temp_c):
         """Forward base-collector current that flows in the base at VBC = +0.2 V."""
         return self._grid(self.bc, self.bc_path, corner).at("ibc_fwd_na", ic_a, temp_c) * 1e-9
@@ -202,3 +206,32 @@ class Devices:
         self.npn = Npn(folder)
         self.rppd = Rppd(folder)
         self.cmim = Cmim(folder)
+
+
+class Mos:
+    """sg13_lv MOS gm/ID against the current density, per device, corner, temperature and length."""
+
+    def __init__(self, folder=DEVICES_PATH):
+        self.path = Path(folder) / "mos_gmid.csv"
+        self.curves = {}
+        for r in _read(self.path):
+            key = (r.get("device"), r.get("corner"), _number(self.path, r, "temp_c"), _number(self.path, r, "l_um"))
+            self.curves.setdefault(key, []).append((_number(self.path, r, "id_per_w_ua_um"),
+                                                    _number(self.path, r, "gm_over_id")))
+
+    def gm_over_id(self, device, corner, temp_c, l_um, id_per_w_ua_um):
+        """gm/ID (1/V) at a current density, interpolated in ln(ID/W) on the rising part of the sweep."""
+        key = (device, corner, float(temp_c), float(l_um))
+        if key not in self.curves:
+            raise TableError(f"{self.path}: no curve for {device} {corner} {temp_c:g} C L = {l_um:g} um")
+        points = sorted((d, g) for d, g in self.curves[key] if d > 0)
+        if len(points) < 2:
+            raise TableError(f"{self.path}: the curve for {device} {corner} {temp_c:g} C L = {l_um:g} um has "
+                             "fewer than two points")
+        axis = [math.log(d) for d, _ in points]
+        if not id_per_w_ua_um > 0:
+            raise TableError(f"{self.path}: current density {id_per_w_ua_um!r} uA/um is not positive")
+        k = _axis_index(axis, math.log(id_per_w_ua_um), self.path, "current density",
+                        lambda v: f"{math.exp(v):.4g} uA/um")
+        f = (math.log(id_per_w_ua_um) - axis[k]) / (axis[k + 1] - axis[k])
+        return points[k][1] + f * (points[k + 1][1] - points[k][1])
