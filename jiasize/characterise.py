@@ -6,7 +6,8 @@ import math
 import sys
 from pathlib import Path
 
-from jiasize.kit import LIMITS_PATH, KitError, corners, kit_version, model_param, sections, spec_limit
+from jiasize.kit import (LIMITS_PATH, KitError, corners, kit_version, model_expression, model_param, sections,
+                         spec_limit)
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, read_table, run_many
 
@@ -49,7 +50,23 @@ RES_DRIVE_V = 0.1
 CAP_W_UM = CAP_L_UM = 10.0
 CAP_FREQ_HZ = 1e6
 
+# Base-current noise, one deck per corner, temperature and current. The white density is read at
+# FLICKER_WHITE_HZ, where the 1/f part must stay under FLICKER_WHITE_SHARE of the total (it is
+# subtracted). Higher up, the noise of the base and emitter resistances over the falling input
+# impedance adds about 9 % at 1 nA and 10 MHz.
+FLICKER_IC_UA = (0.001, 0.01, 0.1, 1.0, 10.0)
+FLICKER_TEMPS_C = (-20, 27, 105)
+FLICKER_AT_HZ = 1.0
+FLICKER_DECADE_HZ = 10.0
+FLICKER_WHITE_HZ = 1e6
+FLICKER_WHITE_SHARE = 0.1
+FLICKER_SOURCES = ("1overfbe", "1overfbep")
+FLICKER_GMIN_S = 1e-15
+FLICKER_IC_TOLERANCE = 0.01              # the run's IC against the target
+FLICKER_VBC_TOLERANCE_V = 1e-3
+
 K_OVER_Q_V_PER_K = 8.617333e-5
+CHARGE_C = 1.602176634e-19
 
 
 def vt_v(temp_c):
@@ -169,6 +186,146 @@ def mismatch_rows(samples):
             sd = sigma(values)
             rows.append({"temp_c": t, "units": n, "samples": len(values), "vbe_mean_v": sum(values) / len(values),
                          "sigma_vbe_mv": sd * 1e3, "sigma_over_vt": sd / vt})
+    return rows
+
+
+# npn13G2 base-current noise
+
+def flicker_deck(hbt, temp_c, vbe_v):
+    """One unit with its base fed by a current source, which ngspice treats as noiseless, and its
+    collector held at the base's voltage, so that the noise referred to the source is the base
+    current's own. A second unit held at the table's VBE sets the source's current."""
+    vectors = " ".join(f"onoise_q.xq0.qnpn13g2_{source}" for source in FLICKER_SOURCES)
+    return f"""npn13G2 one unit (Nx = 1): base-current noise at VBE = {vbe_v:.6g} V, VBC = 0, {hbt}, {temp_c} C
+.param vbe={vbe_v:.9g}
+.lib cornerHBT.lib {hbt}
+* bias finder: collector on base, the base current through a sense source
+VB1 b1 0 dc {{vbe}}
+VSB1 b1 bb1 dc 0
+XQ1 b1 bb1 0 0 npn13G2 Nx=1
+* noise unit
+IB 0 b dc 0 ac 1
+VC c 0 dc {{vbe}}
+XQ0 c b 0 0 npn13G2 Nx=1
+.control
+* Lower gmin, which ngspice puts across the junctions: at 1 nA its default of 1e-12 S carries up to
+* half the base current, and that part has no noise
+option temp={temp_c} gmin={FLICKER_GMIN_S:g}
+op
+let ib_a = i(VSB1)
+print ib_a
+alter IB dc = ib_a
+op
+let ic_a = -i(VC)
+let vbc_v = v(c) - v(b)
+print ic_a vbc_v
+* one point a decade; the summary argument 1 keeps the noise of each source as a vector of its own
+noise v(b) IB dec 1 {FLICKER_AT_HZ:g} {FLICKER_WHITE_HZ:g} 1
+* The spectra are in the plot before the integrated noise, whose number depends on the runs before
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum onoise_spectrum {vectors}
+.endc
+.end
+"""
+
+
+def flicker_names():
+    return ("ib_a", "ic_a", "vbc_v")
+
+
+def _at_frequency(table, f_hz, path):
+    for k, f in enumerate(table["frequency"]):
+        if abs(f - f_hz) <= 1e-6 * f_hz:
+            return k
+    raise CharError(f"{path}: no noise point at {f_hz:g} Hz")
+
+
+def flicker_point(folder):
+    """(flicker, white) densities of the base current in A^2/Hz from one run's noise.dat, the flicker
+    at FLICKER_AT_HZ and the white at FLICKER_WHITE_HZ. The per-source vectors are output densities
+    (V/rtHz at v(b)), so each is referred to the source by the gain onoise / inoise."""
+    path = Path(folder) / "noise.dat"
+    sources = [f"onoise_q.xq0.qnpn13g2_{source}" for source in FLICKER_SOURCES]
+    table = read_table(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + sources)
+
+    def densities(f_hz):
+        k = _at_frequency(table, f_hz, path)
+        total_in, total_out = table["inoise_spectrum"][k], table["onoise_spectrum"][k]
+        if not (total_in > 0 and total_out > 0):
+            raise CharError(f"{path}: noise at {f_hz:g} Hz is not positive ({total_in!r} A/rtHz)")
+        gain = total_out / total_in
+        return sum((table[v][k] / gain) ** 2 for v in sources), total_in ** 2
+
+    flicker, _ = densities(FLICKER_AT_HZ)
+    decade, _ = densities(FLICKER_DECADE_HZ)
+    flicker_high, total_high = densities(FLICKER_WHITE_HZ)
+    if not flicker > 0:
+        raise CharError(f"{path}: the 1/f density at {FLICKER_AT_HZ:g} Hz is {flicker!r}, not positive")
+
+    # Refuse a slope other than 1/f, because the reader scales the flicker part by 1/f
+    ratio = flicker / decade
+    if abs(ratio / (FLICKER_DECADE_HZ / FLICKER_AT_HZ) - 1) > 0.01:
+        raise CharError(f"{path}: the 1/f density falls by {ratio:.4g} from {FLICKER_AT_HZ:g} to "
+                        f"{FLICKER_DECADE_HZ:g} Hz, not by {FLICKER_DECADE_HZ / FLICKER_AT_HZ:g}")
+    if flicker_high > FLICKER_WHITE_SHARE * total_high:
+        raise CharError(f"{path}: the 1/f part is {flicker_high / total_high * 100:.2f} % of the noise at "
+                        f"{FLICKER_WHITE_HZ:g} Hz, so the white part cannot be read there")
+    return flicker, total_high - flicker_high
+
+
+def fit_power(ib_a, density):
+    """(K1, a) of density = K1 IB^a by least squares of ln density against ln IB."""
+    if len(ib_a) < 2 or len(ib_a) != len(density):
+        raise CharError(f"the flicker fit needs two currents or more, got {len(ib_a)}")
+    if not all(i > 0 for i in ib_a) or not all(d > 0 for d in density):
+        raise CharError("the flicker fit needs positive base currents and densities")
+    x = [math.log(i) for i in ib_a]
+    y = [math.log(d) for d in density]
+    x_mean, y_mean = sum(x) / len(x), sum(y) / len(y)
+    spread = sum((v - x_mean) ** 2 for v in x)
+    if not spread > 0:
+        raise CharError("the flicker fit needs two different base currents")
+    a = sum((u - x_mean) * (v - y_mean) for u, v in zip(x, y)) / spread
+    return math.exp(y_mean - a * x_mean), a
+
+
+def flicker_jobs(hbt, vbe_rows, runs):
+    """(job, key) per temperature and current of one corner, biased from that corner's VBE rows."""
+    jobs = []
+    for temp_c in FLICKER_TEMPS_C:
+        for ic_ua in FLICKER_IC_UA:
+            row = _one(vbe_rows, corner=hbt, temp_c=temp_c, ic_ua=ic_ua)
+            folder = Path(runs) / "npn_flicker" / hbt / f"{tname(temp_c)}C_{ic_ua:g}uA"
+            jobs.append(((flicker_deck(hbt, temp_c, row["vbe_v"]), folder, flicker_names()), (hbt, temp_c, ic_ua)))
+    return jobs
+
+
+def flicker_rows(points):
+    """Rows of npn13G2_flicker.csv from {(corner, temp_c, ic_ua): (figures, folder)}, with the fit of
+    each corner and temperature repeated on every row of its group."""
+    groups = {}
+    for (hbt, temp_c, ic_ua), (figures, folder) in points.items():
+        ib_a, ic_a = figures["ib_a"], figures["ic_a"]
+        if not ib_a > 0:
+            raise CharError(f"{folder}: base current {ib_a!r} A is not positive")
+        if abs(ic_a / (ic_ua * 1e-6) - 1) > FLICKER_IC_TOLERANCE:
+            raise CharError(f"{folder}: IC = {ic_a:.4g} A, more than {FLICKER_IC_TOLERANCE * 100:g} % from "
+                            f"the target {ic_ua:g} uA")
+        if abs(figures["vbc_v"]) > FLICKER_VBC_TOLERANCE_V:
+            raise CharError(f"{folder}: VBC = {figures['vbc_v'] * 1e3:.3f} mV, not within "
+                            f"{FLICKER_VBC_TOLERANCE_V * 1e3:g} mV of 0")
+        flicker, white = flicker_point(folder)
+        groups.setdefault((hbt, temp_c), []).append({
+            "corner": hbt, "temp_c": temp_c, "ic_ua": ic_ua, "ic_run_ua": ic_a * 1e6, "ib_na": ib_a * 1e9,
+            "sib_flicker_1hz_a2_per_hz": flicker, "sib_white_a2_per_hz": white,
+            "two_q_ib_a2_per_hz": 2 * CHARGE_C * ib_a})
+    rows = []
+    for group in groups.values():
+        group.sort(key=lambda r: r["ic_ua"])
+        k1, a = fit_power([r["ib_na"] * 1e-9 for r in group], [r["sib_flicker_1hz_a2_per_hz"] for r in group])
+        rows += [dict(r, k1=k1, a=a) for r in group]
     return rows
 
 
@@ -344,6 +501,12 @@ def characterise(params, runs):
             tables["cap_cmim"].append({"corner": key, "w_um": CAP_W_UM, "l_um": CAP_L_UM, "c_ff": res["c_ff"],
                                        "hand_ff": cmim_hand_ff(CAP_W_UM, CAP_L_UM)})
     tables["npn13G2_mismatch"] = mismatch_rows(npn_mm)
+
+    # Run the noise decks, which take their bias from the VBE table just made
+    flicker = [job for hbt in hbts for job in flicker_jobs(hbt, tables["npn13G2_vbe"], runs)]
+    results = run_many([job for job, _ in flicker])
+    points = {key: (res, job[1]) for (job, key), res in zip(flicker, results)}
+    tables["npn13G2_flicker"] = flicker_rows(points)
     sd = sigma(rppd_mm)
     mean = sum(rppd_mm) / len(rppd_mm)
     tables["rppd_mismatch"] = [{"corner": f"{ress[0]}_mismatch", "temp_c": 27, "samples": len(rppd_mm),
@@ -544,6 +707,83 @@ def mismatch_text(mm_rows):
             f"the sigma of {MM_PARALLEL} units by {abs(understate):.0f} %.")
 
 
+def card_flicker():
+    """(kfn, afn) of the kit's npn13G2 card at Nx = 1, the expression evaluated as written."""
+    kfn = model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2", Nx=1)
+    afn = model_expression("sg13g2_hbt_mod.lib", "afn", subckt="npn13G2")
+    return kfn, afn
+
+
+def flicker_groups(rows):
+    """{(corner, temp_c): rows} of npn13G2_flicker.csv, each with one K1 and one a."""
+    groups = {}
+    for r in rows:
+        groups.setdefault((r["corner"], r["temp_c"]), []).append(r)
+    for (corner, temp_c), group in groups.items():
+        if len({(r["k1"], r["a"]) for r in group}) != 1:
+            raise CharError(f"the flicker rows of {corner} at {temp_c:g} C carry more than one fit")
+    return groups
+
+
+def fit_error_pct(group):
+    """The largest deviation of a row's 1/f density from K1 IB^a, in %."""
+    return max(abs(r["sib_flicker_1hz_a2_per_hz"] / (r["k1"] * (r["ib_na"] * 1e-9) ** r["a"]) - 1) * 100
+               for r in group)
+
+
+def flicker_text(rows, vbe_rows, card):
+    """The section on the base current's 1/f noise: K1 and a per corner and temperature, the model
+    card's values beside them, and the base current that ngspice's default gmin adds."""
+    kfn, afn = card
+    groups = flicker_groups(rows)
+    hbts = _ordered((c for c, _ in groups), "typ")
+    lines = ["## npn13G2 base-current noise", "",
+             f"Equations (9) and (11) of {PAPER} (section II.C) take the base current's noise as "
+             "2q IB + K1 IB^a / f. One unit (Nx = 1) is run in an ngspice `.noise` analysis with its base fed by "
+             "a current source, which ngspice treats as noiseless, and its collector held at the base's voltage "
+             f"(VBC = 0). The 1/f part is the sum of the model's two flicker sources ({', '.join(FLICKER_SOURCES)}), "
+             f"each referred to the source by the run's own gain, at {FLICKER_AT_HZ:g} Hz. The white part is the "
+             f"total at {FLICKER_WHITE_HZ / 1e6:g} MHz less the 1/f part there. K1 and a are a least-squares fit of "
+             f"ln S(1 Hz) against ln IB over the {in_words(len(FLICKER_IC_UA))} currents "
+             f"({', '.join(f'{ic:g}' for ic in FLICKER_IC_UA)} uA). The fit is repeated on every row of its corner "
+             "and temperature in npn13G2_flicker.csv, so that one table holds the whole result.", ""]
+    body = []
+    for corner in hbts:
+        for temp_c in sorted(t for c, t in groups if c == corner):
+            group = groups[(corner, temp_c)]
+            white = [r["sib_white_a2_per_hz"] / r["two_q_ib_a2_per_hz"] for r in group]
+            body.append([corner, f"{temp_c:g}", f"{group[0]['k1']:.4e}", f"{group[0]['a']:.4f}",
+                         f"{fit_error_pct(group):.2f}", f"{min(white):.4f} to {max(white):.4f}"])
+    lines += [_table(["corner", "T (C)", "K1", "a", "largest fit error (%)", "white / 2q IB"], body), ""]
+
+    # Compare with the model card
+    typ = groups.get((hbts[0], 27))
+    if typ is None:
+        raise CharError(f"the flicker rows hold no {hbts[0]} row at 27 C")
+    k1, a = typ[0]["k1"], typ[0]["a"]
+    spread_k1 = max(abs(g[0]["k1"] / kfn - 1) for g in groups.values()) * 100
+    spread_a = max(abs(g[0]["a"] / afn - 1) for g in groups.values()) * 100
+    lines += [f"The kit's npn13G2 card (sg13g2_hbt_mod.lib) gives kfn = 6.00E-9*(4/Nx), which is {kfn:.4e} at "
+              f"Nx = 1, and afn = {afn:g}. At {hbts[0]} and 27 C the fit gives K1 = {k1:.4e} "
+              f"({(k1 / kfn - 1) * 100:+.2f} %) and a = {a:.4f} ({(a / afn - 1) * 100:+.3f} %). Over every corner and "
+              f"temperature K1 stays within {spread_k1:.2f} % of kfn and a within {spread_a:.3f} % of afn, because "
+              "the card gives the 1/f term no temperature or corner dependence of its own.", ""]
+
+    # Compare the base current with the VBE table's, which ngspice's default gmin inflates
+    excess = {}
+    for r in rows:
+        table_ib = _one(vbe_rows, corner=r["corner"], temp_c=r["temp_c"], ic_ua=r["ic_ua"])["ib_na"]
+        share = (table_ib / r["ib_na"] - 1) * 100
+        excess[r["ic_ua"]] = max(excess.get(r["ic_ua"], share), share)
+    low, next_low = sorted(excess)[:2]
+    lines += [f"The noise runs lower ngspice's gmin from its default of 1e-12 S to {FLICKER_GMIN_S:g} S. ngspice puts "
+              "gmin across the junctions, and that current flows in the base without noise. npn13G2_vbe.csv is run "
+              f"with the default, so its IB at {low:g} uA lies up to {excess[low]:.0f} % above the IB here "
+              f"({excess[next_low]:.1f} % at {next_low:g} uA). Pass the base current without the gmin part to "
+              "`base_noise_a2_per_hz` in jiasize/devices.py when you work at the lowest currents.", ""]
+    return lines
+
+
 def in_words(count):
     return NUMBER_WORDS[count] if 0 <= count < len(NUMBER_WORDS) else str(count)
 
@@ -676,7 +916,8 @@ def write_report(out, version, limits=LIMITS_PATH):
     """README.md from the tables as written in out, and the plots."""
     out = Path(out)
     t = {name: read_csv(out / f"{name}.csv") for name in
-         ("npn13G2_vbe", "npn13G2_bc", "npn13G2_mismatch", "mos_gmid", "rppd_unit", "rppd_mismatch", "cap_cmim")}
+         ("npn13G2_vbe", "npn13G2_bc", "npn13G2_mismatch", "npn13G2_flicker", "mos_gmid", "rppd_unit", "rppd_mismatch",
+          "cap_cmim")}
     vbe, bc, mm, mos = t["npn13G2_vbe"], t["npn13G2_bc"], t["npn13G2_mismatch"], t["mos_gmid"]
     hbts = _ordered((r["corner"] for r in vbe), "typ")
     typ = hbts[0]
@@ -737,6 +978,9 @@ def write_report(out, version, limits=LIMITS_PATH):
     body = [[f"{r['temp_c']:g}", f"{r['units']:g}", f"{r['sigma_vbe_mv']:.3f}", f"{r['sigma_over_vt']:.4f}"] for r in mm]
     lines += [_table(["T (C)", "units", "sigma VBE (mV)", "sigma / VT"], body), ""]
     lines += [mismatch_text(mm), ""]
+
+    # Write the base-current noise
+    lines += flicker_text(t["npn13G2_flicker"], vbe, card_flicker())
 
     # Write the MOS, rppd and cap_cmim tables
     lines += ["## sg13_lv_nmos and sg13_lv_pmos, gm/ID", "",

@@ -3,7 +3,7 @@ import bisect
 import math
 from pathlib import Path
 
-from jiasize.characterise import CharError, read_csv
+from jiasize.characterise import CHARGE_C, CharError, read_csv
 
 DEVICES_PATH = Path(__file__).resolve().parent.parent / "data" / "devices"
 
@@ -133,6 +133,68 @@ class Npn:
         return self._grid(self.bc, self.bc_path, corner).at("ibc_fwd_na", ic_a, temp_c) * 1e-9
 
 
+class NpnFlicker:
+    """npn13G2 unit (Nx = 1): the base current's noise 2q IB + K1 IB^a / f, with K1 and a fitted per
+    corner and temperature. Between two tabulated temperatures, ln K1 and a are interpolated linearly,
+    which is linear interpolation of ln S at any IB."""
+
+    def __init__(self, folder=DEVICES_PATH):
+        self.path = Path(folder) / "npn13G2_flicker.csv"
+        self.fits, points, currents = {}, {}, set()
+        for corner, rows in _by_corner(self.path, _read(self.path)).items():
+            fits = {}
+            for r in rows:
+                temp_c, ic_ua = _number(self.path, r, "temp_c"), _number(self.path, r, "ic_ua")
+                k1, a = _number(self.path, r, "k1"), _number(self.path, r, "a")
+                if not (k1 > 0 and 0 < a < 4):
+                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C has K1 = {k1!r} and a = {a!r}, "
+                                     "not a base-current 1/f fit")
+                if fits.setdefault(temp_c, (k1, a)) != (k1, a):
+                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C carries more than one fit")
+                currents.add(ic_ua)
+                if (temp_c, ic_ua) in points.setdefault(corner, set()):
+                    raise TableError(f"{self.path}: two rows of {corner} at {temp_c:g} C and {ic_ua:g} uA")
+                points[corner].add((temp_c, ic_ua))
+            if len(fits) < 2:
+                raise TableError(f"{self.path}: {corner} needs rows at two temperatures or more")
+            self.fits[corner] = fits
+        if len(currents) < 2 or min(currents) <= 0:
+            raise TableError(f"{self.path}: the rows need two positive collector currents or more")
+        temps = {tuple(sorted(fits)) for fits in self.fits.values()}
+        if len(temps) != 1:
+            raise TableError(f"{self.path}: the corners hold different temperatures")
+        self.temps = list(temps.pop())
+        for corner, found in points.items():
+            missing = sorted({(t, i) for t in self.temps for i in currents} - found)
+            if missing:
+                raise TableError(f"{self.path}: no row of {corner} at {missing[0][0]:g} C and {missing[0][1]:g} uA, "
+                                 "so the grid is not full")
+        self.ln_ic = [math.log(min(currents) * 1e-6), math.log(max(currents) * 1e-6)]
+
+    def k1_a(self, corner, temp_c):
+        """(K1, a) of one corner at temp_c."""
+        if corner not in self.fits:
+            raise TableError(f"{self.path}: no corner {corner} (has {', '.join(sorted(self.fits))})")
+        i = _axis_index(self.temps, temp_c, self.path, "temperature", lambda v: f"{v:g} C")
+        t0, t1 = self.temps[i], self.temps[i + 1]
+        (k0, a0), (k1, a1) = self.fits[corner][t0], self.fits[corner][t1]
+        f = (temp_c - t0) / (t1 - t0)
+        return math.exp(math.log(k0) + f * (math.log(k1) - math.log(k0))), a0 + f * (a1 - a0)
+
+    def base_noise_a2_per_hz(self, corner, ic_a, ib_a, temp_c, f_hz):
+        """The base current's noise density at f_hz, 2q IB + K1 IB^a / f, for a unit at ic_a."""
+        if not ic_a > 0:
+            raise TableError(f"{self.path}: collector current {ic_a!r} A is not positive")
+        _axis_index(self.ln_ic, math.log(ic_a), self.path, "collector current",
+                    lambda v: f"{math.exp(v) * 1e6:.4g} uA")
+        if not (ib_a > 0 and math.isfinite(ib_a)):
+            raise TableError(f"{self.path}: base current {ib_a!r} A is not positive")
+        if not (f_hz > 0 and math.isfinite(f_hz)):
+            raise TableError(f"{self.path}: frequency {f_hz!r} Hz is not positive")
+        k1, a = self.k1_a(corner, temp_c)
+        return 2 * CHARGE_C * ib_a + k1 * ib_a ** a / f_hz
+
+
 class Rppd:
     """The rppd unit bar per res corner against temperature, and its mismatch."""
 
@@ -200,5 +262,6 @@ class Devices:
         if not self.folder.is_dir():
             raise TableError(f"{self.folder}: device table folder not found")
         self.npn = Npn(folder)
+        self.flicker = NpnFlicker(folder)
         self.rppd = Rppd(folder)
         self.cmim = Cmim(folder)

@@ -30,9 +30,8 @@ def ngspice_dir(kit=KIT):
     return path
 
 
-def model_param(lib_file, name, section=None, subckt=None, kit=KIT):
-    """A .param value from one of the kit's model files, as a float: within a .lib section or a
-    .subckt, if one is named (several devices of a file may use the same parameter name)."""
+def _model_text(lib_file, name, section, subckt, kit):
+    """(path, the parameter's text as written) from one of the kit's model files."""
     path = ngspice_dir(kit) / "models" / lib_file
     try:
         text = path.read_text(errors="replace")
@@ -48,15 +47,58 @@ def model_param(lib_file, name, section=None, subckt=None, kit=KIT):
         if not m:
             raise KitError(f"{path}: no .subckt {subckt}")
         text = m.group(1)
-    # Take the whole value up to the next space: an expression such as 0.9*1.5E-15 must fail, not read 0.9
-    m = re.search(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    # Take the whole value up to the next space, or a quoted one whole: an expression such as
+    # 0.9*1.5E-15 must fail as a number, not read 0.9
+    m = re.search(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*('[^'\n]*'|\{{[^}}\n]*\}}|\S+)", text, re.M)
     if not m:
         where = f" in section {section}" if section else f" in .subckt {subckt}" if subckt else ""
         raise KitError(f"{path}: no parameter {name}{where}")
+    return path, m.group(1)
+
+
+def model_param(lib_file, name, section=None, subckt=None, kit=KIT):
+    """A .param value from one of the kit's model files, as a float: within a .lib section or a
+    .subckt, if one is named (several devices of a file may use the same parameter name)."""
+    path, text = _model_text(lib_file, name, section, subckt, kit)
     try:
-        return float(m.group(1))
+        return float(text)
     except ValueError:
-        raise KitError(f"{path}: {name} = {m.group(1)!r} is not a number") from None
+        raise KitError(f"{path}: {name} = {text!r} is not a number") from None
+
+
+def _evaluate(node, names, path, text):
+    import ast
+    import operator
+    binary = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+              ast.Pow: operator.pow}
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+        return float(node.value)
+    if isinstance(node, ast.Name):
+        if node.id not in names:
+            raise KitError(f"{path}: {text!r} needs {node.id}, which was not given")
+        return float(names[node.id])
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+        value = _evaluate(node.operand, names, path, text)
+        return -value if isinstance(node.op, ast.USub) else value
+    if isinstance(node, ast.BinOp) and type(node.op) in binary:
+        return binary[type(node.op)](_evaluate(node.left, names, path, text), _evaluate(node.right, names, path, text))
+    raise KitError(f"{path}: {text!r} holds a term other than numbers, names and + - * / **")
+
+
+def model_expression(lib_file, name, section=None, subckt=None, kit=KIT, **names):
+    """A .param or model parameter that may be a quoted expression ('6.00E-9*(4/Nx)'), evaluated with
+    the instance parameters given as names (Nx=1)."""
+    import ast
+    path, text = _model_text(lib_file, name, section, subckt, kit)
+    body = text.strip("'\"{}")
+    try:
+        tree = ast.parse(body, mode="eval")
+    except SyntaxError:
+        raise KitError(f"{path}: {name} = {text!r} is not an expression") from None
+    try:
+        return _evaluate(tree.body, names, path, text)
+    except ZeroDivisionError:
+        raise KitError(f"{path}: {name} = {text!r} divides by zero") from None
 
 
 LIMITS_PATH = Path(__file__).resolve().parent.parent / "signoff" / "bandgap.limits.toml"

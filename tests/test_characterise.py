@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from jiasize import characterise as ch
-from jiasize.kit import KitError, corners, model_param, sections, spec_limit
+from jiasize.kit import KitError, corners, model_expression, model_param, sections, spec_limit
 from jiasize.spice import SpiceError, run_deck
 
 DATA = Path(__file__).resolve().parent.parent / "data" / "devices"
@@ -402,12 +402,33 @@ def synthetic_tables(injection, order, one_unit=0.08, eight=0.04):
                             "vgs_v": round(vgs, 2), "id_per_w_ua_um": 1e-3 * math.exp(8 * vgs) / l_um,
                             "gm_over_id": 30 - 25 * vgs, "gm_over_gds": 20 * l_um})
     return {"npn13G2_vbe": vbe, "npn13G2_bc": bc_rows(injection, order),
-            "npn13G2_mismatch": mm_rows(one_unit, eight), "mos_gmid": mos,
+            "npn13G2_mismatch": mm_rows(one_unit, eight), "npn13G2_flicker": synthetic_flicker(vbe, order),
+            "mos_gmid": mos,
             "rppd_unit": [{"corner": "res_typ", "temp_c": 27.0, "w_um": 1.0, "l_um": 9.3, "r_ohm": 2460.0,
                            "hand_27c_ohm": 2470.0}],
             "rppd_mismatch": [{"corner": "res_typ_mismatch", "temp_c": 27.0, "samples": 40.0, "r_mean_ohm": 2460.0,
                                "sigma_ohm": 13.0, "sigma_pct": 0.53}],
             "cap_cmim": [{"corner": "cap_typ", "w_um": 10.0, "l_um": 10.0, "c_ff": 151.0, "hand_ff": 150.0}]}
+
+
+SYNTHETIC_K1 = {"hbt_typ": 3.0e-8, "hbt_bcs": 2.0e-8, "hbt_wcs": 2.5e-8}
+GMIN_EXCESS_PCT = {"hbt_typ": 20.0, "hbt_bcs": 45.0, "hbt_wcs": 30.0}
+
+
+def synthetic_flicker(vbe, order, a=1.7):
+    """Flicker rows on the synthetic VBE rows: K1 per corner, and an IB that the VBE table exceeds by
+    GMIN_EXCESS_PCT at 1 nA and by a tenth of that at 10 nA."""
+    rows = []
+    for corner in order:
+        for temp in ch.FLICKER_TEMPS_C:
+            for ic in ch.FLICKER_IC_UA:
+                excess = {0.001: GMIN_EXCESS_PCT[corner], 0.01: GMIN_EXCESS_PCT[corner] / 10}.get(ic, 0.0)
+                ib_a = one(vbe, corner=corner, temp_c=temp, ic_ua=ic)["ib_na"] * 1e-9 / (1 + excess / 100)
+                rows.append({"corner": corner, "temp_c": float(temp), "ic_ua": ic, "ic_run_ua": ic, "ib_na": ib_a * 1e9,
+                             "sib_flicker_1hz_a2_per_hz": SYNTHETIC_K1[corner] * ib_a ** a,
+                             "sib_white_a2_per_hz": 2 * CHARGE_C * ib_a, "two_q_ib_a2_per_hz": 2 * CHARGE_C * ib_a,
+                             "k1": SYNTHETIC_K1[corner], "a": a})
+    return rows
 
 
 def report(folder, injection, order, **mismatch):
@@ -463,3 +484,146 @@ def test_mismatch_verdict_around_three_standard_errors(excess, verdict):
     assert f"lies {abs(excess):.1f} standard errors {'above' if excess > 0 else 'below'}" in line
     assert verdict in line
     assert ("would understate" if excess > 0 else "would overstate") in line
+
+
+# Base-current noise
+
+def test_card_flicker_is_evaluated_from_the_kit():
+    # The card writes kfn = '6.00E-9*(4/Nx)': evaluate it, at Nx = 2 too, so that a number typed in fails
+    kfn, afn = ch.card_flicker()
+    assert kfn == pytest.approx(model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2", Nx=1), rel=1e-12)
+    assert model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2", Nx=2) == pytest.approx(kfn / 2, rel=1e-12)
+    assert afn == model_expression("sg13g2_hbt_mod.lib", "afn", subckt="npn13G2")
+    with pytest.raises(KitError, match="sg13g2_hbt_mod.lib: .* needs Nx, which was not given"):
+        model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2")
+    with pytest.raises(KitError, match="sg13g2_hbt_mod.lib: kfn = .* is not a number"):
+        model_param("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2")
+
+
+def test_flicker_fit_against_the_card(tables):
+    kfn, afn = ch.card_flicker()
+    rows = one(tables["npn13G2_flicker"], corner="hbt_typ", temp_c=27, ic_ua=1.0)
+    print(f"hbt_typ, 27 C: K1 = {rows['k1']:.4e} against kfn = {kfn:.4e}, a = {rows['a']:.4f} against afn = {afn:g}")
+    assert rows["k1"] == pytest.approx(kfn, rel=0.02)
+    assert rows["a"] == pytest.approx(afn, rel=0.02)
+
+
+def test_flicker_row_by_hand(tables):
+    # One row, 1 uA at hbt_typ and 27 C: the 1/f part against the card's kfn IB^afn, the white part
+    # against 2q IB. 5 % shuts out a factor of 2.
+    kfn, afn = ch.card_flicker()
+    row = one(tables["npn13G2_flicker"], corner="hbt_typ", temp_c=27, ic_ua=1.0)
+    ib_a = row["ib_na"] * 1e-9
+    assert row["sib_flicker_1hz_a2_per_hz"] == pytest.approx(kfn * ib_a ** afn, rel=0.02)
+    assert row["sib_flicker_1hz_a2_per_hz"] == pytest.approx(row["k1"] * ib_a ** row["a"], rel=0.02)
+    assert row["sib_white_a2_per_hz"] == pytest.approx(2 * CHARGE_C * ib_a, rel=0.05)
+    assert row["two_q_ib_a2_per_hz"] == pytest.approx(2 * CHARGE_C * ib_a, rel=1e-5)
+    assert row["ic_run_ua"] == pytest.approx(1.0, rel=ch.FLICKER_IC_TOLERANCE)
+
+
+def test_flicker_table_covers_every_corner_temperature_and_current(tables):
+    rows = tables["npn13G2_flicker"]
+    found = {(r["corner"], r["temp_c"], r["ic_ua"]) for r in rows}
+    assert found == {(c, float(t), ic) for c in sections("hbt") for t in ch.FLICKER_TEMPS_C for ic in ch.FLICKER_IC_UA}
+    assert len(rows) == len(found)
+
+
+def test_flicker_run_by_hand(tmp_path):
+    # Run one deck (hbt_typ, 27 C, 0.1 uA) and compare its own IB with the card and with 2q IB
+    vbe = one(ch.read_csv(DATA / "npn13G2_vbe.csv"), corner="hbt_typ", temp_c=27, ic_ua=0.1)["vbe_v"]
+    folder = tmp_path / "flicker"
+    print(f"ngspice: npn13G2 base-current noise, hbt_typ, 27 C, VBE {vbe} V, in {folder}")
+    figures = run_deck(ch.flicker_deck("hbt_typ", 27, vbe), folder, ch.flicker_names())
+    flicker, white = ch.flicker_point(folder)
+    kfn, afn = ch.card_flicker()
+    assert figures["ic_a"] == pytest.approx(0.1e-6, rel=0.01)
+    assert abs(figures["vbc_v"]) < 1e-4
+    assert flicker == pytest.approx(kfn * figures["ib_a"] ** afn, rel=0.02)
+    assert white == pytest.approx(2 * CHARGE_C * figures["ib_a"], rel=0.05)
+
+
+def test_fit_power_by_hand():
+    ib = [1e-12, 1e-10, 1e-8]
+    k1, a = ch.fit_power(ib, [2.4e-8 * i ** 1.8 for i in ib])
+    assert (k1, a) == pytest.approx((2.4e-8, 1.8), rel=1e-9)
+    with pytest.raises(ch.CharError, match="two currents or more"):
+        ch.fit_power([1e-9], [1e-24])
+    with pytest.raises(ch.CharError, match="two different base currents"):
+        ch.fit_power([1e-9, 1e-9], [1e-24, 2e-24])
+    with pytest.raises(ch.CharError, match="positive"):
+        ch.fit_power([1e-9, 1e-8], [1e-24, 0.0])
+
+
+def write_noise(folder, ib_a=1e-9, k1=2.4e-8, a=1.8, slope=1.0, gain=1e7, drop=None):
+    """A noise.dat as the flicker deck writes it: the 1/f part shared 3 to 1 between the two sources,
+    shot noise 2q IB, and a flat gain."""
+    folder.mkdir(parents=True, exist_ok=True)
+    head = ["frequency", "inoise_spectrum", "onoise_spectrum"] + [f"onoise_q.xq0.qnpn13g2_{s}" for s in ch.FLICKER_SOURCES]
+    lines = [" ".join(h for h in head if h != drop)]
+    for k in range(7):
+        f = 10.0 ** k
+        flicker = k1 * ib_a ** a / f ** slope
+        total = flicker + 2 * CHARGE_C * ib_a
+        values = [f, math.sqrt(total), math.sqrt(total) * gain, math.sqrt(0.75 * flicker) * gain,
+                  math.sqrt(0.25 * flicker) * gain]
+        lines.append(" ".join(repr(v) for h, v in zip(head, values) if h != drop))
+    (folder / "noise.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_flicker_point_on_a_known_spectrum(tmp_path):
+    flicker, white = ch.flicker_point(write_noise(tmp_path / "run"))
+    assert flicker == pytest.approx(2.4e-8 * 1e-9 ** 1.8, rel=1e-9)
+    assert white == pytest.approx(2 * CHARGE_C * 1e-9, rel=1e-9)
+
+
+def test_flicker_point_refuses_bad_runs(tmp_path):
+    with pytest.raises(SpiceError, match="absent/noise.dat: table not written"):
+        ch.flicker_point(tmp_path / "absent")
+    with pytest.raises(SpiceError, match="noise.dat: no column onoise_q.xq0.qnpn13g2_1overfbep"):
+        ch.flicker_point(write_noise(tmp_path / "dropped", drop="onoise_q.xq0.qnpn13g2_1overfbep"))
+    with pytest.raises(ch.CharError, match="falls by 12.59 from 1 to 10 Hz, not by 10"):
+        ch.flicker_point(write_noise(tmp_path / "steep", slope=1.1))
+    # At 10 uA and K1 100 times the card's, the 1/f part still holds most of the noise at 1 MHz
+    with pytest.raises(ch.CharError, match="1/f part is .* % of the noise at 1e\\+06 Hz"):
+        ch.flicker_point(write_noise(tmp_path / "loud", ib_a=2e-8, k1=2.4e-6))
+
+
+def flicker_points(folder, **figures):
+    write_noise(folder)
+    found = {"ib_a": 1e-9, "ic_a": 0.5e-6, "vbc_v": 0.0}
+    found.update(figures)
+    return {("hbt_typ", 27, 0.5): (found, folder)}
+
+
+def test_flicker_rows_refuse_a_run_off_its_bias(tmp_path):
+    rows = ch.flicker_rows({**flicker_points(tmp_path / "a"),
+                            ("hbt_typ", 27, 5.0): ({"ib_a": 1e-8, "ic_a": 5e-6, "vbc_v": 0.0},
+                                                   write_noise(tmp_path / "b", ib_a=1e-8))})
+    assert [r["ic_ua"] for r in rows] == [0.5, 5.0]
+    assert (rows[0]["k1"], rows[0]["a"]) == pytest.approx((2.4e-8, 1.8), rel=1e-9)
+    with pytest.raises(ch.CharError, match="IC = 5.1e-07 A, more than 1 % from the target 0.5 uA"):
+        ch.flicker_rows(flicker_points(tmp_path / "c", ic_a=0.51e-6))
+    with pytest.raises(ch.CharError, match="VBC = 1.100 mV, not within 1 mV of 0"):
+        ch.flicker_rows(flicker_points(tmp_path / "d", vbc_v=1.1e-3))
+    with pytest.raises(ch.CharError, match="base current 0.0 A is not positive"):
+        ch.flicker_rows(flicker_points(tmp_path / "e", ib_a=0.0))
+
+
+@pytest.mark.parametrize("order", [("hbt_bcs", "hbt_typ", "hbt_wcs"), ("hbt_wcs", "hbt_typ", "hbt_bcs")])
+def test_report_gives_the_flicker_fit_and_the_gmin_excess(tmp_path, order):
+    text = report(tmp_path, {"hbt_typ": 0.25, "hbt_bcs": 0.3, "hbt_wcs": 0.2}, order)
+    kfn, afn = ch.card_flicker()
+    line = sentence(text, "The kit's npn13G2 card")
+    assert f"which is {kfn:.4e} at Nx = 1, and afn = {afn:g}" in line
+    assert f"K1 = 3.0000e-08 ({(3e-8 / kfn - 1) * 100:+.2f} %) and a = 1.7000" in line
+    assert "| hbt_wcs | 105 | 2.5000e-08 | 1.7000 | 0.00 | 1.0000 to 1.0000 |" in text
+    line = sentence(text, "The noise runs lower ngspice's gmin")
+    assert "its IB at 0.001 uA lies up to 45 % above the IB here (4.5 % at 0.01 uA)" in line
+
+
+def test_report_refuses_two_fits_in_one_group():
+    rows = [{"corner": "hbt_typ", "temp_c": 27.0, "k1": 2.4e-8, "a": 1.8},
+            {"corner": "hbt_typ", "temp_c": 27.0, "k1": 2.5e-8, "a": 1.8}]
+    with pytest.raises(ch.CharError, match="hbt_typ at 27 C carry more than one fit"):
+        ch.flicker_groups(rows)

@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from jiasize.devices import Devices, Npn, Rppd, TableError
+from jiasize.devices import Devices, Npn, NpnFlicker, Rppd, TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "data" / "devices"
+CASES = ROOT / "tests" / "cases" / "devices"
+CHARGE_C = 1.602176634e-19
 
 
 @pytest.fixture(scope="module")
@@ -82,8 +84,8 @@ def test_unknown_corner_raises(dev):
         dev.rppd.r_ohm("res_nokit", 27)
 
 
-@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "rppd_unit.csv", "rppd_mismatch.csv",
-                                  "cap_cmim.csv"])
+@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "npn13G2_flicker.csv", "rppd_unit.csv",
+                                  "rppd_mismatch.csv", "cap_cmim.csv"])
 def test_missing_table_names_the_file(tmp_path, name):
     folder = copy_tables(tmp_path)
     (folder / name).unlink()
@@ -91,7 +93,7 @@ def test_missing_table_names_the_file(tmp_path, name):
         Devices(folder)
 
 
-@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "rppd_unit.csv"])
+@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "npn13G2_flicker.csv", "rppd_unit.csv"])
 def test_empty_table_names_the_file(tmp_path, name):
     folder = copy_tables(tmp_path)
     (folder / name).write_text("")
@@ -140,3 +142,89 @@ def test_rppd_needs_three_temperatures(tmp_path):
 def test_missing_folder_names_it(tmp_path):
     with pytest.raises(TableError, match="nowhere: device table folder not found"):
         Devices(tmp_path / "nowhere")
+
+
+# Base-current noise
+
+def test_flicker_fit_at_a_table_row(dev):
+    # Rows of npn13G2_flicker.csv: hbt_typ at 27 C carries K1 = 2.40083e-08 and a = 1.80002
+    k1, a = dev.flicker.k1_a("hbt_typ", 27)
+    assert k1 == pytest.approx(2.40083e-8, rel=1e-5)
+    assert a == pytest.approx(1.80002, abs=1e-5)
+
+
+def test_base_noise_sum_at_two_frequencies(dev):
+    ic_a, ib_a = 1e-6, 1.474e-9
+    print(f"base noise of hbt_typ at {ic_a:g} A, IB {ib_a:g} A, 27 C, 1 and 10 Hz")
+    k1, a = dev.flicker.k1_a("hbt_typ", 27)
+    white = 2 * CHARGE_C * ib_a
+    at_1 = dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, ib_a, 27, 1.0)
+    at_10 = dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, ib_a, 27, 10.0)
+    assert at_1 == pytest.approx(white + k1 * ib_a ** a, rel=1e-12)
+    assert (at_1 - white) / (at_10 - white) == pytest.approx(10.0, rel=1e-9)
+
+    # Expect the white part alone far above the corner: about 4.7e-28 A^2/Hz
+    far = dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, ib_a, 27, 1e9)
+    assert far == pytest.approx(white, rel=1e-3)
+
+
+def test_flicker_between_temperatures_is_linear_in_ln_k1():
+    # The case table holds K1 = 2e-8, a = 1.7 at -20 C and K1 = 8e-8, a = 1.9 at 105 C
+    flicker = NpnFlicker(CASES / "flicker_small")
+    k1, a = flicker.k1_a("hbt_typ", 42.5)
+    assert k1 == pytest.approx(4e-8, rel=1e-12)
+    assert a == pytest.approx(1.8, rel=1e-12)
+    assert flicker.k1_a("hbt_typ", -20) == pytest.approx((2e-8, 1.7), rel=1e-12)
+    assert flicker.k1_a("hbt_typ", 105) == pytest.approx((8e-8, 1.9), rel=1e-12)
+
+
+@pytest.mark.parametrize("ic_a", [0.001e-6, 10e-6])
+def test_flicker_current_just_inside_each_end(dev, ic_a):
+    assert dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, ic_a / 500, 27, 1.0) > 0
+
+
+@pytest.mark.parametrize("ic_a", [0.00099e-6, 10.01e-6, 0.0])
+def test_flicker_current_just_outside_each_end_raises(dev, ic_a):
+    with pytest.raises(TableError, match=r"npn13G2_flicker.csv: collector current .* (outside the table|not positive)"):
+        dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, 1e-9, 27, 1.0)
+
+
+@pytest.mark.parametrize("temp_c", [-20, 105])
+def test_flicker_temperature_just_inside_each_end(dev, temp_c):
+    dev.flicker.k1_a("hbt_bcs", temp_c)
+
+
+@pytest.mark.parametrize("temp_c", [-20.1, 105.1])
+def test_flicker_temperature_just_outside_each_end_raises(dev, temp_c):
+    with pytest.raises(TableError, match=r"npn13G2_flicker.csv: temperature = .* is outside the table"):
+        dev.flicker.base_noise_a2_per_hz("hbt_bcs", 1e-6, 1e-9, temp_c, 1.0)
+
+
+def test_flicker_unknown_corner_and_bad_arguments_raise(dev):
+    with pytest.raises(TableError, match="npn13G2_flicker.csv: no corner hbt_nokit"):
+        dev.flicker.k1_a("hbt_nokit", 27)
+    with pytest.raises(TableError, match="npn13G2_flicker.csv: no corner hbt_nokit"):
+        dev.flicker.base_noise_a2_per_hz("hbt_nokit", 1e-6, 1e-9, 27, 1.0)
+    with pytest.raises(TableError, match="npn13G2_flicker.csv: base current"):
+        dev.flicker.base_noise_a2_per_hz("hbt_typ", 1e-6, 0.0, 27, 1.0)
+    with pytest.raises(TableError, match="npn13G2_flicker.csv: frequency"):
+        dev.flicker.base_noise_a2_per_hz("hbt_typ", 1e-6, 1e-9, 27, 0.0)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("flicker_empty", "no generated-by header"),
+    ("flicker_garbled", "column k1 holds '2.0e-8x'"),
+    ("flicker_two_fits", "hbt_wcs at 105 C carries more than one fit"),
+    ("absent", "table not found")])
+def test_bad_flicker_table_names_the_file(case, message):
+    with pytest.raises(TableError, match=f"{case}/npn13G2_flicker.csv: {message}"):
+        NpnFlicker(CASES / case)
+
+
+def test_flicker_missing_row_names_the_file(tmp_path):
+    folder = copy_tables(tmp_path)
+    path = folder / "npn13G2_flicker.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:4] + lines[5:]) + "\n")
+    with pytest.raises(TableError, match="npn13G2_flicker.csv: no row of hbt_typ at -20 C and 0.1 uA"):
+        Devices(folder)

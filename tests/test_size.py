@@ -74,6 +74,9 @@ def write_synthetic(folder, ideality):
     (folder / "cap_cmim.csv").write_text("\n".join([
         HEADER.format("cap_cmim"), "corner,w_um,l_um,c_ff,hand_ff", "cap_typ,10,10,150,150",
         "cap_wcs,10,10,165,150", "cap_bcs,10,10,135,150"]) + "\n")
+
+    # Copy the committed flicker table, which the sizing does not read but Devices loads
+    shutil.copy(TABLES / "npn13G2_flicker.csv", folder)
     return Devices(folder)
 
 

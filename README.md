@@ -43,7 +43,7 @@ because all three read `build/gds`.
 | target | what it does | output | time | state before |
 |---|---|---|---|---|
 | setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 22.8 s | no `.venv` |
-| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
+| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the base-current noise of npn13G2 | `data/devices/*.csv`, `*.png`, `README.md` | 3.8 s | `.venv` |
 | size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | SIZE_S s | `.venv` |
 | test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | TESTSIZE_S s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.06 s | `.venv` |
@@ -135,7 +135,8 @@ The same command opens `build/gds/jia_rarray.gds`.
 ## What is built
 
 - Device characterisation (`jiasize/characterise.py`). It measures the VBE, beta, gm and base-collector
-  injection of npn13G2 per hbt corner, its mismatch over 40 fixed seeds, gm/ID tables of sg13_lv_nmos
+  injection of npn13G2 per hbt corner, its mismatch over 40 fixed seeds, the 1/f coefficients K1 and a
+  of its base current (`.noise` runs), gm/ID tables of sg13_lv_nmos
   and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. Every ngspice run goes through
   `jiasize/spice.py`, in a folder of its own with the kit's `.spiceinit`, one thread and fixed seeds.
 - The sizing (`jiasize/size.py`, with `jiasize/equations.py` for equations (3) to (7) and (17) and

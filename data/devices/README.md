@@ -61,6 +61,26 @@ VBE of one unit and of 8 separate units in parallel (1 uA a unit) is simulated w
 
 At 27 C the sigma of 8 units is 0.467 times that of one unit (0.467 at 105 C), against 1/sqrt(8) = 0.354 for independent units. With 40 samples each sigma has a standard error of about 11 %, so the ratio has one of about 16 %. The ratio lies 2.0 standard errors above 1/sqrt(8), so the difference may be sampling. When you size the core, take sigma(VBE) as measured at the sizing's own unit counts (m1 units for Q1, N x m1 for Q2), not one unit's sigma divided by sqrt(m). On these samples that division would understate the sigma of 8 units by 24 %.
 
+## npn13G2 base-current noise
+
+Equations (9) and (11) of "A Sub-1 V Low-Noise Bandgap Voltage Reference" (section II.C) take the base current's noise as 2q IB + K1 IB^a / f. One unit (Nx = 1) is run in an ngspice `.noise` analysis with its base fed by a current source, which ngspice treats as noiseless, and its collector held at the base's voltage (VBC = 0). The 1/f part is the sum of the model's two flicker sources (1overfbe, 1overfbep), each referred to the source by the run's own gain, at 1 Hz. The white part is the total at 1 MHz less the 1/f part there. K1 and a are a least-squares fit of ln S(1 Hz) against ln IB over the five currents (0.001, 0.01, 0.1, 1, 10 uA). The fit is repeated on every row of its corner and temperature in npn13G2_flicker.csv, so that one table holds the whole result.
+
+| corner | T (C) | K1 | a | largest fit error (%) | white / 2q IB |
+|---|---|---|---|---|---|
+| hbt_typ | -20 | 2.4026e-08 | 1.8000 | 0.02 | 1.0001 to 1.0009 |
+| hbt_typ | 27 | 2.4008e-08 | 1.8000 | 0.01 | 1.0000 to 1.0008 |
+| hbt_typ | 105 | 2.4000e-08 | 1.8000 | 0.02 | 1.0000 to 1.0008 |
+| hbt_bcs | -20 | 2.4051e-08 | 1.8001 | 0.03 | 1.0001 to 1.0006 |
+| hbt_bcs | 27 | 2.4021e-08 | 1.8000 | 0.02 | 1.0000 to 1.0006 |
+| hbt_bcs | 105 | 2.4008e-08 | 1.8000 | 0.01 | 1.0000 to 1.0006 |
+| hbt_wcs | -20 | 2.4008e-08 | 1.8000 | 0.02 | 1.0000 to 1.0011 |
+| hbt_wcs | 27 | 2.3996e-08 | 1.8000 | 0.02 | 1.0000 to 1.0009 |
+| hbt_wcs | 105 | 2.3988e-08 | 1.8000 | 0.02 | 1.0000 to 1.0008 |
+
+The kit's npn13G2 card (sg13g2_hbt_mod.lib) gives kfn = 6.00E-9*(4/Nx), which is 2.4000e-08 at Nx = 1, and afn = 1.8. At hbt_typ and 27 C the fit gives K1 = 2.4008e-08 (+0.03 %) and a = 1.8000 (+0.001 %). Over every corner and temperature K1 stays within 0.21 % of kfn and a within 0.005 % of afn, because the card gives the 1/f term no temperature or corner dependence of its own.
+
+The noise runs lower ngspice's gmin from its default of 1e-12 S to 1e-15 S. ngspice puts gmin across the junctions, and that current flows in the base without noise. npn13G2_vbe.csv is run with the default, so its IB at 0.001 uA lies up to 81 % above the IB here (14.2 % at 0.01 uA). Pass the base current without the gmin part to `base_noise_a2_per_hz` in jiasize/devices.py when you work at the lowest currents.
+
 ## sg13_lv_nmos and sg13_lv_pmos, gm/ID
 
 The devices have W = 1 um and |VDS| = 0.3 V, at mos_tt and 27 C. The table gives VGS (VSG for the PMOS), ID/W and gm/gds where gm/ID is 20, 15 and 10, and the largest gm/ID, which is reached in weak inversion.
