@@ -101,32 +101,30 @@ def test_empty_table_names_the_file(tmp_path, name):
         Devices(folder)
 
 
-def test_garbled_number_names_the_file(tmp_path):
-    folder = copy_tables(tmp_path)
-    path = folder / "npn13G2_vbe.csv"
-    lines = path.read_text().splitlines()
+def _garble_vbe(lines):
     lines[5] = lines[5].replace(lines[5].split(",")[3], "0.6x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(TableError, match="npn13G2_vbe.csv: column vbe_v holds '0.6x'"):
-        Devices(folder)
+    return lines
 
 
-def test_short_line_names_the_file(tmp_path):
-    folder = copy_tables(tmp_path)
-    path = folder / "npn13G2_bc.csv"
-    lines = path.read_text().splitlines()
+def _shorten_line(lines):
     lines[7] = ",".join(lines[7].split(",")[:-2])
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(TableError, match="npn13G2_bc.csv: line 8 has the wrong number of fields"):
-        Devices(folder)
+    return lines
 
 
-def test_missing_row_names_the_file(tmp_path):
+def _drop_row(lines):
+    return lines[:10] + lines[11:]
+
+
+@pytest.mark.parametrize("name,edit,message", [
+    ("npn13G2_vbe.csv", _garble_vbe, "npn13G2_vbe.csv: column vbe_v holds '0.6x'"),
+    ("npn13G2_bc.csv", _shorten_line, "npn13G2_bc.csv: line 8 has the wrong number of fields"),
+    ("npn13G2_vbe.csv", _drop_row, "npn13G2_vbe.csv: no row at .* so the grid is not full"),
+])
+def test_a_bad_line_names_the_file(tmp_path, name, edit, message):
     folder = copy_tables(tmp_path)
-    path = folder / "npn13G2_vbe.csv"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:10] + lines[11:]) + "\n")
-    with pytest.raises(TableError, match="npn13G2_vbe.csv: no row at .* so the grid is not full"):
+    path = folder / name
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(TableError, match=message):
         Devices(folder)
 
 
