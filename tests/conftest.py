@@ -49,3 +49,7 @@ def drawn_qarray(folder, m1=8, n=14):
     proc = run_klayout("layout/qarray.py", params, gds)
     assert proc.returncode == 0, proc.stderr
     return gds, params
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "spice_run: runs ngspice on a kit deck (seconds); select with -m spice_run")
