@@ -179,6 +179,7 @@ class Point:
     r4_ohm: float
     m1: int
     n: int
+    resistor_currents_a: dict = None
 
     @property
     def rpi1_ohm(self):
@@ -210,7 +211,24 @@ def point(dev, design, corner=CORNER, temp_c=TEMP_C):
                  ib2_a=op["ib2_a"], gm1_s=gm1, beta1_ac=beta_ac(dev, corner.hbt, u1, temp_c), gm2_s=gm2,
                  beta2_ac=beta_ac(dev, corner.hbt, u2, temp_c), beta1=dev.npn.beta(corner.hbt, u1, temp_c),
                  beta2=dev.npn.beta(corner.hbt, u2, temp_c), r1_ohm=op["r1_ohm"], r2_ohm=op["r2_ohm"],
-                 r3_ohm=op["r3_ohm"], r4_ohm=op["r4_ohm"], m1=design.m1, n=design.n)
+                 r3_ohm=op["r3_ohm"], r4_ohm=op["r4_ohm"], m1=design.m1, n=design.n,
+                 resistor_currents_a=resistor_currents_a(op))
+
+
+def resistor_currents_a(op):
+    """The DC current in each resistor of the core at an operating point."""
+    r1 = op["vbe1_v"] / op["r1_ohm"]
+    ib2 = op["ib2_a"] + op["ibc2_a"]
+    return {"r1": r1, "r2": r1 + op["ib1_a"], "r3a": op["ic1_a"], "r3c": op["ic2_a"], "r3b": op["ic2_a"] + ib2,
+            "r4": ib2}
+
+
+def resistor_excess_a2_per_hz(dev, p, f_hz, corner=CORNER):
+    """Each resistor's 1/f Norton current density: its bar's density at the DC current over the bar count."""
+    bar_ohm = dev.rppd.r_ohm(corner.res, TEMP_C)
+    values = {"r1": p.r1_ohm, "r2": p.r2_ohm, "r3a": p.r3_ohm, "r3b": p.r3_ohm, "r3c": p.r3_ohm, "r4": p.r4_ohm}
+    return {name: dev.rppd_noise.excess_a2_per_hz(corner.res, p.resistor_currents_a[name], p.temp_c, f_hz)
+            / (r_ohm / bar_ohm) for name, r_ohm in values.items()}
 
 
 def paper_g_factors(p):
@@ -261,8 +279,9 @@ def port_transfers(p):
     }
 
 
-def port_terms_v2_per_hz(p, k1, a, f_hz, en_v2, in_a2=AMP_IN_A2_PER_HZ):
-    """Every source's share of V_REFnoise^2 in the port, grouped as the study bench groups them."""
+def port_terms_v2_per_hz(p, k1, a, f_hz, en_v2, in_a2=AMP_IN_A2_PER_HZ, excess=None):
+    """Every source's share of V_REFnoise^2 in the port. excess holds each resistor's 1/f Norton
+    current density (A^2/Hz); without it the resistors are thermal only, as in (8)."""
     t = port_transfers(p)
     er = {name: eq8_resistor_v2_per_hz(r, p.temp_c) for name, r in
           (("r1", p.r1_ohm), ("r2", p.r2_ohm), ("r3", p.r3_ohm), ("r4", p.r4_ohm))}
@@ -270,7 +289,7 @@ def port_terms_v2_per_hz(p, k1, a, f_hz, en_v2, in_a2=AMP_IN_A2_PER_HZ):
     q1_flicker = flicker_a2_per_hz(p.ib1_a, k1, a, f_hz, p.m1)
     q2_flicker = flicker_a2_per_hz(p.ib2_a, k1, a, f_hz, units2)
     b1 = t["b1_v_per_a"] ** 2
-    return {
+    terms = {
         "r1": b1 * er["r1"] / p.r1_ohm ** 2,
         "r2": b1 * er["r2"] / p.r2_ohm ** 2,
         "q1_base_shot": b1 * 2 * CHARGE_C * p.ib1_a,
@@ -285,12 +304,20 @@ def port_terms_v2_per_hz(p, k1, a, f_hz, en_v2, in_a2=AMP_IN_A2_PER_HZ):
         "q2_flicker": t["q2_base_v_per_a"] ** 2 * q2_flicker,
         "q2_collector_shot": t["q2_collector_v_per_a"] ** 2 * 2 * CHARGE_C * p.ic2_a,
     }
+    if excess is not None:
+        per_amp = {"r1": t["b1_v_per_a"], "r2": t["b1_v_per_a"], "r3a": t["input_v_per_a"],
+                   "r3c": t["input_v_per_a"], "r3b": t["r3b_v_per_v"] * p.r3_ohm, "r4": t["r4_v_per_v"] * p.r4_ohm}
+        for name, gain in per_amp.items():
+            terms[f"{name}_flicker"] = gain ** 2 * excess[name]
+    return terms
 
 
 def grouped(terms):
     """The port's terms in the groups that are compared with ngspice."""
-    return {"r1_r2": terms["r1"] + terms["r2"], "r4": terms["r4"],
-            "r3": terms["r3a"] + terms["r3b"] + terms["r3c"],
+    def both(name):
+        return terms[name] + terms.get(f"{name}_flicker", 0.0)
+    return {"r1_r2": both("r1") + both("r2"), "r4": both("r4"),
+            "r3": both("r3a") + both("r3b") + both("r3c"),
             "q1_shot": terms["q1_base_shot"] + terms["q1_collector_shot"], "q1_flicker": terms["q1_flicker"],
             "q2_shot": terms["q2_base_shot"] + terms["q2_collector_shot"], "q2_flicker": terms["q2_flicker"],
             "amp": terms["amp"]}
@@ -358,7 +385,7 @@ def at_point(dev, mos, design, temp_c=TEMP_C, f_hz=SPOT_HZ):
     p = point(dev, design, CORNER, temp_c)
     k1, a = dev.flicker.k1_a(CORNER.hbt, temp_c)
     en_v2, _ = amp_allowance_v2_per_hz(mos, temp_c)
-    port = port_terms_v2_per_hz(p, k1, a, f_hz, en_v2)
+    port = port_terms_v2_per_hz(p, k1, a, f_hz, en_v2, excess=resistor_excess_a2_per_hz(dev, p, f_hz))
     paper = paper_terms_v2_per_hz(p, k1, a, f_hz, en_v2)
     simple = eq20_v2_per_hz(p.r3_ohm, temp_c, eq10_collector1_a2_per_hz(p.ic1_a), en_v2, AMP_IN_A2_PER_HZ)
     return {"point": p, "port": port, "paper": paper, "eq20": simple, "k1": k1, "a": a, "en_v2": en_v2,
@@ -370,7 +397,9 @@ def vpp_uv(dev, mos, design, temp_c=TEMP_C):
     p = point(dev, design, CORNER, temp_c)
     k1, a = dev.flicker.k1_a(CORNER.hbt, temp_c)
     en_v2, _ = amp_allowance_v2_per_hz(mos, temp_c)
-    return PEAK_FACTOR * math.sqrt(band_v2(lambda f: sum(port_terms_v2_per_hz(p, k1, a, f, en_v2).values()))) * 1e6
+    def density(f_hz):
+        return sum(port_terms_v2_per_hz(p, k1, a, f_hz, en_v2, excess=resistor_excess_a2_per_hz(dev, p, f_hz)).values())
+    return PEAK_FACTOR * math.sqrt(band_v2(density)) * 1e6
 
 
 # ---- the (19) study ----
@@ -578,6 +607,10 @@ def report(res):
                     f"{low['port'][k] / sum(low['port'].values()) * 100:.1f} %"] for k, v in port.items()]
                   + [["total", "", _nv(port_total), "100 %", _nv(sum(low["port"].values())), "100 %"]]), "",
            f"The largest term at 1 kHz is {top} ({top_v2 / port_total * 100:.1f} % of the power).", "",
+           "Equation (8) gives a resistor's thermal noise alone. The kit's rppd bar also has a 1/f noise that "
+           "grows with its DC current, so each resistor carries a second term (the rows ending in _flicker): the "
+           "bar's Norton density from `data/devices/rppd_noise.csv` at the resistor's current, over its bar "
+           "count, because the bars of a string add their voltages.", "",
            "(12) as published, at the same point (Q1 and Q2 as the arrays' separate units, each with its own "
            "flicker source):", "",
            _table(["term of (12)", "1 kHz (nV/rtHz)", "share"],
@@ -608,7 +641,7 @@ def report(res):
            f"within {MATCH_TOL * 100:g} %, as the total must.", ""]
     for f_hz, rows in comparison.items():
         out += [f"At {f_hz:g} Hz:", "",
-                _table(["group", "predicted (nV/rtHz)", "ngspice (nV/rtHz)", "share of the power", "difference",
+                _table(["group", "predicted (nV/rtHz)", "ngspice (nV/rtHz)", "share of the power", "difference in power",
                         "verdict"],
                        [[g, _nv(pr), _nv(si), f"{part * 100:.1f} %", f"{diff * 100:+.2f} %",
                          "below the share" if ok is None else ("match" if ok else "MISMATCH")]
@@ -672,6 +705,9 @@ TRANSFER_TEXT = {
     "q1_collector_shot": "G2 c2 R3 / G0'", "amp": "G2 c2 / G0'", "r3a": "G2 c2 / G0'", "r3c": "G2 c2 / G0'",
     "r3b": "(G2 - G3') / G0'", "r4": "G1' / G0'", "q2_base_shot": "(G1' R4 + (G2 - G3') R3) / G0'",
     "q2_flicker": "(G1' R4 + (G2 - G3') R3) / G0'", "q2_collector_shot": "(G3' + G2/beta2) R3 / G0'",
+    "r1_flicker": "G1' R2 / G0' (a current)", "r2_flicker": "G1' R2 / G0' (a current)",
+    "r3a_flicker": "G2 c2 R3 / G0' (a current)", "r3c_flicker": "G2 c2 R3 / G0' (a current)",
+    "r3b_flicker": "(G2 - G3') R3 / G0' (a current)", "r4_flicker": "G1' R4 / G0' (a current)",
 }
 
 
@@ -711,14 +747,16 @@ def study(devices, params_path, cells, runs, workers=1, bench=None, log=print):
             "paper_point": paper_point, "params": params, "share": share}
 
 
-def simulated_groups(groups):
-    """The bench's groups (V^2/Hz) in the comparison's groups."""
-    need = ("total", "r1", "r2", "r4", "r3a", "r3b", "r3c", "q1_ic", "q1_ib", "q1_flicker", "q2_ic", "q2_ib",
+def simulated_groups(noise_at):
+    """The bench's groups at one frequency (V^2/Hz) in the comparison's groups."""
+    groups = noise_at.get("groups_v2_per_hz", {})
+    total = noise_at.get("total_v2_per_hz")
+    need = ("r1", "r2", "r4", "r3a", "r3b", "r3c", "q1_ic", "q1_ib", "q1_flicker", "q2_ic", "q2_ib",
             "q2_flicker", "amp")
-    missing = [k for k in need if k not in groups]
+    missing = [k for k in need if k not in groups] + ([] if total is not None else ["total"])
     if missing:
         raise NoiseError(f"the study bench gave no group {', '.join(missing)}")
-    return {"total": groups["total"], "r1_r2": groups["r1"] + groups["r2"], "r4": groups["r4"],
+    return {"total": total, "r1_r2": groups["r1"] + groups["r2"], "r4": groups["r4"],
             "r3": groups["r3a"] + groups["r3b"] + groups["r3c"], "q1_shot": groups["q1_ic"] + groups["q1_ib"],
             "q1_flicker": groups["q1_flicker"], "q2_shot": groups["q2_ic"] + groups["q2_ib"],
             "q2_flicker": groups["q2_flicker"], "amp": groups["amp"]}

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from jiasize.devices import Devices, Npn, NpnFlicker, Rppd, TableError
+from jiasize.characterise import read_csv
+from jiasize.devices import DEVICES_PATH, Devices, Npn, NpnFlicker, Rppd, TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "data" / "devices"
@@ -226,3 +227,16 @@ def test_flicker_missing_row_names_the_file(tmp_path):
     path.write_text("\n".join(lines[:4] + lines[5:]) + "\n")
     with pytest.raises(TableError, match="npn13G2_flicker.csv: no row of hbt_typ at -20 C and 0.1 uA"):
         Devices(folder)
+
+
+@pytest.mark.xfail(strict=True, reason="known miss, signoff/pending todo:char:npn-gmin: the VBE table's base "
+                   "current carries ngspice's default gmin")
+def test_vbe_table_base_current_without_gmin():
+    # The flicker runs set gmin to 1e-15 S; the VBE sweep runs at ngspice's default of 1e-12 S
+    vbe = {(r["corner"], r["temp_c"], r["ic_ua"]): r["ib_na"] for r in read_csv(DEVICES_PATH / "npn13G2_vbe.csv")}
+    worst = 0.0
+    for r in read_csv(DEVICES_PATH / "npn13G2_flicker.csv"):
+        key = (r["corner"], r["temp_c"], r["ic_ua"])
+        worst = max(worst, abs(vbe[key] / r["ib_na"] - 1))
+    print(f"worst base-current difference: {worst * 100:.1f} %")
+    assert worst <= 0.02
