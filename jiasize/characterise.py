@@ -8,6 +8,7 @@ from pathlib import Path
 
 from jiasize.kit import (LIMITS_PATH, KitError, corners, kit_version, model_expression, model_param, sections,
                          spec_limit)
+from jiasize.noise_bench import BenchError, read_raw
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, read_table, run_many
 
@@ -65,8 +66,28 @@ FLICKER_GMIN_S = 1e-15
 FLICKER_IC_TOLERANCE = 0.01              # the run's IC against the target
 FLICKER_VBC_TOLERANCE_V = 1e-3
 
+# rppd unit bar noise, one deck per corner, temperature and bar current (1 nA to 10 uA covers R4's
+# 8 nA and the 3.6 to 4 uA of R1, R2 and R3). The white part is read at RPPD_NOISE_WHITE_HZ, where
+# the 1/f part must stay under RPPD_NOISE_WHITE_SHARE of the total.
+RPPD_NOISE_I_UA = (0.001, 0.01, 0.1, 1.0, 10.0)
+RPPD_NOISE_TEMPS_C = (-20, 27, 105)
+RPPD_NOISE_AT_HZ = 1.0
+RPPD_NOISE_DECADE_HZ = 10.0
+RPPD_NOISE_WHITE_HZ = 1e6
+RPPD_NOISE_WHITE_SHARE = 0.01
+RPPD_NOISE_RAW = "noise.raw"
+RPPD_NOISE_I_TOLERANCE = 1e-4            # the sense source's current against the target
+RPPD_NOISE_SUM_TOLERANCE = 1e-3          # the named sources against the total
+RPPD_NOISE_B_SPREAD = 1e-3               # a row's frequency exponent against its group's
+RPPD_NOISE_SHOT_SHARE = 1e-3             # end shot noise the reader may leave out, against the white part
+RPPD_NOISE_SOURCES = {"flicker": ("body 1/f noise",),
+                      "thermal": ("body thermal noise", "end 1 resistance thermal noise",
+                                  "end 2 resistance thermal noise"),
+                      "shot": ("end 1 parasitic shot noise", "end 2 parasitic shot noise")}
+
 K_OVER_Q_V_PER_K = 8.617333e-5
 CHARGE_C = 1.602176634e-19
+BOLTZMANN_J_PER_K = K_OVER_Q_V_PER_K * CHARGE_C
 
 
 def vt_v(temp_c):
@@ -275,18 +296,18 @@ def flicker_point(folder):
     return flicker, total_high - flicker_high
 
 
-def fit_power(ib_a, density):
+def fit_power(ib_a, density, what="base current"):
     """(K1, a) of density = K1 IB^a by least squares of ln density against ln IB."""
     if len(ib_a) < 2 or len(ib_a) != len(density):
         raise CharError(f"the flicker fit needs two currents or more, got {len(ib_a)}")
     if not all(i > 0 for i in ib_a) or not all(d > 0 for d in density):
-        raise CharError("the flicker fit needs positive base currents and densities")
+        raise CharError(f"the flicker fit needs positive {what}s and densities")
     x = [math.log(i) for i in ib_a]
     y = [math.log(d) for d in density]
     x_mean, y_mean = sum(x) / len(x), sum(y) / len(y)
     spread = sum((v - x_mean) ** 2 for v in x)
     if not spread > 0:
-        raise CharError("the flicker fit needs two different base currents")
+        raise CharError(f"the flicker fit needs two different {what}s")
     a = sum((u - x_mean) * (v - y_mean) for u, v in zip(x, y)) / spread
     return math.exp(y_mean - a * x_mean), a
 
@@ -448,6 +469,172 @@ print c_ff
 """
 
 
+# rppd unit bar noise
+
+def rppd_noise_deck(res, temp_c, i_ua, w_um, l_um, bars=1):
+    """bars unit bars in series (bn on 0) fed by a current source, which ngspice treats as noiseless,
+    so that the noise referred to the source is the string's Norton current noise between its ends."""
+    nodes = ["end"] + [f"n{k}" for k in range(1, bars)] + ["0"]
+    string = "\n".join(f"XR{k + 1} {nodes[k]} {nodes[k + 1]} 0 rppd w={w_um:g}u l={l_um:g}u b=0 m=1"
+                       for k in range(bars))
+    what = "unit bar" if bars == 1 else f"{bars} unit bars in series"
+    return f"""rppd {what}: Norton current noise at {i_ua:g} uA, w = {w_um:g} um, l = {l_um:g} um, b = 0, {res}, {temp_c} C
+.param i_bar={i_ua:g}u
+.lib cornerRES.lib {res}
+* feed and current sense
+I1 0 top dc {{i_bar}} ac 1
+VS top end dc 0
+{string}
+.control
+option temp={temp_c}
+op
+let i_bar_a = i(VS)
+let v_bar_v = v(top)
+print i_bar_a v_bar_v
+* one point a decade; the summary argument 1 keeps the noise of each source as a vector of its own
+noise v(top) I1 dec 1 {RPPD_NOISE_AT_HZ:g} {RPPD_NOISE_WHITE_HZ:g} 1
+* The spectra are in the plot before the integrated noise
+setplot previous
+* Write an ASCII raw file, because the model's noise source names hold spaces, which a wrdata header
+* cannot carry
+set filetype=ascii
+write {RPPD_NOISE_RAW} all
+.endc
+.end
+"""
+
+
+def rppd_noise_names():
+    return ("i_bar_a", "v_bar_v")
+
+
+def rppd_noise_point(folder, bars=1):
+    """{flicker_1hz, flicker_10hz, white, shot} in A^2/Hz from one run's raw file: the 1/f part at
+    RPPD_NOISE_AT_HZ and RPPD_NOISE_DECADE_HZ, and at RPPD_NOISE_WHITE_HZ the white part (the total less
+    the 1/f part) and the ends' shot noise. The per-source vectors are output densities (V/rtHz at the
+    top), so each is referred to the source by the gain onoise / inoise."""
+    path = Path(folder) / RPPD_NOISE_RAW
+    try:
+        names, rows = read_raw(path)
+    except BenchError as err:
+        raise CharError(str(err)) from None
+
+    # Find every source of every bar by its full name
+    def column(name):
+        if names.count(name) != 1:
+            raise CharError(f"{path}: {names.count(name)} vectors named {name!r}, not one")
+        return names.index(name)
+
+    columns = {kind: [column(f"onoise_n.xr{k}.nr1_{label}") for k in range(1, bars + 1) for label in labels]
+               for kind, labels in RPPD_NOISE_SOURCES.items()}
+    total_in_k, total_out_k = column("inoise_spectrum"), column("onoise_spectrum")
+
+    def densities(f_hz):
+        found = [row for row in rows if math.isclose(row[0], f_hz, rel_tol=1e-6)]
+        if len(found) != 1:
+            raise CharError(f"{path}: {len(found)} noise points at {f_hz:g} Hz, not one")
+        row = found[0]
+        total_in, total_out = row[total_in_k], row[total_out_k]
+        if not (total_in > 0 and total_out > 0):
+            raise CharError(f"{path}: noise at {f_hz:g} Hz is not positive ({total_in!r} A/rtHz)")
+        gain = total_out / total_in
+        parts = {kind: sum((row[k] / gain) ** 2 for k in ks) for kind, ks in columns.items()}
+        total = total_in ** 2
+        summed = sum(parts.values())
+        if abs(summed / total - 1) > RPPD_NOISE_SUM_TOLERANCE:
+            raise CharError(f"{path}: the named sources add up to {summed:.6e} A^2/Hz at {f_hz:g} Hz, the total "
+                            f"is {total:.6e} ({100 * (summed / total - 1):+.3f} %)")
+        return parts, total
+
+    low, _ = densities(RPPD_NOISE_AT_HZ)
+    decade, _ = densities(RPPD_NOISE_DECADE_HZ)
+    high, total_high = densities(RPPD_NOISE_WHITE_HZ)
+    for f_hz, parts in ((RPPD_NOISE_AT_HZ, low), (RPPD_NOISE_DECADE_HZ, decade)):
+        if not parts["flicker"] > 0:
+            raise CharError(f"{path}: the 1/f density at {f_hz:g} Hz is {parts['flicker']!r}, not positive")
+    if high["flicker"] > RPPD_NOISE_WHITE_SHARE * total_high:
+        raise CharError(f"{path}: the 1/f part is {high['flicker'] / total_high * 100:.2f} % of the noise at "
+                        f"{RPPD_NOISE_WHITE_HZ:g} Hz, so the white part cannot be read there")
+    return {"flicker_1hz": low["flicker"], "flicker_10hz": decade["flicker"],
+            "white": total_high - high["flicker"], "shot": high["shot"]}
+
+
+def frequency_exponent(low, high):
+    """b of S ~ 1/f^b from the densities at RPPD_NOISE_AT_HZ and RPPD_NOISE_DECADE_HZ."""
+    return math.log(low / high) / math.log(RPPD_NOISE_DECADE_HZ / RPPD_NOISE_AT_HZ)
+
+
+def rppd_noise_jobs(res, w_um, l_um, runs):
+    """(job, key) per temperature and bar current of one res corner."""
+    jobs = []
+    for temp_c in RPPD_NOISE_TEMPS_C:
+        for i_ua in RPPD_NOISE_I_UA:
+            folder = Path(runs) / "rppd_noise" / res / f"{tname(temp_c)}C_{i_ua:g}uA"
+            jobs.append(((rppd_noise_deck(res, temp_c, i_ua, w_um, l_um), folder, rppd_noise_names()),
+                         (res, temp_c, i_ua)))
+    return jobs
+
+
+def rppd_noise_rows(points, w_um, l_um):
+    """Rows of rppd_noise.csv from {(corner, temp_c, i_ua): (figures, folder)}, with the fit of each
+    corner and temperature (k and a of S(1 Hz) = k |I|^a, b the mean exponent of frequency) repeated
+    on every row of its group."""
+    groups = {}
+    for (res, temp_c, i_ua), (figures, folder) in points.items():
+        i_a, v_v = figures["i_bar_a"], figures["v_bar_v"]
+        if abs(i_a / (i_ua * 1e-6) - 1) > RPPD_NOISE_I_TOLERANCE:
+            raise CharError(f"{folder}: the bar carries {i_a:.6g} A, not the target {i_ua:g} uA")
+        if not v_v > 0:
+            raise CharError(f"{folder}: the bar's voltage {v_v!r} V is not positive")
+        r_ohm = v_v / i_a
+        point = rppd_noise_point(folder)
+        groups.setdefault((res, temp_c), []).append({
+            "corner": res, "temp_c": temp_c, "w_um": w_um, "l_um": l_um, "i_ua": i_ua, "i_run_ua": i_a * 1e6,
+            "v_bar_v": v_v, "r_ohm": r_ohm,
+            "s_flicker_1hz_a2_per_hz": point["flicker_1hz"], "s_flicker_10hz_a2_per_hz": point["flicker_10hz"],
+            "s_white_a2_per_hz": point["white"],
+            "four_kt_over_r_a2_per_hz": 4 * BOLTZMANN_J_PER_K * (temp_c + 273.15) / r_ohm,
+            "s_shot_end_a2_per_hz": point["shot"]})
+    rows = []
+    for (res, temp_c), group in groups.items():
+        group.sort(key=lambda r: r["i_ua"])
+        k, a = fit_power([r["i_run_ua"] * 1e-6 for r in group], [r["s_flicker_1hz_a2_per_hz"] for r in group],
+                         "bar current")
+
+        # Refuse an exponent of frequency that moves with the current, because the reader takes one b
+        slopes = [frequency_exponent(r["s_flicker_1hz_a2_per_hz"], r["s_flicker_10hz_a2_per_hz"]) for r in group]
+        b = sum(slopes) / len(slopes)
+        if max(abs(slope - b) for slope in slopes) > RPPD_NOISE_B_SPREAD:
+            raise CharError(f"{res} at {temp_c:g} C: the 1/f exponents of frequency spread from {min(slopes):.4f} "
+                            f"to {max(slopes):.4f} over the bar currents")
+        rows += [dict(r, k=k, a=a, b=b) for r in group]
+    return rows
+
+
+R3_TNOM_C = 27.0                         # r3_cmc's default tnom; the kit's card sets none
+
+
+def card_rppd_flicker(w_um, l_um, temp_c, r_ohm):
+    """(k, a, b) that the kit's res_rppd card gives for the Norton current noise between the ends of
+    one straight bar (b = 0) of resistance r_ohm at temp_c. r3_cmc (sw_fngeo = 0) puts
+    kfn (|I|/W)^afn W/L / f^bfn across the body, with W and L in um as the subcircuit passes them,
+    and the ends see it through the divider of the body and the two end resistances."""
+    lib = "resistors_mod.lib"
+    kfn, afn, bfn = (model_param(lib, name, subckt="rppd") for name in ("kfn", "afn", "bfn"))
+    w_m = w_um * 1e-6
+    weff_m = model_expression(lib, "weff", subckt="rppd", w=w_m)
+    leff_m = model_expression(lib, "leff", subckt="rppd", b=0, l=l_um * 1e-6, weff=weff_m,
+                              kappa=model_param(lib, "kappa", subckt="rppd"), ps=model_param(lib, "ps", subckt="rppd"))
+
+    # Take rz as rzspec / w: the rqrc term applies to post-layout netlists only (postsim > 0)
+    r_end_ohm = (model_param(lib, "rzspec", subckt="rppd") / w_m
+                 * (1 + model_param(lib, "tc1rc", subckt="rppd") * (temp_c - R3_TNOM_C)))
+    body_share = 1 - 2 * r_end_ohm / r_ohm
+    if not 0 < body_share <= 1:
+        raise CharError(f"a bar of {r_ohm!r} ohm cannot hold two ends of {r_end_ohm:.4g} ohm")
+    return kfn * (weff_m * 1e6) ** (1 - afn) / (leff_m * 1e6) * body_share ** 2, afn, bfn
+
+
 # Whole characterisation
 
 def characterise(params, runs):
@@ -477,11 +664,14 @@ def characterise(params, runs):
         add("rppd_mm", seed, rppd_mm_deck(ress[0], w_um, l_um), runs / "rppd_mismatch" / str(seed), ("r_ohm",), seed)
     for cap in caps:
         add("cap", cap, cap_deck(cap), runs / "cap" / cap, ("c_ff",))
+    for res in ress:
+        for job, key in rppd_noise_jobs(res, w_um, l_um, runs):
+            add("rppd_noise", key, *job)
 
     results = run_many(jobs)
     tables = {"npn13G2_vbe": [], "npn13G2_bc": [], "npn13G2_mismatch": [], "mos_gmid": [],
               "rppd_unit": [], "rppd_mismatch": [], "cap_cmim": []}
-    npn_mm, rppd_mm = {}, []
+    npn_mm, rppd_mm, rppd_noise = {}, [], {}
     for (kind, key, folder), res in zip(where, results):
         if kind == "npn":
             vbe_rows, bc_rows = npn_rows(key, folder)
@@ -500,7 +690,10 @@ def characterise(params, runs):
         elif kind == "cap":
             tables["cap_cmim"].append({"corner": key, "w_um": CAP_W_UM, "l_um": CAP_L_UM, "c_ff": res["c_ff"],
                                        "hand_ff": cmim_hand_ff(CAP_W_UM, CAP_L_UM)})
+        elif kind == "rppd_noise":
+            rppd_noise[key] = (res, folder)
     tables["npn13G2_mismatch"] = mismatch_rows(npn_mm)
+    tables["rppd_noise"] = rppd_noise_rows(rppd_noise, w_um, l_um)
 
     # Run the noise decks, which take their bias from the VBE table just made
     flicker = [job for hbt in hbts for job in flicker_jobs(hbt, tables["npn13G2_vbe"], runs)]
@@ -917,7 +1110,7 @@ def write_report(out, version, limits=LIMITS_PATH):
     out = Path(out)
     t = {name: read_csv(out / f"{name}.csv") for name in
          ("npn13G2_vbe", "npn13G2_bc", "npn13G2_mismatch", "npn13G2_flicker", "mos_gmid", "rppd_unit", "rppd_mismatch",
-          "cap_cmim")}
+          "rppd_noise", "cap_cmim")}
     vbe, bc, mm, mos = t["npn13G2_vbe"], t["npn13G2_bc"], t["npn13G2_mismatch"], t["mos_gmid"]
     hbts = _ordered((r["corner"] for r in vbe), "typ")
     typ = hbts[0]
@@ -1006,6 +1199,9 @@ def write_report(out, version, limits=LIMITS_PATH):
     body = [[r["corner"], f"{r['w_um']:g} x {r['l_um']:g}", f"{r['c_ff']:.1f}", f"{r['hand_ff']:.1f}"] for r in t["cap_cmim"]]
     lines += [_table(["corner", "um", "C (fF)", f"hand {cmim_density_ff_um2():g} fF/um2 x area"], body), ""]
 
+    # Write the rppd unit bar's noise
+    lines += rppd_noise_text(t["rppd_noise"])
+
     # Draw the plots and caption them
     plots = write_plots(out, vbe, mos)
     moss = _ordered(r["corner"] for r in mos)
@@ -1028,6 +1224,110 @@ def write_report(out, version, limits=LIMITS_PATH):
     tmp.replace(path)
     return [path] + plots
 
+
+
+def rppd_noise_groups(rows):
+    """{(corner, temp_c): rows} of rppd_noise.csv, each with one k, a and b."""
+    groups = {}
+    for r in rows:
+        groups.setdefault((r["corner"], r["temp_c"]), []).append(r)
+    for (corner, temp_c), group in groups.items():
+        if len({(r["k"], r["a"], r["b"]) for r in group}) != 1:
+            raise CharError(f"the rppd noise rows of {corner} at {temp_c:g} C carry more than one fit")
+    return groups
+
+
+def rppd_fit_error_pct(group):
+    """The largest deviation of a row's 1/f density at 1 Hz from k |I|^a, in %."""
+    return max(abs(r["s_flicker_1hz_a2_per_hz"] / (r["k"] * (r["i_run_ua"] * 1e-6) ** r["a"]) - 1) * 100
+               for r in group)
+
+
+def corner_hz(k, a, b, i_a, white):
+    """The frequency where k |I|^a / f^b equals the white density."""
+    return (k * i_a ** a / white) ** (1 / b)
+
+
+def rppd_noise_text(rows):
+    """The section on the rppd unit bar's 1/f noise: k, a and b per corner and temperature, and the
+    kit's card beside them."""
+    groups = rppd_noise_groups(rows)
+    ress = _ordered((c for c, _ in groups), "typ")
+    first = rows[0]
+    w_um, l_um = first["w_um"], first["l_um"]
+    currents = ", ".join(f"{i:g}" for i in RPPD_NOISE_I_UA)
+    lines = ["## rppd unit bar noise", "",
+             "Each rppd bar adds a 1/f current noise to the thermal noise 4kT/R of its body and ends. One unit bar "
+             f"(w = {w_um:g} um, l = {l_um:g} um, b = 0, bn on 0) is run in an ngspice `.noise` analysis, fed with its "
+             "DC current by a current source, which ngspice treats as noiseless. The noise referred to the source "
+             "is then the bar's Norton current noise between its two ends. The 1/f part is the model's "
+             f"`body 1/f noise` source, referred to the source by the run's own gain, at {RPPD_NOISE_AT_HZ:g} and "
+             f"{RPPD_NOISE_DECADE_HZ:g} Hz. k and a are a least-squares fit of ln S({RPPD_NOISE_AT_HZ:g} Hz) = "
+             f"ln k + a ln I over the {in_words(len(RPPD_NOISE_I_UA))} bar currents ({currents} uA), and b is the mean "
+             f"over those currents of log10 of S({RPPD_NOISE_AT_HZ:g} Hz) / S({RPPD_NOISE_DECADE_HZ:g} Hz). The white "
+             f"part is the total at {RPPD_NOISE_WHITE_HZ / 1e6:g} MHz less the 1/f part there. The fit is repeated on "
+             "every row of its corner and temperature in rppd_noise.csv, and `RppdNoise.excess_a2_per_hz` in "
+             "jiasize/devices.py returns k |I|^a / f^b, the density to add to 4kT/R of each bar.", ""]
+    body = []
+    for corner in ress:
+        for temp_c in sorted(t for c, t in groups if c == corner):
+            group = groups[(corner, temp_c)]
+            r = group[0]
+            card_k, _, _ = card_rppd_flicker(w_um, l_um, temp_c, r["r_ohm"])
+            white = max(abs(g["s_white_a2_per_hz"] / g["four_kt_over_r_a2_per_hz"] - 1) for g in group)
+            body.append([corner, f"{temp_c:g}", f"{r['k']:.4e}", f"{r['a']:.4f}", f"{r['b']:.4f}",
+                         f"{rppd_fit_error_pct(group):.1e}", f"{card_k:.4e}", f"{(r['k'] / card_k - 1) * 100:+.1e}",
+                         f"{white * 100:.1e}"])
+    lines += [_table(["corner", "T (C)", "k", "a", "b", "largest fit error (%)", "card k at the ends", "k against card (%)",
+                      "largest white against 4kT/R (%)"], body), ""]
+
+    # Compare with the model card
+    typ = groups.get((ress[0], 27))
+    if typ is None:
+        raise CharError(f"the rppd noise rows hold no {ress[0]} row at 27 C")
+    lib = "resistors_mod.lib"
+    kfn, afn, bfn = (model_param(lib, name, subckt="rppd") for name in ("kfn", "afn", "bfn"))
+    rzspec = model_param(lib, "rzspec", subckt="rppd")
+    r = typ[0]
+    card_k, _, _ = card_rppd_flicker(w_um, l_um, 27, r["r_ohm"])
+    weff_um = model_expression(lib, "weff", subckt="rppd", w=w_um * 1e-6) * 1e6
+    r_end_ohm = rzspec / (w_um * 1e-6)
+    divider = (1 - 2 * r_end_ohm / r["r_ohm"]) ** 2
+    spread_k = max(abs(g[0]["k"] / card_rppd_flicker(w_um, l_um, t, g[0]["r_ohm"])[0] - 1) for (_, t), g in groups.items())
+    spread_a = max(abs(g[0]["a"] / afn - 1) for g in groups.values())
+    spread_b = max(abs(g[0]["b"] / bfn - 1) for g in groups.values())
+    shot = max(g["s_shot_end_a2_per_hz"] for g in rows)
+    lines += [f"The kit's res_rppd card (resistors_mod.lib, model r3_cmc) gives kfn = {kfn:g}, afn = {afn:g} and "
+              f"bfn = {bfn:g}. r3_cmc scales the 1/f source by the bar's width and length, not by its area. With "
+              "sw_fngeo = 0, which the card keeps, the source across the body is kfn (|I|/W)^afn W / L / f^bfn with "
+              "W and L in um as the rppd subcircuit passes them to the model, here "
+              f"W = {weff_um:g} um (the kit's weff, w + 6 nm) and L = {l_um:g} um. That is "
+              "kfn |I|^afn W^(1 - afn) / L, so the density falls a little less than inversely with the width, "
+              "and inversely with the length. The noise block of r3_cmc.va in the kit's verilog-a folder writes this "
+              "law, and test_rppd_noise_scales_with_width_and_length in tests/test_characterise.py confirms it on "
+              "runs of a bar of double length and of double width.", "",
+              "The source sits across the body alone, so the bar's ends see it through the divider of the body and "
+              f"the two end resistances of rzspec / w = {r_end_ohm:g} ohm each at 27 C. At {ress[0]} and 27 C this "
+              f"takes {(1 - divider) * 100:.1f} % off the card's value, which is then k = {card_k:.4e}. The fit gives "
+              f"k = {r['k']:.4e} ({(r['k'] / card_k - 1) * 100:+.1e} %), a = {r['a']:.4f} "
+              f"({(r['a'] / afn - 1) * 100:+.1e} %) and b = {r['b']:.4f} ({(r['b'] / bfn - 1) * 100:+.1e} %). Over every "
+              f"corner and temperature k stays within {spread_k * 100:.1e} % of the card's value at the ends, a within "
+              f"{spread_a * 100:.1e} % of afn and b within {spread_b * 100:.1e} % of bfn. The card gives the 1/f term no "
+              "temperature coefficient (tc1kfn stays 0), so k moves with temperature and corner only through the divider.",
+              ""]
+
+    # Give the 1/f corner at the core's bar currents
+    white = r["four_kt_over_r_a2_per_hz"]
+    corners_text = " and ".join(f"{corner_hz(r['k'], r['a'], r['b'], i_a, white):.3g} Hz at "
+                                + (f"{i_a * 1e6:g} uA" if i_a >= 1e-6 else f"{i_a * 1e9:g} nA") for i_a in (4e-6, 8e-9))
+    lines += [f"At {ress[0]} and 27 C the 1/f part equals 4kT/R at {corners_text}, the currents of a bar in R1, R2 and "
+              "R3 and in R4.", "",
+              f"The card sets no end diodes (isa and isp keep their default of 0), so r3_cmc's two end shot noise "
+              f"sources give {shot:g} A^2/Hz at every point, taken with end 1 at v_bar_v above bn and end 2 on bn. "
+              "The same absence means that r3_cmc adds no gmin across the bar, so the decks keep ngspice's default "
+              f"gmin. The reader refuses a table whose end shot noise exceeds {RPPD_NOISE_SHOT_SHARE * 100:g} % of the "
+              "white part.", ""]
+    return lines
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog=COMMAND, description=__doc__.splitlines()[0])

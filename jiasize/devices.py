@@ -3,7 +3,7 @@ import bisect
 import math
 from pathlib import Path
 
-from jiasize.characterise import CHARGE_C, CharError, read_csv, vt_v
+from jiasize.characterise import CHARGE_C, RPPD_NOISE_SHOT_SHARE, CharError, read_csv, vt_v
 
 DEVICES_PATH = Path(__file__).resolve().parent.parent / "data" / "devices"
 
@@ -238,6 +238,77 @@ class Rppd:
                 + r2 * (temp_c - t0) * (temp_c - t1) / ((t2 - t0) * (t2 - t1)))
 
 
+class RppdNoise:
+    """The rppd unit bar's 1/f Norton current noise k |I|^a / f^b between its ends, with k, a and b
+    fitted per res corner and temperature. Between two tabulated temperatures, ln k, a and b are
+    interpolated linearly."""
+
+    def __init__(self, folder=DEVICES_PATH):
+        self.path = Path(folder) / "rppd_noise.csv"
+        rows = _read(self.path)
+        sizes = {(_number(self.path, r, "w_um"), _number(self.path, r, "l_um")) for r in rows}
+        if len(sizes) != 1:
+            raise TableError(f"{self.path}: the rows hold {len(sizes)} bar sizes, not one")
+        self.w_um, self.l_um = sizes.pop()
+        self.fits, points, currents = {}, {}, set()
+        for corner, group in _by_corner(self.path, rows).items():
+            fits = {}
+            for r in group:
+                temp_c, i_ua = _number(self.path, r, "temp_c"), _number(self.path, r, "i_ua")
+                k, a, b = (_number(self.path, r, key) for key in ("k", "a", "b"))
+                if not (k > 0 and 0 < a < 4 and 0 < b < 2):
+                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C has k = {k!r}, a = {a!r} and b = {b!r}, "
+                                     "not a 1/f fit")
+                if fits.setdefault(temp_c, (k, a, b)) != (k, a, b):
+                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C carries more than one fit")
+
+                # Refuse end shot noise that matters, because the lookup does not carry it
+                shot, white = _number(self.path, r, "s_shot_end_a2_per_hz"), _number(self.path, r, "s_white_a2_per_hz")
+                if not white > 0 or not 0 <= shot <= RPPD_NOISE_SHOT_SHARE * white:
+                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C and {i_ua:g} uA has an end shot noise of "
+                                     f"{shot!r} A^2/Hz against a white part of {white!r}, which the lookup does not carry")
+                currents.add(i_ua)
+                if (temp_c, i_ua) in points.setdefault(corner, set()):
+                    raise TableError(f"{self.path}: two rows of {corner} at {temp_c:g} C and {i_ua:g} uA")
+                points[corner].add((temp_c, i_ua))
+            if len(fits) < 2:
+                raise TableError(f"{self.path}: {corner} needs rows at two temperatures or more")
+            self.fits[corner] = fits
+        if len(currents) < 2 or min(currents) <= 0:
+            raise TableError(f"{self.path}: the rows need two positive bar currents or more")
+        temps = {tuple(sorted(fits)) for fits in self.fits.values()}
+        if len(temps) != 1:
+            raise TableError(f"{self.path}: the corners hold different temperatures")
+        self.temps = list(temps.pop())
+        for corner, found in points.items():
+            missing = sorted({(t, i) for t in self.temps for i in currents} - found)
+            if missing:
+                raise TableError(f"{self.path}: no row of {corner} at {missing[0][0]:g} C and {missing[0][1]:g} uA, "
+                                 "so the grid is not full")
+        self.ln_i = [math.log(min(currents) * 1e-6), math.log(max(currents) * 1e-6)]
+
+    def kab(self, corner, temp_c):
+        """(k, a, b) of one corner at temp_c."""
+        if corner not in self.fits:
+            raise TableError(f"{self.path}: no corner {corner} (has {', '.join(sorted(self.fits))})")
+        i = _axis_index(self.temps, temp_c, self.path, "temperature", lambda v: f"{v:g} C")
+        t0, t1 = self.temps[i], self.temps[i + 1]
+        (k0, a0, b0), (k1, a1, b1) = self.fits[corner][t0], self.fits[corner][t1]
+        f = (temp_c - t0) / (t1 - t0)
+        return math.exp(math.log(k0) + f * (math.log(k1) - math.log(k0))), a0 + f * (a1 - a0), b0 + f * (b1 - b0)
+
+    def excess_a2_per_hz(self, corner, i_a, temp_c, f_hz):
+        """The 1/f Norton current density k |I|^a / f^b of one bar carrying i_a (either sense), to be
+        added to its 4kT/R."""
+        if not math.isfinite(i_a) or i_a == 0:
+            raise TableError(f"{self.path}: bar current {i_a!r} A is not a finite, non-zero current")
+        _axis_index(self.ln_i, math.log(abs(i_a)), self.path, "bar current", lambda v: f"{math.exp(v) * 1e6:.4g} uA")
+        if not (f_hz > 0 and math.isfinite(f_hz)):
+            raise TableError(f"{self.path}: frequency {f_hz!r} Hz is not positive")
+        k, a, b = self.kab(corner, temp_c)
+        return k * abs(i_a) ** a / f_hz ** b
+
+
 class Cmim:
     """cap_cmim capacitance per area, per cap corner."""
 
@@ -268,6 +339,7 @@ class Devices:
         self.npn = Npn(folder)
         self.flicker = NpnFlicker(folder)
         self.rppd = Rppd(folder)
+        self.rppd_noise = RppdNoise(folder)
         self.cmim = Cmim(folder)
 
 

@@ -38,7 +38,7 @@ def test_gm_against_ic_over_vt(tables):
     # Expect gm = IC / (nf VT) with nf = 1.018, so within 5 % of IC / VT at 0.2 uA and 27 C
     row = one(tables["npn13G2_vbe"], corner="hbt_typ", ic_ua=0.2, temp_c=27)
     vt = K_B_Q * 300.15
-    assert row["gm_us"] * 1e-6 == pytest.approx(0.2e-6 / vt, rel=0.05)
+    assert row["gm_us"] * 1e-6 == pytest.approx(0.2e-6 / vt, rel=0.05, abs=0)
 
 
 def test_dvbe_dt_against_hand(tables):
@@ -49,7 +49,7 @@ def test_dvbe_dt_against_hand(tables):
     xis = model_param("sg13g2_hbt_mod.lib", "xis", subckt="npn13G2")
     hand = (row["vbe_v"] - ea - xis * K_B_Q * 300.15) / 300.15 * 1e3
     slope = ch.dvbe_dt_mv_per_k(vbe, "hbt_typ", 0.045)
-    assert slope < 0 and slope == pytest.approx(hand, rel=0.10)
+    assert slope < 0 and slope == pytest.approx(hand, rel=0.10, abs=0)
 
 
 def test_dvbe_dt_from_the_neighbours_of_27c():
@@ -67,7 +67,7 @@ def test_dvbe_dt_from_the_neighbours_of_27c():
 
 def test_beta_is_ic_over_ib(tables):
     row = one(tables["npn13G2_vbe"], corner="hbt_typ", ic_ua=0.045, temp_c=105)
-    assert row["beta"] == pytest.approx(0.045e3 / row["ib_na"], rel=1e-4)
+    assert row["beta"] == pytest.approx(0.045e3 / row["ib_na"], rel=1e-4, abs=0)
     # Check that beta falls with temperature, so a swapped sense shows
     cold = one(tables["npn13G2_vbe"], corner="hbt_typ", ic_ua=0.045, temp_c=-20)
     assert cold["beta"] > row["beta"]
@@ -78,15 +78,15 @@ def test_rppd_against_hand(tables):
         row = one(tables["rppd_unit"], corner=res, temp_c=27)
         # Hold 1.5 %: one head (rzspec / W, 35 ohm) is 1.4 % of the bar, and the committed bars sit 0.6 %
         # under the hand value, so a bar that lost a head falls about 2 % under and fails.
-        assert row["r_ohm"] == pytest.approx(row["hand_27c_ohm"], rel=0.015)
+        assert row["r_ohm"] == pytest.approx(row["hand_27c_ohm"], rel=0.015, abs=0)
         rsh = model_param("cornerRES.lib", "rsh_rppd", section=res)
-        assert row["hand_27c_ohm"] == pytest.approx(rsh * 9.3 / 1.006 + 70, rel=1e-5)
-        assert ch.rppd_hand_ohm(res, 1.0, 9.3) == pytest.approx(rsh * 9.3 / 1.006 + 70, rel=1e-5)
+        assert row["hand_27c_ohm"] == pytest.approx(rsh * 9.3 / 1.006 + 70, rel=1e-5, abs=0)
+        assert ch.rppd_hand_ohm(res, 1.0, 9.3) == pytest.approx(rsh * 9.3 / 1.006 + 70, rel=1e-5, abs=0)
 
 
 def test_cmim_against_hand(tables):
     row = one(tables["cap_cmim"], corner="cap_typ")
-    assert row["c_ff"] == pytest.approx(1.5 * 10 * 10, rel=0.05)
+    assert row["c_ff"] == pytest.approx(1.5 * 10 * 10, rel=0.05, abs=0)
     # Check that the corners bracket typical (wcs the larger cap, bcs the smaller)
     assert one(tables["cap_cmim"], corner="cap_bcs")["c_ff"] < row["c_ff"] < one(tables["cap_cmim"], corner="cap_wcs")["c_ff"]
 
@@ -94,15 +94,15 @@ def test_cmim_against_hand(tables):
 def test_cmim_hand_from_the_kit_density(tmp_path):
     # Read cap_carea in F/um2: the kit's cap_cmim passes w and l to its model in um
     density_ff_um2 = model_param("cornerCAP.lib", "cap_carea", section="cap_typ") * 1e15
-    assert density_ff_um2 == pytest.approx(1.5, rel=1e-9)
+    assert density_ff_um2 == pytest.approx(1.5, rel=1e-9, abs=0)
     hand_ff = ch.cmim_hand_ff(ch.CAP_W_UM, ch.CAP_L_UM)
-    assert hand_ff == pytest.approx(density_ff_um2 * ch.CAP_W_UM * ch.CAP_L_UM, rel=1e-9)
-    assert ch.cmim_hand_ff(5.0, 20.0) == pytest.approx(density_ff_um2 * 100, rel=1e-9)
+    assert hand_ff == pytest.approx(density_ff_um2 * ch.CAP_W_UM * ch.CAP_L_UM, rel=1e-9, abs=0)
+    assert ch.cmim_hand_ff(5.0, 20.0) == pytest.approx(density_ff_um2 * 100, rel=1e-9, abs=0)
 
     # Compare with one cap_typ run
     print(f"ngspice: cap_cmim {ch.CAP_W_UM:g} x {ch.CAP_L_UM:g} um, cap_typ")
     c_ff = run_deck(ch.cap_deck("cap_typ"), tmp_path / "cap", ("c_ff",))["c_ff"]
-    assert c_ff == pytest.approx(hand_ff, rel=0.05)
+    assert c_ff == pytest.approx(hand_ff, rel=0.05, abs=0)
 
 
 def test_gmid_in_weak_inversion(tables):
@@ -133,8 +133,8 @@ def test_npn_mismatch_per_instance(tables):
     for t in ch.MM_TEMPS_C:
         one_unit = one(tables["npn13G2_mismatch"], temp_c=t, units=1)["sigma_over_vt"]
         eight = one(tables["npn13G2_mismatch"], temp_c=t, units=8)["sigma_over_vt"]
-        assert one_unit == pytest.approx(0.1, rel=0.35)
-        assert eight == pytest.approx(0.1 / math.sqrt(8), rel=0.35)
+        assert one_unit == pytest.approx(0.1, rel=0.35, abs=0)
+        assert eight == pytest.approx(0.1 / math.sqrt(8), rel=0.35, abs=0)
         assert eight < 0.6 * one_unit
 
 
@@ -142,7 +142,7 @@ def test_bc_injection_sense(tables):
     # Expect a positive share, because a forward base-collector junction takes collector current
     row = one(tables["npn13G2_bc"], corner="hbt_typ", ic_ua=0.045, temp_c=105)
     assert 0 < row["injection_pct"] < 5
-    assert row["ic_vbc_fwd_ua"] == pytest.approx(0.045 * (1 - row["injection_pct"] / 100), rel=1e-4)
+    assert row["ic_vbc_fwd_ua"] == pytest.approx(0.045 * (1 - row["injection_pct"] / 100), rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("values", [(200.0, 300.0), (300.0, 200.0)])
@@ -178,12 +178,12 @@ def test_interp_between_grid_points():
     ic = [1e-17 * math.exp(v / vt) for v in vbe]
     v, slope, k = ch._interp_log(vbe, ic, 1e-17 * math.exp(0.6004 / vt))
     assert v == pytest.approx(0.6004, abs=1e-6)
-    assert slope == pytest.approx(1 / vt, rel=1e-9)
+    assert slope == pytest.approx(1 / vt, rel=1e-9, abs=0)
     assert vbe[k] == 0.6
 
 
 def test_vt_from_the_physical_constants():
-    assert ch.vt_v(27) == pytest.approx(BOLTZMANN_J_PER_K * 300.15 / CHARGE_C, rel=1e-5)
+    assert ch.vt_v(27) == pytest.approx(BOLTZMANN_J_PER_K * 300.15 / CHARGE_C, rel=1e-5, abs=0)
 
 
 IDEAL_IS_A = 1e-16
@@ -216,19 +216,19 @@ def test_npn_rows_on_an_ideal_law(tmp_path):
         vt = vt_true_v(row["temp_c"])
         vbe_v = vt * math.log(row["ic_ua"] * 1e-6 / IDEAL_IS_A)
         assert row["vbe_v"] == pytest.approx(vbe_v, abs=1e-9), row
-        assert row["beta"] == pytest.approx(IDEAL_BETA, rel=1e-3), row
-        assert row["ib_na"] == pytest.approx(row["ic_ua"] * 1e3 / IDEAL_BETA, rel=1e-3), row
-        assert row["gm_us"] == pytest.approx(row["ic_ua"] / vt, rel=1e-6), row
-        assert row["gm_vt_over_ic"] == pytest.approx(1.0, rel=1e-6), row
+        assert row["beta"] == pytest.approx(IDEAL_BETA, rel=1e-3, abs=0), row
+        assert row["ib_na"] == pytest.approx(row["ic_ua"] * 1e3 / IDEAL_BETA, rel=1e-3, abs=0), row
+        assert row["gm_us"] == pytest.approx(row["ic_ua"] / vt, rel=1e-6, abs=0), row
+        assert row["gm_vt_over_ic"] == pytest.approx(1.0, rel=1e-6, abs=0), row
 
     # Check the injection as a positive share of IC
     assert sorted({row["temp_c"] for row in bc_rows}) == sorted(ch.BC_TEMPS_C)
     for row in bc_rows:
-        assert row["injection_pct"] == pytest.approx(IDEAL_INJECTION * 100, rel=1e-6), row
-        assert row["ic_vbc_fwd_ua"] == pytest.approx(row["ic_ua"] * (1 - IDEAL_INJECTION), rel=1e-9), row
-        assert row["ibc_fwd_na"] == pytest.approx(row["ic_ua"] * 1e3 * IDEAL_INJECTION, rel=1e-3), row
+        assert row["injection_pct"] == pytest.approx(IDEAL_INJECTION * 100, rel=1e-6, abs=0), row
+        assert row["ic_vbc_fwd_ua"] == pytest.approx(row["ic_ua"] * (1 - IDEAL_INJECTION), rel=1e-9, abs=0), row
+        assert row["ibc_fwd_na"] == pytest.approx(row["ic_ua"] * 1e3 * IDEAL_INJECTION, rel=1e-3, abs=0), row
         assert row["ib_vbc_fwd_na"] == pytest.approx(row["ic_ua"] * 1e3 * (1 / IDEAL_BETA + IDEAL_INJECTION),
-                                                     rel=1e-3), row
+                                                     rel=1e-3, abs=0), row
         assert row["vbe_v"] == pytest.approx(vt_true_v(row["temp_c"]) * math.log(row["ic_ua"] * 1e-6 / IDEAL_IS_A),
                                              abs=1e-9), row
 
@@ -317,15 +317,15 @@ def test_injection_error_by_hand():
     # Check VT ln(1/(1 - 0.00222)) at 105 C, 0.0724 mV, and that over 125 K at 180 mV, 3.22 ppm/C
     figures = ch.injection_figures(bc_rows({"hbt_typ": 0.205, "hbt_bcs": 0.222, "hbt_wcs": 0.187}), 180.0)
     assert figures["corner"] == "hbt_bcs" and figures["injection_pct"] == 0.222
-    assert figures["dvbe_mv"] == pytest.approx(0.0724, rel=0.01)
+    assert figures["dvbe_mv"] == pytest.approx(0.0724, rel=0.01, abs=0)
     assert figures["span_k"] == 125
-    assert figures["tc_ppm_per_c"] == pytest.approx(0.0724 / (180 * 125) * 1e6, rel=0.01)
+    assert figures["tc_ppm_per_c"] == pytest.approx(0.0724 / (180 * 125) * 1e6, rel=0.01, abs=0)
 
 
 def test_injection_of_the_committed_table(tables):
     figures = ch.injection_figures(tables["npn13G2_bc"], spec_limit("vref", "min", unit="mV"))
     assert figures["corner"] == "hbt_bcs"
-    assert figures["dvbe_mv"] == pytest.approx(K_B_Q * 378.15 * math.log(1 / (1 - 0.00222)) * 1e3, rel=0.01)
+    assert figures["dvbe_mv"] == pytest.approx(K_B_Q * 378.15 * math.log(1 / (1 - 0.00222)) * 1e3, rel=0.01, abs=0)
     assert 2.5 < figures["tc_ppm_per_c"] < 4
 
 
@@ -408,7 +408,30 @@ def synthetic_tables(injection, order, one_unit=0.08, eight=0.04):
                            "hand_27c_ohm": 2470.0}],
             "rppd_mismatch": [{"corner": "res_typ_mismatch", "temp_c": 27.0, "samples": 40.0, "r_mean_ohm": 2460.0,
                                "sigma_ohm": 13.0, "sigma_pct": 0.53}],
+            "rppd_noise": synthetic_rppd_noise(),
             "cap_cmim": [{"corner": "cap_typ", "w_um": 10.0, "l_um": 10.0, "c_ff": 151.0, "hand_ff": 150.0}]}
+
+
+SYNTHETIC_RPPD_K_SHARE = {"res_typ": 1.0, "res_bcs": 1.1, "res_wcs": 0.95}
+
+
+def synthetic_rppd_noise(order=("res_wcs", "res_typ", "res_bcs")):
+    """rppd noise rows on the card's law, with k scaled per corner by SYNTHETIC_RPPD_K_SHARE."""
+    rows = []
+    for corner in order:
+        for temp in ch.RPPD_NOISE_TEMPS_C:
+            r_ohm = 2460.0 * (1 + 2e-4 * (temp - 27))
+            card_k, afn, bfn = ch.card_rppd_flicker(1.0, 9.3, temp, r_ohm)
+            k = card_k * SYNTHETIC_RPPD_K_SHARE[corner]
+            white = 4 * BOLTZMANN_J_PER_K * (temp + 273.15) / r_ohm
+            for i_ua in ch.RPPD_NOISE_I_UA:
+                s1 = k * (i_ua * 1e-6) ** afn
+                rows.append({"corner": corner, "temp_c": float(temp), "w_um": 1.0, "l_um": 9.3, "i_ua": i_ua,
+                             "i_run_ua": i_ua, "v_bar_v": i_ua * 1e-6 * r_ohm, "r_ohm": r_ohm,
+                             "s_flicker_1hz_a2_per_hz": s1, "s_flicker_10hz_a2_per_hz": s1 / 10 ** bfn,
+                             "s_white_a2_per_hz": white, "four_kt_over_r_a2_per_hz": white,
+                             "s_shot_end_a2_per_hz": 0.0, "k": k, "a": afn, "b": bfn})
+    return rows
 
 
 SYNTHETIC_K1 = {"hbt_typ": 3.0e-8, "hbt_bcs": 2.0e-8, "hbt_wcs": 2.5e-8}
@@ -491,8 +514,8 @@ def test_mismatch_verdict_around_three_standard_errors(excess, verdict):
 def test_card_flicker_is_evaluated_from_the_kit():
     # The card writes kfn = '6.00E-9*(4/Nx)': evaluate it, at Nx = 2 too, so that a number typed in fails
     kfn, afn = ch.card_flicker()
-    assert kfn == pytest.approx(model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2", Nx=1), rel=1e-12)
-    assert model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2", Nx=2) == pytest.approx(kfn / 2, rel=1e-12)
+    assert kfn == pytest.approx(model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2", Nx=1), rel=1e-12, abs=0)
+    assert model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2", Nx=2) == pytest.approx(kfn / 2, rel=1e-12, abs=0)
     assert afn == model_expression("sg13g2_hbt_mod.lib", "afn", subckt="npn13G2")
     with pytest.raises(KitError, match="sg13g2_hbt_mod.lib: .* needs Nx, which was not given"):
         model_expression("sg13g2_hbt_mod.lib", "kfn", subckt="npn13G2")
@@ -504,8 +527,8 @@ def test_flicker_fit_against_the_card(tables):
     kfn, afn = ch.card_flicker()
     rows = one(tables["npn13G2_flicker"], corner="hbt_typ", temp_c=27, ic_ua=1.0)
     print(f"hbt_typ, 27 C: K1 = {rows['k1']:.4e} against kfn = {kfn:.4e}, a = {rows['a']:.4f} against afn = {afn:g}")
-    assert rows["k1"] == pytest.approx(kfn, rel=0.02)
-    assert rows["a"] == pytest.approx(afn, rel=0.02)
+    assert rows["k1"] == pytest.approx(kfn, rel=0.02, abs=0)
+    assert rows["a"] == pytest.approx(afn, rel=0.02, abs=0)
 
 
 def test_flicker_row_by_hand(tables):
@@ -514,11 +537,11 @@ def test_flicker_row_by_hand(tables):
     kfn, afn = ch.card_flicker()
     row = one(tables["npn13G2_flicker"], corner="hbt_typ", temp_c=27, ic_ua=1.0)
     ib_a = row["ib_na"] * 1e-9
-    assert row["sib_flicker_1hz_a2_per_hz"] == pytest.approx(kfn * ib_a ** afn, rel=0.02)
-    assert row["sib_flicker_1hz_a2_per_hz"] == pytest.approx(row["k1"] * ib_a ** row["a"], rel=0.02)
-    assert row["sib_white_a2_per_hz"] == pytest.approx(2 * CHARGE_C * ib_a, rel=0.05)
-    assert row["two_q_ib_a2_per_hz"] == pytest.approx(2 * CHARGE_C * ib_a, rel=1e-5)
-    assert row["ic_run_ua"] == pytest.approx(1.0, rel=ch.FLICKER_IC_TOLERANCE)
+    assert row["sib_flicker_1hz_a2_per_hz"] == pytest.approx(kfn * ib_a ** afn, rel=0.02, abs=0)
+    assert row["sib_flicker_1hz_a2_per_hz"] == pytest.approx(row["k1"] * ib_a ** row["a"], rel=0.02, abs=0)
+    assert row["sib_white_a2_per_hz"] == pytest.approx(2 * CHARGE_C * ib_a, rel=0.05, abs=0)
+    assert row["two_q_ib_a2_per_hz"] == pytest.approx(2 * CHARGE_C * ib_a, rel=1e-5, abs=0)
+    assert row["ic_run_ua"] == pytest.approx(1.0, rel=ch.FLICKER_IC_TOLERANCE, abs=0)
 
 
 def test_flicker_table_covers_every_corner_temperature_and_current(tables):
@@ -536,16 +559,16 @@ def test_flicker_run_by_hand(tmp_path):
     figures = run_deck(ch.flicker_deck("hbt_typ", 27, vbe), folder, ch.flicker_names())
     flicker, white = ch.flicker_point(folder)
     kfn, afn = ch.card_flicker()
-    assert figures["ic_a"] == pytest.approx(0.1e-6, rel=0.01)
+    assert figures["ic_a"] == pytest.approx(0.1e-6, rel=0.01, abs=0)
     assert abs(figures["vbc_v"]) < 1e-4
-    assert flicker == pytest.approx(kfn * figures["ib_a"] ** afn, rel=0.02)
-    assert white == pytest.approx(2 * CHARGE_C * figures["ib_a"], rel=0.05)
+    assert flicker == pytest.approx(kfn * figures["ib_a"] ** afn, rel=0.02, abs=0)
+    assert white == pytest.approx(2 * CHARGE_C * figures["ib_a"], rel=0.05, abs=0)
 
 
 def test_fit_power_by_hand():
     ib = [1e-12, 1e-10, 1e-8]
     k1, a = ch.fit_power(ib, [2.4e-8 * i ** 1.8 for i in ib])
-    assert (k1, a) == pytest.approx((2.4e-8, 1.8), rel=1e-9)
+    assert (k1, a) == pytest.approx((2.4e-8, 1.8), rel=1e-9, abs=0)
     with pytest.raises(ch.CharError, match="two currents or more"):
         ch.fit_power([1e-9], [1e-24])
     with pytest.raises(ch.CharError, match="two different base currents"):
@@ -573,8 +596,8 @@ def write_noise(folder, ib_a=1e-9, k1=2.4e-8, a=1.8, slope=1.0, gain=1e7, drop=N
 
 def test_flicker_point_on_a_known_spectrum(tmp_path):
     flicker, white = ch.flicker_point(write_noise(tmp_path / "run"))
-    assert flicker == pytest.approx(2.4e-8 * 1e-9 ** 1.8, rel=1e-9)
-    assert white == pytest.approx(2 * CHARGE_C * 1e-9, rel=1e-9)
+    assert flicker == pytest.approx(2.4e-8 * 1e-9 ** 1.8, rel=1e-9, abs=0)
+    assert white == pytest.approx(2 * CHARGE_C * 1e-9, rel=1e-9, abs=0)
 
 
 def test_flicker_point_refuses_bad_runs(tmp_path):
@@ -601,7 +624,7 @@ def test_flicker_rows_refuse_a_run_off_its_bias(tmp_path):
                             ("hbt_typ", 27, 5.0): ({"ib_a": 1e-8, "ic_a": 5e-6, "vbc_v": 0.0},
                                                    write_noise(tmp_path / "b", ib_a=1e-8))})
     assert [r["ic_ua"] for r in rows] == [0.5, 5.0]
-    assert (rows[0]["k1"], rows[0]["a"]) == pytest.approx((2.4e-8, 1.8), rel=1e-9)
+    assert (rows[0]["k1"], rows[0]["a"]) == pytest.approx((2.4e-8, 1.8), rel=1e-9, abs=0)
     with pytest.raises(ch.CharError, match="IC = 5.1e-07 A, more than 1 % from the target 0.5 uA"):
         ch.flicker_rows(flicker_points(tmp_path / "c", ic_a=0.51e-6))
     with pytest.raises(ch.CharError, match="VBC = 1.100 mV, not within 1 mV of 0"):
@@ -627,3 +650,214 @@ def test_report_refuses_two_fits_in_one_group():
             {"corner": "hbt_typ", "temp_c": 27.0, "k1": 2.5e-8, "a": 1.8}]
     with pytest.raises(ch.CharError, match="hbt_typ at 27 C carry more than one fit"):
         ch.flicker_groups(rows)
+
+
+# rppd unit bar noise
+
+def card_rppd():
+    """(kfn, afn, bfn, rzspec) of the kit's res_rppd card."""
+    return tuple(model_param("resistors_mod.lib", name, subckt="rppd") for name in ("kfn", "afn", "bfn", "rzspec"))
+
+
+def test_rppd_noise_row_by_hand(tables):
+    # One row, 1 uA at res_typ and 27 C, against kfn (I/W)^afn W / L with W = 1.006 um (w + 6 nm) and
+    # L = 9.3 um, seen at the ends through the body's share of R (two ends of rzspec / w = 35 ohm).
+    # Without that divider the hand value is 5.6 % off; 2 % shuts out a factor of 2.
+    kfn, afn, bfn, rzspec = card_rppd()
+    row = one(tables["rppd_noise"], corner="res_typ", temp_c=27, i_ua=1.0)
+    i_a, r_ohm = row["i_run_ua"] * 1e-6, row["r_ohm"]
+    hand = kfn * (i_a / 1.006) ** afn * 1.006 / 9.3 * (1 - 2 * rzspec / 1e-6 / r_ohm) ** 2
+    print(f"res_typ, 27 C, 1 uA: S(1 Hz) = {row['s_flicker_1hz_a2_per_hz']:.5e} A^2/Hz, hand {hand:.5e}")
+    assert row["s_flicker_1hz_a2_per_hz"] == pytest.approx(hand, rel=0.02, abs=0)
+    assert row["s_flicker_1hz_a2_per_hz"] != pytest.approx(2 * hand, rel=0.02, abs=0)
+    assert row["s_flicker_1hz_a2_per_hz"] == pytest.approx(row["k"] * i_a ** row["a"], rel=0.02, abs=0)
+
+    # The white part against 4kT/R with R = v/i of the row
+    four_kt_over_r = 4 * BOLTZMANN_J_PER_K * 300.15 / (row["v_bar_v"] / i_a)
+    assert row["s_white_a2_per_hz"] == pytest.approx(four_kt_over_r, rel=0.02, abs=0)
+    assert row["four_kt_over_r_a2_per_hz"] == pytest.approx(four_kt_over_r, rel=1e-5, abs=0)
+    assert row["s_shot_end_a2_per_hz"] == 0.0
+
+
+def test_rppd_noise_exponents_against_the_card(tables):
+    kfn, afn, bfn, _ = card_rppd()
+    for row in tables["rppd_noise"]:
+        slope = math.log10(row["s_flicker_1hz_a2_per_hz"] / row["s_flicker_10hz_a2_per_hz"])
+        assert slope == pytest.approx(bfn, abs=1e-3), row
+        assert row["b"] == pytest.approx(bfn, abs=1e-3)
+        assert row["a"] == pytest.approx(afn, abs=1e-3)
+        card_k, _, _ = ch.card_rppd_flicker(row["w_um"], row["l_um"], row["temp_c"], row["r_ohm"])
+        assert row["k"] == pytest.approx(card_k, rel=0.02, abs=0)
+
+
+def test_rppd_noise_table_covers_every_corner_temperature_and_current(tables):
+    rows = tables["rppd_noise"]
+    found = {(r["corner"], r["temp_c"], r["i_ua"]) for r in rows}
+    assert found == {(c, float(t), i) for c in sections("res") for t in ch.RPPD_NOISE_TEMPS_C for i in ch.RPPD_NOISE_I_UA}
+    assert len(rows) == len(found)
+
+
+def test_card_rppd_flicker_by_hand():
+    # At 27 C and R = 2459.33 ohm: 4.601e-11 x 1.006^-0.886 / 9.3 x (1 - 70 / 2459.33)^2
+    k, a, b = ch.card_rppd_flicker(1.0, 9.3, 27, 2459.33)
+    assert (a, b) == (1.886, 0.9963)
+    assert k == pytest.approx(4.601e-11 * 1.006 ** -0.886 / 9.3 * (1 - 70 / 2459.33) ** 2, rel=1e-6, abs=0)
+
+    # The ends' resistance falls by 950 ppm/K, so at 105 C each end is 35 x (1 - 0.0741) ohm
+    k_hot, _, _ = ch.card_rppd_flicker(1.0, 9.3, 105, 2459.33)
+    assert k_hot / k == pytest.approx(((1 - 70 * 0.9259 / 2459.33) / (1 - 70 / 2459.33)) ** 2, rel=1e-6, abs=0)
+    with pytest.raises(ch.CharError, match="cannot hold two ends"):
+        ch.card_rppd_flicker(1.0, 9.3, 27, 60.0)
+
+
+def run_rppd(folder, temp_c=27, i_ua=1.0, w_um=1.0, l_um=9.3, bars=1):
+    print(f"ngspice: rppd noise, {bars} bar(s) w {w_um:g} um l {l_um:g} um, {i_ua:g} uA, res_typ, {temp_c} C, in {folder}")
+    figures = run_deck(ch.rppd_noise_deck("res_typ", temp_c, i_ua, w_um, l_um, bars), folder, ch.rppd_noise_names())
+    return figures, ch.rppd_noise_point(folder, bars)
+
+
+@pytest.mark.spice_run
+def test_rppd_noise_of_a_string_of_three_bars(tmp_path):
+    # Three bars in series at 1 uA: the string's Norton current noise is one bar's over 3
+    from jiasize.devices import RppdNoise
+    figures, point = run_rppd(tmp_path / "string", bars=3)
+    table = RppdNoise(DATA)
+    r_ohm = figures["v_bar_v"] / figures["i_bar_a"]
+    assert r_ohm == pytest.approx(3 * one(ch.read_csv(DATA / "rppd_unit.csv"), corner="res_typ", temp_c=27)["r_ohm"],
+                                  rel=1e-4, abs=0)
+    for f_hz, key in ((1.0, "flicker_1hz"), (10.0, "flicker_10hz")):
+        per_bar = table.excess_a2_per_hz("res_typ", figures["i_bar_a"], 27, f_hz)
+        print(f"{f_hz:g} Hz: string {point[key]:.5e} A^2/Hz, bar / 3 {per_bar / 3:.5e}")
+        assert point[key] == pytest.approx(per_bar / 3, rel=0.02, abs=0)
+    assert point["white"] == pytest.approx(4 * BOLTZMANN_J_PER_K * 300.15 / r_ohm, rel=0.02, abs=0)
+
+
+@pytest.mark.spice_run
+def test_rppd_noise_scales_with_width_and_length(tmp_path):
+    # r3_cmc scales the 1/f source as W^(1 - afn) / L, not as 1 / (W L): at double width an area law
+    # would give half the density, this one 0.54 of it
+    base_figures, base = run_rppd(tmp_path / "base")
+    ratios = {}
+    for name, w_um, l_um in (("long", 1.0, 18.6), ("wide", 2.0, 9.3)):
+        figures, point = run_rppd(tmp_path / name, w_um=w_um, l_um=l_um)
+        law = (ch.card_rppd_flicker(w_um, l_um, 27, figures["v_bar_v"] / figures["i_bar_a"])[0]
+               / ch.card_rppd_flicker(1.0, 9.3, 27, base_figures["v_bar_v"] / base_figures["i_bar_a"])[0])
+        ratios[name] = point["flicker_1hz"] / base["flicker_1hz"]
+        print(f"{name}: density ratio {ratios[name]:.5f}, law {law:.5f}")
+        assert ratios[name] == pytest.approx(law, rel=0.005, abs=0)
+
+    # An area law would put the wide bar near 0.5; the dividers move either law by under 0.1 %
+    assert ratios["wide"] / 0.5 - 1 > 0.08
+
+
+def write_rppd_raw(folder, k=4.6e-12, a=1.886, b=0.9963, i_a=1e-6, r_ohm=2460.0, gain=2460.0, drop=None,
+                   extra=0.0, shot=0.0):
+    """A raw file as the rppd noise deck writes it: the 1/f source, 4kT/R shared between the body and
+    the ends, the end shot sources, and extra power in the total that no source carries."""
+    folder.mkdir(parents=True, exist_ok=True)
+    labels = [label for labels in ch.RPPD_NOISE_SOURCES.values() for label in labels]
+    names = (["frequency", "inoise_spectrum", "onoise_n.xr1.nr1"] + [f"onoise_n.xr1.nr1_{label}" for label in labels]
+             + ["onoise_spectrum"])
+    white = 4 * BOLTZMANN_J_PER_K * 300.15 / r_ohm
+    points = []
+    for n in range(7):
+        f = 10.0 ** n
+        parts = {"body 1/f noise": k * i_a ** a / f ** b, "body thermal noise": 0.9 * white,
+                 "end 1 resistance thermal noise": 0.05 * white, "end 2 resistance thermal noise": 0.05 * white,
+                 "end 1 parasitic shot noise": shot, "end 2 parasitic shot noise": 0.0}
+        total = sum(parts.values()) + extra
+        points.append([f, math.sqrt(total), math.sqrt(total - extra) * gain]
+                      + [math.sqrt(parts[label]) * gain for label in labels] + [math.sqrt(total) * gain])
+    keep = [k for k, name in enumerate(names) if name != drop]
+    lines = ["Title: written by tests/test_characterise.py", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(keep)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{n}\t{names[k]}\tdensity" for n, k in enumerate(keep)]
+    lines.append("Values:")
+    for p, row in enumerate(points):
+        values = [row[k] for k in keep]
+        lines += [f" {p}\t{v:.15e}" if n == 0 else f"\t{v:.15e}" for n, v in enumerate(values)]
+        lines.append("")
+    (folder / ch.RPPD_NOISE_RAW).write_text("\n".join(lines))
+    return folder
+
+
+def test_rppd_noise_point_on_a_known_spectrum(tmp_path):
+    point = ch.rppd_noise_point(write_rppd_raw(tmp_path / "run", shot=1e-27))
+    assert point["flicker_1hz"] == pytest.approx(4.6e-12 * 1e-6 ** 1.886, rel=1e-9, abs=0)
+    assert point["flicker_10hz"] == pytest.approx(4.6e-12 * 1e-6 ** 1.886 / 10 ** 0.9963, rel=1e-9, abs=0)
+    white = 4 * BOLTZMANN_J_PER_K * 300.15 / 2460.0
+    assert point["white"] == pytest.approx(white + 1e-27, rel=1e-9, abs=0)
+    assert point["shot"] == pytest.approx(1e-27, rel=1e-9, abs=0)
+    assert ch.frequency_exponent(point["flicker_1hz"], point["flicker_10hz"]) == pytest.approx(0.9963, rel=1e-9, abs=0)
+
+
+def test_rppd_noise_point_refuses_bad_runs(tmp_path):
+    with pytest.raises(ch.CharError, match="absent/noise.raw: raw file not written"):
+        ch.rppd_noise_point(tmp_path / "absent")
+    with pytest.raises(ch.CharError, match="0 vectors named 'onoise_n.xr1.nr1_end 2 resistance thermal noise'"):
+        ch.rppd_noise_point(write_rppd_raw(tmp_path / "dropped", drop="onoise_n.xr1.nr1_end 2 resistance thermal noise"))
+
+    # Power in the total that no named source carries, just past and just inside the 0.1 % limit
+    white = 4 * BOLTZMANN_J_PER_K * 300.15 / 2460.0
+    with pytest.raises(ch.CharError, match="the named sources add up to .* at 1e\\+06 Hz"):
+        ch.rppd_noise_point(write_rppd_raw(tmp_path / "unnamed", extra=1.1e-3 * white))
+    ch.rppd_noise_point(write_rppd_raw(tmp_path / "unnamed_inside", extra=0.9e-3 * white))
+
+    # At 10 uA and k 1000 times the card's, the 1/f part still holds over 1 % of the noise at 1 MHz
+    with pytest.raises(ch.CharError, match="1/f part is .* % of the noise at 1e\\+06 Hz"):
+        ch.rppd_noise_point(write_rppd_raw(tmp_path / "loud", k=4.6e-9, i_a=1e-5))
+    with pytest.raises(ch.CharError, match="1/f density at 1 Hz is 0.0"):
+        ch.rppd_noise_point(write_rppd_raw(tmp_path / "quiet", k=0.0))
+
+
+def rppd_points(folder, i_ua=1.0, **raw):
+    write_rppd_raw(folder, i_a=i_ua * 1e-6, **raw)
+    return {("res_typ", 27, i_ua): ({"i_bar_a": i_ua * 1e-6, "v_bar_v": i_ua * 1e-6 * 2460.0}, folder)}
+
+
+def test_rppd_noise_rows_fit_k_a_and_b(tmp_path):
+    rows = ch.rppd_noise_rows({**rppd_points(tmp_path / "a", 0.01), **rppd_points(tmp_path / "b", 1.0)}, 1.0, 9.3)
+    assert [r["i_ua"] for r in rows] == [0.01, 1.0]
+    assert (rows[0]["k"], rows[0]["a"], rows[0]["b"]) == pytest.approx((4.6e-12, 1.886, 0.9963), rel=1e-9, abs=0)
+    assert rows[1]["r_ohm"] == pytest.approx(2460.0, rel=1e-12, abs=0)
+    assert rows[1]["four_kt_over_r_a2_per_hz"] == pytest.approx(4 * BOLTZMANN_J_PER_K * 300.15 / 2460.0, rel=1e-6, abs=0)
+
+
+def test_rppd_noise_rows_refuse_a_run_off_its_current_or_a_moving_b(tmp_path):
+    points = rppd_points(tmp_path / "a")
+    figures, folder = points[("res_typ", 27, 1.0)]
+    with pytest.raises(ch.CharError, match="the bar carries 1.0002e-06 A, not the target 1 uA"):
+        ch.rppd_noise_rows({("res_typ", 27, 1.0): (dict(figures, i_bar_a=1.0002e-6), folder)}, 1.0, 9.3)
+    inside = {**rppd_points(tmp_path / "b", 0.01), ("res_typ", 27, 1.0): (dict(figures, i_bar_a=1.00008e-6), folder)}
+    assert len(ch.rppd_noise_rows(inside, 1.0, 9.3)) == 2
+    with pytest.raises(ch.CharError, match="voltage 0.0 V is not positive"):
+        ch.rppd_noise_rows({("res_typ", 27, 1.0): (dict(figures, v_bar_v=0.0), folder)}, 1.0, 9.3)
+
+    # b of 0.9963 at one current and 0.9975 at the other, 0.0006 either side of the mean, is refused
+    moving = {**rppd_points(tmp_path / "c", 0.01), **rppd_points(tmp_path / "d", 1.0, b=0.9987)}
+    with pytest.raises(ch.CharError, match="exponents of frequency spread from 0.9963 to 0.9987"):
+        ch.rppd_noise_rows(moving, 1.0, 9.3)
+    inside = {**rppd_points(tmp_path / "e", 0.01), **rppd_points(tmp_path / "f", 1.0, b=0.9981)}
+    assert ch.rppd_noise_rows(inside, 1.0, 9.3)[0]["b"] == pytest.approx(0.9972, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [("res_wcs", "res_typ", "res_bcs"), ("res_bcs", "res_typ", "res_wcs")])
+def test_report_gives_the_rppd_noise_fit(tmp_path, order):
+    tables = synthetic_tables({"hbt_typ": 0.25, "hbt_bcs": 0.3, "hbt_wcs": 0.2}, ("hbt_typ", "hbt_bcs", "hbt_wcs"))
+    tables["rppd_noise"] = synthetic_rppd_noise(order)
+    ch.write_tables(tables, tmp_path, "test kit")
+    ch.write_report(tmp_path, "test kit", CASES / "limits" / "vref_200.limits.toml")
+    text = (tmp_path / "README.md").read_text()
+    card_k = ch.card_rppd_flicker(1.0, 9.3, 27, 2460.0)[0]
+    line = sentence(text, "The source sits across the body alone")
+    assert f"At res_typ and 27 C this takes 5.6 % off the card's value, which is then k = {card_k:.4e}" in line
+    assert "b = 0.9963 (+0.0e+00 %)" in line
+
+    # The largest k against the card is res_bcs's +10 %, whichever order the rows come in
+    assert "k stays within 1.0e+01 % of the card's value" in line
+    hot_k = 1.1 * ch.card_rppd_flicker(1.0, 9.3, 105, 2460.0 * (1 + 2e-4 * 78))[0]
+    assert f"| res_bcs | 105 | {hot_k:.4e} | 1.8860 | 0.9963 |" in text
+    assert "| res_bcs | 27 |" in text and "+1.0e+01 |" in text
+    assert "equals 4kT/R at " in text and " Hz at 4 uA and " in text and " Hz at 8 nA, the currents" in text
+    assert "end shot noise sources give 0 A^2/Hz at every point" in text
+

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from jiasize.devices import Devices, Npn, NpnFlicker, Rppd, TableError
+from jiasize.devices import Devices, Npn, NpnFlicker, Rppd, RppdNoise, TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "data" / "devices"
@@ -85,7 +85,7 @@ def test_unknown_corner_raises(dev):
 
 
 @pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "npn13G2_flicker.csv", "rppd_unit.csv",
-                                  "rppd_mismatch.csv", "cap_cmim.csv"])
+                                  "rppd_mismatch.csv", "rppd_noise.csv", "cap_cmim.csv"])
 def test_missing_table_names_the_file(tmp_path, name):
     folder = copy_tables(tmp_path)
     (folder / name).unlink()
@@ -93,7 +93,8 @@ def test_missing_table_names_the_file(tmp_path, name):
         Devices(folder)
 
 
-@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "npn13G2_flicker.csv", "rppd_unit.csv"])
+@pytest.mark.parametrize("name", ["npn13G2_vbe.csv", "npn13G2_bc.csv", "npn13G2_flicker.csv", "rppd_unit.csv",
+                                  "rppd_noise.csv"])
 def test_empty_table_names_the_file(tmp_path, name):
     folder = copy_tables(tmp_path)
     (folder / name).write_text("")
@@ -147,7 +148,7 @@ def test_missing_folder_names_it(tmp_path):
 def test_flicker_fit_at_a_table_row(dev):
     # Rows of npn13G2_flicker.csv: hbt_typ at 27 C carries K1 = 2.40083e-08 and a = 1.80002
     k1, a = dev.flicker.k1_a("hbt_typ", 27)
-    assert k1 == pytest.approx(2.40083e-8, rel=1e-5)
+    assert k1 == pytest.approx(2.40083e-8, rel=1e-5, abs=0)
     assert a == pytest.approx(1.80002, abs=1e-5)
 
 
@@ -158,22 +159,22 @@ def test_base_noise_sum_at_two_frequencies(dev):
     white = 2 * CHARGE_C * ib_a
     at_1 = dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, ib_a, 27, 1.0)
     at_10 = dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, ib_a, 27, 10.0)
-    assert at_1 == pytest.approx(white + k1 * ib_a ** a, rel=1e-12)
-    assert (at_1 - white) / (at_10 - white) == pytest.approx(10.0, rel=1e-9)
+    assert at_1 == pytest.approx(white + k1 * ib_a ** a, rel=1e-12, abs=0)
+    assert (at_1 - white) / (at_10 - white) == pytest.approx(10.0, rel=1e-9, abs=0)
 
     # Expect the white part alone far above the corner: about 4.7e-28 A^2/Hz
     far = dev.flicker.base_noise_a2_per_hz("hbt_typ", ic_a, ib_a, 27, 1e9)
-    assert far == pytest.approx(white, rel=1e-3)
+    assert far == pytest.approx(white, rel=1e-3, abs=0)
 
 
 def test_flicker_between_temperatures_is_linear_in_ln_k1():
     # The case table holds K1 = 2e-8, a = 1.7 at -20 C and K1 = 8e-8, a = 1.9 at 105 C
     flicker = NpnFlicker(CASES / "flicker_small")
     k1, a = flicker.k1_a("hbt_typ", 42.5)
-    assert k1 == pytest.approx(4e-8, rel=1e-12)
-    assert a == pytest.approx(1.8, rel=1e-12)
-    assert flicker.k1_a("hbt_typ", -20) == pytest.approx((2e-8, 1.7), rel=1e-12)
-    assert flicker.k1_a("hbt_typ", 105) == pytest.approx((8e-8, 1.9), rel=1e-12)
+    assert k1 == pytest.approx(4e-8, rel=1e-12, abs=0)
+    assert a == pytest.approx(1.8, rel=1e-12, abs=0)
+    assert flicker.k1_a("hbt_typ", -20) == pytest.approx((2e-8, 1.7), rel=1e-12, abs=0)
+    assert flicker.k1_a("hbt_typ", 105) == pytest.approx((8e-8, 1.9), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("ic_a", [0.001e-6, 10e-6])
@@ -225,4 +226,90 @@ def test_flicker_missing_row_names_the_file(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:4] + lines[5:]) + "\n")
     with pytest.raises(TableError, match="npn13G2_flicker.csv: no row of hbt_typ at -20 C and 0.1 uA"):
+        Devices(folder)
+
+
+# rppd unit bar noise
+
+def test_rppd_noise_at_a_table_row(dev):
+    # Rows of rppd_noise.csv: res_typ at 27 C carries k = 4.645e-12, a = 1.886 and b = 0.9963
+    k, a, b = dev.rppd_noise.kab("res_typ", 27)
+    assert (k, a, b) == pytest.approx((4.645e-12, 1.886, 0.9963), rel=1e-4, abs=0)
+    at_1 = dev.rppd_noise.excess_a2_per_hz("res_typ", 1e-6, 27, 1.0)
+    at_10 = dev.rppd_noise.excess_a2_per_hz("res_typ", 1e-6, 27, 10.0)
+    print(f"res_typ, 27 C, 1 uA: {at_1:.4e} A^2/Hz at 1 Hz, {at_10:.4e} at 10 Hz")
+
+    # The table's own 1 uA row reads 2.2438e-23 and 2.263e-24 A^2/Hz
+    assert at_1 == pytest.approx(2.2438e-23, rel=1e-4, abs=0)
+    assert at_10 == pytest.approx(2.263e-24, rel=1e-4, abs=0)
+    assert dev.rppd_noise.excess_a2_per_hz("res_typ", -1e-6, 27, 1.0) == at_1
+    assert (dev.rppd_noise.w_um, dev.rppd_noise.l_um) == (1.0, 9.3)
+
+
+def test_rppd_noise_between_temperatures_is_linear_in_ln_k():
+    # k from 4e-12 at -20 C to 6e-12 at 105 C: the geometric mean halfway, a and b the plain mean
+    noise = RppdNoise(CASES / "rppd_noise_small")
+    k, a, b = noise.kab("res_typ", 42.5)
+    assert (k, a, b) == pytest.approx(((4e-12 * 6e-12) ** 0.5, 1.85, 0.995), rel=1e-12, abs=0)
+    assert noise.excess_a2_per_hz("res_typ", 2e-6, 42.5, 100.0) == pytest.approx(k * 2e-6 ** a / 100 ** b, rel=1e-12, abs=0)
+    assert noise.kab("res_typ", 105) == pytest.approx((6e-12, 1.9, 1.0), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("i_a", [1e-9, 10e-6, -1e-9, -10e-6])
+def test_rppd_noise_current_just_inside_each_end(dev, i_a):
+    assert dev.rppd_noise.excess_a2_per_hz("res_typ", i_a, 27, 1.0) > 0
+
+
+@pytest.mark.parametrize("i_a", [0.99e-9, 10.01e-6, -10.01e-6, 0.0])
+def test_rppd_noise_current_just_outside_each_end_raises(dev, i_a):
+    with pytest.raises(TableError, match=r"rppd_noise.csv: bar current .* (outside the table|non-zero)"):
+        dev.rppd_noise.excess_a2_per_hz("res_typ", i_a, 27, 1.0)
+
+
+@pytest.mark.parametrize("temp_c", [-20, 105])
+def test_rppd_noise_temperature_just_inside_each_end(dev, temp_c):
+    dev.rppd_noise.excess_a2_per_hz("res_wcs", 1e-6, temp_c, 1.0)
+
+
+@pytest.mark.parametrize("temp_c", [-20.1, 105.1])
+def test_rppd_noise_temperature_just_outside_each_end_raises(dev, temp_c):
+    with pytest.raises(TableError, match=r"rppd_noise.csv: temperature = .* is outside the table"):
+        dev.rppd_noise.excess_a2_per_hz("res_wcs", 1e-6, temp_c, 1.0)
+
+
+def test_rppd_noise_unknown_corner_and_bad_frequency_raise(dev):
+    with pytest.raises(TableError, match="rppd_noise.csv: no corner res_nokit"):
+        dev.rppd_noise.kab("res_nokit", 27)
+    with pytest.raises(TableError, match="rppd_noise.csv: no corner res_nokit"):
+        dev.rppd_noise.excess_a2_per_hz("res_nokit", 1e-6, 27, 1.0)
+    with pytest.raises(TableError, match="rppd_noise.csv: frequency"):
+        dev.rppd_noise.excess_a2_per_hz("res_typ", 1e-6, 27, 0.0)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rppd_noise_empty", "no generated-by header"),
+    ("rppd_noise_garbled", "column k holds '4.0e-12x'"),
+    ("rppd_noise_two_fits", "res_typ at 105 C carries more than one fit"),
+    ("rppd_noise_shot", "res_typ at 105 C and 10 uA has an end shot noise of 1e-26 A.2/Hz"),
+    ("absent", "table not found")])
+def test_bad_rppd_noise_table_names_the_file(case, message):
+    with pytest.raises(TableError, match=f"{case}/rppd_noise.csv: {message}"):
+        RppdNoise(CASES / case)
+
+
+def test_rppd_noise_shot_just_inside_the_limit_is_taken(tmp_path):
+    # The white part of the 105 C rows is 8.35348e-24 A^2/Hz; 0.1 % of it is 8.35e-27
+    folder = tmp_path / "inside"
+    folder.mkdir()
+    text = (CASES / "rppd_noise_shot" / "rppd_noise.csv").read_text()
+    (folder / "rppd_noise.csv").write_text(text.replace(",1e-26,", ",8.3e-27,"))
+    assert RppdNoise(folder).kab("res_typ", 105) == pytest.approx((6e-12, 1.9, 1.0), rel=1e-12, abs=0)
+
+
+def test_rppd_noise_missing_row_names_the_file(tmp_path):
+    folder = copy_tables(tmp_path)
+    path = folder / "rppd_noise.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:4] + lines[5:]) + "\n")
+    with pytest.raises(TableError, match="rppd_noise.csv: no row of res_typ at -20 C and 0.1 uA"):
         Devices(folder)

@@ -75,8 +75,9 @@ def write_synthetic(folder, ideality):
         HEADER.format("cap_cmim"), "corner,w_um,l_um,c_ff,hand_ff", "cap_typ,10,10,150,150",
         "cap_wcs,10,10,165,150", "cap_bcs,10,10,135,150"]) + "\n")
 
-    # Copy the committed flicker table, which the sizing does not read but Devices loads
+    # Copy the committed noise tables, which the sizing does not read but Devices loads
     shutil.copy(TABLES / "npn13G2_flicker.csv", folder)
+    shutil.copy(TABLES / "rppd_noise.csv", folder)
     return Devices(folder)
 
 

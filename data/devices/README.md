@@ -120,6 +120,30 @@ One bar's mismatch (res_typ_mismatch, 40 seeds) has a sigma of 13.21 ohm, 0.536 
 | cap_wcs | 10 x 10 | 166.6 | 150.0 |
 | cap_bcs | 10 x 10 | 136.6 | 150.0 |
 
+## rppd unit bar noise
+
+Each rppd bar adds a 1/f current noise to the thermal noise 4kT/R of its body and ends. One unit bar (w = 1 um, l = 9.3 um, b = 0, bn on 0) is run in an ngspice `.noise` analysis, fed with its DC current by a current source, which ngspice treats as noiseless. The noise referred to the source is then the bar's Norton current noise between its two ends. The 1/f part is the model's `body 1/f noise` source, referred to the source by the run's own gain, at 1 and 10 Hz. k and a are a least-squares fit of ln S(1 Hz) = ln k + a ln I over the five bar currents (0.001, 0.01, 0.1, 1, 10 uA), and b is the mean over those currents of log10 of S(1 Hz) / S(10 Hz). The white part is the total at 1 MHz less the 1/f part there. The fit is repeated on every row of its corner and temperature in rppd_noise.csv, and `RppdNoise.excess_a2_per_hz` in jiasize/devices.py returns k |I|^a / f^b, the density to add to 4kT/R of each bar.
+
+| corner | T (C) | k | a | b | largest fit error (%) | card k at the ends | k against card (%) | largest white against 4kT/R (%) |
+|---|---|---|---|---|---|---|---|---|
+| res_typ | -20 | 4.6312e-12 | 1.8860 | 0.9963 | 1.8e-04 | 4.6313e-12 | -1.8e-05 | 0.0e+00 |
+| res_typ | 27 | 4.6450e-12 | 1.8860 | 0.9963 | 1.3e-04 | 4.6450e-12 | -9.5e-05 | 1.5e-04 |
+| res_typ | 105 | 4.6685e-12 | 1.8860 | 0.9963 | 2.0e-04 | 4.6685e-12 | +1.2e-05 | 1.2e-04 |
+| res_bcs | -20 | 4.6006e-12 | 1.8860 | 0.9963 | 2.3e-04 | 4.6006e-12 | +8.8e-06 | 1.6e-04 |
+| res_bcs | 27 | 4.6158e-12 | 1.8860 | 0.9963 | 1.6e-04 | 4.6158e-12 | -4.4e-05 | 1.3e-04 |
+| res_bcs | 105 | 4.6416e-12 | 1.8860 | 0.9963 | 1.9e-04 | 4.6416e-12 | -6.6e-06 | 1.1e-04 |
+| res_wcs | -20 | 4.6565e-12 | 1.8860 | 0.9963 | 2.9e-04 | 4.6565e-12 | -7.8e-05 | 0.0e+00 |
+| res_wcs | 27 | 4.6691e-12 | 1.8860 | 0.9963 | 1.9e-04 | 4.6691e-12 | +8.3e-05 | 1.6e-04 |
+| res_wcs | 105 | 4.6906e-12 | 1.8860 | 0.9963 | 2.5e-04 | 4.6906e-12 | +5.8e-05 | 1.3e-04 |
+
+The kit's res_rppd card (resistors_mod.lib, model r3_cmc) gives kfn = 4.601e-11, afn = 1.886 and bfn = 0.9963. r3_cmc scales the 1/f source by the bar's width and length, not by its area. With sw_fngeo = 0, which the card keeps, the source across the body is kfn (|I|/W)^afn W / L / f^bfn with W and L in um as the rppd subcircuit passes them to the model, here W = 1.006 um (the kit's weff, w + 6 nm) and L = 9.3 um. That is kfn |I|^afn W^(1 - afn) / L, so the density falls a little less than inversely with the width, and inversely with the length. The noise block of r3_cmc.va in the kit's verilog-a folder writes this law, and test_rppd_noise_scales_with_width_and_length in tests/test_characterise.py confirms it on runs of a bar of double length and of double width.
+
+The source sits across the body alone, so the bar's ends see it through the divider of the body and the two end resistances of rzspec / w = 35 ohm each at 27 C. At res_typ and 27 C this takes 5.6 % off the card's value, which is then k = 4.6450e-12. The fit gives k = 4.6450e-12 (-9.5e-05 %), a = 1.8860 (+0.0e+00 %) and b = 0.9963 (+0.0e+00 %). Over every corner and temperature k stays within 9.5e-05 % of the card's value at the ends, a within 0.0e+00 % of afn and b within 0.0e+00 % of bfn. The card gives the 1/f term no temperature coefficient (tc1kfn stays 0), so k moves with temperature and corner only through the divider.
+
+At res_typ and 27 C the 1/f part equals 4kT/R at 46.1 Hz at 4 uA and 0.000359 Hz at 8 nA, the currents of a bar in R1, R2 and R3 and in R4.
+
+The card sets no end diodes (isa and isp keep their default of 0), so r3_cmc's two end shot noise sources give 0 A^2/Hz at every point, taken with end 1 at v_bar_v above bn and end 2 on bn. The same absence means that r3_cmc adds no gmin across the bar, so the decks keep ngspice's default gmin. The reader refuses a table whose end shot noise exceeds 0.1 % of the white part.
+
 ## Plots
 
 ![VBE and beta against T](npn13G2_vbe.png)
