@@ -8,8 +8,8 @@ specification row, a gate or a planted fault would give the wrong verdict, moder
 margin would be off without a wrong verdict, and minor otherwise.
 
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
-and the start-up path, L-1 to L-5 the drawn arrays and the README, and R3-1 to R3-5 the sizing on the
-device tables and the noise sum.
+and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-5 the sizing on the
+device tables and the noise sum, and N-1 to N-3 the noise study.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,11 @@ device tables and the noise sum.
      - moderate
      - Compare each device's share with ngspice's per-device noise summary. Every group above 5 % of
        the power must match within 10 %.
-     - Open: ``todo:size:noise``, ``todo:report:prediction``.
+     - ``make study-noise`` (``data/noise.md``): at 10 Hz and 1 kHz every group above 5 % of the power
+       matches ngspice's per-device noise within 0.2 %, and the total within 0.1 %. ``make rebuilt``
+       fails on a mismatch. ``tests/test_noise.py`` (a group just inside and just past 10 %, the port's
+       transfers against a nodal solution). Open: ``todo:report:prediction`` (noise on the transistor
+       core).
    * - R3-5
      - The npn tables span 20 nA to 5 uA a unit, while the (19) study needs Q2 units down to 2.6 nA and
        Q1 units up to 6.25 uA. A lookup that clamps reads VBE at 2.6 nA as VBE at 20 nA, 53 mV off in
@@ -238,6 +242,35 @@ device tables and the noise sum.
        temperature from -20 to 105 C, with the forward base-collector current (``ibc_fwd_na``).
        ``tests/test_devices.py`` looks up just inside and just outside each end of current and
        temperature.
+   * - N-1
+     - Condition (19) holds nowhere a core that runs from 1.14 V can reach. R2 / r_pi1 is IB1 R2 over
+       about n VT, so (19) asks for IB1 R2 near 10 VREF (2.49 V at the sized point, where the design has
+       0.21 mV). Over IC from 1 to 50 uA and N from 8 to 48, G2 / (G1 + G3) is at most 0.192, and the
+       simplified sum (20) reads 77 % to 150 % above (12).
+     - minor (the plan already uses the full sum)
+     - The noise prediction uses the port's full sum. (12) as published and (20) are reported beside
+       it and gate nothing. The study's axes cannot reach (19), so it adds a sweep of the divider current.
+     - ``make study-noise`` (``data/noise.md``, ``data/noise_study.csv``), ``tests/test_noise.py``
+       (the factor of ten just inside and just past, the IB1 R2 that (19) needs).
+   * - N-2
+     - Equation (8) takes a resistor's noise as 4kTR, but the kit's rppd bar adds a 1/f noise that grows
+       with its DC current. At 10 Hz, R1 and R2 read 58.05 nV/rtHz in ngspice against 26.75 of thermal
+       noise, and the sum missed the total by 56 % of the power.
+     - moderate (the 0.1 to 10 Hz prediction was off by about two)
+     - Characterise the bar's 1/f noise (``data/devices/rppd_noise.csv``, k, a and b from ``.noise``
+       runs), and give each resistor a term of its own at its DC current, the bar's density over its bar
+       count.
+     - ``tests/test_noise.py`` (the bar count and each resistor's transfer), ``tests/test_devices.py``
+       and ``tests/test_characterise.py`` (the table against the model card, three bars in series
+       against one), ``make study-noise``.
+   * - N-3
+     - The npn13G2 VBE table runs at ngspice's default gmin of 1e-12 S, which adds a current across
+       the base-emitter junction that is not base current. Against runs at 1e-15 S, IB reads 5.2 % high
+       at 10 nA a unit and 32 % at 1 nA (27 C). Q2's units at 17 nA read beta about 2 % low, which moves
+       R4 by as much and Q2's base 1/f noise by 3 %.
+     - minor (R4 stays at 10 bars)
+     - None yet. Run the VBE sweep at a low gmin and size again.
+     - ``tests/test_devices.py`` (known miss). Open: ``todo:char:npn-gmin``.
 
 The review of the changed plan also noted that the amplifier's input common mode is about 0.44 V at
 105 C, not 0.55 V, so an NMOS input pair keeps about 0.15 V for its tail at slow_highbeta and must run

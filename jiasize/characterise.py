@@ -66,10 +66,11 @@ FLICKER_GMIN_S = 1e-15
 FLICKER_IC_TOLERANCE = 0.01              # the run's IC against the target
 FLICKER_VBC_TOLERANCE_V = 1e-3
 
-# rppd unit bar noise, one deck per corner, temperature and bar current (1 nA to 10 uA covers R4's
-# 8 nA and the 3.6 to 4 uA of R1, R2 and R3). The white part is read at RPPD_NOISE_WHITE_HZ, where
-# the 1/f part must stay under RPPD_NOISE_WHITE_SHARE of the total.
-RPPD_NOISE_I_UA = (0.001, 0.01, 0.1, 1.0, 10.0, 100.0)
+# rppd unit bar noise, one deck per corner, temperature and bar current (1 nA to 55 uA covers R4's
+# 8 nA, the 3.6 to 4 uA of R1, R2 and R3, and the (19) study's 50 uA). The white part is read at
+# RPPD_NOISE_WHITE_HZ, where the 1/f part must stay under RPPD_NOISE_WHITE_SHARE of the total; at 60 uA
+# it reaches 1.02 % (res_wcs, -20 C), so the table stops at 55 uA.
+RPPD_NOISE_I_UA = (0.001, 0.01, 0.1, 1.0, 10.0, 55.0)
 RPPD_NOISE_TEMPS_C = (-20, 27, 105)
 RPPD_NOISE_AT_HZ = 1.0
 RPPD_NOISE_DECADE_HZ = 10.0

@@ -527,7 +527,7 @@ def plot_study(grid, sized, path):
     ics, ns = sorted({r["ic_ua"] for r in grid}), sorted({r["n"] for r in grid})
     ratio = [[next(r["ratio19"] for r in grid if r["ic_ua"] == ic and r["n"] == n) for ic in ics] for n in ns]
     fig, ax = plt.subplots(figsize=(7, 4.8))
-    levels = sorted({0.05, 0.1, 0.12, 0.14, 0.16, 0.18, 0.2, 0.25, 0.3, 0.5, 1.0})
+    levels = (0.05, 0.1, 0.11, 0.12, 0.13, 0.14, 0.15, 0.16, 0.17, 0.18, 0.19, 0.2, 0.25, 0.3, 0.5, 1.0)
     lines = ax.contour(ics, ns, ratio, levels=levels, colors="k", linewidths=0.8)
     ax.clabel(lines, fmt="%.2f", fontsize=7)
     top = max(max(row) for row in ratio)
@@ -538,6 +538,9 @@ def plot_study(grid, sized, path):
         where = f"(19) holds nowhere here: G2 / (G1 + G3) is at most {top:.3f}, against {HOLDS_FACTOR:g}"
     ax.plot([sized["ic_ua"]], [sized["n"]], "r*", markersize=12, label=f"sized point ({sized['ratio19']:.3f})")
     ax.set_xscale("log")
+    ax.set_xticks(STUDY_IC_UA)
+    ax.set_xticklabels([f"{ic:g}" for ic in STUDY_IC_UA], fontsize=8)
+    ax.minorticks_off()
     ax.set_xlabel("branch current IC (uA)")
     ax.set_ylabel("N")
     ax.set_title(f"G2 / (G1 + G3) at m1 = {sized['m1']}, tt, 27 C\n{where}", fontsize=9)
@@ -692,9 +695,9 @@ def report(res):
                 ["flat-band noise, the port's sum", "", f"{paper_pt['port_nv']:.2f} nV/rtHz", ""],
             ]), "",
             "The zero-TC VREF follows from (3) and (6): VREF = (R2/R1) VBE1 + (VBE1 - VBE2), and npn13G2's VBE, "
-            "its TC and its ideality at these currents set R2/R1 and the PTAT term, not the paper's lateral PNP. "
-            "The paper trimmed nothing but chose its resistors for its own process, so its 190.9 mV need not be the "
-            "zero-TC value of another transistor. The noise differs because the paper's figure includes its own "
+            "its TC and its ideality at these currents set R2/R1 and the PTAT term. The paper's 190.9 mV is the "
+            "zero-TC point of its own PNP transistors at their own current densities, so another transistor gives "
+            "another value. The noise differs because the paper's figure includes its own "
             "amplifier (a bipolar input pair with a folded cascode) and its own R3, where this point uses the "
             "stated NMOS allowance and R3 = VREF / IC.", ""]
     return "\n".join(out)

@@ -256,12 +256,12 @@ def test_rppd_noise_between_temperatures_is_linear_in_ln_k():
     assert noise.kab("res_typ", 105) == pytest.approx((6e-12, 1.9, 1.0), rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("i_a", [1e-9, 10e-6, -1e-9, -10e-6])
+@pytest.mark.parametrize("i_a", [1e-9, 55e-6, -1e-9, -55e-6])
 def test_rppd_noise_current_just_inside_each_end(dev, i_a):
     assert dev.rppd_noise.excess_a2_per_hz("res_typ", i_a, 27, 1.0) > 0
 
 
-@pytest.mark.parametrize("i_a", [0.99e-9, 10.01e-6, -10.01e-6, 0.0])
+@pytest.mark.parametrize("i_a", [0.99e-9, 55.01e-6, -55.01e-6, 0.0])
 def test_rppd_noise_current_just_outside_each_end_raises(dev, i_a):
     with pytest.raises(TableError, match=r"rppd_noise.csv: bar current .* (outside the table|non-zero)"):
         dev.rppd_noise.excess_a2_per_hz("res_typ", i_a, 27, 1.0)

@@ -10,6 +10,11 @@ from jiasize import noise
 from jiasize.devices import DEVICES_PATH, Devices, Mos, TableError
 
 KT_27C_J = 1.380649e-23 * 300.15
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute slack: its default 1e-12 would pass any V^2/Hz figure."""
+    return pytest.approx(expected, rel=rel, abs=abs)
 Q_C = 1.602176634e-19
 
 
@@ -18,33 +23,33 @@ def test_eq8_resistor_by_hand():
     # sqrt(4kT x 100 kOhm) at 27 C is 40.7 nV/rtHz
     density = math.sqrt(noise.eq8_resistor_v2_per_hz(100e3, 27)) * 1e9
     print(f"E_R(100k) = {density:.3f} nV/rtHz")
-    assert density == pytest.approx(40.7, abs=0.05)
-    assert noise.eq8_resistor_v2_per_hz(100e3, 105) / noise.eq8_resistor_v2_per_hz(100e3, 27) == pytest.approx(
+    assert density == approx(40.7, abs=0.05)
+    assert noise.eq8_resistor_v2_per_hz(100e3, 105) / noise.eq8_resistor_v2_per_hz(100e3, 27) == approx(
         378.15 / 300.15)
 
 
 def test_eq10_collector_shot_by_hand():
     # sqrt(2q x 1 uA) is 0.566 pA/rtHz
-    assert math.sqrt(noise.eq10_collector1_a2_per_hz(1e-6)) * 1e12 == pytest.approx(0.566, abs=0.001)
+    assert math.sqrt(noise.eq10_collector1_a2_per_hz(1e-6)) * 1e12 == approx(0.566, abs=0.001)
 
 
 def test_eq9_base_shot_and_flicker_by_hand():
     # Check the shot part alone, then K1 IB^a / f at IB = 1 nA
-    assert noise.eq9_base1_a2_per_hz(1e-6, 1000, 0.0, 1.8, 1.0) == pytest.approx(2 * Q_C * 1e-9)
+    assert noise.eq9_base1_a2_per_hz(1e-6, 1000, 0.0, 1.8, 1.0) == approx(2 * Q_C * 1e-9)
     flicker = noise.eq9_base1_a2_per_hz(1e-6, 1000, 2.4e-8, 1.8, 1.0) - 2 * Q_C * 1e-9
-    assert flicker == pytest.approx(2.4e-8 * 10 ** (-9 * 1.8), rel=1e-9)
-    assert flicker == pytest.approx(1.514e-24, rel=1e-3)
+    assert flicker == approx(2.4e-8 * 10 ** (-9 * 1.8), rel=1e-9)
+    assert flicker == approx(1.514e-24, rel=1e-3)
     # Ten units at IB/10 each carry 10^(1 - a) of one device's 1/f power
     ten = noise.flicker_a2_per_hz(1e-9, 2.4e-8, 1.8, 1.0, units=10)
-    assert ten / flicker == pytest.approx(10 ** (1 - 1.8))
+    assert ten / flicker == approx(10 ** (1 - 1.8))
     # Check the 1/f slope between 1 and 10 Hz
-    assert noise.flicker_a2_per_hz(1e-9, 2.4e-8, 1.8, 10.0) == pytest.approx(flicker / 10)
+    assert noise.flicker_a2_per_hz(1e-9, 2.4e-8, 1.8, 10.0) == approx(flicker / 10)
 
 
 def test_eq11_diode_carries_the_base_current_too():
     # With beta = 1 the emitter current is twice IC, so the shot noise doubles
-    assert noise.eq11_diode2_a2_per_hz(1e-6, 1.0, 0.0, 1.8, 1.0) == pytest.approx(4 * Q_C * 1e-6)
-    assert noise.eq11_diode2_a2_per_hz(1e-6, 500.0, 0.0, 1.8, 1.0) == pytest.approx(2 * Q_C * 1e-6 * 501 / 500)
+    assert noise.eq11_diode2_a2_per_hz(1e-6, 1.0, 0.0, 1.8, 1.0) == approx(4 * Q_C * 1e-6)
+    assert noise.eq11_diode2_a2_per_hz(1e-6, 500.0, 0.0, 1.8, 1.0) == approx(2 * Q_C * 1e-6 * 501 / 500)
 
 
 @pytest.mark.parametrize("bad", [0, -1.0, float("nan"), float("inf"), True, "1u"])
@@ -55,12 +60,12 @@ def test_sources_refuse_a_bad_value(bad):
 
 # ---- G factors by hand ----
 def test_g_factors_by_hand():
-    assert noise.eq14_g1(150e-6, 51.6e3) == pytest.approx(7.74)
-    assert noise.eq15_g2(34.4e3, 179.5e3, 4.56e6) == pytest.approx(1 + 34.4 / 179.5 + 34.4 / 4560)
-    assert noise.eq16_g3(150e-6, 1 / 151e-6) == pytest.approx(150 / 151)
-    assert noise.eq13_g0(7.9, 1.2, 1.0) == pytest.approx(-7.7)
+    assert noise.eq14_g1(150e-6, 51.6e3) == approx(7.74)
+    assert noise.eq15_g2(34.4e3, 179.5e3, 4.56e6) == approx(1 + 34.4 / 179.5 + 34.4 / 4560)
+    assert noise.eq16_g3(150e-6, 1 / 151e-6) == approx(150 / 151)
+    assert noise.eq13_g0(7.9, 1.2, 1.0) == approx(-7.7)
     # G1 by (18) at 27 C: 206 mV over 25.865 mV
-    assert noise.eq18_g1(0.206, 27) == pytest.approx(0.206 / 0.025865, rel=2e-5)
+    assert noise.eq18_g1(0.206, 27) == approx(0.206 / 0.025865, rel=2e-5)
 
 
 def test_eq12_terms_by_hand_with_unequal_g_factors():
@@ -78,7 +83,7 @@ def test_eq12_terms_by_hand_with_unequal_g_factors():
     print({k: f"{v:.4g}" for k, v in terms.items()})
     assert set(terms) == set(want)
     for k in want:
-        assert terms[k] == pytest.approx(want[k], rel=1e-9), k
+        assert terms[k] == approx(want[k], rel=1e-9), k
 
 
 def test_eq12_refuses_a_zero_g0():
@@ -89,7 +94,7 @@ def test_eq12_refuses_a_zero_g0():
 def test_eq20_by_hand():
     r3 = 50e3
     got = noise.eq20_v2_per_hz(r3, 27, 2e-27, 1e-16, 4e-28)
-    assert got == pytest.approx(1e-16 + r3 ** 2 * 2e-27 + r3 ** 2 * 4e-28 + 4 * KT_27C_J * r3)
+    assert got == approx(1e-16 + r3 ** 2 * 2e-27 + r3 ** 2 * 4e-28 + 4 * KT_27C_J * r3)
 
 
 # ---- condition (19) ----
@@ -180,33 +185,33 @@ def test_port_transfers_match_a_nodal_solution(over):
     for name, nodes in cases.items():
         got = _nodal_vref(p, (nodes, 1.0))
         print(f"{name}: formula {t[name]:.6g}, nodal {got:.6g}")
-        assert abs(got) == pytest.approx(abs(t[name]), rel=1e-9), name
-    assert abs(_nodal_vref(p, ("en", 1.0))) == pytest.approx(abs(t["input_v_per_v"]), rel=1e-9)
+        assert abs(got) == approx(abs(t[name]), rel=1e-9), name
+    assert abs(_nodal_vref(p, ("en", 1.0))) == approx(abs(t["input_v_per_v"]), rel=1e-9)
     # Give R3c's, R4's and R3b's Norton currents, as voltages through their own resistance
-    assert abs(_nodal_vref(p, (("v1", "c2"), 1 / p.r3_ohm))) == pytest.approx(abs(t["input_v_per_v"]), rel=1e-9)
-    assert abs(_nodal_vref(p, (("v1", "b2"), 1 / p.r4_ohm))) == pytest.approx(abs(t["r4_v_per_v"]), rel=1e-9)
-    assert abs(_nodal_vref(p, (("vref", None), 1 / p.r3_ohm))) == pytest.approx(abs(t["r3b_v_per_v"]), rel=1e-9)
+    assert abs(_nodal_vref(p, (("v1", "c2"), 1 / p.r3_ohm))) == approx(abs(t["input_v_per_v"]), rel=1e-9)
+    assert abs(_nodal_vref(p, (("v1", "b2"), 1 / p.r4_ohm))) == approx(abs(t["r4_v_per_v"]), rel=1e-9)
+    assert abs(_nodal_vref(p, (("vref", None), 1 / p.r3_ohm))) == approx(abs(t["r3b_v_per_v"]), rel=1e-9)
 
 
 def test_port_g_factors_reduce_to_the_papers_at_infinite_beta():
     p = _point(beta1_ac=1e12, beta2_ac=1e12)
     port, paper = noise.port_g_factors(p), noise.paper_g_factors(p)
-    assert port["g1"] == pytest.approx(paper["g1_eq14"], rel=1e-9)
-    assert port["g3"] == pytest.approx(paper["g3"], rel=1e-9)
-    assert port["g2"] == pytest.approx(1 + p.r2_ohm / p.r1_ohm, rel=1e-6)
+    assert port["g1"] == approx(paper["g1_eq14"], rel=1e-9)
+    assert port["g3"] == approx(paper["g3"], rel=1e-9)
+    assert port["g2"] == approx(1 + p.r2_ohm / p.r1_ohm, rel=1e-6)
 
 
 def test_port_terms_use_each_source_once():
     p = _point()
     terms = noise.port_terms_v2_per_hz(p, 2.4e-8, 1.8, 1000.0, 1e-15)
     t = noise.port_transfers(p)
-    assert terms["r2"] == pytest.approx(t["b1_v_per_a"] ** 2 * 4 * KT_27C_J / p.r2_ohm)
-    assert terms["r4"] == pytest.approx(t["r4_v_per_v"] ** 2 * 4 * KT_27C_J * p.r4_ohm)
-    assert terms["q1_collector_shot"] == pytest.approx(t["input_v_per_a"] ** 2 * 2 * Q_C * p.ic1_a)
-    assert terms["amp"] == pytest.approx(t["input_v_per_v"] ** 2 * 1e-15)
-    assert terms["q2_flicker"] == pytest.approx(t["q2_base_v_per_a"] ** 2 * 230 * 2.4e-8 * (p.ib2_a / 230) ** 1.8 / 1e3)
+    assert terms["r2"] == approx(t["b1_v_per_a"] ** 2 * 4 * KT_27C_J / p.r2_ohm)
+    assert terms["r4"] == approx(t["r4_v_per_v"] ** 2 * 4 * KT_27C_J * p.r4_ohm)
+    assert terms["q1_collector_shot"] == approx(t["input_v_per_a"] ** 2 * 2 * Q_C * p.ic1_a)
+    assert terms["amp"] == approx(t["input_v_per_v"] ** 2 * 1e-15)
+    assert terms["q2_flicker"] == approx(t["q2_base_v_per_a"] ** 2 * 230 * 2.4e-8 * (p.ib2_a / 230) ** 1.8 / 1e3)
     groups = noise.grouped(terms)
-    assert sum(groups.values()) == pytest.approx(sum(terms.values()))
+    assert sum(groups.values()) == approx(sum(terms.values()))
 
 
 # ---- the band integral ----
@@ -214,7 +219,7 @@ def test_band_integral_against_the_closed_form():
     white, flicker = 1e-16, 3e-15
     got = noise.band_v2(lambda f: white + flicker / f)
     want = white * 9.9 + flicker * math.log(100)
-    assert got == pytest.approx(want, rel=1e-4)
+    assert got == approx(want, rel=1e-4)
 
 
 # ---- comparison with the bench ----
@@ -319,7 +324,7 @@ def test_gm_over_id_by_hand_and_outside_the_table():
     curve = sorted((float(r[5]), float(r[6])) for r in rows
                    if r[0] == "sg13_lv_nmos" and r[1] == "mos_tt" and r[2] == "27" and float(r[3]) == 1.0)
     d, g = curve[len(curve) // 2]
-    assert mos.gm_over_id("sg13_lv_nmos", "mos_tt", 27, 1.0, d) == pytest.approx(g, rel=1e-9)
+    assert mos.gm_over_id("sg13_lv_nmos", "mos_tt", 27, 1.0, d) == approx(g, rel=1e-9)
     with pytest.raises(TableError, match="current density .* is outside the table"):
         mos.gm_over_id("sg13_lv_nmos", "mos_tt", 27, 1.0, curve[-1][0] * 1.01)
     with pytest.raises(TableError, match="no curve for sg13_lv_nmos mos_tt 27 C L = 0.7 um"):
@@ -329,7 +334,7 @@ def test_gm_over_id_by_hand_and_outside_the_table():
 def test_amplifier_allowance_by_hand():
     en_v2, gm_over_id = noise.amp_allowance_v2_per_hz(Mos())
     gm = gm_over_id * 1e-6
-    assert en_v2 == pytest.approx(2 * 2 * Q_C * 1e-6 / gm ** 2)
+    assert en_v2 == approx(2 * 2 * Q_C * 1e-6 / gm ** 2)
     # Weak inversion: gm/ID between 20 and 1/VT
     assert 20 < gm_over_id < 1 / 0.02586
     print(f"En = {math.sqrt(en_v2) * 1e9:.2f} nV/rtHz at gm/ID = {gm_over_id:.2f}")
@@ -350,9 +355,9 @@ def test_the_sized_point_holds_the_sizings_own_figures():
     design, params = noise.design_from(DEVICES_PATH.parent / "bandgap.params.json")
     p = noise.point(dev, design)
     print(p)
-    assert p.vref_v * 1e3 == pytest.approx(params["vref_typ_mv"], abs=0.01)
+    assert p.vref_v * 1e3 == approx(params["vref_typ_mv"], abs=0.01)
     # gm of Q1 near IC / VT, r_pi above beta / gm at the rising beta of these currents
-    assert p.gm1_s == pytest.approx(p.ic1_a / 0.025865, rel=0.05)
+    assert p.gm1_s == approx(p.ic1_a / 0.025865, rel=0.05)
     assert p.beta1_ac > p.beta1
 
 
@@ -363,7 +368,7 @@ def test_need_19_is_where_the_condition_just_holds():
     # Scale R1 and R2 together so that IB1 R2 meets the need with R2/R1 held
     k = need_v / (p.ib1_a * p.r2_ohm)
     g = noise.paper_g_factors(_point(r1_ohm=p.r1_ohm * k, r2_ohm=p.r2_ohm * k))
-    assert g["g2"] == pytest.approx(noise.HOLDS_FACTOR * (g["g1_eq18"] + g["g3"]), rel=1e-9)
+    assert g["g2"] == approx(noise.HOLDS_FACTOR * (g["g1_eq18"] + g["g3"]), rel=1e-9)
     assert need_v > 1.0
 
 
@@ -396,24 +401,31 @@ def test_resistor_excess_is_the_bars_density_over_the_bar_count():
     currents = {"r1": 3.6e-6, "r2": 3.61e-6, "r3a": 4e-6, "r3b": 4.01e-6, "r3c": 3.99e-6, "r4": 8e-9}
     p = _point(resistor_currents_a=currents)
     excess = noise.resistor_excess_a2_per_hz(_FakeDevices(), p, 10.0)
-    assert excess["r1"] == pytest.approx(1e-12 * 3.6e-6 ** 1.9 / 10 / (p.r1_ohm / 2500))
-    assert excess["r4"] == pytest.approx(1e-12 * 8e-9 ** 1.9 / 10 / (p.r4_ohm / 2500))
+    assert excess["r1"] == approx(1e-12 * 3.6e-6 ** 1.9 / 10 / (p.r1_ohm / 2500))
+    assert excess["r4"] == approx(1e-12 * 8e-9 ** 1.9 / 10 / (p.r4_ohm / 2500))
     # Check each resistor's 1/f term with its own transfer, and that the groups take them
     terms = noise.port_terms_v2_per_hz(p, 2.4e-8, 1.8, 10.0, 1e-15, excess=excess)
     t = noise.port_transfers(p)
-    assert terms["r2_flicker"] == pytest.approx(t["b1_v_per_a"] ** 2 * excess["r2"])
-    assert terms["r3c_flicker"] == pytest.approx(t["input_v_per_a"] ** 2 * excess["r3c"])
-    assert terms["r3b_flicker"] == pytest.approx((t["r3b_v_per_v"] * p.r3_ohm) ** 2 * excess["r3b"])
-    assert terms["r4_flicker"] == pytest.approx((t["r4_v_per_v"] * p.r4_ohm) ** 2 * excess["r4"])
+    assert terms["r2_flicker"] == approx(t["b1_v_per_a"] ** 2 * excess["r2"])
+    assert terms["r3c_flicker"] == approx(t["input_v_per_a"] ** 2 * excess["r3c"])
+    assert terms["r3b_flicker"] == approx((t["r3b_v_per_v"] * p.r3_ohm) ** 2 * excess["r3b"])
+    assert terms["r4_flicker"] == approx((t["r4_v_per_v"] * p.r4_ohm) ** 2 * excess["r4"])
     plain = noise.grouped(noise.port_terms_v2_per_hz(p, 2.4e-8, 1.8, 10.0, 1e-15))
     groups = noise.grouped(terms)
-    assert groups["r1_r2"] - plain["r1_r2"] == pytest.approx(terms["r1_flicker"] + terms["r2_flicker"])
-    assert sum(groups.values()) == pytest.approx(sum(terms.values()))
+    assert groups["r1_r2"] - plain["r1_r2"] == approx(terms["r1_flicker"] + terms["r2_flicker"])
+    assert sum(groups.values()) == approx(sum(terms.values()))
 
 
 def test_resistor_currents_by_hand():
     op = {"vbe1_v": 0.64, "r1_ohm": 160e3, "ib1_a": 6e-9, "ib2_a": 8e-9, "ibc2_a": 0.2e-9, "ic1_a": 4e-6,
           "ic2_a": 3.9e-6}
     got = noise.resistor_currents_a(op)
-    assert got == pytest.approx({"r1": 4e-6, "r2": 4.006e-6, "r3a": 4e-6, "r3c": 3.9e-6, "r3b": 3.9082e-6,
+    assert got == approx({"r1": 4e-6, "r2": 4.006e-6, "r3a": 4e-6, "r3c": 3.9e-6, "r3b": 3.9082e-6,
                                  "r4": 8.2e-9})
+
+
+def test_failures_name_each_missed_group():
+    rows = noise.compare_groups(_groups({"r4": 1.2}), _simulated(_groups()))
+    lines = noise.failures({"comparison": {10.0: rows, 1000.0: noise.compare_groups(_groups(), _simulated(_groups()))}})
+    print(lines)
+    assert len(lines) == 1 and lines[0].startswith("r4 at 10 Hz:") and "+20.0 %" in lines[0]

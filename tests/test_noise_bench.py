@@ -10,6 +10,11 @@ from jiasize.noise_bench import (GROUPS, RAW, BenchError, check_op, check_sums, 
                                  read_raw, run_bench, table)
 from jiasize.params import load_params
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute slack: its default 1e-12 would pass any V^2/Hz figure."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
 CASES = Path(__file__).resolve().parent / "cases" / "noise_bench"
 CUT = CASES / "cut.txt"
 PARAMS = ROOT / "data" / "bandgap.params.json"
@@ -90,14 +95,15 @@ def test_cut_groups_equal_the_device_sums():
         value = {name: row[k] for k, name in enumerate(names)}
         groups = noise[freq]["groups_v2_per_hz"]
         assert set(groups) == set(GROUPS)
-        assert groups["m0"] == pytest.approx(value["onoise_n.xm0.nsg13_lv_pmos"] ** 2, rel=1e-9)
-        assert groups["amp"] == pytest.approx(value["onoise_ren"] ** 2, rel=1e-9)
+        assert groups["m0"] == approx(value["onoise_n.xm0.nsg13_lv_pmos"] ** 2, rel=1e-9)
+        assert groups["amp"] == approx(value["onoise_ren"] ** 2, rel=1e-9)
         for res in ("1", "2", "4", "3a", "3b", "3c"):
-            assert groups[f"r{res}"] == pytest.approx(value[f"onoise_n.xrarray.xr{res}_0.nr1"] ** 2, rel=1e-9)
+            assert groups[f"r{res}"] == approx(value[f"onoise_n.xrarray.xr{res}_0.nr1"] ** 2, rel=1e-9)
         for q in ("1", "2"):
             device = sum(value[f"onoise_{kind}.xqarray.xq{q}_0.{dev}"] ** 2
                          for kind, dev in (("q", "qnpn13g2"), ("r", "rt"), ("r", "rsub")))
-            assert sum(groups[f"q{q}_{part}"] for part in ("ic", "ib", "flicker", "other")) == pytest.approx(device, rel=1e-9)
+            # Check to 1e-7, because the raw file holds each density to about eight digits
+            assert sum(groups[f"q{q}_{part}"] for part in ("ic", "ib", "flicker", "other")) == approx(device, rel=1e-7)
             assert groups[f"q{q}_ic"] == value[f"onoise_q.xqarray.xq{q}_0.qnpn13g2_ic"] ** 2
             assert groups[f"q{q}_flicker"] == value[f"onoise_q.xqarray.xq{q}_0.qnpn13g2_1overfbe"] ** 2
         assert groups["other"] == 0 and noise[freq]["unmatched_v2_per_hz"] == {}
@@ -121,8 +127,8 @@ def test_unmatched_name_goes_to_other(tmp_path):
     noise = group_noise(names, rows, path)
     check_sums(noise, path)
     for freq in (10.0, 1000.0):
-        assert noise[freq]["groups_v2_per_hz"]["other"] == pytest.approx(1e-18)
-        assert noise[freq]["groups_v2_per_hz"]["amp"] == pytest.approx(4e-18)
+        assert noise[freq]["groups_v2_per_hz"]["other"] == approx(1e-18)
+        assert noise[freq]["groups_v2_per_hz"]["amp"] == approx(4e-18)
         assert list(noise[freq]["unmatched_v2_per_hz"]) == ["onoise_e.xnew.enew_thermal"]
 
 
@@ -144,7 +150,7 @@ def test_device_sums_are_not_counted(tmp_path):
     path = write_raw(tmp_path / "d.raw", names, [[f, 2e-9, 2e-9, 2e-9] for f in (10.0, 1000.0)])
     noise = group_noise(*read_raw(path), path)
     check_sums(noise, path)
-    assert noise[1000.0]["groups_v2_per_hz"]["amp"] == pytest.approx(4e-18)
+    assert noise[1000.0]["groups_v2_per_hz"]["amp"] == approx(4e-18)
 
 
 def test_missing_frequency_fails(tmp_path):
@@ -281,8 +287,8 @@ def test_real_run_op(real_run):
     op = real_run["op"]
     print(f"VREF {op['vref_mv']:.3f} mV, IC1 {op['ic1_ua']:.4f} uA, IC2 {op['ic2_ua']:.4f} uA")
     assert 200 <= op["vref_mv"] <= 212
-    assert op["ic1_ua"] == pytest.approx(op["ic2_ua"], rel=0.05)
-    assert op["ic2_ua"] == pytest.approx(op["ic1_ua"], rel=0.05)
+    assert op["ic1_ua"] == approx(op["ic2_ua"], rel=0.05)
+    assert op["ic2_ua"] == approx(op["ic1_ua"], rel=0.05)
 
 
 @pytest.mark.spice_run
@@ -290,12 +296,12 @@ def test_real_run_amp_noise_is_ren_through_the_ac_gain(real_run):
     # Ren must be En^2 / 4kT, and its share at VREF divided by its own 4kTR the square of the gain from a
     # source in series with the amplifier's input (the deck's ac run)
     ren_ohm = (EN_NV * 1e-9) ** 2 / (4 * K_B * T_K)
-    assert real_run["op"]["ren_ohm"] == pytest.approx(ren_ohm, rel=1e-3)
+    assert real_run["op"]["ren_ohm"] == approx(ren_ohm, rel=1e-3)
     for freq, label in ((10.0, "10"), (1000.0, "1k")):
         gain = real_run["ac"][f"amp_gain_{label}"]
         ratio = real_run["noise"][freq]["groups_v2_per_hz"]["amp"] / (4 * K_B * T_K * ren_ohm)
         print(f"{freq:g} Hz: amp group / 4kTRen = {ratio:.5f}, ac gain^2 = {gain ** 2:.5f}")
-        assert ratio == pytest.approx(gain ** 2, rel=0.02)
+        assert ratio == approx(gain ** 2, rel=0.02)
 
 
 @pytest.mark.spice_run
@@ -304,7 +310,7 @@ def test_real_run_r3b_against_its_transimpedance(real_run):
     # 1 kHz the rppd bars' 1/f noise is still about 5 % of R3b's share, so the thermal sources are compared
     # alone, and the group must be that plus the raw file's 1/f and shot sources of R3b.
     r3b_ohm = load_params(PARAMS)["r3_ohm"]
-    assert real_run["op"]["r3b_ohm"] == pytest.approx(r3b_ohm, rel=5e-3)
+    assert real_run["op"]["r3b_ohm"] == approx(r3b_ohm, rel=5e-3)
     z_ohm = real_run["ac"]["z_r3b_1k_ohm"]
     hand = 4 * K_B * T_K / r3b_ohm * z_ohm ** 2
 
@@ -316,8 +322,8 @@ def test_real_run_r3b_against_its_transimpedance(real_run):
     thermal = sum(v for name, v in r3b if name.endswith("thermal noise"))
     rest = sum(v for name, v in r3b if not name.endswith("thermal noise"))
     print(f"R3b at 1 kHz: thermal {thermal:.4e}, hand {hand:.4e}, 1/f and shot {rest:.4e} V^2/Hz")
-    assert thermal == pytest.approx(hand, rel=0.02)
-    assert real_run["noise"][1000.0]["groups_v2_per_hz"]["r3b"] == pytest.approx(hand + rest, rel=0.02)
+    assert thermal == approx(hand, rel=0.02)
+    assert real_run["noise"][1000.0]["groups_v2_per_hz"]["r3b"] == approx(hand + rest, rel=0.02)
 
 
 @pytest.mark.spice_run
@@ -325,7 +331,7 @@ def test_real_run_groups(real_run):
     for freq in (10.0, 1000.0):
         entry = real_run["noise"][freq]
         assert entry["groups_v2_per_hz"]["other"] == 0
-        assert sum(entry["groups_v2_per_hz"].values()) == pytest.approx(entry["total_v2_per_hz"], rel=1e-3)
+        assert sum(entry["groups_v2_per_hz"].values()) == approx(entry["total_v2_per_hz"], rel=1e-3)
     text = table(real_run)
     print(text)
     assert text.splitlines()[-1].split()[0] == "total"

@@ -51,10 +51,11 @@ because all three read `build/gds`.
 | check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 1.2 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 8.2 s | after `make layout` |
 | check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 0.62 s | after `make layout` |
-| rebuilt | generates schematics, device tables and the sizing afresh beside the committed ones | `build/cells`, `build/devices`, `build/size` | 26.4 s | `.venv` |
+| rebuilt | generates schematics, device tables, the sizing and the noise study afresh beside the committed ones | `build/cells`, `build/devices`, `build/size`, `build/noise` | 26.4 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 62.5 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 87.1 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
+| study-noise | the noise sum at the sized point, the (19) study and the ideal-amplifier noise bench (`jiasize/noise.py`, `jiasize/noise_bench.py`) | `data/noise.md`, `data/noise_study.csv`, `data/noise_study.png` | STUDYNOISE_S s | `.venv` |
 | clean | removes `build` | none | 1.2 s | after study-loop-cut |
 
 Each time is the wall-clock time of `make TARGET` alone, run one after another in a fresh clone with an
@@ -88,6 +89,23 @@ core schematic will be judged on its own benches.
 | supply current, worst | 17.90 uA (fast_lowbeta, -20 C) | 25 uA |
 | LDO divider | (27 + 7) / 7, +0.008 % | within 0.5 % |
 | area sum | 39459 um2 | 40000 um2 (stretch row) |
+
+## The noise of the core
+
+`make study-noise` wrote the figures below into `data/noise.md`, which gives every term of the sum with
+its transfer to VREF. The sum is the port's own (equations (8) to (18) of the paper, with the terms that
+the port's split R3 and its R4 add), at tt and 27 C with an ideal amplifier. The amplifier's input noise
+is an allowance of thermal noise only until the amplifier is sized, so these are not yet the block's
+figures.
+
+| figure | value | limit |
+|---|---|---|
+| noise density at 1 kHz | 37.36 nV/rtHz | 120 nV/rtHz |
+| 0.1 to 10 Hz, six times the rms | 2.567 uVpp | 10 uVpp (stretch row) |
+| largest term at 1 kHz | R2, 43.0 % of the power | |
+| ngspice's noise of the same core, at 10 Hz and 1 kHz | within 0.1 % in total, every group above 5 % within 0.2 % | 10 % |
+| condition (19) | holds nowhere from 1 to 50 uA and N = 8 to 48 (G2 / (G1 + G3) at most 0.192) | |
+| the paper's point (N = 24, 20 uA) | zero-TC VREF 254.05 mV against the paper's 190.9 mV | reported only |
 
 ## Corners
 
@@ -123,11 +141,12 @@ The same command opens `build/gds/jia_rarray.gds`.
 |---|---|---|
 | device tables, their report and three plots | `data/devices/` | `make characterise` |
 | sizes, and the sizing report with its plot | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | `make size` |
+| the noise sum, the (19) study and its plot | `data/noise.md`, `data/noise_study.csv`, `data/noise_study.png` | `make study-noise` |
 | schematics, generated and committed | `cells/*.spice` | `make netlist` |
 | layouts, never committed | `build/gds/*.gds` | `make layout` |
 | extracted jia_rarray for the resistance check | `build/extracted/jia_rarray.spice` | `make check-rarray` |
 | sign-off report, logs and extracted netlists | `build/signoff/NAME/` (`report.json`) | `make signoff` |
-| ngspice run folders | `build/runs/` | characterise, size, check-rarray, study-loop-cut |
+| ngspice run folders | `build/runs/` | characterise, size, check-rarray, study-loop-cut, study-noise |
 | what is not met or not built yet | `signoff/pending` | kept by hand |
 | the review table | [doc/design_review.rst](doc/design_review.rst) | kept by hand |
 | the rules of the benches | [doc/benches.md](doc/benches.md) | kept by hand |
@@ -137,13 +156,18 @@ The same command opens `build/gds/jia_rarray.gds`.
 
 - Device characterisation (`jiasize/characterise.py`). It measures the VBE, beta, gm and base-collector
   injection of npn13G2 per hbt corner, its mismatch over 40 fixed seeds, the 1/f coefficients K1 and a
-  of its base current (`.noise` runs), gm/ID tables of sg13_lv_nmos
+  of its base current and the rppd bar's 1/f noise (`.noise` runs), gm/ID tables of sg13_lv_nmos
   and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. Every ngspice run goes through
   `jiasize/spice.py`, in a folder of its own with the kit's `.spiceinit`, one thread and fixed seeds.
 - The sizing (`jiasize/size.py`, with `jiasize/equations.py` for equations (3) to (7) and (17) and
   `jiasize/devices.py` for the table lookups). It solves N, R2/R1 and m1 together on the tabulated VBE
   of both transistors at their unit currents, takes m1 from a mismatch run at the picked counts, and
   writes whole rppd units for every resistor. `data/sizing.md` gives every choice and margin.
+- The noise sum (`jiasize/noise.py`): the sources (8) to (11), the G factors (13) to (18), (12) as
+  published, (20), and the port's own sum with every source's transfer to VREF, checked device by device
+  against an ngspice noise run of the arrays' schematics with an ideal amplifier
+  (`benches/studies/noise_ideal_amp.sp`, `jiasize/noise_bench.py`). The same command runs the (19) study
+  over IC and N and the paper's point.
 - jia_qarray, the Q1 and Q2 bipolar array in common centroid, with Q1 dispersed to match Q2's second
   moments, dummies, a contacted p+ grid and a p+ guard ring.
 - jia_rarray, the rppd resistor array that holds R1, R2, R4, R3a, R3b and R3c.

@@ -122,7 +122,7 @@ One bar's mismatch (res_typ_mismatch, 40 seeds) has a sigma of 13.21 ohm, 0.536 
 
 ## rppd unit bar noise
 
-Each rppd bar adds a 1/f current noise to the thermal noise 4kT/R of its body and ends. One unit bar (w = 1 um, l = 9.3 um, b = 0, bn on 0) is run in an ngspice `.noise` analysis, fed with its DC current by a current source, which ngspice treats as noiseless. The noise referred to the source is then the bar's Norton current noise between its two ends. The 1/f part is the model's `body 1/f noise` source, referred to the source by the run's own gain, at 1 and 10 Hz. k and a are a least-squares fit of ln S(1 Hz) = ln k + a ln I over the five bar currents (0.001, 0.01, 0.1, 1, 10 uA), and b is the mean over those currents of log10 of S(1 Hz) / S(10 Hz). The white part is the total at 1 MHz less the 1/f part there. The fit is repeated on every row of its corner and temperature in rppd_noise.csv, and `RppdNoise.excess_a2_per_hz` in jiasize/devices.py returns k |I|^a / f^b, the density to add to 4kT/R of each bar.
+Each rppd bar adds a 1/f current noise to the thermal noise 4kT/R of its body and ends. One unit bar (w = 1 um, l = 9.3 um, b = 0, bn on 0) is run in an ngspice `.noise` analysis, fed with its DC current by a current source, which ngspice treats as noiseless. The noise referred to the source is then the bar's Norton current noise between its two ends. The 1/f part is the model's `body 1/f noise` source, referred to the source by the run's own gain, at 1 and 10 Hz. k and a are a least-squares fit of ln S(1 Hz) = ln k + a ln I over the six bar currents (0.001, 0.01, 0.1, 1, 10, 55 uA), and b is the mean over those currents of log10 of S(1 Hz) / S(10 Hz). The white part is the total at 1 MHz less the 1/f part there. The fit is repeated on every row of its corner and temperature in rppd_noise.csv, and `RppdNoise.excess_a2_per_hz` in jiasize/devices.py returns k |I|^a / f^b, the density to add to 4kT/R of each bar.
 
 | corner | T (C) | k | a | b | largest fit error (%) | card k at the ends | k against card (%) | largest white against 4kT/R (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ Each rppd bar adds a 1/f current noise to the thermal noise 4kT/R of its body an
 | res_bcs | -20 | 4.6006e-12 | 1.8860 | 0.9963 | 2.3e-04 | 4.6006e-12 | +8.8e-06 | 1.6e-04 |
 | res_bcs | 27 | 4.6158e-12 | 1.8860 | 0.9963 | 1.6e-04 | 4.6158e-12 | -4.4e-05 | 1.3e-04 |
 | res_bcs | 105 | 4.6416e-12 | 1.8860 | 0.9963 | 1.9e-04 | 4.6416e-12 | -6.6e-06 | 1.1e-04 |
-| res_wcs | -20 | 4.6565e-12 | 1.8860 | 0.9963 | 2.9e-04 | 4.6565e-12 | -7.8e-05 | 0.0e+00 |
+| res_wcs | -20 | 4.6565e-12 | 1.8860 | 0.9963 | 2.9e-04 | 4.6565e-12 | -7.8e-05 | 1.9e-04 |
 | res_wcs | 27 | 4.6691e-12 | 1.8860 | 0.9963 | 1.9e-04 | 4.6691e-12 | +8.3e-05 | 1.6e-04 |
 | res_wcs | 105 | 4.6906e-12 | 1.8860 | 0.9963 | 2.5e-04 | 4.6906e-12 | +5.8e-05 | 1.3e-04 |
 
