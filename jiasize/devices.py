@@ -137,6 +137,41 @@ class Npn:
         return self._grid(self.bc, self.bc_path, corner).at("ibc_fwd_na", ic_a, temp_c) * 1e-9
 
 
+def _fit_grid(path, rows, current_key, fit_keys, valid, what, currents_text):
+    """Per corner, the fit (fit_keys) at each temperature, the same on every row of its group, over a
+    full grid of temperature and current; returns (fits, temperatures, [ln least, ln greatest current])."""
+    fits_by_corner, points, currents = {}, {}, set()
+    for corner, group in _by_corner(path, rows).items():
+        fits = {}
+        for r in group:
+            temp_c, current = _number(path, r, "temp_c"), _number(path, r, current_key)
+            fit = tuple(_number(path, r, key) for key in fit_keys)
+            if not valid(*fit):
+                shown = ", ".join(f"{key} = {value!r}" for key, value in zip(fit_keys, fit))
+                raise TableError(f"{path}: {corner} at {temp_c:g} C has {shown}, not a {what} fit")
+            if fits.setdefault(temp_c, fit) != fit:
+                raise TableError(f"{path}: {corner} at {temp_c:g} C carries more than one fit")
+            currents.add(current)
+            if (temp_c, current) in points.setdefault(corner, set()):
+                raise TableError(f"{path}: two rows of {corner} at {temp_c:g} C and {current:g} uA")
+            points[corner].add((temp_c, current))
+        if len(fits) < 2:
+            raise TableError(f"{path}: {corner} needs rows at two temperatures or more")
+        fits_by_corner[corner] = fits
+    if len(currents) < 2 or min(currents) <= 0:
+        raise TableError(f"{path}: the rows need two positive {currents_text} or more")
+    temps = {tuple(sorted(fits)) for fits in fits_by_corner.values()}
+    if len(temps) != 1:
+        raise TableError(f"{path}: the corners hold different temperatures")
+    temps = list(temps.pop())
+    for corner, found in points.items():
+        missing = sorted({(t, i) for t in temps for i in currents} - found)
+        if missing:
+            raise TableError(f"{path}: no row of {corner} at {missing[0][0]:g} C and {missing[0][1]:g} uA, "
+                             "so the grid is not full")
+    return fits_by_corner, temps, [math.log(min(currents) * 1e-6), math.log(max(currents) * 1e-6)]
+
+
 class NpnFlicker:
     """npn13G2 unit (Nx = 1): the base current's noise 2q IB + K1 IB^a / f, with K1 and a fitted per
     corner and temperature. Between two tabulated temperatures, ln K1 and a are interpolated linearly,
@@ -144,36 +179,12 @@ class NpnFlicker:
 
     def __init__(self, folder=DEVICES_PATH):
         self.path = Path(folder) / "npn13G2_flicker.csv"
-        self.fits, points, currents = {}, {}, set()
-        for corner, rows in _by_corner(self.path, _read(self.path)).items():
-            fits = {}
-            for r in rows:
-                temp_c, ic_ua = _number(self.path, r, "temp_c"), _number(self.path, r, "ic_ua")
-                k1, a = _number(self.path, r, "k1"), _number(self.path, r, "a")
-                if not (k1 > 0 and 0 < a < 4):
-                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C has K1 = {k1!r} and a = {a!r}, "
-                                     "not a base-current 1/f fit")
-                if fits.setdefault(temp_c, (k1, a)) != (k1, a):
-                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C carries more than one fit")
-                currents.add(ic_ua)
-                if (temp_c, ic_ua) in points.setdefault(corner, set()):
-                    raise TableError(f"{self.path}: two rows of {corner} at {temp_c:g} C and {ic_ua:g} uA")
-                points[corner].add((temp_c, ic_ua))
-            if len(fits) < 2:
-                raise TableError(f"{self.path}: {corner} needs rows at two temperatures or more")
-            self.fits[corner] = fits
-        if len(currents) < 2 or min(currents) <= 0:
-            raise TableError(f"{self.path}: the rows need two positive collector currents or more")
-        temps = {tuple(sorted(fits)) for fits in self.fits.values()}
-        if len(temps) != 1:
-            raise TableError(f"{self.path}: the corners hold different temperatures")
-        self.temps = list(temps.pop())
-        for corner, found in points.items():
-            missing = sorted({(t, i) for t in self.temps for i in currents} - found)
-            if missing:
-                raise TableError(f"{self.path}: no row of {corner} at {missing[0][0]:g} C and {missing[0][1]:g} uA, "
-                                 "so the grid is not full")
-        self.ln_ic = [math.log(min(currents) * 1e-6), math.log(max(currents) * 1e-6)]
+
+        def valid(k1, a):
+            return k1 > 0 and 0 < a < 4
+        fits, self.temps, self.ln_ic = _fit_grid(self.path, _read(self.path), "ic_ua", ("k1", "a"), valid,
+                                                 "base-current 1/f", "collector currents")
+        self.fits = fits
 
     def k1_a(self, corner, temp_c):
         """(K1, a) of one corner at temp_c."""
@@ -250,42 +261,20 @@ class RppdNoise:
         if len(sizes) != 1:
             raise TableError(f"{self.path}: the rows hold {len(sizes)} bar sizes, not one")
         self.w_um, self.l_um = sizes.pop()
-        self.fits, points, currents = {}, {}, set()
-        for corner, group in _by_corner(self.path, rows).items():
-            fits = {}
-            for r in group:
-                temp_c, i_ua = _number(self.path, r, "temp_c"), _number(self.path, r, "i_ua")
-                k, a, b = (_number(self.path, r, key) for key in ("k", "a", "b"))
-                if not (k > 0 and 0 < a < 4 and 0 < b < 2):
-                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C has k = {k!r}, a = {a!r} and b = {b!r}, "
-                                     "not a 1/f fit")
-                if fits.setdefault(temp_c, (k, a, b)) != (k, a, b):
-                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C carries more than one fit")
 
-                # Refuse end shot noise that matters, because the lookup does not carry it
-                shot, white = _number(self.path, r, "s_shot_end_a2_per_hz"), _number(self.path, r, "s_white_a2_per_hz")
-                if not white > 0 or not 0 <= shot <= RPPD_NOISE_SHOT_SHARE * white:
-                    raise TableError(f"{self.path}: {corner} at {temp_c:g} C and {i_ua:g} uA has an end shot noise of "
-                                     f"{shot!r} A^2/Hz against a white part of {white!r}, which the lookup does not carry")
-                currents.add(i_ua)
-                if (temp_c, i_ua) in points.setdefault(corner, set()):
-                    raise TableError(f"{self.path}: two rows of {corner} at {temp_c:g} C and {i_ua:g} uA")
-                points[corner].add((temp_c, i_ua))
-            if len(fits) < 2:
-                raise TableError(f"{self.path}: {corner} needs rows at two temperatures or more")
-            self.fits[corner] = fits
-        if len(currents) < 2 or min(currents) <= 0:
-            raise TableError(f"{self.path}: the rows need two positive bar currents or more")
-        temps = {tuple(sorted(fits)) for fits in self.fits.values()}
-        if len(temps) != 1:
-            raise TableError(f"{self.path}: the corners hold different temperatures")
-        self.temps = list(temps.pop())
-        for corner, found in points.items():
-            missing = sorted({(t, i) for t in self.temps for i in currents} - found)
-            if missing:
-                raise TableError(f"{self.path}: no row of {corner} at {missing[0][0]:g} C and {missing[0][1]:g} uA, "
-                                 "so the grid is not full")
-        self.ln_i = [math.log(min(currents) * 1e-6), math.log(max(currents) * 1e-6)]
+        # Refuse end shot noise that matters, because the lookup does not carry it
+        for r in rows:
+            shot, white = _number(self.path, r, "s_shot_end_a2_per_hz"), _number(self.path, r, "s_white_a2_per_hz")
+            if not white > 0 or not 0 <= shot <= RPPD_NOISE_SHOT_SHARE * white:
+                where = f"{r.get('corner')} at {_number(self.path, r, 'temp_c'):g} C and {_number(self.path, r, 'i_ua'):g} uA"
+                raise TableError(f"{self.path}: {where} has an end shot "
+                                 f"noise of {shot!r} A^2/Hz against a white part of {white!r}, which the lookup does "
+                                 "not carry")
+
+        def valid(k, a, b):
+            return k > 0 and 0 < a < 4 and 0 < b < 2
+        self.fits, self.temps, self.ln_i = _fit_grid(self.path, rows, "i_ua", ("k", "a", "b"), valid, "1/f",
+                                                     "bar currents")
 
     def kab(self, corner, temp_c):
         """(k, a, b) of one corner at temp_c."""
