@@ -1,5 +1,6 @@
 """Cell schematic writer"""
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -16,8 +17,24 @@ def header(cell, params_path):
             f"* {WRITER}\n")
 
 
+def check_core(params, params_path, names):
+    """The transistor core's keys of the cells asked for: whole positive counts, lengths in um on the
+    kit's 5 nm grid."""
+    for name in names:
+        for key in direct.CORE_KEYS.get(name, ()):
+            value = params.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ParamsError(f"{params_path}: '{key}' ({name}) must be a positive number, got {value!r}")
+            if key.endswith("_um"):
+                if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
+                    raise ParamsError(f"{params_path}: '{key}' ({name}) must be on the 5 nm grid, got {value!r}")
+            elif value != int(value):
+                raise ParamsError(f"{params_path}: '{key}' ({name}) must be a whole number, got {value!r}")
+
+
 def write_cells(params_path, out_dir, cells=None):
     params = load_params(params_path)
+    check_core(params, params_path, [n for n in direct.CELLS if cells is None or n in cells])
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []

@@ -65,4 +65,85 @@ def jia_rarray(params):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"jia_qarray": jia_qarray, "jia_rarray": jia_rarray}
+# The transistor core: sizes in um, written as the kit's PSP subcircuits take them
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+CC_UNIT_UM = 10.0
+
+
+def _mos(params, w_key, l_key, ng=1):
+    return f"w={params[w_key]:g}u l={params[l_key]:g}u ng={ng}"
+
+
+def _string(prefix, start, end, units, unit, node):
+    """A series string of unit bars from start to end, each its own instance."""
+    nodes = [start] + [f"{node}_{k}" for k in range(1, units)] + [end]
+    return [f"{prefix}{k} {nodes[k]} {nodes[k + 1]} VSS {unit}" for k in range(units)]
+
+
+AMP_PORTS = ("VDD", "VSS", "C1", "C2", "G0", "V1")
+
+
+def jia_amp(params):
+    """The amplifier: an NMOS pair (C2 on the diode side, so that G0 rises as C1 falls against C2), a
+    PMOS mirror load, and an NMOS tail mirrored from a diode fed by rppd bars from V1, a current that G0
+    does not set (review P-2)."""
+    lines = [f".subckt jia_amp {' '.join(AMP_PORTS)}",
+             f"XMN1 d1 C2 s VSS {NMOS} {_mos(params, 'amp_in_w_um', 'amp_in_l_um')}",
+             f"XMN2 G0 C1 s VSS {NMOS} {_mos(params, 'amp_in_w_um', 'amp_in_l_um')}",
+             f"XMP1 d1 d1 VDD VDD {PMOS} {_mos(params, 'amp_load_w_um', 'amp_load_l_um')}",
+             f"XMP2 G0 d1 VDD VDD {PMOS} {_mos(params, 'amp_load_w_um', 'amp_load_l_um')}",
+             f"XMT s nb VSS VSS {NMOS} {_mos(params, 'amp_tail_w_um', 'amp_tail_l_um')}",
+             f"XMB nb nb VSS VSS {NMOS} {_mos(params, 'amp_tail_w_um', 'amp_tail_l_um')}"]
+    lines += _string("XRB_", "V1", "nb", params["amp_bias_units"], rppd_unit(params), "rb")
+    lines.append(".ends jia_amp")
+    return "\n".join(lines) + "\n"
+
+
+STARTUP_PORTS = ("VDD", "VSS", "V1", "B2", "VREF")
+
+
+def jia_startup(params):
+    """The start-up path: copies of Q2's unit carry a share of IC2 into a PMOS mirror, which outruns a
+    long NMOS pull-down once the core runs and turns the injector off. It injects into V1 while the
+    core is off. The injector's current crosses a string of rppd bars, so a bench can read it."""
+    lines = [f".subckt jia_startup {' '.join(STARTUP_PORTS)}"]
+    lines += [f"XQS_{k} x B2 VREF VSS {NPN_UNIT}" for k in range(params["su_q_units"])]
+    lines += [f"XMS1 x x VDD VDD {PMOS} {_mos(params, 'su_mirror_w_um', 'su_mirror_l_um')}",
+              f"XMS2 y x VDD VDD {PMOS} {_mos(params, 'su_mirror_w_um', 'su_mirror_l_um')}",
+              f"XMS3 y VDD VSS VSS {NMOS} {_mos(params, 'su_pull_w_um', 'su_pull_l_um')}",
+              f"XMS4 inj y VDD VDD {PMOS} {_mos(params, 'su_inj_w_um', 'su_inj_l_um')}"]
+    lines += _string("XRS_", "inj", "V1", params["su_sense_units"], rppd_unit(params), "rs")
+    lines.append(".ends jia_startup")
+    return "\n".join(lines) + "\n"
+
+
+BANDGAP_PORTS = ("VDD", "VSS", "VREF")
+
+
+def jia_bandgap(params):
+    """The top cell: M0, the arrays, the amplifier, the start-up path, and Cc from cz to v1 with Rz from
+    g0 to cz, so that a loop probe can move M0's gate and Rz's g0 end together (review C-2)."""
+    lines = [f".subckt jia_bandgap {' '.join(BANDGAP_PORTS)}",
+             f"XM0 v1 g0 VDD VDD {PMOS} {_mos(params, 'm0_w_um', 'm0_l_um', params['m0_ng'])}",
+             "Xqarray c1 b1 c2 b2 VREF VSS jia_qarray",
+             "Xrarray v1 b1 c1 c2 b2 VREF VSS jia_rarray",
+             "Xamp VDD VSS c1 c2 g0 v1 jia_amp",
+             "Xstartup VDD VSS v1 b2 VREF jia_startup",
+             f"XRZ g0 cz VSS rppd w={params['rz_w_um']:g}u l={params['rz_l_um']:g}u b=0 m=1"]
+    lines += [f"XCC_{k} cz v1 cap_cmim w={CC_UNIT_UM:g}u l={CC_UNIT_UM:g}u" for k in range(params["cc_units"])]
+    lines.append(".ends jia_bandgap")
+    return "\n".join(lines) + "\n"
+
+
+# Keys each cell reads beyond the arrays' counts
+CORE_KEYS = {
+    "jia_amp": ("amp_in_w_um", "amp_in_l_um", "amp_load_w_um", "amp_load_l_um", "amp_tail_w_um", "amp_tail_l_um",
+                "amp_bias_units"),
+    "jia_startup": ("su_q_units", "su_mirror_w_um", "su_mirror_l_um", "su_pull_w_um", "su_pull_l_um",
+                    "su_inj_w_um", "su_inj_l_um", "su_sense_units"),
+    "jia_bandgap": ("m0_w_um", "m0_l_um", "m0_ng", "rz_w_um", "rz_l_um", "cc_units"),
+}
+
+CELLS = {"jia_qarray": jia_qarray, "jia_rarray": jia_rarray, "jia_amp": jia_amp, "jia_startup": jia_startup,
+         "jia_bandgap": jia_bandgap}
