@@ -44,7 +44,7 @@ MOS_VDS_V = 0.3
 MOS_DVDS_V = 0.005                       # step for gds
 MOS_VGS_V = (0.0, 1.2, 0.01)             # fine, for the derivatives
 MOS_REPORT_STEP_V = 0.05
-MOS_TEMP_L_UM = (1.0, 5.0)               # also swept at -20 and 105 C
+MOS_TEMP_L_UM = (0.5, 1.0, 2.0, 5.0)     # also swept at -20 and 105 C, at every mos corner
 MOS_TEMPS_C = (-20, 105)
 RES_TEMPS_C = (-20, 27, 105)
 RES_DRIVE_V = 0.1
@@ -656,9 +656,9 @@ def characterise(params, runs):
     for kind in ("nmos", "pmos"):
         for mos in moss:
             add("mos", (kind, mos, 27, MOS_L_UM), mos_deck(kind, mos, 27, MOS_L_UM), runs / "mos" / f"{kind}_{mos}_27")
-        for temp in MOS_TEMPS_C:
-            add("mos", (kind, moss[0], temp, MOS_TEMP_L_UM), mos_deck(kind, moss[0], temp, MOS_TEMP_L_UM),
-                runs / "mos" / f"{kind}_{moss[0]}_{temp}")
+            for temp in MOS_TEMPS_C:
+                add("mos", (kind, mos, temp, MOS_TEMP_L_UM), mos_deck(kind, mos, temp, MOS_TEMP_L_UM),
+                    runs / "mos" / f"{kind}_{mos}_{temp}")
     for res in ress:
         add("rppd", res, rppd_deck(res, w_um, l_um), runs / "rppd" / res, tuple(f"r_{tname(t)}" for t in RES_TEMPS_C))
     for seed in SEEDS:
