@@ -337,11 +337,34 @@ class Mos:
 
     def __init__(self, folder=DEVICES_PATH):
         self.path = Path(folder) / "mos_gmid.csv"
-        self.curves = {}
+        self.curves, self.vgs = {}, {}
         for r in _read(self.path):
             key = (r.get("device"), r.get("corner"), _number(self.path, r, "temp_c"), _number(self.path, r, "l_um"))
             self.curves.setdefault(key, []).append((_number(self.path, r, "id_per_w_ua_um"),
                                                     _number(self.path, r, "gm_over_id")))
+            self.vgs.setdefault(key, []).append((_number(self.path, r, "vgs_v"), _number(self.path, r, "id_per_w_ua_um")))
+
+    def _curve(self, device, corner, temp_c, l_um):
+        key = (device, corner, float(temp_c), float(l_um))
+        if key not in self.curves:
+            raise TableError(f"{self.path}: no curve for {device} {corner} {temp_c:g} C L = {l_um:g} um")
+        return key
+
+    def vgs_v(self, device, corner, temp_c, l_um, id_per_w_ua_um):
+        """|VGS| at a current density, interpolated in ln(ID/W) over the part of the sweep where ID/W rises."""
+        key = self._curve(device, corner, temp_c, l_um)
+        points = sorted((v, d) for v, d in self.vgs[key] if d > 0)
+        rising = [points[0]]
+        for v, d in points[1:]:
+            if d > rising[-1][1]:
+                rising.append((v, d))
+        if not id_per_w_ua_um > 0:
+            raise TableError(f"{self.path}: current density {id_per_w_ua_um!r} uA/um is not positive")
+        axis = [math.log(d) for _, d in rising]
+        k = _axis_index(axis, math.log(id_per_w_ua_um), self.path, "current density",
+                        lambda v: f"{math.exp(v):.4g} uA/um")
+        f = (math.log(id_per_w_ua_um) - axis[k]) / (axis[k + 1] - axis[k])
+        return rising[k][0] + f * (rising[k + 1][0] - rising[k][0])
 
     def gm_over_id(self, device, corner, temp_c, l_um, id_per_w_ua_um):
         """gm/ID (1/V) at a current density, interpolated in ln(ID/W) on the rising part of the sweep."""

@@ -1,0 +1,95 @@
+"""Transistor core sizing tests"""
+import json
+
+import pytest
+
+from jiasize import core, noise
+from jiasize.devices import DEVICES_PATH, Devices, Mos, TableError
+
+PARAMS = DEVICES_PATH.parent / "bandgap.params.json"
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def test_vdsat_is_two_over_gm_id_and_never_under_four_vt():
+    assert core.vdsat_v(10.0, 27) == approx(0.2)
+    # gm/ID of 30 gives 67 mV, under 4 VT (103 mV at 27 C)
+    assert core.vdsat_v(30.0, 27) == approx(4 * 0.0258652, rel=1e-4)
+    assert core.vdsat_v(30.0, 105) > core.vdsat_v(30.0, 27)
+
+
+@pytest.mark.parametrize("margin,ok", [(0.0499, False), (0.0501, True)])
+def test_headroom_limit_just_inside_and_past(margin, ok):
+    if ok:
+        core.check_headroom("MT", margin)
+    else:
+        with pytest.raises(core.CoreError, match="MT: headroom 49.9 mV is under 50 mV"):
+            core.check_headroom("MT", margin)
+
+
+def test_least_in_both_orders():
+    assert core.least({"M0": 0.2, "MT": 0.1}) == ("MT", 0.1)
+    assert core.least({"MT": 0.1, "M0": 0.2}) == ("MT", 0.1)
+    assert core.least({"MT": 0.3, "M0": 0.2}) == ("M0", 0.2)
+    with pytest.raises(core.CoreError):
+        core.least({})
+
+
+@pytest.mark.parametrize("ic2_a,ok", [(0.679e-6, False), (0.681e-6, True)])
+def test_release_just_inside_and_past(ic2_a, ok):
+    # 10 x 4 x 0.875 mV = 35 mV, met by 0.68 uA in 51.47 kohm
+    if ok:
+        assert core.check_release(ic2_a, 51.47e3, 0.875e-3) == approx(ic2_a * 51.47e3)
+    else:
+        with pytest.raises(core.CoreError, match="under 35.0 mV"):
+            core.check_release(ic2_a, 51.47e3, 0.875e-3)
+
+
+def test_release_current_by_hand():
+    design, _ = noise.design_from(PARAMS)
+    sizes = _sizes()
+    # 230 units over 10 copies: the copies carry 60 nA at IC2 = 1.38 uA
+    assert core.release_ic2_a(design, sizes, 60e-9) == approx(60e-9 * 230 / sizes.su_q_units)
+
+
+def _sizes(**over):
+    values = dict(m0_w_um=40.0, m0_l_um=2.0, m0_ng=4, amp_in_w_um=20.0, amp_in_l_um=2.0, amp_load_w_um=6.0,
+                  amp_load_l_um=2.0, amp_tail_w_um=4.0, amp_tail_l_um=2.0, amp_bias_units=70, cc_units=33,
+                  rz_w_um=1.0, rz_l_um=15.0, su_q_units=10, su_mirror_w_um=1.0, su_mirror_l_um=2.0,
+                  su_pull_w_um=0.15, su_pull_l_um=40.0, su_inj_w_um=1.0, su_inj_l_um=4.0, su_sense_units=4)
+    values.update(over)
+    return core.Sizes(**values)
+
+
+def test_bias_current_solves_its_own_loop():
+    mos = Mos()
+    sizes = _sizes()
+    rb = 70 * 2459.33
+    ib = core.bias_current_a(mos, "mos_tt", 27, 0.764, rb, sizes)
+    vgs = mos.vgs_v("sg13_lv_nmos", "mos_tt", 27, 2.0, ib * 1e6 / 4.0)
+    print(f"I_bias = {ib * 1e6:.4f} uA, VGS = {vgs:.4f} V")
+    assert ib == approx((0.764 - vgs) / rb, rel=1e-6)
+
+
+def test_case_point_nodes_by_hand():
+    dev, mos = Devices(), Mos()
+    design, _ = noise.design_from(PARAMS)
+    sizes = _sizes()
+    point = core.case_point(dev, mos, design, sizes, "mos_tt", "res_typ", "hbt_typ", 27, 1.2)
+    nodes, pts, op = point["nodes"], point["points"], point["op"]
+    assert nodes["c1"] == approx(op["v1_v"] - op["ic1_a"] * op["r3_ohm"])
+    assert nodes["s"] == approx(nodes["c1"] - pts["MN1"]["vgs_v"])
+    assert point["vds"]["MT"] == approx(nodes["s"])
+    assert point["vds"]["M0"] == approx(1.2 - op["v1_v"])
+    assert point["i_m0_a"] == approx(op["core_a"] + point["i_bias_a"])
+    margins = core.headroom_v(point)
+    assert set(margins) == {"M0", "MN1", "MN2", "MP1", "MP2", "MT", "MB", "MS1"}
+
+
+def test_a_length_outside_the_table_raises():
+    dev, mos = Devices(), Mos()
+    design, _ = noise.design_from(PARAMS)
+    with pytest.raises(TableError, match="no curve for sg13_lv_pmos mos_tt 27 C L = 3 um"):
+        core.case_point(dev, mos, design, _sizes(m0_l_um=3.0), "mos_tt", "res_typ", "hbt_typ", 27, 1.2)

@@ -1,0 +1,77 @@
+"""Prediction comparison tests"""
+import pytest
+
+from jiasize import report
+
+
+def _pred(**over):
+    values = {"vref_mv": 205.9, "iq_ua": 18.0, "dvbe1_dt_mv_per_k": -1.9, "ctat_mv_per_k": 0.19178 * -1.9,
+              "ptat_mv_per_k": 0.365, "total_mv_per_k": 0.0006, "tc_ppm": 14.4, "ratio": 0.19178}
+    values.update(over)
+    return values
+
+
+def _sim(**over):
+    values = {"vref_mv": 205.9, "iq_ua": 18.0, "dvbe1_dt_mv_per_k": -1.9, "ptat_mv_per_k": 0.365,
+              "total_mv_per_k": 0.0006, "tc_ppm": 14.4}
+    values.update(over)
+    return values
+
+
+def _verdict(rows, name):
+    return next(r for r in rows if r[0].startswith(name))[5]
+
+
+@pytest.mark.parametrize("factor,ok", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_vref_and_current_within_a_quarter(factor, ok):
+    rows = report.compare(_pred(vref_mv=205.9 * factor, iq_ua=18.0 * factor), _sim())
+    assert _verdict(rows, "VREF") is ok
+    assert _verdict(rows, "supply current") is ok
+
+
+@pytest.mark.parametrize("factor,ok", [(1.249, True), (1.251, False)])
+def test_each_slope_term_within_a_quarter(factor, ok):
+    rows = report.compare(_pred(ctat_mv_per_k=0.19178 * -1.9 * factor, ptat_mv_per_k=0.365 * factor), _sim())
+    assert _verdict(rows, "CTAT") is ok
+    assert _verdict(rows, "PTAT") is ok
+
+
+@pytest.mark.parametrize("total,ok", [(0.365 * 0.249, True), (0.365 * 0.251, False), (-0.365 * 0.251, False)])
+def test_total_slope_against_the_ptat_term(total, ok):
+    # The simulated total is zero, so only a bound on the PTAT term's magnitude can judge it
+    rows = report.compare(_pred(total_mv_per_k=total), _sim(total_mv_per_k=0.0))
+    assert _verdict(rows, "total slope") is ok
+
+
+def test_a_prediction_that_holds_the_current_law_fixed_fails():
+    # 9.9 ppm/C predicted against 14.1 simulated is the case that a 5 ppm/C bound let through
+    rows = report.compare(_pred(tc_ppm=9.9), _sim(tc_ppm=14.1))
+    assert _verdict(rows, "box TC") is False
+
+
+@pytest.mark.parametrize("pred,sim,ok", [(14.4, 17.39, True), (14.4, 17.41, False), (17.41, 14.4, False)])
+def test_box_tc_within_three_ppm_both_ways(pred, sim, ok):
+    assert _verdict(report.compare(_pred(tc_ppm=pred), _sim(tc_ppm=sim)), "box TC") is ok
+
+
+def test_slope_and_box_tc_by_hand():
+    temps = [float(t) for t in range(-20, 106)]
+    values = [0.2 + 1e-5 * (t - 27) ** 2 for t in temps]
+    assert report.slope_at(temps, values, 27) == pytest.approx(0.0, abs=1e-12)
+    assert report.slope_at(temps, values, 50) == pytest.approx(2e-5 * 23, rel=1e-9, abs=0)
+    want = (max(values) - min(values)) / (0.2 * 125) * 1e6
+    assert report.box_tc_ppm(temps, values) == pytest.approx(want, rel=1e-12, abs=0)
+    with pytest.raises(report.ReportError, match="no points at 105 and 107 C"):
+        report.slope_at(temps, values, 106)
+
+
+def test_a_missing_cell_fails_naming_it(tmp_path):
+    with pytest.raises(report.ReportError, match=f"{tmp_path}/jia_qarray.spice: cell netlist not found"):
+        report.render(report.DECK.read_text(), tmp_path)
+
+
+def test_a_deck_without_the_include_fails(tmp_path):
+    for name in report.CELLS:
+        (tmp_path / name).write_text("* empty\n")
+    with pytest.raises(report.ReportError, match="no single line '.include jia_amp.spice'"):
+        report.render(report.DECK.read_text().replace(".include jia_amp.spice\n", ""), tmp_path)
