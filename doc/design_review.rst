@@ -63,8 +63,10 @@ device tables and the noise sum, and N-1 to N-3 the noise study.
        exceeds 225 mV, and the fault entries rebuild with ``make netlist layout``.
      - ``make size`` gives VREF_typ 205.90 mV and 231.24 mV with R2 x 1.2.
        ``tests/test_size.py::test_r2_over_r1_scaled_by_1_2_puts_vref_above_225_mv`` and the aim's edges
-       (199.9, 200.1, 209.9 and 210.1 mV). Open: ``todo:fault:r2r1_scaled:vref``,
-       ``todo:fault:r2r1_scaled:tc``.
+       (199.9, 200.1, 209.9 and 210.1 mV). The faults r2r1_scaled_vref and r2r1_scaled_tc
+       (``tests/faults/r2r1_scaled.patch``, 17 bars of R2 in place of 14) fail the schematic items
+       with 232.98 mV at tt and 304.7 ppm/C at slow_highbeta (``signoff run signoff/bandgap.toml -j 3``
+       with the provisional transistor sizes).
    * - DR-6
      - A fixed LDO divider of 5 gives 1.035 V from a 207 mV reference, outside 0.97 to 1.03 V at tt.
      - serious

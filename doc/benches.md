@@ -2,14 +2,14 @@
 
 Each bench is an ngspice deck that prints its figures as `name = value`, probes nets by the
 schematic's names (v1 b1 c1 c2 b2 g0 vref) and runs with the load capacitor CL on VREF. `signoff run
-signoff/bandgap.toml` runs them over the corners of `signoff/bandgap.limits.toml`. None of the benches
-below is built yet, so each of their rows stands in `signoff/pending` until it is.
+signoff/bandgap.toml` runs them over the corners of `signoff/bandgap.limits.toml`. The op, tc and line
+benches are built (`benches/*.sp`). A row whose bench is not built yet stands in `signoff/pending`.
 
 | bench | figures | built with |
 |---|---|---|
-| op | vref_mv, iq_ua | the core schematic |
-| tc | tc_ppm (box method, -20 to 105 C in 1 C steps) | the core schematic |
-| line | line_mv_per_v (box over 1.14 to 1.32 V) | the core schematic |
+| op | vref_mv, iq_ua, i_startup_na | the core schematic (built) |
+| tc | tc_ppm, vref_27_mv, vref_min_mv, vref_max_mv (box method, -20 to 105 C in 1 C steps) | the core schematic (built) |
+| line | line_mv_per_v, vref_min_mv, vref_max_mv (box over 1.14 to 1.32 V) | the core schematic (built) |
 | noise | en_1k_nv, vpp_01_10_uv | the noise and PSRR benches |
 | psrr | psrr_10k_db | the noise and PSRR benches |
 | loop | pm_deg, ugf_hz, dc_gain_db (Tian probe, command bench) | the loop, start-up and yield benches |
@@ -21,6 +21,35 @@ block. signoff hands them the block's flat netlist (schematic or extracted, devi
 $SIGNOFF_NETLIST, so a script of the project's copies it, finds the devices by their connections and
 inserts the probe. The script exits non-zero unless exactly one device matches each search (review
 DR-2).
+
+## op, tc and line
+
+The three decks instantiate `Xdut vdd 0 vref jia_bandgap`, feed it from `{vdd}` and hang 10 pF on VREF.
+They carry no `.temp` line, because signoff sets the temperature and refuses a deck that sets its own.
+Their `.lib` and `.include` lines serve a run by hand from `benches/` and are replaced by signoff.
+Each deck seeds its operating point with `.nodeset` at v1, b1, b2, c1, c2, g0 and vref. With only v1,
+b1 and vref seeded, the op run at fs, 105 C and 1.32 V did not converge in 9 minutes (the npn13G2
+self-heating node reports NaN, see `kit:npn13G2-selfheat-nan`), and every bench has `minutes = 5` so
+that such a run fails early.
+
+op reads iq_ua as the current drawn from VDD. i_startup_na is the injector's current, read as the drop
+from inj to v1 across the sense string divided by its resistance. That resistance is measured in the
+same run, on one rppd unit bar driven by 100 nA with its low end held at v1, times `su_sense_units`.
+The deck's `su_sense_units`, `rppd_w` and `rppd_l` must equal the params file, which
+`tests/test_benches.py` checks.
+
+The rows of the project's beside the locked ones (review C-1 and C-4) are listed below.
+
+| row | figure | limit | where |
+|---|---|---|---|
+| vref_window | op.vref_mv | 150 to 250 mV | 1.32 V, -20, 27 and 105 C, every corner (where iq_ua is judged) |
+| vref_min | line.vref_min_mv | at least 150 mV | -20, 27 and 105 C, every corner |
+| startup_leak | op.i_startup_na | at most 10 nA | 1.14 and 1.32 V, -20, 27 and 105 C, every corner |
+
+A dead core passes the current and line rows, so these rows read VREF in the same runs. The
+`spice_run` tests of `tests/test_benches.py` check tc_ppm against op runs every 5 C, line_mv_per_v
+against op runs at 1.14 and 1.32 V, and i_startup_na and iq_ua against zero-volt sources in the
+injector's wire and the cell's VSS pin.
 
 ## loop (Tian probe)
 
