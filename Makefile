@@ -10,7 +10,7 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut study-noise clean
+.PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut study-noise report clean
 all: setup characterise size netlist layout check-layout check-wires check-rarray signoff
 
 $(PY): pyproject.toml
@@ -43,6 +43,7 @@ rebuilt: $(PY)
 	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS)
 	$(PY) -m jiasize.size --devices build/devices --out build/size --runs build/runs/size-rebuilt
 	$(PY) -m jiasize.noise --devices build/devices --params $(PARAMS) --cells build/cells --out build/noise --runs build/runs/noise-rebuilt
+	$(PY) -m jiasize.report --devices build/devices --params $(PARAMS) --cells build/cells --out build/report --runs build/runs/report-rebuilt
 
 # Draw the layouts. They are always redrawn (seconds), because a fault patch changes a script and
 # signoff's copy must not reuse a GDS. Each KLayout run gets a TMPDIR of its own: the kit's PCell library
@@ -90,6 +91,10 @@ study-loop-cut:
 # Run the noise sum, the (19) study and the ideal-amplifier noise bench
 study-noise: $(PY)
 	$(PY) -m jiasize.noise --devices data/devices --params $(PARAMS) --cells cells --out data --runs build/runs/noise
+
+# Compare the sizing's prediction with ngspice at tt
+report: $(PY)
+	$(PY) -m jiasize.report --params $(PARAMS) --cells cells --out data --runs build/runs/report
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Operating point of jia_bandgap: VREF, supply current and the start-up injector's current
 .param vdd=1.2 cl=10p
 * The sense string of jia_startup: su_sense_units bars of the rppd unit bar
-.param su_sense_units=4 rppd_w=1u rppd_l=9.3u
+.param su_sense_units=40 rppd_w=1u rppd_l=9.3u
 .csparam su_sense_units={su_sense_units}
 * Replica bar's test current
 .param i_bar=100n

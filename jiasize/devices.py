@@ -350,6 +350,12 @@ class Mos:
             raise TableError(f"{self.path}: no curve for {device} {corner} {temp_c:g} C L = {l_um:g} um")
         return key
 
+    def density_range(self, device, corner, temp_c, l_um):
+        """The least and greatest current density (uA/um) of a curve."""
+        key = self._curve(device, corner, temp_c, l_um)
+        densities = [d for _, d in self.vgs[key] if d > 0]
+        return min(densities), max(densities)
+
     def vgs_v(self, device, corner, temp_c, l_um, id_per_w_ua_um):
         """|VGS| at a current density, interpolated in ln(ID/W) over the part of the sweep where ID/W rises."""
         key = self._curve(device, corner, temp_c, l_um)
@@ -365,6 +371,23 @@ class Mos:
                         lambda v: f"{math.exp(v):.4g} uA/um")
         f = (math.log(id_per_w_ua_um) - axis[k]) / (axis[k + 1] - axis[k])
         return rising[k][0] + f * (rising[k + 1][0] - rising[k][0])
+
+    def density_at(self, device, corner, temp_c, l_um, gm_over_id):
+        """The current density (uA/um) at which gm/ID falls to gm_over_id, by halving in ln(ID/W)."""
+        key = self._curve(device, corner, temp_c, l_um)
+        densities = sorted(d for d, _ in self.curves[key] if d > 0)
+        lo, hi = densities[0], densities[-1]
+        if not self.gm_over_id(device, corner, temp_c, l_um, hi) <= gm_over_id <= self.gm_over_id(
+                device, corner, temp_c, l_um, lo):
+            raise TableError(f"{self.path}: gm/ID = {gm_over_id:g} /V is outside the curve of {device} {corner} "
+                             f"{temp_c:g} C L = {l_um:g} um")
+        for _ in range(60):
+            mid = math.sqrt(lo * hi)
+            if self.gm_over_id(device, corner, temp_c, l_um, mid) > gm_over_id:
+                lo = mid
+            else:
+                hi = mid
+        return math.sqrt(lo * hi)
 
     def gm_over_id(self, device, corner, temp_c, l_um, id_per_w_ua_um):
         """gm/ID (1/V) at a current density, interpolated in ln(ID/W) on the rising part of the sweep."""

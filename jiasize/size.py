@@ -73,8 +73,8 @@ class SizeError(RuntimeError):
 # ---- limits ----
 
 class Corner:
-    def __init__(self, name, res, hbt):
-        self.name, self.res, self.hbt = name, res, hbt
+    def __init__(self, name, res, hbt, mos="mos_tt"):
+        self.name, self.res, self.hbt, self.mos = name, res, hbt, mos
 
 
 def _row(path, spec, name):
@@ -112,7 +112,8 @@ def read_limits(path, ldo_path):
     for c in limits.get("corner", []):
         if not isinstance(c, dict) or not isinstance(c.get("name"), str):
             raise SizeError(f"{path}: a [[corner]] has no name")
-        corners.append(Corner(c["name"], f"res_{c.get('res', 'typ')}", f"hbt_{c.get('hbt', 'typ')}"))
+        corners.append(Corner(c["name"], f"res_{c.get('res', 'typ')}", f"hbt_{c.get('hbt', 'typ')}",
+                              f"mos_{c.get('process', 'tt')}"))
     if not any(c.name == TYPICAL_CORNER for c in corners):
         raise SizeError(f"{path}: no [[corner]] named {TYPICAL_CORNER}")
     spec = limits.get("spec")
@@ -819,6 +820,9 @@ def report(res):
            f"counts. The Miller cap is {CC_PF:g} pF in {cc_units} cap_cmim units at the cap_bcs density, each with "
            f"{CMIM_SPACE_UM:g} um of space, and the amplifier and start-up take an allowance of "
            f"{AMP_STARTUP_AREA_UM2:g} um2. Routing adds {ROUTING_SHARE * 100:g} %.", ""]
+    if "core" in res:
+        from jiasize import core
+        out.append(core.report_section(res["core"], held.r3_ohm))
     return "\n".join(out)
 
 
@@ -862,12 +866,17 @@ def main(argv=None):
     ap.add_argument("--runs", default="build/runs/size")
     ap.add_argument("--workers", type=int, default=None)
     args = ap.parse_args(argv)
+    from jiasize import core
+    from jiasize.devices import Mos
     try:
         limits = read_limits(args.limits, args.ldo_limits)
         dev = Devices(args.devices)
         res = size(dev, limits, args.runs, args.workers or usable_cores())
+        print("size: the transistor core")
+        core.add_core(res, dev, Mos(args.devices), args.runs, args.workers or usable_cores(), res["coefficients"],
+                      limits)
         write_outputs(res, args.out)
-    except (SizeError, TableError, SpiceError, KitError) as err:
+    except (SizeError, TableError, SpiceError, KitError, core.CoreError) as err:
         print(f"size: error: {err}", file=sys.stderr)
         return 2
     p = res["params"]

@@ -58,7 +58,7 @@ def _sizes(**over):
     values = dict(m0_w_um=40.0, m0_l_um=2.0, m0_ng=4, amp_in_w_um=20.0, amp_in_l_um=2.0, amp_load_w_um=6.0,
                   amp_load_l_um=2.0, amp_tail_w_um=4.0, amp_tail_l_um=2.0, amp_bias_units=70, cc_units=33,
                   rz_w_um=1.0, rz_l_um=15.0, su_q_units=10, su_mirror_w_um=1.0, su_mirror_l_um=2.0,
-                  su_pull_w_um=0.15, su_pull_l_um=40.0, su_inj_w_um=1.0, su_inj_l_um=4.0, su_sense_units=4)
+                  su_pull_w_um=0.15, su_pull_l_um=40.0, su_pull_units=1, su_inj_w_um=1.0, su_inj_l_um=4.0, su_sense_units=4)
     values.update(over)
     return core.Sizes(**values)
 
@@ -93,3 +93,41 @@ def test_a_length_outside_the_table_raises():
     design, _ = noise.design_from(PARAMS)
     with pytest.raises(TableError, match="no curve for sg13_lv_pmos mos_tt 27 C L = 3 um"):
         core.case_point(dev, mos, design, _sizes(m0_l_um=3.0), "mos_tt", "res_typ", "hbt_typ", 27, 1.2)
+
+
+@pytest.mark.parametrize("copies,ok", [(1.199e-7, False), (1.201e-7, True)])
+def test_running_copies_just_inside_and_past(copies, ok):
+    # The copies must carry 1.2 times the largest pull-down, 100 nA here
+    if ok:
+        assert core.check_running(copies, 1e-7) == approx(copies / 1e-7)
+    else:
+        with pytest.raises(core.CoreError, match="the injector may stay on"):
+            core.check_running(copies, 1e-7)
+
+
+def test_greatest_in_both_orders():
+    assert core.greatest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
+    assert core.greatest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+    with pytest.raises(core.CoreError):
+        core.greatest({})
+
+
+def test_pull_deck_stacks_every_unit():
+    deck = core.pull_deck(_sizes(su_pull_units=3, su_pull_l_um=10.0), "mos_ss", 105, 1.14)
+    assert deck.splitlines()[0].startswith("Start-up pull-down stack: 3 x sg13_lv_nmos")
+    assert "XMS3_0 y vdd pd_1 0 sg13_lv_nmos" in deck and "XMS3_2 pd_2 vdd 0 0 sg13_lv_nmos" in deck
+    assert "print i_pull_na" in deck
+
+
+def test_density_at_inverts_gm_over_id():
+    mos = Mos()
+    density = mos.density_at("sg13_lv_pmos", "mos_tt", 27, 5.0, 15.0)
+    assert mos.gm_over_id("sg13_lv_pmos", "mos_tt", 27, 5.0, density) == approx(15.0, rel=1e-6)
+    with pytest.raises(TableError, match="gm/ID = 60 /V is outside the curve"):
+        mos.density_at("sg13_lv_pmos", "mos_tt", 27, 5.0, 60.0)
+
+
+def test_a_bias_resistor_too_large_for_the_tables_fails():
+    mos = Mos()
+    with pytest.raises(core.CoreError, match="under the tables' least current"):
+        core.bias_current_a(mos, "mos_ff", 105, 0.6, 1e9, _sizes(amp_tail_l_um=4.0))

@@ -15,6 +15,8 @@ Xdut vdd 0 vref jia_bandgap
 CL vref 0 {cl}
 
 * Seed the running state, because the zero-current state is a solution too
+* Keep every node off the floor, because some ops of the npn units turn NaN without a shunt
+.option rshunt=1e12
 .nodeset v(xdut.v1)=0.764 v(xdut.b1)=0.641 v(vref)=0.206
 
 .control

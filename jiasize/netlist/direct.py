@@ -105,14 +105,19 @@ STARTUP_PORTS = ("VDD", "VSS", "V1", "B2", "VREF")
 
 def jia_startup(params):
     """The start-up path: copies of Q2's unit carry a share of IC2 into a PMOS mirror, which outruns a
-    long NMOS pull-down once the core runs and turns the injector off. It injects into V1 while the
+    stack of long NMOS pull-downs once the core runs and turns the injector off. It injects into V1 while the
     core is off. The injector's current crosses a string of rppd bars, so a bench can read it."""
     lines = [f".subckt jia_startup {' '.join(STARTUP_PORTS)}"]
     lines += [f"XQS_{k} x B2 VREF VSS {NPN_UNIT}" for k in range(params["su_q_units"])]
     lines += [f"XMS1 x x VDD VDD {PMOS} {_mos(params, 'su_mirror_w_um', 'su_mirror_l_um')}",
               f"XMS2 y x VDD VDD {PMOS} {_mos(params, 'su_mirror_w_um', 'su_mirror_l_um')}",
-              f"XMS3 y VDD VSS VSS {NMOS} {_mos(params, 'su_pull_w_um', 'su_pull_l_um')}",
               f"XMS4 inj y VDD VDD {PMOS} {_mos(params, 'su_inj_w_um', 'su_inj_l_um')}"]
+
+    # Stack the pull-down, gates on VDD, for a current of tens of nA from short devices
+    pull = _mos(params, "su_pull_w_um", "su_pull_l_um")
+    count = params["su_pull_units"]
+    nodes = ["y"] + [f"pd_{k}" for k in range(1, count)] + ["VSS"]
+    lines += [f"XMS3_{k} {nodes[k]} VDD {nodes[k + 1]} VSS {NMOS} {pull}" for k in range(count)]
     lines += _string("XRS_", "inj", "V1", params["su_sense_units"], rppd_unit(params), "rs")
     lines.append(".ends jia_startup")
     return "\n".join(lines) + "\n"
@@ -141,7 +146,7 @@ CORE_KEYS = {
     "jia_amp": ("amp_in_w_um", "amp_in_l_um", "amp_load_w_um", "amp_load_l_um", "amp_tail_w_um", "amp_tail_l_um",
                 "amp_bias_units"),
     "jia_startup": ("su_q_units", "su_mirror_w_um", "su_mirror_l_um", "su_pull_w_um", "su_pull_l_um",
-                    "su_inj_w_um", "su_inj_l_um", "su_sense_units"),
+                    "su_pull_units", "su_inj_w_um", "su_inj_l_um", "su_sense_units"),
     "jia_bandgap": ("m0_w_um", "m0_l_um", "m0_ng", "rz_w_um", "rz_l_um", "cc_units"),
 }
 
