@@ -9,7 +9,8 @@ margin would be off without a wrong verdict, and minor otherwise.
 
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
 and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-5 the sizing on the
-device tables and the noise sum, and N-1 to N-3 the noise study.
+device tables and the noise sum, N-1 to N-3 the noise study, and P-1 to P-8 and C-1 to C-5 the
+probe of the core and the core schematic.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +274,97 @@ device tables and the noise sum, and N-1 to N-3 the noise study.
      - minor (R4 stays at 10 bars)
      - None yet. Run the VBE sweep at a low gmin and size again.
      - ``tests/test_devices.py`` (known miss). Open: ``todo:char:npn-gmin``.
+   * - P-1
+     - With rppd resistors, whose temperature coefficient shapes the branch current through R3, the best
+       box TC at tt is about 14 ppm/C, not 10. The device tables with the current's law held fixed gave 9.9.
+     - moderate
+     - The sizing predicts TC with every resistor at its corner and temperature, and the prediction
+       check bounds the box TC at 3 ppm/C (C-3).
+     - ``make size`` (14.41 ppm/C at tt), ``make report`` (ngspice 16.95 ppm/C at tt, within 3 ppm/C),
+       ``signoff run`` (tc/schematic 16.73 at tt, 39.41 at slow_highbeta), ``tests/test_report.py``.
+   * - P-2
+     - A PMOS copy of M0 feeding the amplifier's tail closes a positive local loop of gain about 0.95. At
+       slow, 27 C the probe core found a second state (V1 314 mV, 0.86 uA).
+     - serious
+     - jia_amp's tail mirrors a diode fed by rppd bars from V1, a current that g0 does not set. The
+       crossings run each case from the nodeset and from a start near zero.
+     - ``tests/test_netlist.py`` (no gate of jia_amp on G0 but the output's, the tail's reference from
+       V1), ``make study-crossings`` (``doc/benches.md``).
+   * - P-3
+     - The zero-current state is a DC solution at slow, -20 C, and an op from zero at tt lands on, so an op
+       proves nothing.
+     - serious
+     - jia_startup injects into V1 while the core is off and releases on copies of IC2 compared with a
+       stack of long NMOS pull-downs, once IC2 R3 is ten times a 4-sigma offset (49.3 mV against 34.9 mV
+       in ``make size``).
+     - ``tests/test_core.py`` (release and running margins just inside and past), ``make study-crossings``.
+       Open: ``bandgap:spec:startup`` (the start-up bench).
+   * - P-4
+     - npn13G2 sets Csub = 23 fF - 1.5 fF Nx, negative above Nx = 15, so one large-Nx Q2 spoils AC and
+       transient runs.
+     - moderate
+     - Every npn13G2 is a separate Nx = 1 instance, the start-up's copies of Q2 too.
+     - ``tests/test_netlist.py`` (every unit its own Nx = 1 instance, no ``m=``).
+   * - P-5
+     - With Cc 5 pF and Rz 4 kohm the worst phase margin at CL = 50 pF is 19.5 degrees; Cc near 20 to 25 pF,
+       about 15,000 um2, would be needed.
+     - moderate (a stretch row)
+     - None in the core step. The core keeps Cc 5 pF (33 units) and Rz 4 kohm.
+     - Open: ``todo:stretch:loop_pm_50p``, ``bandgap:spec:loop_pm``.
+   * - P-6
+     - An ideal amplifier as a plain VCVS solved with g0 at 6.7 kV.
+     - minor
+     - An ideal amplifier in a study bench is clamped to the rails and its op is refused when M0 does not
+       carry the branches.
+     - ``tests/test_noise_bench.py`` (the unclamped deck fails ``check_op``).
+   * - P-7
+     - A 0.83 x 1 um PMOS load made 83 % of VREF's noise power (117.8 nV/rtHz at tt, 27 C; 193.7 at
+       slow_highbeta, 105 C, 1.14 V).
+     - serious
+     - The loads start at 52.5 um2 each (10.5 x 5 um) and the input pair at 40 um2 each. The amplifier is
+       sized for noise with its flicker tables in the noise step.
+     - Open: ``bandgap:spec:noise``, ``todo:stretch:noise_lf``.
+   * - P-8
+     - The fixed seeds 101 to 140 gave sigma(VREF) 1.04 mV where 140 samples gave 1.57 mV.
+     - moderate
+     - m1 comes from 200 samples (``make size``), the 500-sample run is the yield figure and the 40-sample
+       row a gate on gross faults.
+     - ``tests/test_size.py`` (fewer than 200 samples fail). Open: ``todo:bench:mc-full``,
+       ``bandgap:spec:lv_yield``.
+   * - C-1
+     - op and line pass with the core dead: a dead core draws little current and regulates perfectly.
+     - serious
+     - Rows of the project's: op.vref_mv within 150 to 250 mV wherever iq_ua is judged, and
+       line.vref_min_mv at least 150 mV, at every corner.
+     - ``signoff run`` (vref_window/schematic 202.99 to 208.02 mV, vref_min/schematic at least
+       202.97 mV). Open: ``bandgap:spec:vref_window``, ``bandgap:spec:vref_min`` (the layout).
+   * - C-2
+     - With Rz in series, no cap runs from g0 to v1, so a probe that looks for one finds none, and moving
+       M0's gate alone brings R2-1 back.
+     - serious
+     - Rz runs from g0 to the inner net cz and Cc from cz to v1; the cut moves M0's gate and Rz's g0 end
+       together.
+     - ``cells/jia_bandgap.spice``, ``doc/benches.md``. Open: ``bandgap:spec:loop_pm``.
+   * - C-3
+     - A prediction that holds the current's law fixed (9.9 ppm/C) passes a 5 ppm/C bound against 14.1.
+     - moderate
+     - The box TC bound is 3 ppm/C.
+     - ``tests/test_report.py`` (9.9 against 14.1 fails), ``make report``.
+   * - C-4
+     - An injector left on at 1.32 V and 105 C feeds V1 while M0 gives up the same current, and no row
+       moves.
+     - moderate
+     - A row of the project's: op.i_startup_na at most 10 nA at every corner, 1.14 and 1.32 V, -20, 27 and
+       105 C.
+     - ``signoff run`` (startup_leak/schematic at most 0.43 nA, fast, 105 C, 1.32 V). Open:
+       ``bandgap:spec:startup_leak`` (the layout).
+   * - C-5
+     - A crossing of res_bcs with mos_ss leaves hbt at typical, while M0's least headroom comes with
+       res_bcs, hbt_wcs and mos_ss together.
+     - moderate
+     - The headroom cases and the crossings name all four sections.
+     - ``make size`` (headroom at three cases, least 103.8 mV), ``tests/test_core.py``,
+       ``make study-crossings``.
 
 The review of the changed plan also noted that the amplifier's input common mode is about 0.44 V at
 105 C, not 0.55 V, so an NMOS input pair keeps about 0.15 V for its tail at slow_highbeta and must run

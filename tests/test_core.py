@@ -131,3 +131,21 @@ def test_a_bias_resistor_too_large_for_the_tables_fails():
     mos = Mos()
     with pytest.raises(core.CoreError, match="under the tables' least current"):
         core.bias_current_a(mos, "mos_ff", 105, 0.6, 1e9, _sizes(amp_tail_l_um=4.0))
+
+
+def test_add_core_writes_every_key_and_names_the_least_headroom(tmp_path):
+    from jiasize import size
+    dev, mos = Devices(), Mos()
+    design, params = noise.design_from(PARAMS)
+    limits = size.read_limits(DEVICES_PATH.parent.parent / "signoff" / "bandgap.limits.toml",
+                              DEVICES_PATH.parent.parent / "signoff" / "ldo.limits.toml")
+    res = {"chosen": {"held": design}, "params": {}}
+    pulls = {(c, t, v): 8e-8 for c in core.PULL_CORNERS for t in core.PULL_TEMPS_C for v in core.PULL_VDD_V}
+    core.add_core(res, dev, mos, tmp_path, 1, {"nmos": 3.9e-3, "pmos": 2.2e-3}, limits, pull=lambda *a: pulls)
+    assert set(res["params"]) == set(core.Sizes.__dataclass_fields__)
+    name, margin = res["core"]["headroom_least"]
+    print(name, margin)
+    assert margin == min(row[4] for row in res["core"]["headroom"])
+    # Check the committed params carry the same sizes
+    for key, value in res["params"].items():
+        assert params[key] == value, key

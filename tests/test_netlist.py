@@ -1,4 +1,5 @@
 """Netlist writer tests"""
+import json
 import re
 
 import pytest
@@ -7,6 +8,7 @@ from conftest import ROOT, write_params
 from jiasize.arrays import qarray_pattern
 from jiasize.netlist import main, write_cells
 from jiasize.netlist.direct import jia_qarray
+from jiasize.params import ParamsError
 
 INSTANCE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) npn13G2 (.*)$")
 
@@ -89,3 +91,54 @@ def test_rarray_series_strings(over):
 
 def test_rarray_ports():
     assert ".subckt jia_rarray V1 B1 C1 C2 B2 VREF VSS" in jia_rarray(RPARAMS).splitlines()
+
+
+# ---- the transistor core ----
+
+def _committed(name):
+    return (ROOT / "cells" / f"{name}.spice").read_text()
+
+
+def _devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_amplifier_tail_is_not_set_by_g0():
+    # A gate on G0 inside the amplifier would let g0 set the tail and close a positive local loop (review P-2)
+    devices = _devices(_committed("jia_amp"))
+    mos = {d[0]: d for d in devices if d[5] in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    assert all(d[2] != "G0" for d in mos.values())
+    assert mos["XMT"][2] == "nb" and mos["XMB"][1:3] == ["nb", "nb"]
+    string = [d for d in devices if d[0].startswith("XRB_")]
+    ends = [n for d in string for n in d[1:3]]
+    assert ends.count("V1") == 1 and ends.count("nb") == 1, "the tail's reference runs from V1 to nb"
+    # Check the sense: C2 drives the diode side, so G0 rises as C1 falls against C2
+    assert mos["XMN1"][1:3] == ["d1", "C2"] and mos["XMN2"][1:3] == ["G0", "C1"]
+
+
+def test_startup_copies_are_unit_instances():
+    text = _committed("jia_startup")
+    copies = [d for d in _devices(text) if d[0].startswith("XQS_")]
+    assert copies and all(d[1:6] == ["x", "B2", "VREF", "VSS", "npn13G2"] and d[6:] == ["Nx=1"] for d in copies)
+    assert "m=" not in text.replace("m=1", "")
+
+
+def test_top_cell_keeps_rz_on_g0s_side():
+    # The loop probe moves M0's gate and Rz's g0 end together, so Cc hangs from cz (review C-2)
+    devices = _devices(_committed("jia_bandgap"))
+    m0 = next(d for d in devices if d[0] == "XM0")
+    rz = next(d for d in devices if d[0] == "XRZ")
+    caps = [d for d in devices if d[0].startswith("XCC_")]
+    assert m0[1:5] == ["v1", "g0", "VDD", "VDD"]
+    assert rz[1:3] == ["g0", "cz"] and rz[4] == "rppd"
+    assert caps and all(d[1:4] == ["cz", "v1", "cap_cmim"] for d in caps)
+
+
+def test_core_key_missing_names_the_file(tmp_path):
+    params = json.loads((ROOT / "data" / "bandgap.params.json").read_text())
+    del params["su_pull_units"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParamsError, match=f"{path}: 'su_pull_units' \\(jia_startup\\) must be a positive number"):
+        write_cells(path, tmp_path / "out")
+    assert not (tmp_path / "out").exists() or not list((tmp_path / "out").iterdir())

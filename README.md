@@ -44,17 +44,18 @@ because all three read `build/gds`.
 |---|---|---|---|---|
 | setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 14.3 s | no `.venv` |
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the base-current noise of npn13G2 | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
-| size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
+| size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries, then its transistors (`jiasize/core.py`) | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
 | test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.22 s | `.venv` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 4.4 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 1.2 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 8.2 s | after `make layout` |
 | check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 0.62 s | after `make layout` |
-| rebuilt | generates schematics, device tables, the sizing and the noise study afresh beside the committed ones | `build/cells`, `build/devices`, `build/size`, `build/noise` | 26.4 s | `.venv` |
+| rebuilt | generates schematics, device tables, the sizing, the noise study and the prediction afresh beside the committed ones | `build/cells`, `build/devices`, `build/size`, `build/noise`, `build/report` | 26.4 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 62.5 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 87.1 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
+| report | compares the sizing's VREF, current, TC slope terms and box TC with an ngspice run of jia_bandgap at tt (`jiasize/report.py`) | `data/prediction.md` | REPORT_S s | `.venv` |
 | study-noise | the noise sum at the sized point, the (19) study and the ideal-amplifier noise bench (`jiasize/noise.py`, `jiasize/noise_bench.py`) | `data/noise.md`, `data/noise_study.csv`, `data/noise_study.png` | 13.6 s | `.venv` |
 | clean | removes `build` | none | 1.2 s | after study-loop-cut |
 
@@ -107,6 +108,25 @@ figures.
 | condition (19) | holds nowhere from 1 to 50 uA and N = 8 to 48 (G2 / (G1 + G3) at most 0.192) | |
 | the paper's point (N = 24, 20 uA) | zero-TC VREF 254.05 mV against the paper's 190.9 mV | reported only |
 
+## The core schematic
+
+`signoff run signoff/bandgap.toml` judged the rows below on the schematic of jia_bandgap at every corner
+that each row names. Each figure is the worst over the runs, with its corner.
+
+| row | worst figure | limit |
+|---|---|---|
+| vref (tt, 27 C) | 205.65 mV | 180 to 220 mV |
+| tc | 39.41 ppm/C (slow_highbeta) | 50 ppm/C |
+| current | 19.59 uA (fast_lowbeta, -20 C, 1.32 V) | 25 uA |
+| line | 0.105 mV/V (slow_highbeta, 105 C) | 1 mV/V |
+| vref_window (the project's) | 202.99 to 208.02 mV | 150 to 250 mV |
+| vref_min (the project's) | 202.97 mV (slow_highbeta, 105 C) | at least 150 mV |
+| startup_leak (the project's) | 0.43 nA (fast, 105 C, 1.32 V) | 10 nA |
+
+`make report` compares the sizing's prediction with ngspice at tt, 27 C and 1.2 V in
+`data/prediction.md`: VREF 205.9 against 205.7 mV, the supply current 16.25 against 16.02 uA, and the
+box TC 14.41 against 16.95 ppm/C.
+
 ## Corners
 
 Seven corners are defined in `signoff/bandgap.limits.toml`. Each one selects a section of each of the
@@ -141,6 +161,7 @@ The same command opens `build/gds/jia_rarray.gds`.
 |---|---|---|
 | device tables, their report and three plots | `data/devices/` | `make characterise` |
 | sizes, and the sizing report with its plot | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | `make size` |
+| the prediction against ngspice | `data/prediction.md` | `make report` |
 | the noise sum, the (19) study and its plot | `data/noise.md`, `data/noise_study.csv`, `data/noise_study.png` | `make study-noise` |
 | schematics, generated and committed | `cells/*.spice` | `make netlist` |
 | layouts, never committed | `build/gds/*.gds` | `make layout` |
@@ -178,10 +199,20 @@ The same command opens `build/gds/jia_rarray.gds`.
   LU.b, which counts only contacted substrate ties, and the space beside wide metal (M1.e, M1.f, M2.e
   to M5.e, M2.f to M5.f and TM2.bR).
 
+- The transistor core (`jiasize/core.py`, run by `make size`): M0 from the gm/ID tables, the amplifier
+  (an sg13_lv NMOS pair in weak inversion, PMOS mirror loads at M0's current density, an NMOS tail whose
+  reference comes from rppd bars on V1), Cc and Rz, and the start-up path, which releases once copies of
+  IC2 outrun a stack of long NMOS pull-downs. The sizing checks the headroom of every transistor at
+  1.14 V at three corners, the start-up's release and the supply current with the amplifier in it.
+- The schematics jia_amp, jia_startup and the top cell jia_bandgap (ports VDD VSS VREF), written by
+  `jiasize/netlist/direct.py` from the sized file.
+- The benches op, tc and line (`benches/*.sp`), which `signoff run` judges at every corner, and the
+  prediction check (`make report`, `data/prediction.md`).
+
 Both arrays pass DRC, LVS and extraction in `signoff run`, and
-[doc/arrays.md](doc/arrays.md) describes them. The amplifier, the start-up path, the top cell
-jia_bandgap, the benches and the LDO are not built yet, so their rows of the limits files stand in
-`signoff/pending`.
+[doc/arrays.md](doc/arrays.md) describes them. jia_amp, jia_startup and jia_bandgap have no layout
+yet, so the rows of the limits files stand in `signoff/pending` while their items on the schematic
+pass. The noise, PSRR, loop, start-up and yield benches and the LDO are not built yet.
 
 The project names Hdl21 for its schematic generators, but those generators are not built yet. Until
 they are, `jiasize/netlist/direct.py` writes `cells/*.spice` directly, and the header of every
@@ -209,7 +240,7 @@ requires the named check or command to fail.
 | q2_emitter_open | `tests/faults/q2_emitter_open.patch` | lvs of jia_qarray | built |
 | rarray_spacing_cut | `tests/faults/rarray_spacing_cut.patch` | drc of jia_rarray | built |
 | guard_ring_removed | `tests/faults/guard_ring_removed.patch` | the guard-ring rule (`make check-layout`) | built |
-| R2/R1 x 1.2 | none yet | the vref and tc rows | not built, in `signoff/pending` |
+| r2r1_scaled_vref, r2r1_scaled_tc (R2 of 17 bars for 14, R2/R1 x 1.21) | `tests/faults/r2r1_scaled.patch`, written by `tests/faults/make_r2r1_scaled.py` | the vref and the tc row on the schematic | built |
 | R3b shorted in layout | none yet | the current row and lvs | not built, in `signoff/pending` |
 | ln_one_over_n | `tests/faults/ln_one_over_n.patch` | the sizing tests (`make test-size`) | built |
 | start-up path removed | none yet | startup_ok of the startup row | not built, in `signoff/pending` |
