@@ -281,7 +281,7 @@ probe of the core and the core schematic.
      - The sizing predicts TC with every resistor at its corner and temperature, and the prediction
        check bounds the box TC at 3 ppm/C (C-3).
      - ``make size`` (14.41 ppm/C at tt), ``make report`` (ngspice 16.95 ppm/C at tt, within 3 ppm/C),
-       ``signoff run`` (tc/schematic 16.73 at tt, 39.41 at slow_highbeta), ``tests/test_report.py``.
+       ``signoff run`` (tc/schematic 16.95 at tt, 39.41 at slow_highbeta), ``tests/test_report.py``.
    * - P-2
      - A PMOS copy of M0 feeding the amplifier's tail closes a positive local loop of gain about 0.95. At
        slow, 27 C the probe core found a second state (V1 314 mV, 0.86 uA).

@@ -55,7 +55,7 @@ because all three read `build/gds`.
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 62.5 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 87.1 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
-| report | compares the sizing's VREF, current, TC slope terms and box TC with an ngspice run of jia_bandgap at tt (`jiasize/report.py`) | `data/prediction.md` | REPORT_S s | `.venv` |
+| report | compares the sizing's VREF, current, TC slope terms and box TC with an ngspice run of jia_bandgap at tt (`jiasize/report.py`) | `data/prediction.md` | 17.8 s | `.venv` |
 | study-noise | the noise sum at the sized point, the (19) study and the ideal-amplifier noise bench (`jiasize/noise.py`, `jiasize/noise_bench.py`) | `data/noise.md`, `data/noise_study.csv`, `data/noise_study.png` | 13.6 s | `.venv` |
 | clean | removes `build` | none | 1.2 s | after study-loop-cut |
 
