@@ -131,11 +131,11 @@ def report(rows, pred, sim, params_path):
     return "\n".join(lines)
 
 
-def sizes_from(params):
+def sizes_from(params, path):
     try:
         return core.Sizes(**{k: params[k] for k in core.Sizes.__dataclass_fields__})
     except KeyError as err:
-        raise ReportError(f"the params file has no key {err}") from None
+        raise ReportError(f"{path}: no key {err}") from None
 
 
 def main(argv=None):
@@ -148,7 +148,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         design, _ = design_from(args.params)
-        sizes = sizes_from(load_params(args.params))
+        sizes = sizes_from(load_params(args.params), args.params)
         pred = predict(Devices(args.devices), Mos(args.devices), design, sizes)
         print("report: ngspice op and temperature sweep at tt")
         sim = simulate(args.cells, args.runs)

@@ -75,3 +75,8 @@ def test_a_deck_without_the_include_fails(tmp_path):
         (tmp_path / name).write_text("* empty\n")
     with pytest.raises(report.ReportError, match="no single line '.include jia_amp.spice'"):
         report.render(report.DECK.read_text().replace(".include jia_amp.spice\n", ""), tmp_path)
+
+
+def test_a_params_file_without_the_core_fails_naming_it():
+    with pytest.raises(report.ReportError, match="data/x.json: no key 'm0_w_um'"):
+        report.sizes_from({"m1": 10}, "data/x.json")
