@@ -10,7 +10,7 @@ KLAYOUT     ?= klayout
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut study-noise report clean
+.PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut study-noise study-crossings report clean
 all: setup characterise size netlist layout check-layout check-wires check-rarray signoff
 
 $(PY): pyproject.toml
@@ -91,6 +91,10 @@ study-loop-cut:
 # Run the noise sum, the (19) study and the ideal-amplifier noise bench
 study-noise: $(PY)
 	$(PY) -m jiasize.noise --devices data/devices --params $(PARAMS) --cells cells --out data --runs build/runs/noise
+
+# Run op and line at the crossings of corners and sections, from three starts (reviews C-5, P-2, P-3)
+study-crossings: $(PY)
+	$(PY) benches/studies/crossings.py --runs build/runs/study/crossings
 
 # Compare the sizing's prediction with ngspice at tt
 report: $(PY)

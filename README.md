@@ -56,6 +56,7 @@ because all three read `build/gds`.
 | test | runs pytest on `tests/` | printed | 87.1 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
 | study-noise | the noise sum at the sized point, the (19) study and the ideal-amplifier noise bench (`jiasize/noise.py`, `jiasize/noise_bench.py`) | `data/noise.md`, `data/noise_study.csv`, `data/noise_study.png` | 13.6 s | `.venv` |
+| study-crossings | runs op and line at 1.14 V at the crossings of corners and sections, from a .nodeset, from zero and from a sweep of VDD up from 0 V ([doc/benches.md](doc/benches.md), section Crossings) | `build/runs/study/crossings`, printed | 95.1 s, timed on its own under `taskset -c 0-2` | `.venv` |
 | clean | removes `build` | none | 1.2 s | after study-loop-cut |
 
 Each time is the wall-clock time of `make TARGET` alone, run one after another in a fresh clone with an
@@ -146,7 +147,7 @@ The same command opens `build/gds/jia_rarray.gds`.
 | layouts, never committed | `build/gds/*.gds` | `make layout` |
 | extracted jia_rarray for the resistance check | `build/extracted/jia_rarray.spice` | `make check-rarray` |
 | sign-off report, logs and extracted netlists | `build/signoff/NAME/` (`report.json`) | `make signoff` |
-| ngspice run folders | `build/runs/` | characterise, size, check-rarray, study-loop-cut, study-noise |
+| ngspice run folders | `build/runs/` | characterise, size, check-rarray, study-loop-cut, study-noise, study-crossings |
 | what is not met or not built yet | `signoff/pending` | kept by hand |
 | the review table | [doc/design_review.rst](doc/design_review.rst) | kept by hand |
 | the rules of the benches | [doc/benches.md](doc/benches.md) | kept by hand |

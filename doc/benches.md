@@ -19,8 +19,8 @@ benches are built (`benches/*.sp`). A row whose bench is not built yet stands in
 The loop, start-up and yield benches are command benches because the wire they probe lies inside the
 block. signoff hands them the block's flat netlist (schematic or extracted, devices renumbered) as
 $SIGNOFF_NETLIST, so a script of the project's copies it, finds the devices by their connections and
-inserts the probe. The script exits non-zero unless exactly one device matches each search (review
-DR-2).
+inserts the probe. The script exits non-zero unless each search matches exactly the devices it expects
+(review DR-2).
 
 ## op, tc and line
 
@@ -30,7 +30,10 @@ Their `.lib` and `.include` lines serve a run by hand from `benches/` and are re
 Each deck seeds its operating point with `.nodeset` at v1, b1, b2, c1, c2, g0 and vref. With only v1,
 b1 and vref seeded, the op run at fs, 105 C and 1.32 V did not converge in 9 minutes (the npn13G2
 self-heating node reports NaN, see `kit:npn13G2-selfheat-nan`), and every bench has `minutes = 5` so
-that such a run fails early.
+that such a run fails early. The [spice] options of `signoff/bandgap.toml` add `rshunt=1e12` to every
+run, 1e12 ohm from every node to ground, because floating nodes of the npn13G2 units turned NaN
+without it (the op at fast_lowbeta, 27 C and 1.32 V failed, and the line sweep at slow_highbeta and
+105 C hung). At 1 V it carries 1 pA, which moves no figure.
 
 op reads iq_ua as the current drawn from VDD. i_startup_na is the injector's current, read as the drop
 from inj to v1 across the sense string divided by its resistance. That resistance is measured in the
@@ -51,16 +54,88 @@ A dead core passes the current and line rows, so these rows read VREF in the sam
 against op runs at 1.14 and 1.32 V, and i_startup_na and iq_ua against zero-volt sources in the
 injector's wire and the cell's VSS pin.
 
+## Crossings
+
+Each of the seven corners takes one side of every section of the kit, so a combination that sets a
+limit can fall between them (review C-5). `make study-crossings` (`benches/studies/crossings.py`) runs
+op and line once, outside CI, at the cases below, all at 1.14 V. Each deck is rendered as signoff
+renders a run: the corner's kit libraries, `.option seed=1` with the [spice] options of
+`signoff/bandgap.toml` (`rshunt=1e12`), the temperature, and the cells of `cells/` by path.
+
+| case | mos | res | cap | hbt | temperature |
+|---|---|---|---|---|---|
+| slow, -20 C | mos_ss | res_wcs | cap_wcs | hbt_wcs | -20 C |
+| fast, 105 C | mos_ff | res_bcs | cap_bcs | hbt_bcs | 105 C |
+| passives against transistors | mos_ss | res_bcs | cap_bcs | hbt_wcs | -20 and 105 C |
+| passives against transistors | mos_ff | res_wcs | cap_wcs | hbt_bcs | -20 and 105 C |
+
+Every case runs from three starts, each run in a folder of its own under `build/runs/study/crossings`.
+
+| start | runs | how the operating point is found |
+|---|---|---|
+| nodeset | op, line | the decks as they are, seeded by their .nodeset |
+| zero | op, line | the decks without their .nodeset line, so the .op begins with every node at 0 V |
+| ramp | line | the line deck without its .nodeset, its sweep of VDD begun at 0 V in 10 mV steps; vref_mv and iq_ua are read at 1.14 V and the box over 1.14 to 1.32 V |
+
+The ramp is there because a plain .op does not find the zero-current state (review P-3). With the
+injector held off (MS4's gate on VDD), the zero-current state is a DC solution at slow, -20 C, and
+the ramp stays in it (VREF under 1 mV), yet the .op from zero lands in the running state.
+`tests/test_study_crossings.py` runs that case, so a zero start that agrees with the nodeset proves
+nothing on its own.
+
+Every start is held to the rows at 1.14 V: vref_mv within 150 to 250 mV, iq_ua at most 25 uA,
+i_startup_na at most 10 nA (not read by the ramp, which has no replica bar), line_mv_per_v at most
+1 mV/V and vref_min_mv at least 150 mV. A start lands in another state when its vref_mv, vref_min_mv or
+vref_max_mv lies more than 1 mV from the nodeset's, or its iq_ua more than 0.1 uA. The margins are
+the VDS of M0 and of the tail MT less the PSP model's own saturation voltage (`vdss`). The script exits
+with 1 when a row is missed or a start lands elsewhere, and with 2 when a run fails or prints no
+figure.
+
+`make study-crossings` gave the table below and exited with 2.
+
+| case | start | vref_mv | iq_ua | i_startup_na | line_mv_per_v | vref_min_mv | M0 margin (mV) | MT margin (mV) | rows | state |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow, -20 C | nodeset | 206.27 | 15.356 | -0.0514 | 0.0064 | 206.27 | 163.3 | 262.0 | met | - |
+| slow, -20 C | zero | 206.27 | 15.356 | -0.0514 | 0.0064 | 206.27 | 163.3 | 262.0 | met | same |
+| slow, -20 C | ramp | 206.27 | 15.356 | - | 0.0064 | 206.27 | - | - | met | same |
+| fast, 105 C | nodeset | 204.39 | 15.924 | 0.363 | 0.0185 | 204.39 | 356.2 | 167.1 | met | - |
+| fast, 105 C | zero | 204.39 | 15.924 | 0.363 | 0.0185 | 204.39 | 356.2 | 167.1 | met | same |
+| fast, 105 C | ramp | 204.39 | 15.924 | - | 0.0185 | 204.39 | - | - | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | nodeset | 207.12 | 18.616 | -0.0517 | 0.0024 | 207.12 | 151.8 | 255.4 | met | - |
+| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | zero | 207.12 | 18.616 | -0.0517 | 0.0024 | 207.12 | 151.8 | 255.4 | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | ramp | 207.12 | 18.616 | - | 0.0024 | 207.12 | - | - | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | nodeset | 207.92 | 15.594 | -0.01 | 0.1178 | 207.92 | 331.0 | 124.7 | met | - |
+| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | zero | 207.92 | 15.594 | -0.01 | 0.1178 | 207.92 | 331.0 | 124.7 | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | ramp | - | - | - | - | - | - | - | run failed | - |
+| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | nodeset | 203.98 | 15.863 | -0.0481 | 0.0477 | 203.97 | 179.0 | 314.4 | met | - |
+| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | zero | 203.98 | 15.863 | -0.0481 | 0.0477 | 203.97 | 179.0 | 314.4 | met | same |
+| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | ramp | 203.98 | 15.863 | - | 0.0477 | 203.97 | - | - | met | same |
+| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | nodeset | 203.06 | 13.114 | 0.407 | 0.0028 | 203.06 | 370.6 | 174.1 | met | - |
+| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | zero | 203.06 | 13.114 | 0.407 | 0.0028 | 203.06 | 370.6 | 174.1 | met | same |
+| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | ramp | 203.06 | 13.114 | - | 0.0028 | 203.06 | - | - | met | same |
+
+Every run that completed met every row, and no start landed in another state. The ramp at mos_ss,
+res_bcs, cap_bcs, hbt_wcs and 105 C does not complete. ngspice reports that the temperature limiting
+function received NaN and stops at VDD = 0.46 V ("Timestep too small", trouble with the npn13G2 of the
+dummy xqd_0), the self-heating fault of `kit:npn13G2-selfheat-nan`, so that case has no ramp figure.
+The least margin of M0 is 151.8 mV, at mos_ss, res_bcs, cap_bcs, hbt_wcs and -20 C, where the sizing's
+model reads 156.5 mV (`data/sizing.md`).
+
 ## loop (Tian probe)
 
-The script finds M0 as the one PMOS with its source on VDD, its drain on v1 and its gate on g0 (or g0__* in an
-extracted netlist), and Cc as the one cap_cmim between g0 and v1.
+The compensation of jia_bandgap runs from g0 through Rz, one rppd device, to the inner net cz, and from
+cz through the Cc units (cc_units cap_cmim devices of 10 x 10 um in parallel) to v1. The script finds
+M0 as the one PMOS with its source on VDD, its drain on v1 and its gate on g0, Rz as the one rppd from
+g0 to cz, and Cc as every cap_cmim from cz to v1, whose count must equal cc_units of the params file.
+In an extracted netlist g0 and cz may come in pieces (g0__*, cz__*). No cap_cmim runs from g0 to v1,
+so a search for one there finds none (review C-2).
 
-The cut must sit at the amplifier's output only (review R2-1). The probe node takes M0's gate and Cc's
-g0 plate together, and the Tian pair sits between g0 and that node. If only M0's gate moved, Cc would
-stay on g0 and the probe would measure the main loop L and the local M0-Cc loop together, 1 + T =
-(1 + A)(1 + L) with A of M0's gain (1 to 3). A main loop with 35 degrees of margin can then read about
-105 degrees. `make study-loop-cut` shows this on a behavioural loop (`benches/studies/loop_cut.sp`):
+The cut must sit at the amplifier's output only (reviews R2-1 and C-2). The probe node takes M0's gate
+and Rz's g0 end together, and the Tian pair sits between g0 and that node. The Cc units stay between
+cz and v1, so the whole compensation branch moves with M0's gate. If only M0's gate moved, Rz and Cc
+would stay on g0 and the probe would measure the main loop L and the local loop through M0 and Cc
+together, 1 + T = (1 + A)(1 + L) with A of M0's gain (1 to 3). A main loop with 35 degrees of margin
+can then read about 105 degrees. `make study-loop-cut` shows this on a behavioural loop (`benches/studies/loop_cut.sp`):
 
 | cut | phase margin (deg) |
 |---|---|
