@@ -29,7 +29,7 @@ def compared(tmp_path_factory):
 
     # Take the model's point
     design, params = noise.design_from(PARAMS)
-    sizes = report.sizes_from(load_params(PARAMS))
+    sizes = report.sizes_from(load_params(PARAMS), PARAMS)
     point = core.case_point(Devices(), Mos(), design, sizes, mos_corner, res, hbt, temp_c, vdd_v)
 
     # Run the op bench there with the nodes and the tail's own saturation voltage printed
