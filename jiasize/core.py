@@ -215,8 +215,8 @@ def pull_currents_a(sizes, run_dir, workers=1):
 M0_GM_OVER_ID = 15.0
 M0_L_UM = 5.0
 M0_NG = 10
-# The pair in weak inversion at about 1 uA each; 40 um2 of gate each for offset and 1/f noise
-AMP_IN_W_UM, AMP_IN_L_UM = 20.0, 2.0
+# The pair in weak inversion at about 1 uA each; 80 um2 of gate each for offset and 1/f noise
+AMP_IN_W_UM, AMP_IN_L_UM = 20.0, 4.0
 # The loads at M0's length and current density, so that G0 sits where M0 needs its gate
 AMP_LOAD_L_UM = M0_L_UM
 # The tail and its diode, long for matching, at about 2.2 uA

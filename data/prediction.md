@@ -6,11 +6,11 @@ The sizing's model holds the amplifier ideal and takes every current from the de
 
 | figure | predicted | ngspice | difference | bound | verdict |
 |---|---|---|---|---|---|
-| VREF (mV) | 205.9 | 205.7 | +0.12 % | 25 % | pass |
-| supply current (uA) | 16.25 | 16.02 | +1.41 % | 25 % | pass |
-| CTAT term (R2/R1) dVBE1/dT (mV/K) | -0.2869 | -0.2879 | +0.33 % | 25 % | pass |
-| PTAT term d(VBE1 - VBE2)/dT (mV/K) | 0.29 | 0.2899 | +0.05 % | 25 % | pass |
-| total slope (mV/K) | 0.003104 | 0.002091 | +0.35 % | 25 % of the PTAT term | pass |
-| box TC (ppm/C) | 14.41 | 16.95 | -2.54 ppm/C | 3 ppm/C | pass |
+| VREF (mV) | 205.9 | 205.6 | +0.12 % | 25 % | pass |
+| supply current (uA) | 16.25 | 16.02 | +1.46 % | 25 % | pass |
+| CTAT term (R2/R1) dVBE1/dT (mV/K) | -0.2869 | -0.2879 | +0.32 % | 25 % | pass |
+| PTAT term d(VBE1 - VBE2)/dT (mV/K) | 0.29 | 0.2899 | +0.03 % | 25 % | pass |
+| total slope (mV/K) | 0.003104 | 0.002144 | +0.33 % | 25 % of the PTAT term | pass |
+| box TC (ppm/C) | 14.41 | 16.68 | -2.27 ppm/C | 3 ppm/C | pass |
 
 ngspice's dVBE1/dT at 27 C is -1.5010 mV/K against the tables' -1.4961 mV/K.

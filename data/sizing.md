@@ -139,7 +139,7 @@ The arrays' areas are the bounding boxes drawn by `layout/qarray.py` and `layout
 | part | device | why |
 |---|---|---|
 | M0 | sg13_lv_pmos, W 130 um (10 fingers), L 5 um | gm/ID 15 at tt, 27 C, for the core's current and the tail's reference |
-| input pair MN1, MN2 | sg13_lv_nmos, W 20 um, L 2 um | weak inversion, large gate area for offset and 1/f noise |
+| input pair MN1, MN2 | sg13_lv_nmos, W 20 um, L 4 um | weak inversion, large gate area for offset and 1/f noise |
 | loads MP1, MP2 | sg13_lv_pmos, W 10.5 um, L 5 um | M0's length and current density, so that g0 sits where M0 needs it |
 | tail MT and its diode MB | sg13_lv_nmos, W 4 um, L 4 um | about 2.2 uA, set by rppd bars from V1, not by g0 (review P-2) |
 | bias resistor | 82 rppd unit bars | (V1 - VGS(MB)) / the tail's current |
@@ -151,35 +151,35 @@ The arrays' areas are the bounding boxes drawn by `layout/qarray.py` and `layout
 | injector MS4 | sg13_lv_pmos, W 0.5 um, L 1 um |  |
 | injector sense | 40 rppd unit bars | for the op bench's i_startup_na |
 
-Headroom at 1.14 V is each transistor's VDS less its saturation voltage (2 ID/gm from the gm/ID tables, and never under 4 VT). The start-up's MS2, MS3 and MS4 are switches and are left out. The least is 103.8 mV (MT at slow_highbeta 105 C), against 50 mV.
+Headroom at 1.14 V is each transistor's VDS less its saturation voltage (2 ID/gm from the gm/ID tables, and never under 4 VT). The start-up's MS2, MS3 and MS4 are switches and are left out. The least is 93.1 mV (MT at slow_highbeta 105 C), against 50 mV.
 
 | case | device | VDS (mV) | Vdsat (mV) | margin (mV) |
 |---|---|---|---|---|
 | slow_highbeta 105 C | M0 | 532.9 | 147.6 | 385.4 |
-| slow_highbeta 105 C | MN1 | 477.2 | 130.3 | 346.8 |
-| slow_highbeta 105 C | MN2 | 459.6 | 130.3 | 329.2 |
+| slow_highbeta 105 C | MN1 | 487.9 | 130.3 | 357.5 |
+| slow_highbeta 105 C | MN2 | 470.3 | 130.3 | 339.9 |
 | slow_highbeta 105 C | MP1 | 403.7 | 137.4 | 266.4 |
 | slow_highbeta 105 C | MP2 | 421.4 | 137.4 | 284.0 |
-| slow_highbeta 105 C | MT | 259.1 | 155.3 | 103.8 |
+| slow_highbeta 105 C | MT | 248.4 | 155.3 | 93.1 |
 | slow_highbeta 105 C | MB | 290.6 | 155.3 | 135.3 |
 | slow_highbeta 105 C | MS1 | 411.2 | 141.2 | 270.0 |
 | fast_lowbeta -20 C | M0 | 282.9 | 125.5 | 157.4 |
-| fast_lowbeta -20 C | MN1 | 272.4 | 87.3 | 185.1 |
-| fast_lowbeta -20 C | MN2 | 280.8 | 87.3 | 193.5 |
+| fast_lowbeta -20 C | MN1 | 283.6 | 87.3 | 196.3 |
+| fast_lowbeta -20 C | MN2 | 292.0 | 87.3 | 204.7 |
 | fast_lowbeta -20 C | MP1 | 413.5 | 131.0 | 282.5 |
 | fast_lowbeta -20 C | MP2 | 405.1 | 131.0 | 274.1 |
-| fast_lowbeta -20 C | MT | 454.1 | 133.9 | 320.2 |
+| fast_lowbeta -20 C | MT | 442.9 | 133.9 | 309.0 |
 | fast_lowbeta -20 C | MB | 317.3 | 133.9 | 183.4 |
 | fast_lowbeta -20 C | MS1 | 388.5 | 112.0 | 276.5 |
 | crossing (res_bcs, mos_ss, hbt_wcs) -20 C | M0 | 282.9 | 126.4 | 156.5 |
-| crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MN1 | 267.2 | 87.3 | 180.0 |
-| crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MN2 | 266.8 | 87.3 | 179.6 |
+| crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MN1 | 269.7 | 87.3 | 182.5 |
+| crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MN2 | 269.4 | 87.3 | 182.1 |
 | crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MP1 | 505.7 | 126.2 | 379.5 |
 | crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MP2 | 506.0 | 126.2 | 379.8 |
-| crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MT | 367.1 | 130.8 | 236.3 |
+| crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MT | 364.6 | 130.8 | 233.8 |
 | crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MB | 392.5 | 130.8 | 261.7 |
 | crossing (res_bcs, mos_ss, hbt_wcs) -20 C | MS1 | 490.4 | 114.0 | 376.4 |
 
-The start-up's pull-down carries 49.8 to 133.2 nA over the mos corners, -20 to 105 C and 1.14 to 1.32 V (ngspice). It releases once its copies of IC2 outrun the least of it, at IC2 = 0.954 uA, where IC2 R3 is 49.3 mV against ten times a 4-sigma offset of the pair (34.9 mV). Running, the copies carry 208.7 nA, 1.57 times the largest pull-down. The trip is a comparison of two currents, not a MOS threshold, so it moves only as the pull-down does.
+The start-up's pull-down carries 49.8 to 133.2 nA over the mos corners, -20 to 105 C and 1.14 to 1.32 V (ngspice). It releases once its copies of IC2 outrun the least of it, at IC2 = 0.954 uA, where IC2 R3 is 49.3 mV against ten times a 4-sigma offset of the pair (24.7 mV). Running, the copies carry 208.7 nA, 1.57 times the largest pull-down. The trip is a comparison of two currents, not a MOS threshold, so it moves only as the pull-down does.
 
 The supply current at 1.32 V, with the amplifier and the start-up path, is at worst 19.73 uA (fast_lowbeta -20 C).
