@@ -813,3 +813,56 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---- the sized amplifier's own noise ----
+
+AMP_SHARE_MAX = 0.25
+TOTAL_MAX_NV = 60.0
+
+
+def amp_noise_v2_per_hz(dev, mos, sizes, tail_a, temp_c, f_hz, corner="mos_tt"):
+    """En^2 of the amplifier from its own devices: both input devices, and both loads referred to the
+    input through (gm_load / gm_in)^2, each with its gate-referred 1/f density and its channel's white
+    noise. The tail's noise is common to both sides and left out."""
+    half = tail_a / 2
+    gm_in = half * mos.gm_over_id("sg13_lv_nmos", corner, temp_c, sizes.amp_in_l_um, half * 1e6 / sizes.amp_in_w_um)
+    gm_load = half * mos.gm_over_id("sg13_lv_pmos", corner, temp_c, sizes.amp_load_l_um,
+                                    half * 1e6 / sizes.amp_load_w_um)
+    flicker = dev.mos_flicker
+    parts = {
+        "input pair 1/f": 2 * flicker.svg_v2_per_hz("sg13_lv_nmos", corner, temp_c, sizes.amp_in_l_um,
+                                                    sizes.amp_in_w_um, half, f_hz),
+        "input pair white": 2 * flicker.sid_white_a2_per_hz("sg13_lv_nmos", corner, temp_c, sizes.amp_in_l_um,
+                                                            sizes.amp_in_w_um, half) / gm_in ** 2,
+        "loads 1/f": 2 * (gm_load / gm_in) ** 2 * flicker.svg_v2_per_hz("sg13_lv_pmos", corner, temp_c,
+                                                                      sizes.amp_load_l_um, sizes.amp_load_w_um,
+                                                                      half, f_hz),
+        "loads white": 2 * flicker.sid_white_a2_per_hz("sg13_lv_pmos", corner, temp_c, sizes.amp_load_l_um,
+                                                       sizes.amp_load_w_um, half) / gm_in ** 2,
+    }
+    return sum(parts.values()), parts
+
+
+def sized_point(dev, mos, design, sizes, temp_c=TEMP_C, f_hz=SPOT_HZ):
+    """The port's sum with the sized amplifier's own noise in place of the allowance."""
+    from jiasize import core
+    tail_a = core.case_point(dev, mos, design, sizes, "mos_tt", CORNER.res, CORNER.hbt, temp_c, 1.2)["i_tail_a"]
+    p = point(dev, design, CORNER, temp_c)
+    k1, a = dev.flicker.k1_a(CORNER.hbt, temp_c)
+    en_v2, amp_parts = amp_noise_v2_per_hz(dev, mos, sizes, tail_a, temp_c, f_hz)
+    port = port_terms_v2_per_hz(p, k1, a, f_hz, en_v2, excess=resistor_excess_a2_per_hz(dev, p, f_hz))
+    return {"point": p, "port": port, "en_v2": en_v2, "amp_parts": amp_parts, "tail_a": tail_a}
+
+
+def check_amp_noise(port, share_max=AMP_SHARE_MAX, total_max_nv=TOTAL_MAX_NV):
+    """The amplifier's share of the noise power and the total, against their limits."""
+    total = sum(port.values())
+    share = port["amp"] / total
+    total_nv = math.sqrt(total) * 1e9
+    if not share < share_max:
+        raise NoiseError(f"the amplifier carries {share * 100:.1f} % of the noise power at 1 kHz, "
+                         f"not under {share_max * 100:g} %")
+    if not total_nv < total_max_nv:
+        raise NoiseError(f"the predicted noise is {total_nv:.2f} nV/rtHz at 1 kHz, not under {total_max_nv:g}")
+    return share, total_nv

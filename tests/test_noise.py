@@ -429,3 +429,59 @@ def test_failures_name_each_missed_group():
     lines = noise.failures({"comparison": {10.0: rows, 1000.0: noise.compare_groups(_groups(), _simulated(_groups()))}})
     print(lines)
     assert len(lines) == 1 and lines[0].startswith("r4 at 10 Hz:") and "+20.0 %" in lines[0]
+
+
+# ---- the sized amplifier ----
+@pytest.mark.parametrize("amp,ok", [(0.2499, True), (0.2501, False)])
+def test_amplifier_share_just_inside_and_past(amp, ok):
+    port = {"amp": amp * 1e-15, "r2": (1 - amp) * 1e-15}
+    if ok:
+        share, _ = noise.check_amp_noise(port)
+        assert share == approx(amp)
+    else:
+        with pytest.raises(noise.NoiseError, match="not under 25 %"):
+            noise.check_amp_noise(port)
+
+
+@pytest.mark.parametrize("total_nv,ok", [(59.9, True), (60.1, False)])
+def test_total_just_inside_and_past(total_nv, ok):
+    total = (total_nv * 1e-9) ** 2
+    port = {"amp": 0.1 * total, "r2": 0.9 * total}
+    if ok:
+        assert noise.check_amp_noise(port)[1] == approx(total_nv)
+    else:
+        with pytest.raises(noise.NoiseError, match="not under 60"):
+            noise.check_amp_noise(port)
+
+
+class _FakeMos:
+    def gm_over_id(self, device, corner, temp_c, l_um, density):
+        return 28.0 if device == "sg13_lv_nmos" else 14.0
+
+
+class _FakeMosFlicker:
+    def svg_v2_per_hz(self, device, corner, temp_c, l_um, w_um, id_a, f_hz):
+        return (1e-10 if device == "sg13_lv_nmos" else 4e-10) / (w_um * l_um) / f_hz
+
+    def sid_white_a2_per_hz(self, device, corner, temp_c, l_um, w_um, id_a):
+        return 2 * 1.602176634e-19 * id_a
+
+
+def test_amplifier_noise_refers_the_loads_through_their_gm():
+    class Dev:
+        mos_flicker = _FakeMosFlicker()
+    from jiasize.core import Sizes
+    sizes = Sizes(m0_w_um=130.0, m0_l_um=5.0, m0_ng=10, amp_in_w_um=20.0, amp_in_l_um=4.0, amp_load_w_um=10.0,
+                  amp_load_l_um=5.0, amp_tail_w_um=4.0, amp_tail_l_um=4.0, amp_bias_units=82, cc_units=33,
+                  rz_w_um=1.0, rz_l_um=15.2, su_q_units=12, su_mirror_w_um=2.0, su_mirror_l_um=4.0,
+                  su_pull_w_um=0.15, su_pull_l_um=10.0, su_pull_units=24, su_inj_w_um=0.5, su_inj_l_um=1.0,
+                  su_sense_units=40)
+    total, parts = noise.amp_noise_v2_per_hz(Dev(), _FakeMos(), sizes, 2e-6, 27, 1000.0)
+    gm_in, gm_load = 28.0 * 1e-6, 14.0 * 1e-6
+    # Check each part by hand: gm of 28 and 14 /V at 1 uA a side
+    assert parts["input pair 1/f"] == approx(2 * 1e-10 / 80 / 1000)
+    assert parts["loads 1/f"] == approx(2 * 0.25 * 4e-10 / 50 / 1000)
+    assert parts["input pair white"] == approx(2 * 2 * 1.602176634e-19 * 1e-6 / gm_in ** 2)
+    assert parts["loads white"] == approx(2 * 2 * 1.602176634e-19 * 1e-6 / gm_in ** 2)
+    assert total == approx(sum(parts.values()))
+    assert gm_load / gm_in == approx(0.5)

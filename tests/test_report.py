@@ -80,3 +80,60 @@ def test_a_deck_without_the_include_fails(tmp_path):
 def test_a_params_file_without_the_core_fails_naming_it():
     with pytest.raises(report.ReportError, match="data/x.json: no key 'm0_w_um'"):
         report.sizes_from({"m1": 10}, "data/x.json")
+
+
+# ---- noise at 1 kHz ----
+NAMES = ["frequency", "onoise_spectrum", "onoise_n.xdut.xamp.xmn1.nsg13_lv_nmos",
+         "onoise_n.xdut.xamp.xmn1.nsg13_lv_nmos_flicker", "onoise_n.xdut.xrarray.xr2_0.nr1",
+         "onoise_n.xdut.xrarray.xr4_3.nr1", "onoise_q.xdut.xqarray.xq1_2.qnpn13g2",
+         "onoise_r.xdut.xqarray.xq1_2.rt", "onoise_n.xdut.xm0.nsg13_lv_pmos", "onoise_n.xdut.xrarray.xr3b_0.nr1"]
+
+
+def _values(amp=3e-9, r2=4e-9, r4=2e-9, q1=1e-9, m0=1e-10, r3b=5e-10):
+    total = (amp ** 2 + r2 ** 2 + r4 ** 2 + q1 ** 2 + m0 ** 2 + r3b ** 2) ** 0.5
+    # The per-source vector after the device's sum must not count twice
+    return [1e3, total, amp, amp * 0.9, r2, r4, q1, 0.0, m0, r3b]
+
+
+def test_noise_groups_take_each_device_sum_once():
+    groups, total = report.noise_groups(NAMES, _values(), "x.raw")
+    assert groups["amp"] == pytest.approx(9e-18, rel=1e-9, abs=0)
+    assert groups["r1_r2"] == pytest.approx(16e-18, rel=1e-9, abs=0)
+    assert groups["q1"] == pytest.approx(1e-18, rel=1e-9, abs=0)
+    assert groups["r3"] == pytest.approx(0.25e-18, rel=1e-9, abs=0)
+    assert groups["m0"] == pytest.approx(1e-20, rel=1e-9, abs=0)
+    assert sum(groups.values()) == pytest.approx(total, rel=1e-9, abs=0)
+
+
+def test_noise_groups_that_do_not_add_up_fail():
+    values = _values()
+    values[1] *= 1.1
+    with pytest.raises(report.ReportError, match="x.raw: the devices add up to"):
+        report.noise_groups(NAMES, values, "x.raw")
+
+
+def _sim_groups():
+    groups = dict.fromkeys(list(report.NOISE_GROUPS) + ["other"], 0.0)
+    groups.update(amp=0.20, r1_r2=0.45, r4=0.25, q1=0.06, q2=0.04)
+    return groups
+
+
+@pytest.mark.parametrize("factor,ok", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_a_large_noise_group_within_a_quarter(factor, ok):
+    pred = dict(_sim_groups(), amp=0.20 * factor)
+    rows = report.compare_noise(pred, _sim_groups(), 1.0)
+    assert next(r for r in rows if r[0] == "amp")[5] is ok
+
+
+def test_a_sum_without_the_loads_flicker_fails():
+    # The loads' 1/f is about 58 % of the amplifier's power at 1 kHz (make report): leaving it out misses
+    pred = dict(_sim_groups(), amp=0.20 * (1 - 0.58))
+    rows = report.compare_noise(pred, _sim_groups(), 1.0)
+    assert next(r for r in rows if r[0] == "amp")[5] is False
+
+
+def test_a_group_the_sum_leaves_out_fails_once_it_is_large():
+    sim = dict(_sim_groups(), m0=0.06)
+    rows = report.compare_noise(_sim_groups(), sim, 1.06)
+    assert next(r for r in rows if r[0] == "m0")[5] is False
+    assert next(r for r in rows if r[0] == "q2")[5] is None

@@ -1,4 +1,4 @@
-Prediction check of the bandgap core: op and temperature sweep at tt
+Prediction check of the bandgap core: op, noise at 1 kHz and temperature sweep at tt
 .param vdd=1.2 cl=10p
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -10,7 +10,7 @@ Prediction check of the bandgap core: op and temperature sweep at tt
 .include jia_startup.spice
 .include jia_bandgap.spice
 
-Vdd vdd 0 dc {vdd}
+Vdd vdd 0 dc {vdd} ac 1
 Xdut vdd 0 vref jia_bandgap
 CL vref 0 {cl}
 
@@ -25,6 +25,11 @@ op
 let vref_mv = v(vref) * 1e3
 let iq_ua = -i(vdd) * 1e6
 print vref_mv iq_ua
+* Noise at 1 kHz, every device's part kept by the summary argument
+noise v(vref) vdd dec 1 1k 1k 1
+setplot previous
+set filetype=ascii
+write noise.raw all
 dc temp -20 105 1
 set wr_singlescale
 set wr_vecnames
