@@ -3,11 +3,12 @@ import argparse
 import csv
 import io
 import math
+import re
 import sys
 from pathlib import Path
 
-from jiasize.kit import (LIMITS_PATH, KitError, corners, kit_version, model_expression, model_param, sections,
-                         spec_limit)
+from jiasize.kit import (LIMITS_PATH, KitError, corners, kit_version, model_expression, model_param, ngspice_dir,
+                         sections, spec_limit)
 from jiasize.noise_bench import BenchError, read_raw
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, read_table, run_many
@@ -351,6 +352,174 @@ def flicker_rows(points):
     return rows
 
 
+# sg13_lv MOS flicker noise
+
+# One deck per device, corner and temperature holds a noise device and a bias finder for every length
+# and density. The devices sit between ideal sources, so no device's noise reaches another's output.
+MOS_NOISE_W_UM = 10.0
+MOS_NOISE_L_UM = (1.0, 2.0, 4.0, 5.0)
+MOS_NOISE_DENSITY_UA_UM = (0.01, 0.03, 0.1, 0.3)
+MOS_NOISE_TEMPS_C = (-20, 27, 105)
+MOS_NOISE_SUPPLY_V = 1.2
+MOS_NOISE_AT_HZ = 1.0
+MOS_NOISE_DECADE_HZ = 10.0
+MOS_NOISE_WHITE_HZ = 1e7
+MOS_NOISE_WHITE_SHARE = 0.1
+MOS_NOISE_ID_TOLERANCE = 0.01            # the noise device's ID against the target
+MOS_NOISE_NEWTON_STEPS = 2
+MOS_NOISE_STEP_V = 0.001
+MOS_NOISE_EXPONENT_RANGE = (0.7, 1.3)
+
+
+def mos_noise_points():
+    """(index, l_um, density_ua_um) of every noise device in a deck."""
+    return [(k, l_um, density) for k, (l_um, density) in
+            enumerate((l, d) for l in MOS_NOISE_L_UM for d in MOS_NOISE_DENSITY_UA_UM)]
+
+
+def mos_noise_raw(k):
+    return f"noise_{k}.raw"
+
+
+def mos_noise_deck(kind, mos, temp_c, w_um=MOS_NOISE_W_UM, points=None):
+    """Per point, a diode-connected finder fed with the target current gives a first gate voltage, and
+    MOS_NOISE_NEWTON_STEPS steps in ln ID bring the noise device, at |VDS| = MOS_VDS_V, to the target.
+    The noise device's drain current is sensed by a 0 V source and copied to a node by a 1 ohm CCVS,
+    so the output density is the drain current's in A/rtHz and the input-referred one is at the gate."""
+    points = mos_noise_points() if points is None else points
+    supply, vds, step = MOS_NOISE_SUPPLY_V, MOS_VDS_V, MOS_NOISE_STEP_V
+    lines = [f"sg13_lv_{kind} drain current noise: W = {w_um:g} um, |VDS| = {vds} V, {mos}, {temp_c} C",
+             f".param vds={vds} supply={supply}",
+             f".lib cornerMOSlv.lib {mos}"]
+    if kind == "nmos":
+        lines += ["VDH dh 0 dc {vds}"]
+        body = "0"
+    else:
+        lines += ["VSS s 0 dc {supply}", "VDH dh 0 dc {supply-vds}"]
+        body = "s"
+    for k, l_um, density in points:
+        id_a = density * w_um * 1e-6
+        lines += [f"* point {k}: L = {l_um:g} um, {density:g} uA/um",
+                  f"IF{k} 0 df{k} dc {id_a:.9g}" if kind == "nmos" else f"IF{k} df{k} 0 dc {id_a:.9g}",
+                  f"XMF{k} df{k} df{k} {body} {body} sg13_lv_{kind} w={w_um:g}u l={l_um:g}u ng=1 m=1",
+                  f"VG{k} g{k} {body} dc 0 ac 1",
+                  f"VSD{k} dh d{k} dc 0",
+                  f"XM{k} d{k} g{k} {body} {body} sg13_lv_{kind} w={w_um:g}u l={l_um:g}u ng=1 m=1",
+                  f"H{k} out{k} 0 VSD{k} 1"]
+
+    # Keep the gate voltages in variables, because a vector made by let stays in the plot of its op
+    sense = "+" if kind == "nmos" else "-"
+    control = [".control", f"option temp={temp_c}", "op"]
+    for k, _, _ in points:
+        control += [f"let vf{k} = {gate_of(kind, k)}", f"set vg{k} = $&vf{k}"]
+
+    # Step VG in ln ID from the finder's voltage, because the finder runs at |VDS| = |VGS|
+    for _ in range(MOS_NOISE_NEWTON_STEPS):
+        control += [f"alter VG{k} dc = $vg{k}" for k, _, _ in points] + ["op"]
+        for k, _, _ in points:
+            control += [f"let ia{k} = abs(i(VSD{k}))", f"set ia{k} = $&ia{k}", f"let vs{k} = $vg{k} {sense} {step:g}",
+                        f"alter VG{k} dc = $&vs{k}"]
+        control += ["op"]
+        for k, _, density in points:
+            control += [f"let vn{k} = $vg{k} {sense} {step:g} * ln({density * w_um * 1e-6:.9g} / $ia{k}) "
+                        f"/ ln(abs(i(VSD{k})) / $ia{k})", f"set vg{k} = $&vn{k}"]
+    control += [f"alter VG{k} dc = $vg{k}" for k, _, _ in points] + ["op"]
+    for k, _, _ in points:
+        control += [f"let id{k}_a = abs(i(VSD{k}))", f"let vgs{k}_v = abs($vg{k})", f"print id{k}_a vgs{k}_v"]
+    for k, _, _ in points:
+        control += [f"noise v(out{k}) VG{k} dec 1 {MOS_NOISE_AT_HZ:g} {MOS_NOISE_WHITE_HZ:g} 1",
+                    "setplot previous", "set filetype=ascii", f"write {mos_noise_raw(k)} all"]
+    lines += control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gate_of(kind, k):
+    """The finder's gate voltage against the body, as the deck's VG source sets it (VG - body)."""
+    return f"v(df{k})" if kind == "nmos" else f"v(df{k}) - v(s)"
+
+
+def mos_noise_names(points=None):
+    points = mos_noise_points() if points is None else points
+    return tuple(name for k, _, _ in points for name in (f"id{k}_a", f"vgs{k}_v"))
+
+
+def mos_noise_point(path, kind, k):
+    """{flicker_1hz, flicker_10hz, white, gm} of noise device k from one raw file: the drain current's
+    1/f densities in A^2/Hz, its white density at MOS_NOISE_WHITE_HZ (the total less the 1/f part)
+    and gm = onoise / inoise at MOS_NOISE_AT_HZ. PSP names both of its 1/f sources
+    <device>_flicker, so they are found by position and both summed."""
+    path = Path(path)
+    try:
+        names, rows = read_raw(path)
+    except BenchError as err:
+        raise CharError(str(err)) from None
+    flicker = f"onoise_n.xm{k}.nsg13_lv_{kind}_flicker"
+    columns = [n for n, name in enumerate(names) if name == flicker]
+    if len(columns) != 2:
+        raise CharError(f"{path}: {len(columns)} vectors named {flicker!r}, not two")
+    if names.count("inoise_spectrum") != 1 or names.count("onoise_spectrum") != 1:
+        raise CharError(f"{path}: no single inoise_spectrum and onoise_spectrum")
+    total_in_k, total_out_k = names.index("inoise_spectrum"), names.index("onoise_spectrum")
+
+    def at(f_hz):
+        found = [row for row in rows if math.isclose(row[0], f_hz, rel_tol=1e-6)]
+        if len(found) != 1:
+            raise CharError(f"{path}: {len(found)} noise points at {f_hz:g} Hz, not one")
+        row = found[0]
+        total_in, total_out = row[total_in_k], row[total_out_k]
+        if not (total_in > 0 and total_out > 0):
+            raise CharError(f"{path}: noise at {f_hz:g} Hz is not positive ({total_out!r} A/rtHz)")
+        return sum(row[c] ** 2 for c in columns), total_out ** 2, total_out / total_in
+
+    low, _, gm = at(MOS_NOISE_AT_HZ)
+    decade, _, _ = at(MOS_NOISE_DECADE_HZ)
+    high, total_high, _ = at(MOS_NOISE_WHITE_HZ)
+    if not (low > 0 and decade > 0):
+        raise CharError(f"{path}: the 1/f density of point {k} is not positive ({low!r}, {decade!r} A^2/Hz)")
+    if high > MOS_NOISE_WHITE_SHARE * total_high:
+        raise CharError(f"{path}: the 1/f part is {high / total_high * 100:.2f} % of the noise at "
+                        f"{MOS_NOISE_WHITE_HZ:g} Hz, so the white part cannot be read there")
+    return {"flicker_1hz": low, "flicker_10hz": decade, "white": total_high - high, "gm": gm}
+
+
+def mos_noise_jobs(runs, w_um=MOS_NOISE_W_UM):
+    """(job, key) per device, mos corner and temperature."""
+    jobs = []
+    for kind in ("nmos", "pmos"):
+        for mos in sections("mos"):
+            for temp_c in MOS_NOISE_TEMPS_C:
+                folder = Path(runs) / "mos_flicker" / f"{kind}_{mos}_{tname(temp_c)}"
+                jobs.append(((mos_noise_deck(kind, mos, temp_c, w_um), folder, mos_noise_names()),
+                             (kind, mos, temp_c)))
+    return jobs
+
+
+def mos_noise_rows(kind, mos, temp_c, figures, folder, w_um=MOS_NOISE_W_UM, points=None):
+    """Rows of mos_flicker.csv from one deck's figures and raw files."""
+    points = mos_noise_points() if points is None else points
+    rows = []
+    for k, l_um, density in points:
+        id_a, target = figures[f"id{k}_a"], density * w_um * 1e-6
+        if abs(id_a / target - 1) > MOS_NOISE_ID_TOLERANCE:
+            raise CharError(f"{folder}: point {k} carries {id_a:.4g} A, more than "
+                            f"{MOS_NOISE_ID_TOLERANCE * 100:g} % from the target {target:.4g} A")
+        point = mos_noise_point(Path(folder) / mos_noise_raw(k), kind, k)
+        gm = point["gm"]
+        exponent = (math.log(point["flicker_1hz"] / point["flicker_10hz"])
+                    / math.log(MOS_NOISE_DECADE_HZ / MOS_NOISE_AT_HZ))
+        lo, hi = MOS_NOISE_EXPONENT_RANGE
+        if not lo < exponent < hi:
+            raise CharError(f"{folder}: point {k} has a 1/f exponent of {exponent:.4g}, outside {lo:g} to {hi:g}")
+        s_vg = point["flicker_1hz"] / gm ** 2
+        rows.append({"device": f"sg13_lv_{kind}", "corner": mos, "temp_c": temp_c, "w_um": w_um, "l_um": l_um,
+                     "density_ua_um": density, "vgs_v": figures[f"vgs{k}_v"], "id_ua": id_a * 1e6, "gm_us": gm * 1e6,
+                     "s_id_flicker_1hz_a2_per_hz": point["flicker_1hz"],
+                     "s_id_flicker_10hz_a2_per_hz": point["flicker_10hz"],
+                     "s_vg_flicker_1hz_v2_per_hz": s_vg, "exponent": exponent,
+                     "s_id_white_a2_per_hz": point["white"], "kf_vg_v2_um2": s_vg * w_um * l_um})
+    return rows
+
+
 # sg13_lv MOS gm/ID
 
 def mos_deck(kind, mos, temp_c, lengths):
@@ -668,10 +837,12 @@ def characterise(params, runs):
     for res in ress:
         for job, key in rppd_noise_jobs(res, w_um, l_um, runs):
             add("rppd_noise", key, *job)
+    for job, key in mos_noise_jobs(runs):
+        add("mos_noise", key, *job)
 
     results = run_many(jobs)
     tables = {"npn13G2_vbe": [], "npn13G2_bc": [], "npn13G2_mismatch": [], "mos_gmid": [],
-              "rppd_unit": [], "rppd_mismatch": [], "cap_cmim": []}
+              "rppd_unit": [], "rppd_mismatch": [], "cap_cmim": [], "mos_flicker": []}
     npn_mm, rppd_mm, rppd_noise = {}, [], {}
     for (kind, key, folder), res in zip(where, results):
         if kind == "npn":
@@ -693,6 +864,8 @@ def characterise(params, runs):
                                        "hand_ff": cmim_hand_ff(CAP_W_UM, CAP_L_UM)})
         elif kind == "rppd_noise":
             rppd_noise[key] = (res, folder)
+        elif kind == "mos_noise":
+            tables["mos_flicker"] += mos_noise_rows(*key, res, folder)
     tables["npn13G2_mismatch"] = mismatch_rows(npn_mm)
     tables["rppd_noise"] = rppd_noise_rows(rppd_noise, w_um, l_um)
 
@@ -763,6 +936,71 @@ def read_csv(path):
     if not rows:
         raise CharError(f"{path}: table has no rows")
     return rows
+
+
+MOS_NOISE_CARD = "sg13g2_moslv_parm.lib"
+MOS_NOISE_CARD_NAMES = ("nfalw", "nfblw", "nfclw", "efo")
+
+
+def card_mos_noise(kind):
+    """{name: value} of the 1/f parameters of the kit's PSP card for sg13_lv_<kind>."""
+    path = ngspice_dir() / "models" / MOS_NOISE_CARD
+    if not path.is_file():
+        raise CharError(f"{path}: model card not found")
+    text = path.read_text()
+    start = re.search(rf"^\.model\s+sg13g2_lv_{kind}_psp\s", text, re.M)
+    if start is None:
+        raise CharError(f"{path}: no .model sg13g2_lv_{kind}_psp")
+    end = re.search(r"^\.model\s", text[start.end():], re.M)
+    card = text[start.end():start.end() + end.start() if end else len(text)]
+    found = {}
+    for name in MOS_NOISE_CARD_NAMES:
+        m = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", card)
+        if m is None:
+            raise CharError(f"{path}: sg13g2_lv_{kind}_psp has no {name}")
+        found[name] = float(m.group(1))
+    return found
+
+
+def mos_flicker_text(rows):
+    """The section on the sg13_lv 1/f noise: kf_vg and the exponent at mos_tt and 27 C."""
+    w_um = rows[0]["w_um"]
+    densities = sorted({r["density_ua_um"] for r in rows})
+    lines = ["## sg13_lv_nmos and sg13_lv_pmos, 1/f noise", "",
+             f"One device of W = {w_um:g} um per length is run in an ngspice `.noise` analysis at |VDS| = {MOS_VDS_V} V. "
+             "Its gate voltage comes from a diode-connected copy fed with the target current, followed by "
+             f"{in_words(MOS_NOISE_NEWTON_STEPS)} steps in ln ID, so that every row's ID lies within "
+             f"{MOS_NOISE_ID_TOLERANCE * 100:g} % of the density times W. The drain current is copied to a node by a "
+             "1 ohm CCVS, so the run's gain is gm. The 1/f part is the sum of the two PSP sources named "
+             f"`..._flicker`, at {MOS_NOISE_AT_HZ:g} and {MOS_NOISE_DECADE_HZ:g} Hz, and it is referred to the gate as "
+             "S_vg = S_id / gm^2. The white part is the total at "
+             f"{MOS_NOISE_WHITE_HZ / 1e6:g} MHz less the 1/f part there. Each row of mos_flicker.csv carries "
+             "kf_vg = S_vg(1 Hz) W L (V^2 um^2) and the exponent of frequency from the two low points. "
+             "`MosFlicker.svg_v2_per_hz` in jiasize/devices.py returns kf_vg / (W L) / f^exponent for a device of "
+             "any W at a tabulated L.", "",
+             f"At mos_tt and 27 C, kf_vg (1e-10 V^2 um^2) and the exponent are:", ""]
+    body = []
+    for kind in ("nmos", "pmos"):
+        device = f"sg13_lv_{kind}"
+        for l_um in MOS_NOISE_L_UM:
+            group = {r["density_ua_um"]: r for r in _rows(rows, device=device, corner="mos_tt", temp_c=27, l_um=l_um)}
+            body.append([kind, f"{l_um:g}"] + [f"{group[d]['kf_vg_v2_um2'] * 1e10:.3f}" for d in densities]
+                        + [f"{min(r['exponent'] for r in group.values()):.4f} to "
+                           f"{max(r['exponent'] for r in group.values()):.4f}"])
+    lines += [_table(["device", "L (um)"] + [f"{d:g} uA/um" for d in densities] + ["exponent"], body), ""]
+
+    # Compare with the model card
+    cards = {kind: card_mos_noise(kind) for kind in ("nmos", "pmos")}
+    spread = max(abs(r["exponent"] - cards[r["device"].rsplit("_", 1)[1]]["efo"]) for r in rows)
+    text = " and ".join(f"sg13_lv_{kind} NFALW = {c['nfalw']:g}, NFBLW = {c['nfblw']:g}, NFCLW = {c['nfclw']:g} and "
+                        f"EFO = {c['efo']:g}" for kind, c in cards.items())
+    lines += [f"The kit's PSP cards ({MOS_NOISE_CARD}) give {text}. PSP computes the 1/f density from the "
+              "charge-dependent NFA, NFB and NFC law, so kf_vg is not a single card number. It rises with the "
+              "density, because the NFB and NFC terms grow with the inversion charge. Over every row the "
+              f"exponent lies within {spread:.1e} of EFO. The area law is confirmed by "
+              "test_mos_flicker_area_law in tests/test_characterise.py, which runs a device of twice the width "
+              "and finds half the gate-referred density.", ""]
+    return lines
 
 
 # Report: README.md and plots
@@ -1111,7 +1349,7 @@ def write_report(out, version, limits=LIMITS_PATH):
     out = Path(out)
     t = {name: read_csv(out / f"{name}.csv") for name in
          ("npn13G2_vbe", "npn13G2_bc", "npn13G2_mismatch", "npn13G2_flicker", "mos_gmid", "rppd_unit", "rppd_mismatch",
-          "rppd_noise", "cap_cmim")}
+          "rppd_noise", "cap_cmim", "mos_flicker")}
     vbe, bc, mm, mos = t["npn13G2_vbe"], t["npn13G2_bc"], t["npn13G2_mismatch"], t["mos_gmid"]
     hbts = _ordered((r["corner"] for r in vbe), "typ")
     typ = hbts[0]
@@ -1200,8 +1438,9 @@ def write_report(out, version, limits=LIMITS_PATH):
     body = [[r["corner"], f"{r['w_um']:g} x {r['l_um']:g}", f"{r['c_ff']:.1f}", f"{r['hand_ff']:.1f}"] for r in t["cap_cmim"]]
     lines += [_table(["corner", "um", "C (fF)", f"hand {cmim_density_ff_um2():g} fF/um2 x area"], body), ""]
 
-    # Write the rppd unit bar's noise
+    # Write the rppd unit bar's noise and the MOS 1/f noise
     lines += rppd_noise_text(t["rppd_noise"])
+    lines += mos_flicker_text(t["mos_flicker"])
 
     # Draw the plots and caption them
     plots = write_plots(out, vbe, mos)

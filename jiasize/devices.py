@@ -298,6 +298,91 @@ class RppdNoise:
         return k * abs(i_a) ** a / f_hz ** b
 
 
+class MosFlicker:
+    """sg13_lv MOS 1/f noise at the gate, kf_vg / (W L) / f^exponent, and the drain current's white
+    noise, per device, mos corner, temperature, L and current density. ln kf_vg, the exponent and
+    ln S_id,white are interpolated linearly in ln density and in temperature."""
+
+    COLUMNS = ("kf_vg_v2_um2", "exponent", "s_id_white_a2_per_hz")
+
+    def __init__(self, folder=DEVICES_PATH):
+        self.path = Path(folder) / "mos_flicker.csv"
+        rows = _read(self.path)
+        widths = {_number(self.path, r, "w_um") for r in rows}
+        if len(widths) != 1 or not min(widths) > 0:
+            raise TableError(f"{self.path}: the rows hold widths {sorted(widths)}, not one positive width")
+        self.w_um = widths.pop()
+        self.points = {}
+        for r in rows:
+            device, corner = r.get("device"), r.get("corner")
+            if not isinstance(device, str) or not isinstance(corner, str):
+                raise TableError(f"{self.path}: a row has no device or corner name")
+            key = (device, corner, _number(self.path, r, "l_um"))
+            at = (_number(self.path, r, "temp_c"), _number(self.path, r, "density_ua_um"))
+            values = tuple(_number(self.path, r, c) for c in self.COLUMNS)
+            if not (values[0] > 0 and 0 < values[1] < 2 and values[2] > 0):
+                raise TableError(f"{self.path}: {device} {corner} L = {key[2]:g} um at {at[0]:g} C and "
+                                 f"{at[1]:g} uA/um has kf_vg, exponent, white = {values}, not a noise fit")
+            if at in self.points.setdefault(key, {}):
+                raise TableError(f"{self.path}: two rows of {device} {corner} L = {key[2]:g} um at {at[0]:g} C "
+                                 f"and {at[1]:g} uA/um")
+            self.points[key][at] = values
+        self.temps = sorted({t for grid in self.points.values() for t, _ in grid})
+        self.densities = sorted({d for grid in self.points.values() for _, d in grid})
+        if len(self.temps) < 2 or len(self.densities) < 2 or self.densities[0] <= 0:
+            raise TableError(f"{self.path}: the rows need two temperatures and two positive densities or more")
+        for (device, corner, l_um), grid in self.points.items():
+            missing = sorted({(t, d) for t in self.temps for d in self.densities} - set(grid))
+            if missing:
+                raise TableError(f"{self.path}: no row of {device} {corner} L = {l_um:g} um at {missing[0][0]:g} C "
+                                 f"and {missing[0][1]:g} uA/um, so the grid is not full")
+        self.ln_densities = [math.log(d) for d in self.densities]
+
+    def _at(self, device, corner, temp_c, l_um, w_um, id_a):
+        """(kf_vg, exponent, S_id,white at the table's width) at one point."""
+        key = (device, corner, float(l_um))
+        if key not in self.points:
+            lengths = sorted({k[2] for k in self.points if k[:2] == (device, corner)})
+            if not lengths:
+                raise TableError(f"{self.path}: no {device} at corner {corner}")
+            raise TableError(f"{self.path}: L = {l_um!r} um is not in the table ({', '.join(f'{v:g}' for v in lengths)} um)")
+        if not (w_um > 0 and math.isfinite(w_um)):
+            raise TableError(f"{self.path}: width {w_um!r} um is not positive")
+        if not (id_a > 0 and math.isfinite(id_a)):
+            raise TableError(f"{self.path}: drain current {id_a!r} A is not positive")
+        density = id_a * 1e6 / w_um
+        i = _axis_index(self.temps, temp_c, self.path, "temperature", lambda v: f"{v:g} C")
+        j = _axis_index(self.ln_densities, math.log(density), self.path, "current density",
+                        lambda v: f"{math.exp(v):.4g} uA/um")
+        t0, t1 = self.temps[i], self.temps[i + 1]
+        d0, d1 = self.densities[j], self.densities[j + 1]
+        ft = (temp_c - t0) / (t1 - t0)
+        fd = (math.log(density) - self.ln_densities[j]) / (self.ln_densities[j + 1] - self.ln_densities[j])
+        grid = self.points[key]
+
+        def blend(n, log):
+            value = [[grid[(t, d)][n] for d in (d0, d1)] for t in (t0, t1)]
+            if log:
+                value = [[math.log(v) for v in pair] for pair in value]
+            low = value[0][0] + fd * (value[0][1] - value[0][0])
+            high = value[1][0] + fd * (value[1][1] - value[1][0])
+            out = low + ft * (high - low)
+            return math.exp(out) if log else out
+        return blend(0, True), blend(1, False), blend(2, True)
+
+    def svg_v2_per_hz(self, device, corner, temp_c, l_um, w_um, id_a, f_hz):
+        """The gate-referred 1/f density (V^2/Hz) of one device of w_um x l_um carrying id_a."""
+        if not (f_hz > 0 and math.isfinite(f_hz)):
+            raise TableError(f"{self.path}: frequency {f_hz!r} Hz is not positive")
+        kf, exponent, _ = self._at(device, corner, temp_c, l_um, w_um, id_a)
+        return kf / (w_um * l_um) / f_hz ** exponent
+
+    def sid_white_a2_per_hz(self, device, corner, temp_c, l_um, w_um, id_a):
+        """The drain current's white density (A^2/Hz), scaled from the table's width at the same density."""
+        _, _, white = self._at(device, corner, temp_c, l_um, w_um, id_a)
+        return white * w_um / self.w_um
+
+
 class Cmim:
     """cap_cmim capacitance per area, per cap corner."""
 
@@ -329,6 +414,7 @@ class Devices:
         self.flicker = NpnFlicker(folder)
         self.rppd = Rppd(folder)
         self.rppd_noise = RppdNoise(folder)
+        self.mos_flicker = MosFlicker(folder)
         self.cmim = Cmim(folder)
 
 

@@ -409,9 +409,11 @@ def synthetic_tables(injection, order, one_unit=0.08, eight=0.04):
             "rppd_mismatch": [{"corner": "res_typ_mismatch", "temp_c": 27.0, "samples": 40.0, "r_mean_ohm": 2460.0,
                                "sigma_ohm": 13.0, "sigma_pct": 0.53}],
             "rppd_noise": synthetic_rppd_noise(),
-            "cap_cmim": [{"corner": "cap_typ", "w_um": 10.0, "l_um": 10.0, "c_ff": 151.0, "hand_ff": 150.0}]}
+            "cap_cmim": [{"corner": "cap_typ", "w_um": 10.0, "l_um": 10.0, "c_ff": 151.0, "hand_ff": 150.0}],
+            "mos_flicker": ch.read_csv(MOS_FLICKER_TABLE)}
 
 
+MOS_FLICKER_TABLE = Path(__file__).resolve().parent.parent / "data" / "devices" / "mos_flicker.csv"
 SYNTHETIC_RPPD_K_SHARE = {"res_typ": 1.0, "res_bcs": 1.1, "res_wcs": 0.95}
 
 
@@ -861,3 +863,41 @@ def test_report_gives_the_rppd_noise_fit(tmp_path, order):
     assert "equals 4kT/R at " in text and " Hz at 4 uA and " in text and " Hz at 8 nA, the currents" in text
     assert "end shot noise sources give 0 A^2/Hz at every point" in text
 
+
+
+def run_mos_noise(folder, kind, w_um, l_um=2.0, density=0.1):
+    points = [(0, l_um, density)]
+    deck = ch.mos_noise_deck(kind, "mos_tt", 27, w_um=w_um, points=points)
+    figures = run_deck(deck, folder, ch.mos_noise_names(points))
+    return ch.mos_noise_rows(kind, "mos_tt", 27, figures, folder, w_um=w_um, points=points)[0]
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_mos_flicker_area_law(tmp_path, kind):
+    # At one density, twice the width carries twice the current and, by the area law, half the
+    # gate-referred 1/f density
+    print(f"running sg13_lv_{kind} at W = 10 and 20 um")
+    narrow = run_mos_noise(tmp_path / "narrow", kind, 10.0)
+    wide = run_mos_noise(tmp_path / "wide", kind, 20.0)
+    ratio = wide["s_vg_flicker_1hz_v2_per_hz"] / narrow["s_vg_flicker_1hz_v2_per_hz"]
+    print(f"{kind}: S_vg ratio {ratio:.4f}, gm ratio {wide['gm_us'] / narrow['gm_us']:.4f}")
+    assert ratio == pytest.approx(0.5, rel=0.05)
+    assert wide["kf_vg_v2_um2"] == pytest.approx(narrow["kf_vg_v2_um2"], rel=0.05)
+    assert wide["id_ua"] == pytest.approx(2 * narrow["id_ua"], rel=0.01)
+
+
+def test_mos_flicker_row_matches_table(tmp_path):
+    row = run_mos_noise(tmp_path / "row", "nmos", ch.MOS_NOISE_W_UM)
+    table = [r for r in ch.read_csv(MOS_FLICKER_TABLE)
+             if r["device"] == "sg13_lv_nmos" and r["corner"] == "mos_tt" and r["temp_c"] == 27
+             and r["l_um"] == 2.0 and r["density_ua_um"] == 0.1]
+    assert len(table) == 1
+    assert row["s_vg_flicker_1hz_v2_per_hz"] == pytest.approx(table[0]["s_vg_flicker_1hz_v2_per_hz"], rel=1e-3)
+    # S_vg is S_id over gm squared, not over gm
+    assert row["s_vg_flicker_1hz_v2_per_hz"] == pytest.approx(
+        row["s_id_flicker_1hz_a2_per_hz"] / (row["gm_us"] * 1e-6) ** 2, rel=1e-5)
+
+
+def test_mos_noise_missing_raw_names_the_file(tmp_path):
+    with pytest.raises(ch.CharError, match="noise_0.raw"):
+        ch.mos_noise_point(tmp_path / "noise_0.raw", "nmos", 0)

@@ -1,11 +1,12 @@
 """Device table lookup tests"""
+import math
 import shutil
 from pathlib import Path
 
 import pytest
 
 from jiasize.characterise import read_csv
-from jiasize.devices import DEVICES_PATH, Devices, Npn, NpnFlicker, Rppd, RppdNoise, TableError
+from jiasize.devices import DEVICES_PATH, Devices, MosFlicker, Npn, NpnFlicker, Rppd, RppdNoise, TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "data" / "devices"
@@ -327,3 +328,99 @@ def test_vbe_table_base_current_without_gmin():
         worst = max(worst, abs(vbe[key] / r["ib_na"] - 1))
     print(f"worst base-current difference: {worst * 100:.1f} %")
     assert worst <= 0.02
+
+
+# sg13_lv MOS 1/f noise
+
+@pytest.fixture(scope="module")
+def mos_noise():
+    return MosFlicker(DEVICES_PATH)
+
+
+def mos_row(device="sg13_lv_nmos", temp_c=27, l_um=2.0, density=0.1):
+    found = [r for r in read_csv(DEVICES_PATH / "mos_flicker.csv") if r["device"] == device and r["corner"] == "mos_tt"
+             and r["temp_c"] == temp_c and r["l_um"] == l_um and r["density_ua_um"] == density]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_mos_flicker_at_a_table_row(mos_noise):
+    r = mos_row()
+    id_a = r["density_ua_um"] * 10e-6
+    svg = mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 10.0, id_a, 1.0)
+    assert svg == pytest.approx(r["s_vg_flicker_1hz_v2_per_hz"], rel=1e-5)
+
+    # Twice the width at the same density halves the density; ten times the frequency divides by ten
+    assert mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 20.0, 2 * id_a, 1.0) == pytest.approx(svg / 2)
+    assert mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 10.0, id_a, 10.0) == pytest.approx(
+        svg / 10 ** r["exponent"])
+    white = mos_noise.sid_white_a2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 20.0, 2 * id_a)
+    assert white == pytest.approx(2 * r["s_id_white_a2_per_hz"], rel=1e-5)
+
+
+def test_mos_flicker_between_points_is_in_ln_density(mos_noise):
+    low, high = mos_row(density=0.1), mos_row(density=0.3)
+    density = math.sqrt(0.1 * 0.3)
+    expected = math.sqrt(low["kf_vg_v2_um2"] * high["kf_vg_v2_um2"]) / 20.0
+    got = mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 10.0, density * 10e-6, 1.0)
+    assert got == pytest.approx(expected, rel=1e-5)
+
+
+def test_mos_flicker_between_temperatures_is_linear(mos_noise):
+    cold, warm = mos_row(temp_c=-20), mos_row(temp_c=27)
+    expected = math.exp((math.log(cold["kf_vg_v2_um2"]) + math.log(warm["kf_vg_v2_um2"])) / 2) / 20.0
+    got = mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 3.5, 2.0, 10.0, 1e-6, 1.0)
+    assert got == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("id_a", [0.01 * 10e-6 * (1 + 1e-12), 0.3 * 10e-6 * (1 - 1e-12)])
+def test_mos_flicker_density_just_inside_each_end(mos_noise, id_a):
+    assert mos_noise.svg_v2_per_hz("sg13_lv_pmos", "mos_tt", 27, 5.0, 10.0, id_a, 1.0) > 0
+
+
+@pytest.mark.parametrize("id_a", [0.01 * 10e-6 * 0.999, 0.3 * 10e-6 * 1.001])
+def test_mos_flicker_density_just_outside_each_end_raises(mos_noise, id_a):
+    with pytest.raises(TableError, match="mos_flicker.csv.*current density"):
+        mos_noise.svg_v2_per_hz("sg13_lv_pmos", "mos_tt", 27, 5.0, 10.0, id_a, 1.0)
+    with pytest.raises(TableError, match="mos_flicker.csv"):
+        mos_noise.sid_white_a2_per_hz("sg13_lv_pmos", "mos_tt", 27, 5.0, 10.0, id_a)
+
+
+@pytest.mark.parametrize("temp_c", [-20 + 1e-6, 105 - 1e-6])
+def test_mos_flicker_temperature_just_inside_each_end(mos_noise, temp_c):
+    assert mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_ff", temp_c, 1.0, 10.0, 1e-6, 1.0) > 0
+
+
+@pytest.mark.parametrize("temp_c", [-20.01, 105.01])
+def test_mos_flicker_temperature_just_outside_each_end_raises(mos_noise, temp_c):
+    with pytest.raises(TableError, match="mos_flicker.csv.*temperature"):
+        mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_ff", temp_c, 1.0, 10.0, 1e-6, 1.0)
+
+
+def test_mos_flicker_bad_arguments_raise(mos_noise):
+    with pytest.raises(TableError, match="mos_flicker.csv.*L = 3"):
+        mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 3.0, 10.0, 1e-6, 1.0)
+    with pytest.raises(TableError, match="mos_flicker.csv.*nokit"):
+        mos_noise.svg_v2_per_hz("sg13_lv_nmos", "nokit", 27, 2.0, 10.0, 1e-6, 1.0)
+    for w_um, id_a, f_hz in ((0.0, 1e-6, 1.0), (10.0, -1e-6, 1.0), (10.0, 1e-6, 0.0)):
+        with pytest.raises(TableError, match="mos_flicker.csv"):
+            mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, w_um, id_a, f_hz)
+
+
+def test_mos_flicker_missing_empty_garbled_table(tmp_path):
+    with pytest.raises(TableError, match="mos_flicker.csv.*not found"):
+        MosFlicker(tmp_path)
+    path = tmp_path / "mos_flicker.csv"
+    path.write_text("")
+    with pytest.raises(TableError, match="mos_flicker.csv"):
+        MosFlicker(tmp_path)
+    lines = (DEVICES_PATH / "mos_flicker.csv").read_text().splitlines()
+    path.write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(TableError, match="mos_flicker.csv.*no rows"):
+        MosFlicker(tmp_path)
+    path.write_text("\n".join(lines[:5] + [lines[5].replace(",mos_tt,", ",mos_tt,abc,", 1)] + lines[6:]) + "\n")
+    with pytest.raises(TableError, match="mos_flicker.csv"):
+        MosFlicker(tmp_path)
+    path.write_text("\n".join(lines[:5] + lines[6:]) + "\n")
+    with pytest.raises(TableError, match="mos_flicker.csv.*not full"):
+        MosFlicker(tmp_path)

@@ -78,6 +78,7 @@ def write_synthetic(folder, ideality):
     # Copy the committed noise tables, which the sizing does not read but Devices loads
     shutil.copy(TABLES / "npn13G2_flicker.csv", folder)
     shutil.copy(TABLES / "rppd_noise.csv", folder)
+    shutil.copy(TABLES / "mos_flicker.csv", folder)
     return Devices(folder)
 
 

@@ -146,6 +146,25 @@ At res_typ and 27 C the 1/f part equals 4kT/R at 46.1 Hz at 4 uA and 0.000359 Hz
 
 The card sets no end diodes (isa and isp keep their default of 0), so r3_cmc's two end shot noise sources give 0 A^2/Hz at every point, taken with end 1 at v_bar_v above bn and end 2 on bn. The same absence means that r3_cmc adds no gmin across the bar, so the decks keep ngspice's default gmin. The reader refuses a table whose end shot noise exceeds 0.1 % of the white part.
 
+## sg13_lv_nmos and sg13_lv_pmos, 1/f noise
+
+One device of W = 10 um per length is run in an ngspice `.noise` analysis at |VDS| = 0.3 V. Its gate voltage comes from a diode-connected copy fed with the target current, followed by two steps in ln ID, so that every row's ID lies within 1 % of the density times W. The drain current is copied to a node by a 1 ohm CCVS, so the run's gain is gm. The 1/f part is the sum of the two PSP sources named `..._flicker`, at 1 and 10 Hz, and it is referred to the gate as S_vg = S_id / gm^2. The white part is the total at 10 MHz less the 1/f part there. Each row of mos_flicker.csv carries kf_vg = S_vg(1 Hz) W L (V^2 um^2) and the exponent of frequency from the two low points. `MosFlicker.svg_v2_per_hz` in jiasize/devices.py returns kf_vg / (W L) / f^exponent for a device of any W at a tabulated L.
+
+At mos_tt and 27 C, kf_vg (1e-10 V^2 um^2) and the exponent are:
+
+| device | L (um) | 0.01 uA/um | 0.03 uA/um | 0.1 uA/um | 0.3 uA/um | exponent |
+|---|---|---|---|---|---|---|
+| nmos | 1 | 1.536 | 1.558 | 1.644 | 1.824 | 1.0000 to 1.0000 |
+| nmos | 2 | 1.698 | 1.745 | 1.882 | 2.102 | 1.0000 to 1.0000 |
+| nmos | 4 | 1.829 | 1.910 | 2.095 | 2.326 | 1.0000 to 1.0000 |
+| nmos | 5 | 1.868 | 1.962 | 2.158 | 2.388 | 1.0000 to 1.0000 |
+| pmos | 1 | 5.280 | 5.239 | 5.317 | 5.685 | 1.0000 to 1.0000 |
+| pmos | 2 | 5.303 | 5.340 | 5.597 | 6.190 | 1.0000 to 1.0000 |
+| pmos | 4 | 5.368 | 5.515 | 5.966 | 6.888 | 1.0000 to 1.0000 |
+| pmos | 5 | 5.399 | 5.586 | 6.110 | 7.192 | 1.0000 to 1.0000 |
+
+The kit's PSP cards (sg13g2_moslv_parm.lib) give sg13_lv_nmos NFALW = 7.616e+25, NFBLW = 1.026e+09, NFCLW = -5e-08 and EFO = 1 and sg13_lv_pmos NFALW = 2.209e+26, NFBLW = 5.723e+08, NFCLW = 5.641e-07 and EFO = 1. PSP computes the 1/f density from the charge-dependent NFA, NFB and NFC law, so kf_vg is not a single card number. It rises with the density, because the NFB and NFC terms grow with the inversion charge. Over every row the exponent lies within 0.0e+00 of EFO. The area law is confirmed by test_mos_flicker_area_law in tests/test_characterise.py, which runs a device of twice the width and finds half the gate-referred density.
+
 ## Plots
 
 ![VBE and beta against T](npn13G2_vbe.png)
