@@ -314,8 +314,12 @@ def add_core(res, dev, mos, run_dir, workers, coefficients, limits, pull=None):
                                                              CURRENT_VDD_V, pull_a) * 1e6
     current_worst = greatest(currents)
     size.check_current(current_worst[1], limits["current_max_ua"])
+    # Noise at 1 kHz with the amplifier's own devices
+    from jiasize import noise
+    sized = noise.sized_point(dev, mos, held, sizes)
+    amp_share, noise_nv = noise.check_amp_noise(sized["port"])
     res["params"].update(sizes.params())
-    res["core"] = {"sizes": sizes, "headroom": rows, "headroom_least": worst, "pulls": (pull_lo, pull_hi),
+    res["core"] = {"amp_share": amp_share, "noise_nv": noise_nv, "sizes": sizes, "headroom": rows, "headroom_least": worst, "pulls": (pull_lo, pull_hi),
                    "release_a": release_a, "offset_v": offset_v, "copies_a": copies_a, "running": running,
                    "currents": currents, "current_worst": current_worst}
     return res
@@ -356,5 +360,8 @@ def report_section(core_res, r3_ohm):
             f"copies carry {core_res['copies_a'] * 1e9:.1f} nA, {core_res['running']:.2f} times the largest pull-down. "
             "The trip is a comparison of two currents, not a MOS threshold, so it moves only as the pull-down does.", "",
             f"The supply current at {CURRENT_VDD_V:g} V, with the amplifier and the start-up path, is at worst "
-            f"{core_res['current_worst'][1]:.2f} uA ({core_res['current_worst'][0]}).", ""]
+            f"{core_res['current_worst'][1]:.2f} uA ({core_res['current_worst'][0]}).", "",
+            f"The predicted noise at 1 kHz at tt, 27 C is {core_res['noise_nv']:.2f} nV/rtHz (limit of the sizing 60), "
+            f"with the amplifier's own devices carrying {core_res['amp_share'] * 100:.1f} % of the power (at most 25 %): "
+            "the input pair at 80 um2 and the loads at 52.5 um2 each keep their 1/f noise down (review P-7).", ""]
     return "\n".join(out)

@@ -9,6 +9,7 @@ from jiasize import core, size
 from jiasize.devices import DEVICES_PATH, Devices, Mos, TableError
 from jiasize.kit import KitError
 from jiasize.noise import NoiseError, design_from
+from jiasize.noise_bench import BenchError
 from jiasize.params import load_params
 from jiasize.spice import SpiceError, read_table, run_deck
 
@@ -250,14 +251,15 @@ def main(argv=None):
         dev, mos = Devices(args.devices), Mos(args.devices)
         sized = noise.sized_point(dev, mos, design, sizes)
         noise_rows = compare_noise(predicted_noise_groups(sized["port"]), sim["noise_groups"], sim["noise_total"])
-        rows_all = rows + [(f"noise group {r[0]}", r[1], r[2], r[4], "", r[5]) for r in noise_rows if r[5] is not None]
+        rows_all = rows + [(f"noise group {r[0]} (V^2/Hz)", r[1], r[2], r[4], f"{REL_TOL * 100:g} %", r[5])
+                           for r in noise_rows if r[5] is not None]
         text = report(rows, pred, sim, args.params, noise_rows, sized["amp_parts"])
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         tmp = out / ".prediction.md.tmp"
         tmp.write_text(text)
         tmp.replace(out / "prediction.md")
-    except (ReportError, NoiseError, TableError, SpiceError, KitError, size.SizeError, core.CoreError) as err:
+    except (ReportError, NoiseError, TableError, SpiceError, KitError, size.SizeError, core.CoreError, BenchError) as err:
         print(f"report: error: {err}", file=sys.stderr)
         return 2
     for name, p, s, diff, bound, ok in rows_all:

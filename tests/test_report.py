@@ -126,8 +126,8 @@ def test_a_large_noise_group_within_a_quarter(factor, ok):
 
 
 def test_a_sum_without_the_loads_flicker_fails():
-    # The loads' 1/f is about 58 % of the amplifier's power at 1 kHz (make report): leaving it out misses
-    pred = dict(_sim_groups(), amp=0.20 * (1 - 0.58))
+    # The loads' 1/f is 54 % of the amplifier's input noise power at 1 kHz (make report): leaving it out misses
+    pred = dict(_sim_groups(), amp=0.20 * (1 - 0.54))
     rows = report.compare_noise(pred, _sim_groups(), 1.0)
     assert next(r for r in rows if r[0] == "amp")[5] is False
 

@@ -27,7 +27,7 @@ let iq_ua = -i(vdd) * 1e6
 print vref_mv iq_ua
 * Noise at 1 kHz, every device's part kept by the summary argument
 noise v(vref) vdd dec 1 1k 1k 1
-setplot previous
+setplot noise1
 set filetype=ascii
 write noise.raw all
 dc temp -20 105 1

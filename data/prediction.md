@@ -14,3 +14,31 @@ The sizing's model holds the amplifier ideal and takes every current from the de
 | box TC (ppm/C) | 14.41 | 16.68 | -2.27 ppm/C | 3 ppm/C | pass |
 
 ngspice's dVBE1/dT at 27 C is -1.5010 mV/K against the tables' -1.4961 mV/K.
+
+## Noise at 1 kHz
+
+The prediction is the port's sum (`jiasize/noise.py`) with the amplifier's own noise: its input pair and its loads, the loads referred to the input through (gm_load / gm_in)^2, each with its 1/f density from `data/devices/mos_flicker.csv` and its channel's white noise. ngspice's noise summary gives every device's part, grouped by cell and resistor. A group above 5 % of the power must match within 25 % of its power, as the total must.
+
+| group | predicted (nV/rtHz) | ngspice (nV/rtHz) | share of the power | difference in power | verdict |
+|---|---|---|---|---|---|
+| total | 41.75 | 41.73 | 100.0 % | +0.1 % | pass |
+| amp | 19.19 | 18.86 | 20.4 % | +3.5 % | pass |
+| r1_r2 | 27.25 | 27.22 | 42.6 % | +0.2 % | pass |
+| r4 | 20.71 | 20.68 | 24.6 % | +0.3 % | pass |
+| r3 | 6.75 | 7.06 | 2.9 % |  | below the share |
+| q1 | 9.79 | 9.99 | 5.7 % | -3.9 % | pass |
+| q2 | 7.90 | 8.17 | 3.8 % |  | below the share |
+| m0 | 0.00 | 0.15 | 0.0 % |  | below the share |
+| startup | 0.00 | 0.47 | 0.0 % |  | below the share |
+| rz | 0.00 | 0.00 | 0.0 % |  | below the share |
+| dummy | 0.00 | 0.00 | 0.0 % |  | below the share |
+| other | 0.00 | 0.00 | 0.0 % |  | below the share |
+
+The amplifier's input-referred noise at 1 kHz, part by part:
+
+| part | nV/rtHz | share of En^2 |
+|---|---|---|
+| input pair 1/f | 70.73 | 34.1 % |
+| input pair white | 27.33 | 5.1 % |
+| loads 1/f | 89.23 | 54.3 % |
+| loads white | 30.64 | 6.4 % |

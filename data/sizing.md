@@ -183,3 +183,5 @@ Headroom at 1.14 V is each transistor's VDS less its saturation voltage (2 ID/gm
 The start-up's pull-down carries 49.8 to 133.2 nA over the mos corners, -20 to 105 C and 1.14 to 1.32 V (ngspice). It releases once its copies of IC2 outrun the least of it, at IC2 = 0.954 uA, where IC2 R3 is 49.3 mV against ten times a 4-sigma offset of the pair (24.7 mV). Running, the copies carry 208.7 nA, 1.57 times the largest pull-down. The trip is a comparison of two currents, not a MOS threshold, so it moves only as the pull-down does.
 
 The supply current at 1.32 V, with the amplifier and the start-up path, is at worst 19.73 uA (fast_lowbeta -20 C).
+
+The predicted noise at 1 kHz at tt, 27 C is 41.75 nV/rtHz (limit of the sizing 60), with the amplifier's own devices carrying 21.1 % of the power (at most 25 %): the input pair at 80 um2 and the loads at 52.5 um2 each keep their 1/f noise down (review P-7).
