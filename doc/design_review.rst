@@ -88,7 +88,9 @@ probe of the core and the core schematic.
      - moderate (an acceptance comparison, no design at risk)
      - Compare the CTAT term (R2/R1) dVBE1/dT and the PTAT term d(VBE1 - VBE2)/dT each within 25 %, and
        the total within 25 % of the PTAT term.
-     - Open: ``todo:report:prediction``.
+     - ``make report`` (``data/prediction.md``: CTAT -0.2869 against -0.2879 mV/K, PTAT 0.2900 against
+       0.2899 mV/K, the total within 0.3 % of the PTAT term), ``tests/test_report.py`` (each bound just
+       inside and just past).
    * - DR-9
      - The first work item held the skeleton, both arrays, the guard-ring script and three faults, about
        ten hours of work, and needed sizes that only the sizing makes.
@@ -212,8 +214,8 @@ probe of the core and the core schematic.
      - ``make size`` reports (3) as published beside the tabulated design: R2/R1 0.18115 by (3)
        against 0.19184 on the tables, and the (3) value would give 80.1 ppm/C at tt.
        ``tests/test_size.py::test_ideality_moves_r2_over_r1_by_about_7_percent`` (an ideality rising
-       from 1.015 to 1.037 moves R2/R1 by 7.9 %, a steady 1.03 by 2.9 %). Open:
-       ``todo:report:prediction``.
+       from 1.015 to 1.037 moves R2/R1 by 7.9 %, a steady 1.03 by 2.9 %). ``make report`` bounds the
+       box TC at 3 ppm/C (14.41 predicted against 16.68 in ngspice at tt).
    * - R3-3
      - C2 = V1 - IC2 R3c is about VBE2 once running, so a C2 trip must sit below 0.43 V to release at
        105 C. At -20 C that trip is reached at V1 = 0.43 V with IC2 near 0.2 nA, 0.008 mV against 5 mV
@@ -232,8 +234,8 @@ probe of the core and the core schematic.
      - ``make study-noise`` (``data/noise.md``): at 10 Hz and 1 kHz every group above 5 % of the power
        matches ngspice's per-device noise within 0.2 %, and the total within 0.1 %. ``make rebuilt``
        fails on a mismatch. ``tests/test_noise.py`` (a group just inside and just past 10 %, the port's
-       transfers against a nodal solution). Open: ``todo:report:prediction`` (noise on the transistor
-       core).
+       transfers against a nodal solution). On the transistor core, ``make report`` matches the total
+       at 1 kHz within 0.1 % and every group above 5 % within 4 % (``data/prediction.md``).
    * - R3-5
      - The npn tables span 20 nA to 5 uA a unit, while the (19) study needs Q2 units down to 2.6 nA and
        Q1 units up to 6.25 uA. A lookup that clamps reads VBE at 2.6 nA as VBE at 20 nA, 53 mV off in
@@ -321,9 +323,13 @@ probe of the core and the core schematic.
      - A 0.83 x 1 um PMOS load made 83 % of VREF's noise power (117.8 nV/rtHz at tt, 27 C; 193.7 at
        slow_highbeta, 105 C, 1.14 V).
      - serious
-     - The loads start at 52.5 um2 each (10.5 x 5 um) and the input pair at 40 um2 each. The amplifier is
-       sized for noise with its flicker tables in the noise step.
-     - Open: ``bandgap:spec:noise``, ``todo:stretch:noise_lf``.
+     - The loads at 52.5 um2 each (10.5 x 5 um) and the input pair at 80 um2 each (20 x 4 um). ``make
+       size`` computes the amplifier's noise from its own devices with the 1/f tables
+       (``data/devices/mos_flicker.csv``) and holds its share under 25 % and the total under 60 nV/rtHz.
+     - ``make size`` (21.1 % of the power, 41.75 nV/rtHz at tt, 27 C), ``make report`` (ngspice 41.73
+       nV/rtHz, the amplifier's group within 3.5 %), ``tests/test_noise.py`` (both limits just inside
+       and past), ``tests/test_report.py`` (a sum without the loads' 1/f fails), ``signoff run`` (the
+       noise row on the schematic). Open: ``bandgap:spec:noise`` (the layout).
    * - P-8
      - The fixed seeds 101 to 140 gave sigma(VREF) 1.04 mV where 140 samples gave 1.57 mV.
      - moderate
