@@ -1,4 +1,5 @@
 """Bench deck tests"""
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 from conftest import ROOT
 from jiasize.netlist import write_cells
 from jiasize.params import load_params
-from jiasize.spice import run_many
+from jiasize.spice import read_table, run_many
 
 BENCHES = ROOT / "benches"
 PARAMS = ROOT / "data" / "bandgap.params.json"
@@ -18,7 +19,11 @@ PRINTED = {
     "op": ("vref_mv", "iq_ua", "i_startup_na"),
     "tc": ("tc_ppm", "vref_27_mv", "vref_min_mv", "vref_max_mv"),
     "line": ("line_mv_per_v", "vref_min_mv", "vref_max_mv"),
+    "noise": ("en_1k_nv", "f_1k_hz", "vpp_01_10_uv"),
+    "psrr": ("psrr_10k_db", "f_10k_hz", "psrr_10_db", "psrr_1k_db", "psrr_100k_db"),
 }
+# The benches whose supply is the input source of a noise or ac analysis
+AC_SUPPLY = ("noise", "psrr")
 WORKERS = 3
 
 
@@ -55,7 +60,7 @@ def test_deck_starts_with_a_title_and_its_parameters(name):
 @pytest.mark.parametrize("name", sorted(PRINTED))
 def test_deck_feeds_the_cell_from_vdd_and_loads_vref(name):
     lines = deck_text(name).splitlines()
-    assert "Vdd vdd 0 dc {vdd}" in lines
+    assert ("Vdd vdd 0 dc {vdd} ac 1" if name in AC_SUPPLY else "Vdd vdd 0 dc {vdd}") in lines
     assert "Xdut vdd 0 vref jia_bandgap" in lines
     assert "CL vref 0 {cl}" in lines
     assert not any(line.lower().startswith(".temp") for line in lines), "signoff sets the temperature"
@@ -66,6 +71,25 @@ def test_deck_feeds_the_cell_from_vdd_and_loads_vref(name):
 @pytest.mark.parametrize("name", sorted(PRINTED))
 def test_deck_prints_its_figures(name):
     assert printed_names(deck_text(name))[:len(PRINTED[name])] == list(PRINTED[name])
+
+
+def test_noise_deck_reads_1k_from_a_point_of_its_own():
+    lines = control_lines(deck_text("noise"))
+    assert "noise v(vref) vdd lin 1 1k 1k" in lines
+    assert "noise v(vref) vdd dec 20 0.1 10" in lines
+    assert "let vpp_01_10_uv = 6*onoise_total*1e6" in lines
+    # The one-point run must come first: its spectrum is the current plot only until the next run
+    assert lines.index("noise v(vref) vdd lin 1 1k 1k") < lines.index("let en_1k_nv = onoise_spectrum*1e9") \
+        < lines.index("noise v(vref) vdd dec 20 0.1 10")
+
+
+def test_psrr_deck_reads_each_frequency_from_a_point_of_its_own():
+    lines = control_lines(deck_text("psrr"))
+    for label, freq in (("10k", "10k"), ("10", "10"), ("1k", "1k"), ("100k", "100k")):
+        run = f"ac lin 1 {freq} {freq}"
+        figure = f"let psrr_{label}_db = -db(v(vref)/v(vdd))"
+        print(f"psrr_{label}_db read right after '{run}'")
+        assert lines[lines.index(run) + 1] == figure
 
 
 def test_every_row_reads_a_printed_figure():
@@ -92,8 +116,9 @@ def test_op_sense_string_matches_the_sizes():
 
 # ---- runs with the kit ----
 
-def render(name, cells_dir, temp_c=27, vdd=1.2, edit=None):
-    """A bench deck with the cells by absolute path, a temperature and a supply."""
+def render(name, cells_dir, temp_c=27, vdd=1.2, edit=None, shunt=False):
+    """A bench deck with the cells by absolute path, a temperature and a supply; shunt adds the
+    rshunt option of signoff/bandgap.toml."""
     text = deck_text(name)
     for cell in CELLS:
         text = text.replace(f".include ../cells/{cell}.spice\n", f".include {cells_dir / cell}.spice\n")
@@ -101,6 +126,8 @@ def render(name, cells_dir, temp_c=27, vdd=1.2, edit=None):
     rest, found = re.subn(r"^\.param vdd=1\.2 ", f".param vdd={vdd!r} ", rest, flags=re.M)
     assert found == 1
     text = f"{title}\n.temp {temp_c}\n{rest}"
+    if shunt:
+        text = text.replace(f"{title}\n", f"{title}\n.options rshunt=1e12\n", 1)
     return edit(text) if edit else text
 
 
@@ -198,3 +225,104 @@ def test_off_injector_reads_its_leakage(cells_dir, tmp_path):
         print(f"i_startup_na {op['i_startup_na']:.6g} against {op['i_wire_na']:.6g} in the wire")
         assert 0 < op["i_startup_na"] < 1
         assert op["i_startup_na"] == pytest.approx(op["i_wire_na"], rel=0.01, abs=1e-5)
+
+
+def with_dense_spectrum(text):
+    """The noise deck with a third run, 200 points a decade over the band, written as a table.
+    The deck's runs leave noise1 (1 kHz), noise2 and noise3 (the band), so this one's spectrum is noise4."""
+    run = ("noise v(vref) vdd dec 200 0.1 10\nsetplot noise4\nset wr_singlescale\nset wr_vecnames\n"
+           "wrdata dense.dat onoise_spectrum\n")
+    assert text.count(".endc\n") == 1
+    return text.replace(".endc\n", run + ".endc\n")
+
+
+def with_1k_in_a_sweep(text):
+    """The noise deck with a decade sweep through 1 kHz, its point there printed. It follows the dense run,
+    so its spectrum is noise6."""
+    run = ("noise v(vref) vdd dec 10 100 10k\nsetplot noise6\n"
+           "let k = 10\nlet f_swept_hz = frequency[k]\nlet en_swept_nv = onoise_spectrum[k]*1e9\n"
+           "print f_swept_hz en_swept_nv\n")
+    return text.replace(".endc\n", run + ".endc\n")
+
+
+def trapezoid_vpp_uv(freqs_hz, density_v):
+    """6 x rms in uV from a spectrum in V/rtHz, by trapezoids of S^2 f over ln f."""
+    power = [s * s * f for f, s in zip(freqs_hz, density_v)]
+    total = sum((power[k] + power[k + 1]) / 2 * math.log(freqs_hz[k + 1] / freqs_hz[k])
+                for k in range(len(freqs_hz) - 1))
+    return 6 * math.sqrt(total) * 1e6
+
+
+def test_trapezoid_of_a_flat_and_a_one_over_f_spectrum():
+    print("6 x rms of a flat 1 uV/rtHz over 0.1 to 10 Hz, and of 1 uV/rtHz at 1 Hz falling as 1/sqrt(f)")
+    freqs = [0.1 * 10 ** (k / 200) for k in range(401)]
+    assert trapezoid_vpp_uv(freqs, [1e-6] * len(freqs)) == pytest.approx(6 * math.sqrt(9.9), rel=1e-4)
+    assert trapezoid_vpp_uv(freqs, [1e-6 / math.sqrt(f) for f in freqs]) == pytest.approx(
+        6 * math.sqrt(math.log(100)), rel=1e-9)
+
+
+@pytest.mark.spice_run
+def test_noise_band_against_a_denser_spectrum(cells_dir, tmp_path):
+    edit = lambda text: with_1k_in_a_sweep(with_dense_spectrum(text))
+    names = PRINTED["noise"] + ("f_swept_hz", "en_swept_nv")
+    (noise,) = run_jobs([(render("noise", cells_dir, edit=edit, shunt=True), tmp_path / "noise", names)])
+    table = read_table(tmp_path / "noise" / "dense.dat", ("frequency", "onoise_spectrum"))
+    freqs, density = table["frequency"], table["onoise_spectrum"]
+    assert len(freqs) == 401
+    assert freqs[0] == pytest.approx(0.1, rel=1e-9) and freqs[-1] == pytest.approx(10, rel=1e-6)
+    summed = trapezoid_vpp_uv(freqs, density)
+    print(f"vpp_01_10_uv {noise['vpp_01_10_uv']:.5g} from ngspice, {summed:.5g} by trapezoids over "
+          f"{len(freqs)} points; en_1k_nv {noise['en_1k_nv']:.5g} at {noise['f_1k_hz']:.9g} Hz, "
+          f"{noise['en_swept_nv']:.5g} at the swept point {noise['f_swept_hz']:.9g} Hz")
+
+    assert noise["f_1k_hz"] == 1000.0
+    assert noise["vpp_01_10_uv"] == pytest.approx(summed, rel=0.02)
+    assert noise["f_swept_hz"] == pytest.approx(1000, rel=1e-6)
+    assert noise["en_1k_nv"] == pytest.approx(noise["en_swept_nv"], rel=1e-3)
+
+
+def with_supply_sine(text, amplitude_v, freq_hz):
+    """The psrr deck as a transient: a sine on VDD, VREF and VDD written on a fixed 0.5 us step."""
+    text = text.replace("Vdd vdd 0 dc {vdd} ac 1\n", f"Vdd vdd 0 dc {{vdd}} ac 1 sin({{vdd}} {amplitude_v!r} {freq_hz!r})\n")
+    # Solve to 1e-6 of VREF: the response is about 2 uV on 206 mV, below the default tolerances
+    run = (".control\noption reltol=1e-6 vntol=1e-12 abstol=1e-15\ntran 0.5u 1.2m 0 0.5u\n"
+           "linearize v(vref) v(vdd)\nset wr_singlescale\nset wr_vecnames\nwrdata tran.dat v(vref) v(vdd)\n")
+    return text.replace(".control\n", run, 1)
+
+
+def amplitude(times, values, freq_hz, start, stop):
+    """The amplitude of one frequency over whole periods from start to stop, by correlation."""
+    points = [(t, v) for t, v in zip(times, values) if start <= t < stop]
+    mean = sum(v for _, v in points) / len(points)
+    cos = sum((v - mean) * math.cos(2 * math.pi * freq_hz * t) for t, v in points) * 2 / len(points)
+    sin = sum((v - mean) * math.sin(2 * math.pi * freq_hz * t) for t, v in points) * 2 / len(points)
+    return math.hypot(cos, sin)
+
+
+def test_amplitude_of_a_known_sine():
+    print("amplitude of 3 uV at 10 kHz on 0.2 V, over the last 5 of 20 periods")
+    times = [k * 0.5e-6 for k in range(4000)]
+    values = [0.2 + 3e-6 * math.sin(2 * math.pi * 1e4 * t + 0.7) + 1e-6 * math.sin(2 * math.pi * 3e4 * t)
+              for t in times]
+    assert amplitude(times, values, 1e4, 1.5e-3, 2e-3) == pytest.approx(3e-6, rel=1e-6)
+
+
+@pytest.mark.spice_run
+def test_psrr_against_a_transient(cells_dir, tmp_path):
+    edit = lambda text: with_supply_sine(text, 1e-3, 1e4)
+    (psrr,) = run_jobs([(render("psrr", cells_dir, edit=edit, shunt=True), tmp_path / "psrr", PRINTED["psrr"])])
+    table = read_table(tmp_path / "psrr" / "tran.dat", ("time", "v(vref)", "v(vdd)"))
+    # Read the last 5 periods, 0.7 ms after the sine begins, and the 5 before them
+    vref = amplitude(table["time"], table["v(vref)"], 1e4, 0.7e-3, 1.2e-3)
+    vdd = amplitude(table["time"], table["v(vdd)"], 1e4, 0.7e-3, 1.2e-3)
+    settled = amplitude(table["time"], table["v(vref)"], 1e4, 0.2e-3, 0.7e-3)
+    by_transient = -20 * math.log10(vref / vdd)
+    print(f"psrr_10k_db {psrr['psrr_10k_db']:.3f} from ac at {psrr['f_10k_hz']:.9g} Hz, {by_transient:.3f} from "
+          f"{vref * 1e6:.4g} uV on VREF for {vdd * 1e3:.4g} mV on VDD; "
+          f"10 Hz {psrr['psrr_10_db']:.2f}, 1 kHz {psrr['psrr_1k_db']:.2f}, 100 kHz {psrr['psrr_100k_db']:.2f} dB")
+
+    assert psrr["f_10k_hz"] == 10000.0
+    assert vdd == pytest.approx(1e-3, rel=1e-3)
+    assert vref == pytest.approx(settled, rel=0.01), "VREF's response has not settled"
+    assert psrr["psrr_10k_db"] == pytest.approx(by_transient, abs=1.0)
+    assert psrr["psrr_10_db"] > psrr["psrr_1k_db"] > psrr["psrr_10k_db"] > psrr["psrr_100k_db"]

@@ -2,16 +2,16 @@
 
 Each bench is an ngspice deck that prints its figures as `name = value`, probes nets by the
 schematic's names (v1 b1 c1 c2 b2 g0 vref) and runs with the load capacitor CL on VREF. `signoff run
-signoff/bandgap.toml` runs them over the corners of `signoff/bandgap.limits.toml`. The op, tc and line
-benches are built (`benches/*.sp`). A row whose bench is not built yet stands in `signoff/pending`.
+signoff/bandgap.toml` runs them over the corners of `signoff/bandgap.limits.toml`. The op, tc, line, noise
+and psrr benches are built (`benches/*.sp`). A row whose bench is not built yet stands in `signoff/pending`.
 
 | bench | figures | built with |
 |---|---|---|
 | op | vref_mv, iq_ua, i_startup_na | the core schematic (built) |
 | tc | tc_ppm, vref_27_mv, vref_min_mv, vref_max_mv (box method, -20 to 105 C in 1 C steps) | the core schematic (built) |
 | line | line_mv_per_v, vref_min_mv, vref_max_mv (box over 1.14 to 1.32 V) | the core schematic (built) |
-| noise | en_1k_nv, vpp_01_10_uv | the noise and PSRR benches |
-| psrr | psrr_10k_db | the noise and PSRR benches |
+| noise | en_1k_nv, vpp_01_10_uv | the noise and PSRR benches (built) |
+| psrr | psrr_10k_db, psrr_10_db, psrr_1k_db, psrr_100k_db | the noise and PSRR benches (built) |
 | loop | pm_deg, ugf_hz, dc_gain_db (Tian probe, command bench) | the loop, start-up and yield benches |
 | startup | startup_ok, i_startup_na (command bench) | the loop, start-up and yield benches |
 | lv | lv_ok (command bench, one mismatch sample a run, -20 and 105 C) | the loop, start-up and yield benches |
@@ -53,6 +53,62 @@ A dead core passes the current and line rows, so these rows read VREF in the sam
 `spice_run` tests of `tests/test_benches.py` check tc_ppm against op runs every 5 C, line_mv_per_v
 against op runs at 1.14 and 1.32 V, and i_startup_na and iq_ua against zero-volt sources in the
 injector's wire and the cell's VSS pin.
+
+## Noise and PSRR
+
+Both decks drive VDD with `ac 1`, which is the input source of the noise analysis and the stimulus of
+the ac runs, and hang 10 pF on VREF.
+
+| figure | definition |
+|---|---|
+| en_1k_nv | output noise density of VREF at 1 kHz, in nV/rtHz |
+| vpp_01_10_uv | six times the rms output noise from 0.1 to 10 Hz, in uVpp |
+| psrr_10k_db | -20 log10 \|v(vref)/v(vdd)\| at 10 kHz, in dB |
+| psrr_10_db, psrr_1k_db, psrr_100k_db | the same at 10 Hz, 1 kHz and 100 kHz (printed, no row) |
+
+en_1k_nv comes from a noise run of one point (`noise v(vref) vdd lin 1 1k 1k`), so the density is taken
+at exactly 1 kHz and not at a rounded point of a sweep. The deck also prints that point's frequency as
+f_1k_hz. vpp_01_10_uv is ngspice's own integral, `onoise_total` of the plot of integrated noise that
+`noise v(vref) vdd dec 20 0.1 10` leaves. Note that a one-point noise run writes no plot of integrated
+noise, so the deck's plots are noise1 (1 kHz), then noise2 and noise3 (the band). The psrr deck runs
+`ac lin 1 F F` at each frequency and reads its figure in that run's own plot (f_10k_hz is printed
+beside the 10 kHz figure).
+
+The `spice_run` tests of `tests/test_benches.py` compare each figure once with a second way. The band
+figure is checked against trapezoids of S^2 f over ln f on a run of 200 points a decade (within 2 %),
+and en_1k_nv against the 1 kHz point of a decade sweep from 100 Hz to 10 kHz (within 0.1 %).
+psrr_10k_db is checked against a transient with a 1 mV sine at 10 kHz on VDD (within 1 dB). VREF's
+amplitude is read by correlation over the last 5 periods of 1.2 ms, and must agree within 1 % with
+the 5 periods before them.
+
+`signoff run signoff/bandgap.toml --only spec -j 2` gave the figures below on the schematic. The noise
+row (at most 120 nV/rtHz, tt only) is met at every temperature, noise_lf (at most 10 uVpp) is a
+stretch row at tt and 27 C, and psrr_10k (at least 40 dB) is a stretch row at every corner.
+
+| corner | temperature | en_1k_nv (nV/rtHz) | vpp_01_10_uv (uVpp) | psrr_10k_db (dB) |
+|---|---|---|---|---|
+| tt | -20 C | 36.24 | - | 58.58 |
+| tt | 27 C | 41.73 | 7.657 | 54.81 |
+| tt | 105 C | 52.51 | - | 48.98 |
+| slow | -20, 27, 105 C | - | - | 56.61, 52.80, 46.94 |
+| fast | -20, 27, 105 C | - | - | 60.68, 56.94, 51.15 |
+| sf | -20, 27, 105 C | - | - | 58.28, 54.47, 48.58 |
+| fs | -20, 27, 105 C | - | - | 58.88, 55.14, 49.36 |
+| fast_lowbeta | -20, 27, 105 C | - | - | 59.19, 55.50, 49.85 |
+| slow_highbeta | -20, 27, 105 C | - | - | 58.07, 54.20, 48.17 |
+
+All of these are at 1.2 V. The least PSRR at 10 kHz is 46.94 dB (slow, 105 C).
+
+The noise row names the typical corner only. It was run once outside CI at slow_highbeta, 105 C and
+1.14 V with `signoff sim signoff/bandgap.toml noise --corner slow_highbeta --at vdd=1.14 --at temp=105 -j 2
+--out build/signoff/sim_noise_shb`:
+
+| corner | temperature | VDD | en_1k_nv (nV/rtHz) | vpp_01_10_uv (uVpp) |
+|---|---|---|---|---|
+| slow_highbeta | 105 C | 1.14 V | 55.26 | 12.05 |
+
+There the density is within its 120 nV/rtHz, and the 0.1 to 10 Hz band exceeds the stretch goal of
+10 uVpp.
 
 ## Crossings
 
