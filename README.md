@@ -43,7 +43,7 @@ because all three read `build/gds`.
 | target | what it does | output | time | state before |
 |---|---|---|---|---|
 | setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 14.3 s | no `.venv` |
-| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the base-current noise of npn13G2 | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
+| characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the 1/f noise of npn13G2, the rppd bar and sg13_lv MOS | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
 | size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries, then its transistors (`jiasize/core.py`) | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
 | test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.22 s | `.venv` |
@@ -55,7 +55,7 @@ because all three read `build/gds`.
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 62.5 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 87.1 s | `.venv` |
 | study-loop-cut | runs the behavioural loop-cut study in ngspice and prints its figures | `build/runs/study/loop_cut` | 0.03 s | `.venv` |
-| report | compares the sizing's VREF, current, TC slope terms and box TC with an ngspice run of jia_bandgap at tt (`jiasize/report.py`) | `data/prediction.md` | 17.8 s | `.venv` |
+| report | compares the sizing's VREF, current, TC slope terms, box TC and noise at 1 kHz with an ngspice run of jia_bandgap at tt (`jiasize/report.py`) | `data/prediction.md` | 17.8 s | `.venv` |
 | study-noise | the noise sum at the sized point, the (19) study and the ideal-amplifier noise bench (`jiasize/noise.py`, `jiasize/noise_bench.py`) | `data/noise.md`, `data/noise_study.csv`, `data/noise_study.png` | 13.6 s | `.venv` |
 | study-crossings | runs op and line at 1.14 V at the crossings of corners and sections, from a .nodeset, from zero and from a sweep of VDD up from 0 V ([doc/benches.md](doc/benches.md), section Crossings) | `build/runs/study/crossings`, printed | 95.1 s, timed on its own under `taskset -c 0-2` | `.venv` |
 | clean | removes `build` | none | 1.2 s | after study-loop-cut |
@@ -127,6 +127,20 @@ that each row names. Each figure is the worst over the runs, with its corner.
 `make report` compares the sizing's prediction with ngspice at tt, 27 C and 1.2 V in
 `data/prediction.md`: VREF 205.9 against 205.7 mV, the supply current 16.25 against 16.02 uA, and the
 box TC 14.41 against 16.95 ppm/C.
+
+## Noise and PSRR of the core
+
+`signoff run signoff/bandgap.toml` judged the noise row on the schematic of jia_bandgap and printed the
+two stretch rows ([doc/benches.md](doc/benches.md) has every corner). `make report` compares the
+noise at 1 kHz with the sizing's prediction group by group in `data/prediction.md`.
+
+| figure | value | limit |
+|---|---|---|
+| noise density at 1 kHz, tt, -20 / 27 / 105 C | 36.24 / 41.73 / 52.51 nV/rtHz | 120 nV/rtHz |
+| 0.1 to 10 Hz, tt, 27 C | 7.657 uVpp | 10 uVpp (stretch row) |
+| PSRR at 10 kHz, least over the corners | 46.94 dB (slow, 105 C) | 40 dB (stretch row) |
+| the amplifier's share of the noise power at 1 kHz, tt, 27 C | 20.4 % in ngspice, 21.1 % predicted | under 25 % (the sizing's aim) |
+| predicted noise at 1 kHz against ngspice | 41.75 against 41.73 nV/rtHz | within 25 % |
 
 ## Corners
 
@@ -207,13 +221,13 @@ The same command opens `build/gds/jia_rarray.gds`.
   1.14 V at three corners, the start-up's release and the supply current with the amplifier in it.
 - The schematics jia_amp, jia_startup and the top cell jia_bandgap (ports VDD VSS VREF), written by
   `jiasize/netlist/direct.py` from the sized file.
-- The benches op, tc and line (`benches/*.sp`), which `signoff run` judges at every corner, and the
-  prediction check (`make report`, `data/prediction.md`).
+- The benches op, tc, line, noise and psrr (`benches/*.sp`), which `signoff run` judges at every corner
+  each row names, and the prediction check (`make report`, `data/prediction.md`).
 
 Both arrays pass DRC, LVS and extraction in `signoff run`, and
 [doc/arrays.md](doc/arrays.md) describes them. jia_amp, jia_startup and jia_bandgap have no layout
 yet, so the rows of the limits files stand in `signoff/pending` while their items on the schematic
-pass. The noise, PSRR, loop, start-up and yield benches and the LDO are not built yet.
+pass. The loop, start-up and yield benches and the LDO are not built yet.
 
 The project names Hdl21 for its schematic generators, but those generators are not built yet. Until
 they are, `jiasize/netlist/direct.py` writes `cells/*.spice` directly, and the header of every
