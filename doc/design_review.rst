@@ -323,7 +323,8 @@ probe of the core and the core schematic.
      - serious
      - The loads start at 52.5 um2 each (10.5 x 5 um) and the input pair at 40 um2 each. The amplifier is
        sized for noise with its flicker tables in the noise step.
-     - Open: ``bandgap:spec:noise``, ``todo:stretch:noise_lf``.
+     - The noise bench reads 41.73 nV/rtHz at tt, 27 C and 55.26 at slow_highbeta, 105 C, 1.14 V
+       (``doc/benches.md``). Open: ``bandgap:spec:noise``, for the layout only.
    * - P-8
      - The fixed seeds 101 to 140 gave sigma(VREF) 1.04 mV where 140 samples gave 1.57 mV.
      - moderate
