@@ -329,7 +329,9 @@ probe of the core and the core schematic.
      - ``make size`` (21.1 % of the power, 41.75 nV/rtHz at tt, 27 C), ``make report`` (ngspice 41.73
        nV/rtHz, the amplifier's group within 3.5 %), ``tests/test_noise.py`` (both limits just inside
        and past), ``tests/test_report.py`` (a sum without the loads' 1/f fails), ``signoff run`` (the
-       noise row on the schematic). Open: ``bandgap:spec:noise`` (the layout).
+       noise row on the schematic: 36.24, 41.73 and 52.51 nV/rtHz at -20, 27 and 105 C), and once
+       outside CI 55.26 nV/rtHz at slow_highbeta, 105 C, 1.14 V (``doc/benches.md``). Open:
+       ``bandgap:spec:noise`` (the layout).
    * - P-8
      - The fixed seeds 101 to 140 gave sigma(VREF) 1.04 mV where 140 samples gave 1.57 mV.
      - moderate
