@@ -168,11 +168,14 @@ probe of the core and the core schematic.
        warns of a missing terminal connection on the npn units. Q1's emitter return shares the VSS bus
        with the guard ring and Q2, worth about 50 uV in VREF, never checked.
      - moderate
-     - The tool causes it: the kit's own npn13G2 cell gives the same log alone. jia_qarray stays at
-       "c", and ``jiasize/wire_check.py`` computes the paths that matter from the drawn GDS against
-       100 uV on VREF. Q1's emitters return on a net of their own (E1), joined to VSS under the pin.
-       With plain wiring that check read 153.2 uV, so both emitter returns run on 2 um buses with via
-       columns, and it reads 60.1 uV.
+     - The tool causes it: Magic's extresist reaches no npn13G2 terminal with the kit's tech file. On
+       the drawn array "rc" gives 1427 fF and 0 resistors, and Magic's rc netlist puts all 3261 of its
+       resistors on VSS. A review found the kit's own npn13G2 cell alone, strapped to pins not named
+       C, B and E, gives the same messages, while an rppd bar and an sg13_lv_nmos get resistors.
+       jia_qarray stays at "c", and ``make check-wires`` computes the paths that matter from the drawn
+       GDS against 100 uV on VREF. Q1's emitters return on a net of their own (E1), joined to VSS
+       under the pin. With plain wiring that check read 153.2 uV on the interim array, so both emitter
+       returns run on 2 um buses with via columns, and it reads 45.5 uV on the sized array.
      - ``tests/test_wire_check.py``, ``tests/test_qarray_layout.py`` (Q1's emitters lose VSS when the
        bridge under the pin is cut), ``make check-wires``. Open: ``tool:extract:jia_qarray-rc``.
    * - L-4
