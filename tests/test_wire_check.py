@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from cases.wire_check import wire_layouts as cases
@@ -11,6 +12,7 @@ from conftest import drawn_qarray
 from jiasize import wire_check
 from jiasize.arrays import qarray_pattern
 from jiasize.characterise import read_csv
+from jiasize.params import load_params
 from jiasize.wire_check import InputError, Network, OpenError, Sheets, Source
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -226,11 +228,50 @@ def drawn(tmp_path_factory):
     return gds, params, unit
 
 
+def drawn_terminals(gds, params):
+    layout, top = wire_check.read_gds(gds)
+    return {name: point for name, _, _, _, point in wire_check.unit_terminals(layout, top, load_params(params), gds)}
+
+
+def test_terminals_start_on_the_middle_of_each_drawn_strap(drawn):
+    gds, params, _ = drawn
+    assert qarray_pattern(8, 14)[2][2] == "Q1"
+    terminals = drawn_terminals(gds, params)
+
+    # Read the unit cell's ring and emitter pad, and the top cell's straps that start in the unit at (2, 2)
+    layout, top = wire_check.read_gds(gds)
+    cell = layout.cell(next(top.each_inst()).cell_index)
+    layers = kit_layers()
+    ring = cell.dbbox_per_layer(layout.find_layer(*layers["Activ.drawing"]))
+    pad = cell.dbbox_per_layer(layout.find_layer(*layers["Metal2.drawing"]))
+    assert (ring.width(), ring.height()) == pytest.approx((6.3, 6.71), abs=1e-6)
+    x0, y0 = 2 * 6.3, 2 * 6.71
+    inside = db.DBox(x0 + ring.left, y0 + ring.bottom, x0 + pad.right, y0 + ring.top)
+    boxes = [shape.dbbox() for shape in top.shapes(layout.find_layer(*layers["Metal1.drawing"])).each()
+             if not shape.is_text()]
+    straps = [b for b in boxes if abs(b.height() - 0.3) < 1e-6 and inside.contains(db.DPoint(b.left, b.bottom))
+              and inside.contains(db.DPoint(b.left, b.top))]
+    by_role = {}
+    for strap in straps:
+        role = ("collector" if strap.bottom >= y0 + pad.top else "base" if strap.top <= y0 + pad.bottom
+                else "emitter")
+        by_role.setdefault(role, []).append(strap)
+    assert sorted(by_role) == ["base", "collector", "emitter"] and all(len(v) == 1 for v in by_role.values())
+
+    # Take each terminal at its strap's left end, halfway up the 0.3 um strap
+    for role, (strap,) in by_role.items():
+        hand = (strap.left, (strap.bottom + strap.top) / 2)
+        found = terminals[f"Q1 unit at row 2 column 2 {role}"]
+        print(f"Q1 (2, 2) {role}: unit_terminals {found[0]:.3f}, {found[1]:.3f} um, by hand {hand[0]:.3f}, "
+              f"{hand[1]:.3f} um")
+        assert found == pytest.approx(hand, abs=0.003)
+
+
 def test_one_q1_emitter_path_by_hand(drawn):
-    gds, _, unit = drawn
+    gds, params, unit = drawn
     grid = qarray_pattern(8, 14)
     r, c = next((r, c) for r, row in enumerate(grid) for c, kind in enumerate(row) if kind == "Q1")
-    start = (c * unit.pitch_x_um + unit.e_x0_um, r * unit.pitch_y_um + sum(unit.e_strip) / 2)
+    start = drawn_terminals(gds, params)[f"Q1 unit at row {r} column {c} emitter"]
     figures = solve(gds, "VSS", [Source("Q1 unit", start, 1e-6)])
 
     # Add the strap, its two vias, the line down to the E1 bus and its five vias (a 2 um bus holds 5 cuts
