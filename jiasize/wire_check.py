@@ -41,6 +41,10 @@ class OpenError(RuntimeError):
     """A unit terminal with no wire to its pin."""
 
 
+class NetworkError(RuntimeError):
+    """A resistor network that cannot be reduced."""
+
+
 @dataclass(frozen=True)
 class Sheets:
     """One variant of the kit's wiring resistance."""
@@ -218,10 +222,18 @@ class Network:
         return node
 
     def find(self, node):
-        while self.parent[node] != node:
-            self.parent[node] = self.parent[self.parent[node]]
-            node = self.parent[node]
-        return node
+        # Walk to the root before compressing, and stop after as many steps as there are nodes, because
+        # a cycle in the parent table would otherwise loop for ever or be halved into a false root.
+        path = [node]
+        for _ in range(len(self.parent)):
+            parent = self.parent[path[-1]]
+            if parent == path[-1]:
+                for seen in path:
+                    self.parent[seen] = parent
+                return parent
+            path.append(parent)
+        raise NetworkError(f"{self.wiring.path}: {self.wiring.cell}: the parent table holds a cycle through "
+                           f"{node}; no root found in {len(self.parent)} steps over {len(self.parent)} nodes")
 
     def _pieces(self):
         """(node, node, squares or cuts, layer) for every piece of wire and every via cut."""
@@ -266,11 +278,16 @@ class Network:
             links.setdefault(a, []).append(b)
             links.setdefault(b, []).append(a)
         part, todo = {ground}, [ground]
-        while todo:
+        for _ in range(len(links) + 2):
+            if not todo:
+                break
             for other in links.get(todo.pop(), ()):
                 if other not in part:
                     part.add(other)
                     todo.append(other)
+        else:
+            raise NetworkError(f"{self.wiring.path}: {self.wiring.cell}: the walk from pin {pin} took more steps "
+                               f"than the network's {len(links)} nodes")
         nodes = [self.node_at(source.point_um) for source in sources]
         open_ = [f"{source.name} at ({source.point_um[0]:.3f}, {source.point_um[1]:.3f}) um"
                  for source, node in zip(sources, nodes) if node not in part]
@@ -498,7 +515,7 @@ def main(argv=None):
     except OpenError as err:
         print(f"wire_check: FAIL: {err}", file=sys.stderr)
         return 1
-    except (InputError, ParamsError, KitError, LayoutError) as err:
+    except (InputError, ParamsError, KitError, LayoutError, NetworkError) as err:
         print(f"wire_check: error: {err}", file=sys.stderr)
         return 2
 

@@ -13,7 +13,7 @@ from jiasize import wire_check
 from jiasize.arrays import qarray_pattern
 from jiasize.characterise import read_csv
 from jiasize.params import load_params
-from jiasize.wire_check import InputError, Network, OpenError, Sheets, Source
+from jiasize.wire_check import InputError, Network, NetworkError, OpenError, Sheets, Source
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
@@ -124,6 +124,19 @@ def test_limit(tmp_path, capsys, share, status, verdict):
     out = capsys.readouterr().out
     print(out)
     assert out.strip().endswith(f"limit 100 uV {verdict}")
+
+
+def test_a_cycle_in_the_parent_table_fails_within_a_count(tmp_path):
+    gds = cases.hand_path(tmp_path / "hand.gds")
+    layout, top = wire_check.read_gds(gds)
+    network = Network(wire_check.read_wiring(layout, top, gds))
+
+    # Close a loop of three nodes, which no union makes
+    a, b, c = sorted(network.parent)[:3]
+    network.parent.update({a: b, b: c, c: a})
+    steps = len(network.parent)
+    with pytest.raises(NetworkError, match=rf"hand.gds: jia_qarray: .* cycle .* no root found in {steps} steps"):
+        network.find(a)
 
 
 def test_open_strap_fails_naming_the_unit(tmp_path):
