@@ -443,6 +443,18 @@ def mos_noise_names(points=None):
     return tuple(name for k, _, _ in points for name in (f"id{k}_a", f"vgs{k}_v"))
 
 
+def noise_row(path, rows, f_hz, total_in_k, total_out_k):
+    """The one row of a raw noise file at f_hz, with its input and output totals, both positive."""
+    found = [row for row in rows if math.isclose(row[0], f_hz, rel_tol=1e-6)]
+    if len(found) != 1:
+        raise CharError(f"{path}: {len(found)} noise points at {f_hz:g} Hz, not one")
+    row = found[0]
+    total_in, total_out = row[total_in_k], row[total_out_k]
+    if not (total_in > 0 and total_out > 0):
+        raise CharError(f"{path}: noise at {f_hz:g} Hz is not positive ({total_in!r} and {total_out!r})")
+    return row, total_in, total_out
+
+
 def mos_noise_point(path, kind, k):
     """{flicker_1hz, flicker_10hz, white, gm} of noise device k from one raw file: the drain current's
     1/f densities in A^2/Hz, its white density at MOS_NOISE_WHITE_HZ (the total less the 1/f part)
@@ -462,13 +474,7 @@ def mos_noise_point(path, kind, k):
     total_in_k, total_out_k = names.index("inoise_spectrum"), names.index("onoise_spectrum")
 
     def at(f_hz):
-        found = [row for row in rows if math.isclose(row[0], f_hz, rel_tol=1e-6)]
-        if len(found) != 1:
-            raise CharError(f"{path}: {len(found)} noise points at {f_hz:g} Hz, not one")
-        row = found[0]
-        total_in, total_out = row[total_in_k], row[total_out_k]
-        if not (total_in > 0 and total_out > 0):
-            raise CharError(f"{path}: noise at {f_hz:g} Hz is not positive ({total_out!r} A/rtHz)")
+        row, total_in, total_out = noise_row(path, rows, f_hz, total_in_k, total_out_k)
         return sum(row[c] ** 2 for c in columns), total_out ** 2, total_out / total_in
 
     low, _, gm = at(MOS_NOISE_AT_HZ)
@@ -700,13 +706,7 @@ def rppd_noise_point(folder, bars=1):
     total_in_k, total_out_k = column("inoise_spectrum"), column("onoise_spectrum")
 
     def densities(f_hz):
-        found = [row for row in rows if math.isclose(row[0], f_hz, rel_tol=1e-6)]
-        if len(found) != 1:
-            raise CharError(f"{path}: {len(found)} noise points at {f_hz:g} Hz, not one")
-        row = found[0]
-        total_in, total_out = row[total_in_k], row[total_out_k]
-        if not (total_in > 0 and total_out > 0):
-            raise CharError(f"{path}: noise at {f_hz:g} Hz is not positive ({total_in!r} A/rtHz)")
+        row, total_in, total_out = noise_row(path, rows, f_hz, total_in_k, total_out_k)
         gain = total_out / total_in
         parts = {kind: sum((row[k] / gain) ** 2 for k in ks) for kind, ks in columns.items()}
         total = total_in ** 2

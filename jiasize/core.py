@@ -124,13 +124,6 @@ def headroom_v(point):
             if name not in SWITCHES}
 
 
-def least(margins):
-    """The (name, margin) of the least margin."""
-    if not margins:
-        raise CoreError("no margins to pick the least from")
-    return min(margins.items(), key=lambda item: item[1])
-
-
 def check_headroom(where, margin_v, limit_v=HEADROOM_MIN_V):
     if not margin_v >= limit_v:
         raise CoreError(f"{where}: headroom {margin_v * 1e3:.1f} mV is under {limit_v * 1e3:g} mV")
@@ -145,7 +138,7 @@ def headroom_table(dev, mos, design, sizes, vdd_v=HEADROOM_VDD_V, cases=HEADROOM
         for name, margin in margins.items():
             rows.append((label, name, point["vds"][name], point["points"][name]["vdsat_v"], margin))
             worst[f"{name} at {label}"] = margin
-    return rows, least(worst)
+    return rows, size.least(worst)
 
 
 def supply_current_a(dev, mos, design, sizes, mos_corner, res, hbt, temp_c, vdd_v, pull_a):
@@ -232,7 +225,6 @@ SU_MIRROR_W_UM, SU_MIRROR_L_UM = 2.0, 4.0
 SU_PULL_W_UM, SU_PULL_L_UM, SU_PULL_UNITS = 0.15, 10.0, 24
 SU_INJ_W_UM, SU_INJ_L_UM = 0.5, 1.0
 SU_SENSE_UNITS = 40
-GRID_UM = 0.005
 
 
 def on_grid(value_um, step=0.5):
@@ -285,12 +277,6 @@ def check_running(copies_a, pull_max_a, factor=RUNNING_MARGIN):
     return copies_a / pull_max_a
 
 
-def greatest(figures):
-    if not figures:
-        raise CoreError("no figures to pick the greatest from")
-    return max(figures.items(), key=lambda item: item[1])
-
-
 def add_core(res, dev, mos, run_dir, workers, coefficients, limits, pull=None):
     """Sizes the transistor core on the sized design and checks it; adds its keys to the params."""
     from jiasize.characterise import rppd_hand_ohm
@@ -309,18 +295,20 @@ def add_core(res, dev, mos, run_dir, workers, coefficients, limits, pull=None):
     currents = {}
     for c in limits["corners"]:
         for t in limits["current_temps_c"]:
-            pull_a = pulls[(c.mos, t, CURRENT_VDD_V)] if (c.mos, t, CURRENT_VDD_V) in pulls else pull_hi
+            if (c.mos, t, CURRENT_VDD_V) not in pulls:
+                raise CoreError(f"the pull-down was not run at {c.mos}, {t:g} C and {CURRENT_VDD_V:g} V")
+            pull_a = pulls[(c.mos, t, CURRENT_VDD_V)]
             currents[f"{c.name} {t:g} C"] = supply_current_a(dev, mos, held, sizes, c.mos, c.res, c.hbt, t,
                                                              CURRENT_VDD_V, pull_a) * 1e6
-    current_worst = greatest(currents)
+    current_worst = size.greatest(currents)
     size.check_current(current_worst[1], limits["current_max_ua"])
     # Noise at 1 kHz with the amplifier's own devices
     from jiasize import noise
     sized = noise.sized_point(dev, mos, held, sizes)
     amp_share, noise_nv = noise.check_amp_noise(sized["port"])
     res["params"].update(sizes.params())
-    res["core"] = {"amp_share": amp_share, "noise_nv": noise_nv, "sizes": sizes, "headroom": rows, "headroom_least": worst, "pulls": (pull_lo, pull_hi),
-                   "release_a": release_a, "offset_v": offset_v, "copies_a": copies_a, "running": running,
+    res["core"] = {"amp_share": amp_share, "noise_nv": noise_nv, "sizes": sizes, "headroom": rows,
+                   "headroom_least": worst, "pulls": (pull_lo, pull_hi), "release_a": release_a, "offset_v": offset_v, "copies_a": copies_a, "running": running,
                    "currents": currents, "current_worst": current_worst}
     return res
 

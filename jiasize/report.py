@@ -55,10 +55,11 @@ def slope_at(temps, values, temp_c, step=SLOPE_STEP_C):
 
 
 def box_tc_ppm(temps, values, ref_c=TEMP_C):
-    where = {round(t, 6): v for t, v in zip(temps, values)}
-    if ref_c not in where:
+    """The sizing's box TC (size.box_tc_ppm) of a swept curve."""
+    curve = {round(t, 6): v for t, v in zip(temps, values)}
+    if ref_c not in curve:
         raise ReportError(f"the sweep holds no point at {ref_c:g} C")
-    return (max(values) - min(values)) / (where[ref_c] * (max(temps) - min(temps))) * 1e6
+    return size.box_tc_ppm(curve)
 
 
 def simulate(cells_dir, run_dir):
@@ -243,12 +244,12 @@ def main(argv=None):
     try:
         design, _ = design_from(args.params)
         sizes = sizes_from(load_params(args.params), args.params)
-        pred = predict(Devices(args.devices), Mos(args.devices), design, sizes)
+        dev, mos = Devices(args.devices), Mos(args.devices)
+        pred = predict(dev, mos, design, sizes)
         print("report: ngspice op and temperature sweep at tt")
         sim = simulate(args.cells, args.runs)
         rows = compare(pred, sim)
         from jiasize import noise
-        dev, mos = Devices(args.devices), Mos(args.devices)
         sized = noise.sized_point(dev, mos, design, sizes)
         noise_rows = compare_noise(predicted_noise_groups(sized["port"]), sim["noise_groups"], sim["noise_total"])
         rows_all = rows + [(f"noise group {r[0]} (V^2/Hz)", r[1], r[2], r[4], f"{REL_TOL * 100:g} %", r[5])

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from jiasize import core, noise
+from jiasize import core, noise, size
 from jiasize.devices import DEVICES_PATH, Devices, Mos, TableError
 
 PARAMS = DEVICES_PATH.parent / "bandgap.params.json"
@@ -30,11 +30,11 @@ def test_headroom_limit_just_inside_and_past(margin, ok):
 
 
 def test_least_in_both_orders():
-    assert core.least({"M0": 0.2, "MT": 0.1}) == ("MT", 0.1)
-    assert core.least({"MT": 0.1, "M0": 0.2}) == ("MT", 0.1)
-    assert core.least({"MT": 0.3, "M0": 0.2}) == ("M0", 0.2)
-    with pytest.raises(core.CoreError):
-        core.least({})
+    assert size.least({"M0": 0.2, "MT": 0.1}) == ("MT", 0.1)
+    assert size.least({"MT": 0.1, "M0": 0.2}) == ("MT", 0.1)
+    assert size.least({"MT": 0.3, "M0": 0.2}) == ("M0", 0.2)
+    with pytest.raises(size.SizeError):
+        size.least({})
 
 
 @pytest.mark.parametrize("ic2_a,ok", [(0.679e-6, False), (0.681e-6, True)])
@@ -106,10 +106,10 @@ def test_running_copies_just_inside_and_past(copies, ok):
 
 
 def test_greatest_in_both_orders():
-    assert core.greatest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
-    assert core.greatest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
-    with pytest.raises(core.CoreError):
-        core.greatest({})
+    assert size.greatest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
+    assert size.greatest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+    with pytest.raises(size.SizeError):
+        size.greatest({})
 
 
 def test_pull_deck_stacks_every_unit():

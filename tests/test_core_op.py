@@ -63,7 +63,7 @@ def test_tail_reads_vds_of_node_s(compared):
 @pytest.mark.parametrize("name", [
     "v1", "c1",
     pytest.param("s", marks=pytest.mark.xfail(strict=True, reason=(
-        f"{PENDING}: the gm/ID tables are taken at W = 1 um and VSB = 0; the input pair (W = 20 um, VSB near "
+        "todo:core:headroom-width: the gm/ID tables are taken at W = 1 um and VSB = 0; the input pair (W = 20 um, VSB near "
         "0.29 V) reads a VGS 23 mV under the model's, so s sits about 32 mV above it"))),
     "d1", "g0", "x"])
 def test_node_against_ngspice(compared, name):
