@@ -9,6 +9,9 @@ KLAYOUT     ?= klayout
 # The machine's default PDK names another kit; every kit tool here runs on ihp-sg13g2.
 export PDK  := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# KLayout's own Python does not see the venv: let the generators it runs import the layout and
+# jiasize packages from here
+export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 .PHONY: all setup characterise size test-size netlist layout check-layout check-rarray check-wires rebuilt signoff test study-loop-cut study-noise study-crossings report clean
 all: setup characterise size netlist layout check-layout check-wires check-rarray signoff
@@ -62,17 +65,17 @@ layout:
 # every cell that make layout draws
 BIPOLAR_CELLS := jia_qarray
 check-layout: $(PY)
-	@set -e; for cell in $(BIPOLAR_CELLS); do $(PY) layout/guard_check.py build/gds/$$cell.gds $$cell; done
-	@set -e; for cell in $(LAYOUT_CELLS); do $(PY) layout/kit_rules.py build/gds/jia_$$cell.gds jia_$$cell; done
+	@set -e; for cell in $(BIPOLAR_CELLS); do $(PY) -m layout.guard_check build/gds/$$cell.gds $$cell; done
+	@set -e; for cell in $(LAYOUT_CELLS); do $(PY) -m layout.kit_rules build/gds/jia_$$cell.gds jia_$$cell; done
 
 # Compare jia_rarray's extracted resistors with the schematic
 check-rarray: $(PY)
 	signoff extract signoff/bandgap.toml jia_rarray
-	$(PY) -m jiasize.rarray_check --extracted build/extracted/jia_rarray.spice --schematic cells/jia_rarray.spice --gds build/gds/jia_rarray.gds --params $(PARAMS)
+	$(PY) -m layout.rarray_check --extracted build/extracted/jia_rarray.spice --schematic cells/jia_rarray.spice --gds build/gds/jia_rarray.gds --params $(PARAMS)
 
 # Check the resistance of jia_qarray's drawn wiring and its effect on VREF
 check-wires: $(PY)
-	$(PY) -m jiasize.wire_check --gds build/gds/jia_qarray.gds --params $(PARAMS)
+	$(PY) -m layout.wire_check --gds build/gds/jia_qarray.gds --params $(PARAMS)
 
 signoff: layout rebuilt
 	signoff run signoff/bandgap.toml

@@ -508,6 +508,7 @@ def drawn_area_um2(params, run_dir):
     areas = {}
     env = dict(os.environ)
     env.setdefault("KLAYOUT_PATH", str(kit_root() / "libs.tech" / "klayout"))
+    env["KLAYOUT_PYTHONPATH"] = os.pathsep.join(filter(None, (str(root), env.get("KLAYOUT_PYTHONPATH"))))
     for cell in ("qarray", "rarray"):
         tmp = run_dir / "tmp" / cell
         tmp.mkdir(parents=True, exist_ok=True)

@@ -5,11 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from jiasize.kit import KIT, KitError, kit_root  # noqa: E402  (after the path above)
+from jiasize.kit import KIT, KitError, kit_root
 
 TECH = "sg13g2"
 DBU_UM = 0.001

@@ -1,11 +1,9 @@
 """Guard ring check"""
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import TEXT_LAYERS, RuleError, kit_layers, merged_region, read_top, rule_main  # noqa: E402
+from layout.common import TEXT_LAYERS, RuleError, kit_layers, merged_region, read_top, rule_main
 
 # The rules, each named in the failure it prints:
 #   GR.dev    the top cell holds at least one bipolar (TRANS, the kit's npn marker)

@@ -2,13 +2,11 @@
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import RuleError, kit_layers, merged_region, read_top, rule_main  # noqa: E402
+from layout.common import RuleError, kit_layers, merged_region, read_top, rule_main
 
 
 @dataclass(frozen=True)

@@ -1,16 +1,13 @@
 """jia_qarray bipolar array"""
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import (CONT_UM, VIA1_PITCH_UM, VIA1_UM, Drawer, LayoutError, bus, contact_row,  # noqa: E402
+from layout.common import (CONT_UM, VIA1_PITCH_UM, VIA1_UM, Drawer, LayoutError, bus, contact_row,
                     new_layout, pcell, run_script, substrate_tie, write_gds)
 
-from jiasize.arrays import DUMMY, Q1, Q2, count, qarray_pattern  # noqa: E402
-from jiasize.params import load_params  # noqa: E402
+from jiasize.arrays import DUMMY, Q1, Q2, count, qarray_pattern
+from jiasize.params import load_params
 
 # ---- parameters (um) ----
 CELL = "jia_qarray"

@@ -1,17 +1,14 @@
 """jia_rarray resistor array"""
-import sys
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import (VIA1_PITCH_UM, VIA1_UM, Drawer, LayoutError, bus, new_layout, pcell, run_script,  # noqa: E402
+from layout.common import (VIA1_PITCH_UM, VIA1_UM, Drawer, LayoutError, bus, new_layout, pcell, run_script,
                     substrate_tie, um, write_gds)
 
-from jiasize.arrays import DUMMY, count  # noqa: E402
-from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, RARRAY_RATIOS, rarray_grid  # noqa: E402
-from jiasize.params import load_params  # noqa: E402
+from jiasize.arrays import DUMMY, count
+from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, RARRAY_RATIOS, rarray_grid
+from jiasize.params import load_params
 
 # ---- parameters (um) ----
 CELL = "jia_rarray"

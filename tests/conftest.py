@@ -22,7 +22,9 @@ def run_klayout(script, params, out, **env_over):
     # A temporary folder of the run's own: the kit's PCell library writes a fixed name there.
     tmp = Path(str(out) + ".tmp.d")
     tmp.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2", TMPDIR=str(tmp), **env_over)
+    # KLayout's own Python does not see the venv, so the script imports the packages from ROOT.
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_dir()), PDK="ihp-sg13g2", TMPDIR=str(tmp),
+               KLAYOUT_PYTHONPATH=str(ROOT), **env_over)
     return subprocess.run(["klayout", "-zz", "-r", str(ROOT / script), "-rd", f"params={params}",
                            "-rd", f"out={out}"], cwd=ROOT, env=env, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, timeout=300)

@@ -2,7 +2,6 @@
 import math
 import re
 import tomllib
-from pathlib import Path
 
 import pytest
 

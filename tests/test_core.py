@@ -1,5 +1,4 @@
 """Transistor core sizing tests"""
-import json
 
 import pytest
 

@@ -12,11 +12,10 @@ import pytest
 from conftest import drawn_qarray
 from cases.kit_rules.kit_rule_layouts import (TOP, nplus, nplus_polygon, pplus, rect, tie, wide_pair,
                                               write)
+from layout import kit_rules
+from layout.common import LayoutError, RuleError, kit_klayout_dir, kit_layers
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
-import kit_rules  # noqa: E402
-from common import LayoutError, RuleError, kit_klayout_dir, kit_layers  # noqa: E402
 
 RULE_NAMES = ["LU.b"] + [rule.name for rule in kit_rules.SPACING_RULES]
 LINE = re.compile(r"kit_rules: (\S+) (\S+) (\w+) = (none.*?|inf.*?|[\d.]+) limit_um = (\S+)"

@@ -1,7 +1,6 @@
 """Noise sum tests"""
 import json
 import math
-import shutil
 
 import numpy as np
 import pytest

@@ -1,5 +1,4 @@
 """qarray layout tests"""
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -8,11 +7,10 @@ import pytest
 from cases.layout.npn_unit_cells import SHAPES_UM, npn_unit, shifted
 from conftest import drawn_qarray, write_params
 from jiasize.arrays import qarray_pattern
+from layout import qarray
+from layout.common import LayoutError, kit_layers
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
-import qarray  # noqa: E402
-from common import LayoutError, kit_layers  # noqa: E402
 
 PORTS = {"C1", "B1", "C2", "B2", "VREF", "VSS"}
 GARBLED_PARAMS = ROOT / "tests" / "cases" / "params" / "garbled.json"

@@ -7,9 +7,9 @@ import pytest
 from cases.rarray import cut_layouts
 from conftest import run_klayout, write_params
 from jiasize.characterise import rppd_hand_ohm
-from jiasize.rarray_check import (CORNER_TAG, HAND_TOL, RATIO_TOL, RATIOS, VALUE_TOL, CheckError, InputError,
-                                  compare, count_cuts, main, measure, read_cut_ohm, read_netlist)
 from jiasize.spice import SpiceError
+from layout.rarray_check import (CORNER_TAG, HAND_TOL, RATIO_TOL, RATIOS, VALUE_TOL, CheckError, InputError,
+                                 compare, count_cuts, main, measure, read_cut_ohm, read_netlist)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rarray"
@@ -101,7 +101,7 @@ def test_schematic_unit_against_hand_value(tmp_path):
     # A second look at the figure the check measures: the committed schematic's R1, per bar, by
     # ngspice, within 2 % of the hand value (a factor of 2 or a missing head would be far outside).
     from jiasize.params import load_params
-    from jiasize.rarray_check import HAND_TOL, unit_counts
+    from layout.rarray_check import HAND_TOL, unit_counts
     params = load_params()
     ohm = measure({"schematic": "cells/jia_rarray.spice"}, tmp_path / "runs")["schematic"]
     unit = ohm["R1"] / unit_counts(params)["R1"]

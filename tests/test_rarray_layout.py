@@ -1,7 +1,5 @@
 """rarray layout tests"""
-import sys
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -9,12 +7,9 @@ import pytest
 from conftest import write_params
 from jiasize.netlist.direct import RARRAY_RATIOS, rarray_grid
 from jiasize.params import load_params
-from jiasize.rarray_check import count_cuts, unit_counts
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
-import rarray  # noqa: E402
-from common import LayoutError  # noqa: E402
+from layout import rarray
+from layout.common import LayoutError
+from layout.rarray_check import count_cuts, unit_counts
 
 PORTS = {"V1", "B1", "C1", "C2", "B2", "VREF", "VSS"}
 SMALL = dict(r1_units=26, r2_units=5, r4_units=4, r3_units=8, rarray_row_units=12, rppd_unit_l_um=20.4)

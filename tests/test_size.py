@@ -9,7 +9,7 @@ import pytest
 from jiasize import size as sz
 from jiasize.characterise import NPN_IC_UA, NPN_TEMPS_C
 from jiasize.devices import Devices
-from jiasize.equations import K_OVER_Q_V_PER_K, ZERO_C_K, vt_v
+from jiasize.equations import ZERO_C_K, vt_v
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "data" / "devices"

@@ -9,16 +9,15 @@ import pytest
 
 from cases.wire_check import wire_layouts as cases
 from conftest import drawn_qarray
-from jiasize import wire_check
 from jiasize.arrays import qarray_pattern
 from jiasize.characterise import read_csv
 from jiasize.params import load_params
-from jiasize.wire_check import InputError, Network, NetworkError, OpenError, Sheets, Source
+from layout import qarray, wire_check
+from layout.common import kit_layers
+from layout.wire_check import InputError, Sheets, Source
+from layout.wire_network import Network, NetworkError, OpenError
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
-import qarray  # noqa: E402
-from common import kit_layers  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "wire_check"
 GARBLED_PARAMS = ROOT / "tests" / "cases" / "params" / "garbled.json"
@@ -43,7 +42,7 @@ def run_main(gds, params=ROOT / "data" / "bandgap.params.json", devices=DEVICES)
 
 
 def cli(*args):
-    return subprocess.run([sys.executable, "-m", "jiasize.wire_check", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "layout.wire_check", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=300)
 
 

@@ -1,12 +1,7 @@
 """Kit rule test layouts"""
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT / "layout"))
-from common import CONT_UM, Drawer, new_layout, um  # noqa: E402
+from layout.common import CONT_UM, Drawer, new_layout, um
 
 TOP = "case"
 ACTIV_ENC_UM = 0.07   # Activ around a tie contact

@@ -1,13 +1,8 @@
 """Guard ring test layouts"""
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT / "layout"))
-import qarray  # noqa: E402
-from common import Drawer, new_layout, um  # noqa: E402
+from layout import qarray
+from layout.common import Drawer, new_layout, um
 
 # Two stand-in bipolars with TRANS boxes as large as npn13G2's, and the ring 1.5 um around them
 DEVICES_UM = [(0.0, 0.0), (8.0, 0.0)]

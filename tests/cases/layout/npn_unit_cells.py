@@ -1,10 +1,5 @@
 """Hand-made npn13G2 unit cells"""
-import sys
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT / "layout"))
-from common import Drawer, new_layout  # noqa: E402
+from layout.common import Drawer, new_layout
 
 # Shapes of the kit's npn13G2 PCell with Nx = 1, about its origin (um)
 SHAPES_UM = {

@@ -1,12 +1,7 @@
 """Cut count test layouts"""
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT / "layout"))
-from common import Drawer, new_layout, um  # noqa: E402
+from layout.common import Drawer, new_layout, um
 
 CELL = "jia_rarray"
 

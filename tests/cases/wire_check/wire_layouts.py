@@ -1,13 +1,8 @@
 """Wire check test layouts"""
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT / "layout"))
-import qarray  # noqa: E402
-from common import Drawer, new_layout, um  # noqa: E402
+from layout import qarray
+from layout.common import Drawer, new_layout, um
 
 CELL = "jia_qarray"
 

@@ -1,13 +1,8 @@
 """Magic extraction tech values"""
-import sys
 from pathlib import Path
 
 from jiasize.kit import kit_root
-
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT / "layout") not in sys.path:
-    sys.path.insert(0, str(ROOT / "layout"))
-from common import InputError  # noqa: E402
+from layout.common import InputError
 
 TECH_FILE = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
 

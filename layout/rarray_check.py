@@ -8,16 +8,12 @@ from pathlib import Path
 import klayout.db as db
 
 from jiasize.characterise import rppd_hand_ohm
-from jiasize.extract_tech import HIGH_VARIANT, TYPICAL_VARIANT, read_values, tech_path, variant_name
 from jiasize.kit import KitError
 from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, RARRAY_RATIOS, rarray_grid
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, run_many
-
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT / "layout") not in sys.path:
-    sys.path.insert(0, str(ROOT / "layout"))
-from common import CONT_UM, TEXT_LAYERS, VIA1_UM, InputError, LayoutError, kit_layers, read_top  # noqa: E402
+from layout.common import CONT_UM, TEXT_LAYERS, VIA1_UM, InputError, LayoutError, kit_layers, read_top
+from layout.extract_tech import HIGH_VARIANT, TYPICAL_VARIANT, read_values, tech_path, variant_name
 
 # Extracted against schematic. signoff's LVS does not compare resistor bodies, so this check does:
 # each resistor within VALUE_TOL, and within RATIO_TOL the ratios that set VREF and its TC (R2/R1)
@@ -292,7 +288,7 @@ def unit_counts(params):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m jiasize.rarray_check",
+    ap = argparse.ArgumentParser(prog="python -m layout.rarray_check",
                                  description="Compares jia_rarray's extracted resistors with the schematic.")
     ap.add_argument("--extracted", default="build/extracted/jia_rarray.spice")
     ap.add_argument("--schematic", default="cells/jia_rarray.spice")

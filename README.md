@@ -49,9 +49,9 @@ because all three read `build/gds`.
 | test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
 | netlist | writes the schematics from the sizes | `cells/*.spice` | 0.22 s | `.venv` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 4.4 s | after `make clean` |
-| check-layout | checks the p+ guard ring around every bipolar (`layout/guard_check.py`), then LU.b and the space beside wide metal on both cells (`layout/kit_rules.py`) | printed | 1.2 s | after `make layout` |
-| check-rarray | extracts jia_rarray and compares each resistor with the schematic (`jiasize/rarray_check.py`) | `build/extracted/jia_rarray.spice`, printed | 8.2 s | after `make layout` |
-| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`jiasize/wire_check.py`) | printed | 0.62 s | after `make layout` |
+| check-layout | checks the p+ guard ring around every bipolar (`python -m layout.guard_check`), then LU.b and the space beside wide metal on both cells (`python -m layout.kit_rules`) | printed | 1.2 s | after `make layout` |
+| check-rarray | extracts jia_rarray and compares each resistor with the schematic (`python -m layout.rarray_check`) | `build/extracted/jia_rarray.spice`, printed | 8.2 s | after `make layout` |
+| check-wires | computes the resistance of jia_qarray's drawn wiring and its effect on VREF (`python -m layout.wire_check`) | printed | 0.62 s | after `make layout` |
 | rebuilt | generates schematics, device tables, the sizing, the noise study and the prediction afresh beside the committed ones | `build/cells`, `build/devices`, `build/size`, `build/noise`, `build/report` | 26.4 s | `.venv` |
 | signoff | runs layout and rebuilt, then `signoff run` on both configurations | `build/signoff/bandgap`, `build/signoff/ldo` | 62.5 s | after `make clean` |
 | test | runs pytest on `tests/` | printed | 87.1 s | `.venv` |
@@ -171,6 +171,24 @@ Run `make layout`, then open a cell with the kit's layer properties:
 
 The same command opens `build/gds/jia_rarray.gds`.
 
+The generators and the checks that read a GDS live in one package, `layout/`:
+
+| file | what it does | how it runs |
+|---|---|---|
+| `layout/qarray.py`, `layout/rarray.py` | draw jia_qarray and jia_rarray with the kit's PCells | `klayout -zz -r layout/qarray.py -rd params=P -rd out=G` |
+| `layout/guard_check.py` | the p+ guard-ring rule | `.venv/bin/python -m layout.guard_check G CELL` |
+| `layout/kit_rules.py` | LU.b and the space beside wide metal | `.venv/bin/python -m layout.kit_rules G CELL` |
+| `layout/rarray_check.py` | jia_rarray's resistances against the schematic | `.venv/bin/python -m layout.rarray_check ...` |
+| `layout/wire_check.py`, `layout/wire_network.py` | jia_qarray's wiring resistance and its effect on VREF | `.venv/bin/python -m layout.wire_check ...` |
+| `layout/extract_tech.py` | reads wiring and cut resistances from Magic's tech file | imported by the two checks above |
+| `layout/common.py` | shared drawing and reading helpers | imported |
+
+The generators run inside KLayout, whose own Python does not see the venv. The Makefile exports
+`KLAYOUT_PYTHONPATH` as the project's folder, so that they can import the `layout` and `jiasize`
+packages. If you run a generator by hand, set it the same way:
+
+    KLAYOUT_PYTHONPATH=$PWD klayout -zz -r layout/qarray.py -rd params=data/bandgap.params.json -rd out=build/gds/jia_qarray.gds
+
 ## Where results land
 
 | result | where | made by |
@@ -209,8 +227,9 @@ The same command opens `build/gds/jia_rarray.gds`.
   moments, dummies, a contacted p+ grid and a p+ guard ring.
 - jia_rarray, the rppd resistor array that holds R1, R2, R4, R3a, R3b and R3c.
 - The guard-ring rule (`layout/guard_check.py`), the resistance check of jia_rarray
-  (`jiasize/rarray_check.py`), and the wiring resistance of jia_qarray with its effect on VREF
-  (`jiasize/wire_check.py`), which stands in for an extraction that Magic cannot make on the npn units.
+  (`layout/rarray_check.py`), and the wiring resistance of jia_qarray with its effect on VREF
+  (`layout/wire_check.py`, which reads the drawn array, and `layout/wire_network.py`, which solves its
+  resistor network). It stands in for an extraction that Magic cannot make on the npn units.
 - The project's own measurement of two of the kit's rules on every layout (`layout/kit_rules.py`):
   LU.b, which counts only contacted substrate ties, and the space beside wide metal (M1.e, M1.f, M2.e
   to M5.e, M2.f to M5.f and TM2.bR).

@@ -142,9 +142,10 @@ terminal of the kit's npn13g2 device. With `"rc"` it logs "Missing terminal conn
 the units and signoff keeps no wiring resistor, and the kit's own npn13G2 cell alone shows the same.
 The item stands in `signoff/pending` as `tool:extract:jia_qarray-rc`.
 
-`make check-wires` (`jiasize/wire_check.py`) stands in for the missing extraction. It builds a
-resistor network from the Metal1, Via1 and Metal2 boxes drawn in the top cell, each box a wire along
-its long axis and each Via1 cut a resistor of its own. The units' own metal belongs to the device
+`make check-wires` (`layout/wire_check.py`, with the network solve in `layout/wire_network.py`)
+stands in for the missing extraction. It builds a resistor network from the Metal1, Via1 and Metal2
+boxes drawn in the top cell, each box a wire along its long axis and each Via1 cut a resistor of its
+own. The units' own metal belongs to the device
 model and is left out. Sheet and via resistances are read from the kit's Magic extraction tech file at
 its high-end corner (variants hrhc and hrlc: 0.135 ohm/sq on Metal1, 0.103 ohm/sq on Metal2, 20 ohm a
 Via1 cut). Every unit terminal draws its share of the branch current IC = VREF / R3, with beta read
