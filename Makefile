@@ -4,6 +4,8 @@ SHELL       := /bin/bash
 PYTHON_BASE ?= python3.11
 VENV        := .venv
 PY          := $(VENV)/bin/python
+VENV_HDL21  := .venv-hdl21
+PY_HDL21    := $(VENV_HDL21)/bin/python
 PARAMS      ?= data/bandgap.params.json
 KLAYOUT     ?= klayout
 # The machine's default PDK names another kit; every kit tool here runs on ihp-sg13g2.
@@ -22,7 +24,14 @@ $(PY): pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $(PY)
 
-setup: $(PY)
+# Hdl21 and ihp-hdl21 live in a venv of their own; make netlist runs the generators there
+$(PY_HDL21): requirements-hdl21.txt
+	rm -rf $(VENV_HDL21)
+	$(PYTHON_BASE) -m venv $(VENV_HDL21)
+	$(PY_HDL21) -m pip install --quiet --disable-pip-version-check -r requirements-hdl21.txt
+	touch $(PY_HDL21)
+
+setup: $(PY) $(PY_HDL21)
 
 # Characterise the devices into data/devices
 characterise: $(PY)
@@ -37,11 +46,11 @@ test-size: $(PY)
 	$(PY) -m pytest -q tests/test_equations.py tests/test_size.py
 
 # Write the schematics
-netlist: $(PY)
+netlist: $(PY) $(PY_HDL21)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out cells
 
 # Regenerate into build/ for signoff's rebuilt check
-rebuilt: $(PY)
+rebuilt: $(PY) $(PY_HDL21)
 	$(PY) -m jiasize.netlist --params $(PARAMS) --out build/cells
 	$(PY) -m jiasize.characterise --out build/devices --runs build/runs/characterise-rebuilt --params $(PARAMS)
 	$(PY) -m jiasize.size --devices build/devices --out build/size --runs build/runs/size-rebuilt

@@ -9,8 +9,8 @@ margin would be off without a wrong verdict, and minor otherwise.
 
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
 and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-5 the sizing on the
-device tables and the noise sum, N-1 to N-3 the noise study, and P-1 to P-8 and C-1 to C-5 the
-probe of the core and the core schematic.
+device tables and the noise sum, N-1 to N-3 the noise study, P-1 to P-8 and C-1 to C-5 the
+probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
 
 .. list-table::
    :header-rows: 1
@@ -376,6 +376,24 @@ probe of the core and the core schematic.
      - The headroom cases and the crossings name all four sections.
      - ``make size`` (headroom at three cases, least 103.8 mV), ``tests/test_core.py``,
        ``make study-crossings``.
+   * - H-1
+     - ihp-hdl21's parameter classes document lengths in microns (IhpMosParams w = 0.35 by default),
+       while the kit's subcircuits take metres. A generator that passes the sized 20 and 4 as bare
+       numbers writes ``w=20 l=4``, transistors 20 m wide, and no error follows.
+     - serious
+     - Every length goes into ihp-hdl21's parameters with the micro prefix (``20u``), and the
+       writer-against-writer test compares every parameter as a number in metres.
+     - ``tests/test_hdl21.py`` (every length in metres; both writers device by device; a changed
+       parameter and swapped nodes each fail the comparison).
+   * - H-2
+     - A generator that fails in the middle leaves some cells of Hdl21 and some of the direct writer,
+       or a cell without its ``.ends``, and nothing says so.
+     - moderate
+     - Every cell comes from one writer: Hdl21's only when every cell holds a whole ``.subckt``,
+       otherwise the direct writer's for all, with the reason in every header, in ``data/sizing.md``
+       and in ``data/prediction.md``.
+     - ``tests/test_hdl21.py`` (a generator that exits 3 and one that cuts jia_amp, each a patch under
+       ``tests/faults/`` applied to a copy; the venv absent; cells of two writers fail the report).
 
 The review of the changed plan also noted that the amplifier's input common mode is about 0.44 V at
 105 C, not 0.55 V, so an NMOS input pair keeps about 0.15 V for its tail at slow_highbeta and must run

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from jiasize.netlist import CellError, read_cell
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, run_deck
 
@@ -185,7 +186,11 @@ def check_sums(noise, source, tol=SUM_TOL):
 
 
 def count_units(path, prefix):
-    return sum(1 for line in path.read_text().splitlines() if line.upper().startswith(prefix))
+    try:
+        _, _, devices = read_cell(path.read_text(), path)
+    except CellError as err:
+        raise BenchError(str(err)) from None
+    return sum(1 for device in devices if device.name.upper().startswith(prefix))
 
 
 def check_cells(params, cells_dir, params_path):

@@ -12,6 +12,7 @@ from pathlib import Path
 from jiasize import equations as eq
 from jiasize.devices import Devices, TableError
 from jiasize.kit import KitError, kit_root, model_param
+from jiasize.params import ParamsError
 from jiasize.spice import SpiceError, run_many, usable_cores
 
 COMMAND = "python -m jiasize.size"
@@ -824,7 +825,26 @@ def report(res):
     if "core" in res:
         from jiasize import core
         out.append(core.report_section(res["core"], held.r3_ohm))
+    if "netlist_writer" in res:
+        out += netlist_section(res["netlist_writer"])
     return "\n".join(out)
+
+
+def netlist_section(writer):
+    return ["## Netlists", "",
+            f"`python -m jiasize.netlist` wrote the cells of these sizes into the run folder: {writer}. "
+            "`make netlist` writes `cells/*.spice` the same way, and names the writer in every cell's header.", ""]
+
+
+def trial_netlist(params, run_dir, venv=None):
+    """The writer line of the cells written from params into the run folder."""
+    from jiasize.netlist import HDL21_VENV, write_cells
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    params_path = run_dir / "params.json"
+    params_path.write_text(json.dumps(params, indent=2) + "\n")
+    _, writer = write_cells(params_path, run_dir / "cells", venv=venv or HDL21_VENV)
+    return writer
 
 
 def plot(res, path):
@@ -876,8 +896,11 @@ def main(argv=None):
         print("size: the transistor core")
         core.add_core(res, dev, Mos(args.devices), args.runs, args.workers or usable_cores(), res["coefficients"],
                       limits)
+        print("size: the cells of these sizes, through the netlist writer")
+        res["netlist_writer"] = trial_netlist(res["params"], Path(args.runs) / "netlist")
+        print(f"size: {res['netlist_writer']}")
         write_outputs(res, args.out)
-    except (SizeError, TableError, SpiceError, KitError, core.CoreError) as err:
+    except (SizeError, TableError, SpiceError, KitError, core.CoreError, ParamsError) as err:
         print(f"size: error: {err}", file=sys.stderr)
         return 2
     p = res["params"]

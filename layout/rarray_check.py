@@ -9,6 +9,7 @@ import klayout.db as db
 
 from jiasize.characterise import rppd_hand_ohm
 from jiasize.kit import KitError
+from jiasize.netlist import CellError, logical_lines
 from jiasize.netlist.direct import RARRAY_ENDS, RARRAY_PORTS, RARRAY_RATIOS, rarray_grid
 from jiasize.params import ParamsError, load_params
 from jiasize.spice import SpiceError, run_many
@@ -72,7 +73,11 @@ def read_netlist(path):
     text = path.read_text(errors="replace")
     if not text.strip():
         raise CheckError(f"{path}: netlist is empty")
-    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt jia_rarray")]
+    try:
+        lines = logical_lines(text, path)
+    except CellError as err:
+        raise CheckError(str(err)) from None
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt jia_rarray")]
     if not heads:
         raise CheckError(f"{path}: no .subckt jia_rarray in the netlist")
     if tuple(heads[0][2:]) != RARRAY_PORTS:

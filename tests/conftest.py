@@ -55,3 +55,23 @@ def drawn_qarray(folder, m1=8, n=14):
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "spice_run: runs ngspice on a kit deck (seconds); select with -m spice_run")
+
+
+def device_line(device):
+    """One instance as a single SPICE line."""
+    params = " ".join(f"{key}={value}" for key, value in device.params.items())
+    return f"{device.name} {' '.join(device.nodes)} {device.model} {params}".rstrip()
+
+
+def replace_instance(text, name, edit):
+    """The cell's text with one instance, its line and its '+' continuations, replaced by edit(Device): the
+    same edit works on the direct writer's one-line instances and on Hdl21's continued ones."""
+    from jiasize.netlist import read_cell
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:1] and line.split()[0].upper() == name.upper()]
+    assert len(starts) == 1, f"{name}: {len(starts)} instances of that name"
+    end = starts[0] + 1
+    while end < len(lines) and lines[end].lstrip().startswith("+"):
+        end += 1
+    _, _, (device,) = read_cell("\n".join([".subckt one"] + lines[starts[0]:end] + [".ends"]), name)
+    return "\n".join(lines[:starts[0]] + [edit(device)] + lines[end:]) + "\n"

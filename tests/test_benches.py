@@ -2,10 +2,11 @@
 import math
 import re
 import tomllib
+from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, device_line, replace_instance
 from jiasize.netlist import write_cells
 from jiasize.params import load_params
 from jiasize.spice import read_table, run_many
@@ -190,10 +191,19 @@ def sensed_startup(cells_dir, folder):
     for cell in CELLS:
         (folder / f"{cell}.spice").write_text((cells_dir / f"{cell}.spice").read_text())
     path = folder / "jia_startup.spice"
-    text, found = re.subn(r"^(XRS_0) inj ", r"Vsense inj inj_wire dc 0\n\1 inj_wire ", path.read_text(), flags=re.M)
-    assert found == 1
-    path.write_text(text)
+
+    def cut(device):
+        assert device.nodes[0] == "inj"
+        return "Vsense inj inj_wire dc 0\n" + device_line(replace(device, nodes=("inj_wire",) + device.nodes[1:]))
+
+    path.write_text(replace_instance(path.read_text(), "XRS_0", cut))
     return folder
+
+
+def gate_on_vdd(device):
+    """The injector MS4 with its gate on VDD, so that it is held off."""
+    assert device.nodes == ("inj", "y", "VDD", "VDD")
+    return device_line(replace(device, nodes=("inj", "VDD", "VDD", "VDD")))
 
 
 @pytest.mark.spice_run
@@ -215,9 +225,7 @@ def test_off_injector_reads_its_leakage(cells_dir, tmp_path):
     # Hold MS4 off, so that the string carries only its leakage (pA): the drop is then microvolts
     cells = sensed_startup(cells_dir, tmp_path / "cells")
     path = cells / "jia_startup.spice"
-    text, found = re.subn(r"^XMS4 inj y VDD VDD ", "XMS4 inj VDD VDD VDD ", path.read_text(), flags=re.M)
-    assert found == 1
-    path.write_text(text)
+    path.write_text(replace_instance(path.read_text(), "XMS4", gate_on_vdd))
     names = PRINTED["op"] + ("i_wire_na", "i_gnd_ua")
     jobs = [(render("op", cells, temp_c=t, vdd=1.32, edit=sensed), tmp_path / f"op_{t}", names) for t in (27, 105)]
     for op in run_jobs(jobs):

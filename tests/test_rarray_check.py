@@ -1,12 +1,14 @@
 """rarray_check tests"""
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from cases.rarray import cut_layouts
-from conftest import run_klayout, write_params
+from conftest import device_line, replace_instance, run_klayout, write_params
 from jiasize.characterise import rppd_hand_ohm
+from jiasize.netlist import spice_number
 from jiasize.spice import SpiceError
 from layout.rarray_check import (CORNER_TAG, HAND_TOL, RATIO_TOL, RATIOS, VALUE_TOL, CheckError, InputError,
                                  compare, count_cuts, main, measure, read_cut_ohm, read_netlist)
@@ -120,13 +122,12 @@ def test_limits_are_pinned():
 
 def one_bar_longer(tmp_path, instance, length_um):
     """A copy of the committed schematic with one bar's length changed."""
-    lines = SCHEMATIC.read_text().splitlines()
-    hits = [k for k, line in enumerate(lines) if line.split()[:1] == [instance]]
-    assert len(hits) == 1, f"{instance} is not in {SCHEMATIC}"
-    lines[hits[0]] = lines[hits[0]].replace(" l=9.3u ", f" l={length_um:g}u ")
-    assert f" l={length_um:g}u " in lines[hits[0]]
+    def longer(device):
+        assert spice_number(device.params["l"]) == pytest.approx(9.3e-6, rel=1e-12, abs=0)
+        return device_line(replace(device, params={**device.params, "l": f"{length_um:g}u"}))
+
     path = tmp_path / f"{instance}_{length_um:g}um.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(replace_instance(SCHEMATIC.read_text(), instance, longer))
     return path
 
 

@@ -1,10 +1,11 @@
 """Crossings study tests"""
 import importlib.util
 import re
+from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, device_line, replace_instance
 from jiasize import corner_deck
 from jiasize.spice import SpiceError
 
@@ -196,9 +197,12 @@ def test_ramp_finds_the_zero_state_that_the_op_misses(tmp_path):
     for path in (ROOT / "cells").glob("*.spice"):
         (cells / path.name).write_text(path.read_text())
     startup = cells / "jia_startup.spice"
-    text, found = re.subn(r"^XMS4 inj y VDD VDD ", "XMS4 inj VDD VDD VDD ", startup.read_text(), flags=re.M)
-    assert found == 1
-    startup.write_text(text)
+
+    def gate_on_vdd(device):
+        assert device.nodes == ("inj", "y", "VDD", "VDD")
+        return device_line(replace(device, nodes=("inj", "VDD", "VDD", "VDD")))
+
+    startup.write_text(replace_instance(startup.read_text(), "XMS4", gate_on_vdd))
     case = crossings.CASES[0]
     merged = crossings.measure([case], cells, tmp_path / "runs", ROOT / "benches", corner_deck.spice_options(), 3)
     lines, failed, clean = crossings.table([case], merged, crossings.row_limits())

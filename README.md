@@ -43,11 +43,11 @@ because all three read `build/gds`.
 
 | target | what it does | output | time | state before |
 |---|---|---|---|---|
-| setup | creates `.venv` and installs jiasize with its test packages | `.venv` | 14.3 s | no `.venv` |
+| setup | creates `.venv` and installs jiasize with its test packages; creates `.venv-hdl21` with hdl21 and ihp-hdl21 from `requirements-hdl21.txt` | `.venv`, `.venv-hdl21` | 14.3 s for `.venv`; 27.4 s for `.venv-hdl21` | no `.venv` |
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the 1/f noise of npn13G2, the rppd bar and sg13_lv MOS | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
 | size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries, then its transistors (`jiasize/core.py`) | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
 | test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
-| netlist | writes the schematics from the sizes | `cells/*.spice` | 0.22 s | `.venv` |
+| netlist | writes the schematics from the sizes through the Hdl21 generators (`jiasize/netlist/hdl21_gen.py`, run in `.venv-hdl21`); if they fail, through the direct writer (`jiasize/netlist/direct.py`), and says why | `cells/*.spice` | 1.3 s | `.venv`, `.venv-hdl21` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 4.4 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`python -m layout.guard_check`), then LU.b and the space beside wide metal on both cells (`python -m layout.kit_rules`) | printed | 1.2 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`python -m layout.rarray_check`) | `build/extracted/jia_rarray.spice`, printed | 8.2 s | after `make layout` |
@@ -239,8 +239,8 @@ packages. If you run a generator by hand, set it the same way:
   reference comes from rppd bars on V1), Cc and Rz, and the start-up path, which releases once copies of
   IC2 outrun a stack of long NMOS pull-downs. The sizing checks the headroom of every transistor at
   1.14 V at three corners, the start-up's release and the supply current with the amplifier in it.
-- The schematics jia_amp, jia_startup and the top cell jia_bandgap (ports VDD VSS VREF), written by
-  `jiasize/netlist/direct.py` from the sized file.
+- The schematics jia_amp, jia_startup and the top cell jia_bandgap (ports VDD VSS VREF), written, like
+  the arrays' schematics, from the sized file by the Hdl21 generators.
 - The benches op, tc, line, noise and psrr (`benches/*.sp`), which `signoff run` judges at every corner
   each row names, and the prediction check (`make report`, `data/prediction.md`).
 
@@ -249,9 +249,30 @@ Both arrays pass DRC, LVS and extraction in `signoff run`, and
 yet, so the rows of the limits files stand in `signoff/pending` while their items on the schematic
 pass. The loop, start-up and yield benches and the LDO are not built yet.
 
-The project names Hdl21 for its schematic generators, but those generators are not built yet. Until
-they are, `jiasize/netlist/direct.py` writes `cells/*.spice` directly, and the header of every
-`cells/*.spice` file says so.
+## Schematic writers
+
+`make netlist` writes every cell in `cells/*.spice` through one of two writers, and the third line of
+every cell's header names it:
+
+| writer | where it runs | header line |
+|---|---|---|
+| the Hdl21 generators, `jiasize/netlist/hdl21_gen.py` | `.venv-hdl21` (hdl21 7.0.0, ihp-hdl21 7.0.0), started by jiasize as a subprocess | `netlist written by Hdl21 7.0.0 and ihp-hdl21 7.0.0 (jiasize/netlist/hdl21_gen.py)` |
+| the direct writer, `jiasize/netlist/direct.py` | `.venv` | `netlist written directly: ihp-hdl21 failed: REASON` |
+
+The Hdl21 generators are the normal path. jiasize falls back to the direct writer for every cell, never
+for some, when `.venv-hdl21` is missing, when the generator exits non-zero, or when it leaves a cell
+without a whole `.subckt`. It prints the reason as a warning, and `data/sizing.md` (section Netlists)
+and `data/prediction.md` repeat the writer's line. The committed cells are the Hdl21 output, so a
+fallback shows up in `signoff run` as a difference under its rebuilt check.
+
+The generators build each cell as an Hdl21 module from ihp-hdl21's devices (npn13G2, rppd,
+sg13_lv_nmos, sg13_lv_pmos and cap_cmim), each unit its own instance, and write Hdl21's SPICE as it
+comes. The table `KIT_DEVICES` in `jiasize/netlist/hdl21_gen.py` maps each device's ports to the kit's
+subcircuit and says where their parameters differ: ihp-hdl21 adds `m = 1` and, for npn13G2, `Ny = 1`,
+both the kit's own values; it has no `b` for rppd, so the kit's straight bar holds; and lengths go in
+with the micro prefix, because ihp-hdl21's parameter classes document microns while the kit's
+subcircuits take metres. `tests/test_hdl21.py` runs both writers on the committed sizes and compares
+every cell device by device (kind, nodes and every parameter, with the kit's defaults filled in).
 
 ## Sign-off
 

@@ -185,3 +185,7 @@ The start-up's pull-down carries 49.8 to 133.2 nA over the mos corners, -20 to 1
 The supply current at 1.32 V, with the amplifier and the start-up path, is at worst 19.73 uA (fast_lowbeta -20 C).
 
 The predicted noise at 1 kHz at tt, 27 C is 41.75 nV/rtHz (limit of the sizing 60), with the amplifier's own devices carrying 21.1 % of the power (at most 25 %): the input pair at 80 um2 and the loads at 52.5 um2 each keep their 1/f noise down (review P-7).
+
+## Netlists
+
+`python -m jiasize.netlist` wrote the cells of these sizes into the run folder: netlist written by Hdl21 7.0.0 and ihp-hdl21 7.0.0 (jiasize/netlist/hdl21_gen.py). `make netlist` writes `cells/*.spice` the same way, and names the writer in every cell's header.
