@@ -43,11 +43,11 @@ because all three read `build/gds`.
 
 | target | what it does | output | time | state before |
 |---|---|---|---|---|
-| setup | creates `.venv` and installs jiasize with its test packages; creates `.venv-hdl21` with hdl21 and ihp-hdl21 from `requirements-hdl21.txt` | `.venv`, `.venv-hdl21` | 14.3 s for `.venv`; 27.4 s for `.venv-hdl21` | no `.venv` |
+| setup | creates `.venv` and installs jiasize with its test packages; creates `.venv-hdl21` with hdl21 and ihp-hdl21 from `requirements-hdl21.txt` | `.venv`, `.venv-hdl21` | 14.3 s, and 16.5 s more for `.venv-hdl21` (its venv and pip install timed alone) | no `.venv` |
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the 1/f noise of npn13G2, the rppd bar and sg13_lv MOS | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
 | size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries, then its transistors (`jiasize/core.py`) | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
 | test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
-| netlist | writes the schematics from the sizes through the Hdl21 generators (`jiasize/netlist/hdl21_gen.py`, run in `.venv-hdl21`); if they fail, through the direct writer (`jiasize/netlist/direct.py`), and says why | `cells/*.spice` | 1.3 s | `.venv`, `.venv-hdl21` |
+| netlist | writes the schematics from the sizes through the Hdl21 generators (`jiasize/netlist/hdl21_gen.py`, run in `.venv-hdl21`); if they fail, through the direct writer (`jiasize/netlist/direct.py`), and says why | `cells/*.spice` | 1.3 s (timed alone, with the Hdl21 generators) | `.venv`, `.venv-hdl21` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 4.4 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`python -m layout.guard_check`), then LU.b and the space beside wide metal on both cells (`python -m layout.kit_rules`) | printed | 1.2 s | after `make layout` |
 | check-rarray | extracts jia_rarray and compares each resistor with the schematic (`python -m layout.rarray_check`) | `build/extracted/jia_rarray.spice`, printed | 8.2 s | after `make layout` |
