@@ -90,7 +90,7 @@ signoff: layout rebuilt
 	signoff run signoff/bandgap.toml
 	signoff run signoff/ldo.toml
 
-test: $(PY)
+test: $(PY) $(PY_HDL21)
 	$(PY) -m pytest -q tests
 
 # Run the loop-cut study (review case R2-1)

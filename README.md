@@ -31,10 +31,12 @@ that failed is listed in `signoff/pending`.
     make          # the whole flow as far as it is built, ending in sign-off
     make test     # the tests (pytest)
 
-Both create `.venv` (Python 3.11) on first use. In a fresh clone with an empty HOME, run on four cores
-(taskset -c 4-7) while other work used the rest, `make` took 394.4 s and ended with `SIGNOFF OPEN` for
-both configurations, and `make test` then passed 742 tests (2 known misses marked xfail) in 396.2 s.
-`git status` showed no change afterwards.
+Both create `.venv` and `.venv-hdl21` (Python 3.11) on first use. In a fresh clone with an empty HOME,
+run on four cores (taskset -c 4-7) while other work used the rest, `make` took 394.4 s and ended with
+`SIGNOFF OPEN` for both configurations, and `make test` then passed 742 tests (2 known misses marked
+xfail) in 396.2 s. `git status` showed no change afterwards. That run came before the Hdl21 generators;
+at commit e2cfc5e, which has them, `.ci/run` in a fresh clone with an empty HOME on 8 cores was green
+in 733 s, and its `make test` passed 763 tests (2 known misses marked xfail) in 424 s.
 
 `make` runs setup, characterise, size, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
 that order.
