@@ -40,6 +40,34 @@ def _axis_index(axis, value, path, what, shown):
     return min(max(k, 0), len(axis) - 2)
 
 
+def _cell(temps, ln_axis, temp_c, ln_x, path, what, shown):
+    """(i, j, ft, fx): the grid cell of temperature and a log axis that holds the point, and the point's
+    fractions across it."""
+    i = _axis_index(temps, temp_c, path, "temperature", lambda v: f"{v:g} C")
+    j = _axis_index(ln_axis, ln_x, path, what, shown)
+    ft = (temp_c - temps[i]) / (temps[i + 1] - temps[i])
+    fx = (ln_x - ln_axis[j]) / (ln_axis[j + 1] - ln_axis[j])
+    return i, j, ft, fx
+
+
+def _bilinear(corner_values, ft, fx):
+    """The value inside a cell from ((v at t0 x0, v at t0 x1), (v at t1 x0, v at t1 x1))."""
+    (v00, v01), (v10, v11) = corner_values
+    low = v00 + fx * (v01 - v00)
+    high = v10 + fx * (v11 - v10)
+    return low + ft * (high - low)
+
+
+def _along_ln_density(path, densities, values, id_per_w_ua_um):
+    """values, given at rising current densities (uA/um), interpolated in ln(ID/W)."""
+    if not id_per_w_ua_um > 0:
+        raise TableError(f"{path}: current density {id_per_w_ua_um!r} uA/um is not positive")
+    axis = [math.log(d) for d in densities]
+    k = _axis_index(axis, math.log(id_per_w_ua_um), path, "current density", lambda v: f"{math.exp(v):.4g} uA/um")
+    f = (math.log(id_per_w_ua_um) - axis[k]) / (axis[k + 1] - axis[k])
+    return values[k] + f * (values[k + 1] - values[k])
+
+
 class Grid:
     """Columns of one corner on a full grid of temperature and ln IC, read by bilinear interpolation."""
 
@@ -66,17 +94,10 @@ class Grid:
     def at(self, column, ic_a, temp_c):
         if not ic_a > 0:
             raise TableError(f"{self.path}: collector current {ic_a!r} A is not positive")
-        i = _axis_index(self.temps, temp_c, self.path, "temperature", lambda v: f"{v:g} C")
-        j = _axis_index(self.ln_ic, math.log(ic_a), self.path, "collector current",
-                        lambda v: f"{math.exp(v) * 1e6:.4g} uA")
-        t0, t1 = self.temps[i], self.temps[i + 1]
-        c0, c1 = self.currents_ua[j], self.currents_ua[j + 1]
-        ft = (temp_c - t0) / (t1 - t0)
-        fi = (math.log(ic_a) - self.ln_ic[j]) / (self.ln_ic[j + 1] - self.ln_ic[j])
-        v = self.values
-        low = v[(t0, c0)][column] + fi * (v[(t0, c1)][column] - v[(t0, c0)][column])
-        high = v[(t1, c0)][column] + fi * (v[(t1, c1)][column] - v[(t1, c0)][column])
-        return low + ft * (high - low)
+        i, j, ft, fi = _cell(self.temps, self.ln_ic, temp_c, math.log(ic_a), self.path, "collector current",
+                             lambda v: f"{math.exp(v) * 1e6:.4g} uA")
+        temps, currents = self.temps[i:i + 2], self.currents_ua[j:j + 2]
+        return _bilinear([[self.values[(t, c)][column] for c in currents] for t in temps], ft, fi)
 
 
 def _by_corner(path, rows):
@@ -351,23 +372,16 @@ class MosFlicker:
         if not (id_a > 0 and math.isfinite(id_a)):
             raise TableError(f"{self.path}: drain current {id_a!r} A is not positive")
         density = id_a * 1e6 / w_um
-        i = _axis_index(self.temps, temp_c, self.path, "temperature", lambda v: f"{v:g} C")
-        j = _axis_index(self.ln_densities, math.log(density), self.path, "current density",
-                        lambda v: f"{math.exp(v):.4g} uA/um")
-        t0, t1 = self.temps[i], self.temps[i + 1]
-        d0, d1 = self.densities[j], self.densities[j + 1]
-        ft = (temp_c - t0) / (t1 - t0)
-        fd = (math.log(density) - self.ln_densities[j]) / (self.ln_densities[j + 1] - self.ln_densities[j])
+        i, j, ft, fd = _cell(self.temps, self.ln_densities, temp_c, math.log(density), self.path, "current density",
+                             lambda v: f"{math.exp(v):.4g} uA/um")
+        temps, densities = self.temps[i:i + 2], self.densities[j:j + 2]
         grid = self.points[key]
 
         def blend(n, log):
-            value = [[grid[(t, d)][n] for d in (d0, d1)] for t in (t0, t1)]
+            value = [[grid[(t, d)][n] for d in densities] for t in temps]
             if log:
-                value = [[math.log(v) for v in pair] for pair in value]
-            low = value[0][0] + fd * (value[0][1] - value[0][0])
-            high = value[1][0] + fd * (value[1][1] - value[1][0])
-            out = low + ft * (high - low)
-            return math.exp(out) if log else out
+                return math.exp(_bilinear([[math.log(v) for v in pair] for pair in value], ft, fd))
+            return _bilinear(value, ft, fd)
         return blend(0, True), blend(1, False), blend(2, True)
 
     def svg_v2_per_hz(self, device, corner, temp_c, l_um, w_um, id_a, f_hz):
@@ -450,13 +464,7 @@ class Mos:
         for v, d in points[1:]:
             if d > rising[-1][1]:
                 rising.append((v, d))
-        if not id_per_w_ua_um > 0:
-            raise TableError(f"{self.path}: current density {id_per_w_ua_um!r} uA/um is not positive")
-        axis = [math.log(d) for _, d in rising]
-        k = _axis_index(axis, math.log(id_per_w_ua_um), self.path, "current density",
-                        lambda v: f"{math.exp(v):.4g} uA/um")
-        f = (math.log(id_per_w_ua_um) - axis[k]) / (axis[k + 1] - axis[k])
-        return rising[k][0] + f * (rising[k + 1][0] - rising[k][0])
+        return _along_ln_density(self.path, [d for _, d in rising], [v for v, _ in rising], id_per_w_ua_um)
 
     def density_at(self, device, corner, temp_c, l_um, gm_over_id):
         """The current density (uA/um) at which gm/ID falls to gm_over_id, by halving in ln(ID/W)."""
@@ -477,17 +485,9 @@ class Mos:
 
     def gm_over_id(self, device, corner, temp_c, l_um, id_per_w_ua_um):
         """gm/ID (1/V) at a current density, interpolated in ln(ID/W) on the rising part of the sweep."""
-        key = (device, corner, float(temp_c), float(l_um))
-        if key not in self.curves:
-            raise TableError(f"{self.path}: no curve for {device} {corner} {temp_c:g} C L = {l_um:g} um")
+        key = self._curve(device, corner, temp_c, l_um)
         points = sorted((d, g) for d, g in self.curves[key] if d > 0)
         if len(points) < 2:
             raise TableError(f"{self.path}: the curve for {device} {corner} {temp_c:g} C L = {l_um:g} um has "
                              "fewer than two points")
-        axis = [math.log(d) for d, _ in points]
-        if not id_per_w_ua_um > 0:
-            raise TableError(f"{self.path}: current density {id_per_w_ua_um!r} uA/um is not positive")
-        k = _axis_index(axis, math.log(id_per_w_ua_um), self.path, "current density",
-                        lambda v: f"{math.exp(v):.4g} uA/um")
-        f = (math.log(id_per_w_ua_um) - axis[k]) / (axis[k + 1] - axis[k])
-        return points[k][1] + f * (points[k + 1][1] - points[k][1])
+        return _along_ln_density(self.path, [d for d, _ in points], [g for _, g in points], id_per_w_ua_um)

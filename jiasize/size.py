@@ -499,12 +499,18 @@ def area_sum(array_um2, cmim):
     return sum(parts.values()), parts, units
 
 
+def params_file(params, run_dir):
+    """params written as the run folder's params.json, for a command that reads a params file."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path = run_dir / "params.json"
+    path.write_text(json.dumps(params, indent=2) + "\n")
+    return path
+
+
 def drawn_area_um2(params, run_dir):
     """Width x height of jia_qarray and jia_rarray drawn by their KLayout scripts from params."""
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    params_path = run_dir / "params.json"
-    params_path.write_text(json.dumps(params, indent=2) + "\n")
+    params_path = params_file(params, run_dir)
     root = Path(__file__).resolve().parent.parent
     areas = {}
     env = dict(os.environ)
@@ -840,9 +846,7 @@ def trial_netlist(params, run_dir, venv=None):
     """The writer line of the cells written from params into the run folder."""
     from jiasize.netlist import HDL21_VENV, write_cells
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    params_path = run_dir / "params.json"
-    params_path.write_text(json.dumps(params, indent=2) + "\n")
+    params_path = params_file(params, run_dir)
     _, writer = write_cells(params_path, run_dir / "cells", venv=venv or HDL21_VENV)
     return writer
 

@@ -4,10 +4,11 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT, write_params
+from conftest import ROOT, device_line, replace_instance, write_params
 from jiasize.kit import model_param
 from jiasize.netlist import (HDL21_VENV, Hdl21Failed, direct, hdl21_texts, read_cell, spice_number, write_cells,
                              writer_of)
@@ -95,17 +96,16 @@ def test_the_committed_cells_are_hdl21s(hdl21):
 def test_a_changed_parameter_fails_the_comparison(hdl21, defaults):
     texts, _ = hdl21
     params = json.loads(PARAMS.read_text())
-    planted = texts["jia_amp"].replace("xMN1\n+ d1 C2 s VSS \n+ sg13_lv_nmos\n+ w='20u' l='4u'",
-                                       "xMN1\n+ d1 C2 s VSS \n+ sg13_lv_nmos\n+ w='20u' l='4.005u'")
-    assert planted != texts["jia_amp"], "the planted line was not found"
+    planted = replace_instance(texts["jia_amp"], "xMN1",
+                               lambda d: device_line(replace(d, params={**d.params, "l": "'4.005u'"})))
     assert differences(planted, direct.CELLS["jia_amp"](params), defaults) == ["XMN1: l 4.005e-06 against 4e-06"]
 
 
 def test_swapped_nodes_fail_the_comparison(hdl21, defaults):
     texts, _ = hdl21
     params = json.loads(PARAMS.read_text())
-    planted = texts["jia_bandgap"].replace("xRZ\n+ g0 cz VSS", "xRZ\n+ cz g0 VSS")
-    assert planted != texts["jia_bandgap"], "the planted line was not found"
+    planted = replace_instance(texts["jia_bandgap"], "xRZ",
+                               lambda d: device_line(replace(d, nodes=("cz", "g0", "VSS"))))
     assert differences(direct.CELLS["jia_bandgap"](params), planted, defaults) == [
         "XRZ: nodes ('G0', 'CZ', 'VSS') against ('CZ', 'G0', 'VSS')"]
 

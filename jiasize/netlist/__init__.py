@@ -77,12 +77,11 @@ def hdl21_texts(params_path, names, venv=HDL21_VENV):
     return texts, f"netlist written by Hdl21 {m.group(1)} and ihp-hdl21 {m.group(2)} (jiasize/netlist/hdl21_gen.py)"
 
 
-def cell_texts(params_path, names, venv=HDL21_VENV):
+def cell_texts(params, params_path, names, venv=HDL21_VENV):
     """({cell: netlist}, writer line): Hdl21's, or the direct writer's with the reason Hdl21 failed."""
     try:
         return hdl21_texts(params_path, names, venv)
     except Hdl21Failed as err:
-        params = load_params(params_path)
         writer = f"netlist written directly: ihp-hdl21 failed: {err}"
         print(f"jiasize.netlist: warning: {writer}", file=sys.stderr)
         return {name: direct.CELLS[name](params) for name in names}, writer
@@ -94,7 +93,7 @@ def write_cells(params_path, out_dir, cells=None, venv=HDL21_VENV):
     names = [name for name in direct.CELLS if cells is None or name in cells]
     check_core(params, params_path, names)
     # Build every text first, so that a failing cell leaves all files as they were
-    texts, writer = cell_texts(params_path, names, venv)
+    texts, writer = cell_texts(params, params_path, names, venv)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
