@@ -31,8 +31,8 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
      - ``tests/test_netlist.py`` (every unit its own instance, no ``m=``), ``tests/test_qarray_layout.py``
        (one instance per unit in the GDS), LVS of jia_qarray. ``make size`` takes m1 = 10 from 200
        samples at the picked counts (sigma(VREF) 1.435 mV at 105 C, 2.64 sigma of margin, where m1 = 8
-       gave 2.20), ``tests/test_size.py`` (the margin just inside and past 2.5 sigma, sigma(VREF) by
-       hand). Open: ``todo:mc:array-sigma``, ``bandgap:spec:lv_yield``.
+       gave 2.20), ``tests/test_model.py`` (the margin just inside and past 2.5 sigma) and
+       ``tests/test_size.py`` (sigma(VREF) by hand). Open: ``todo:mc:array-sigma``, ``bandgap:spec:lv_yield``.
    * - DR-2
      - The loop, low-voltage and start-up benches probe the wire from g0 to M0's gate, inside the
        block. signoff supplies its own flat netlist with renumbered devices, so a probe written into a
@@ -64,7 +64,7 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
        exceeds 225 mV, and the fault entries rebuild with ``make netlist layout``.
      - ``make size`` gives VREF_typ 205.90 mV and 231.24 mV with R2 x 1.2.
        ``tests/test_size.py::test_r2_over_r1_scaled_by_1_2_puts_vref_above_225_mv`` and the aim's edges
-       (199.9, 200.1, 209.9 and 210.1 mV). The faults r2r1_scaled_vref and r2r1_scaled_tc
+       in ``tests/test_model.py`` (199.9, 200.0, 200.1, 209.9, 210.0 and 210.1 mV). The faults r2r1_scaled_vref and r2r1_scaled_tc
        (``tests/faults/r2r1_scaled.patch``, 17 bars of R2 in place of 14) fail the schematic items
        with 232.98 mV at tt and 304.7 ppm/C at slow_highbeta (``signoff run signoff/bandgap.toml -j 3``
        with the provisional transistor sizes).

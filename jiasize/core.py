@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 
 from jiasize import equations as eq
-from jiasize import size
+from jiasize import model
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -90,7 +90,7 @@ def bias_current_a(mos, corner, temp_c, v1_v, rb_ohm, sizes):
 
 def case_point(dev, mos, design, sizes, mos_corner, res, hbt, temp_c, vdd_v):
     """Node voltages and device points of the core at one corner, temperature and supply."""
-    op = size.operating_point(dev, design, size.Corner("case", res, hbt), temp_c)
+    op = model.operating_point(dev, design, model.Corner("case", res, hbt), temp_c)
     bar = dev.rppd.r_ohm(res, temp_c)
     v1, vref = op["v1_v"], op["vref_v"]
     c1 = v1 - op["ic1_a"] * op["r3_ohm"]
@@ -138,7 +138,7 @@ def headroom_table(dev, mos, design, sizes, vdd_v=HEADROOM_VDD_V, cases=HEADROOM
         for name, margin in margins.items():
             rows.append((label, name, point["vds"][name], point["points"][name]["vdsat_v"], margin))
             worst[f"{name} at {label}"] = margin
-    return rows, size.least(worst)
+    return rows, model.least(worst)
 
 
 def supply_current_a(dev, mos, design, sizes, mos_corner, res, hbt, temp_c, vdd_v, pull_a):
@@ -233,8 +233,8 @@ def on_grid(value_um, step=0.5):
 
 def size_core(dev, mos, design, rz_ohm_of):
     """The transistor core's sizes at tt and 27 C; rz_ohm_of(w_um, l_um) gives an rppd device's value."""
-    typ = size.Corner("tt", "res_typ", "hbt_typ")
-    op = size.operating_point(dev, design, typ, 27)
+    typ = model.Corner("tt", "res_typ", "hbt_typ")
+    op = model.operating_point(dev, design, typ, 27)
     bar = dev.rppd.r_ohm("res_typ", 27)
 
     # Bias resistor for the tail's current
@@ -300,15 +300,11 @@ def add_core(res, dev, mos, run_dir, workers, coefficients, limits, pull=None):
             pull_a = pulls[(c.mos, t, CURRENT_VDD_V)]
             currents[f"{c.name} {t:g} C"] = supply_current_a(dev, mos, held, sizes, c.mos, c.res, c.hbt, t,
                                                              CURRENT_VDD_V, pull_a) * 1e6
-    current_worst = size.greatest(currents)
-    size.check_current(current_worst[1], limits["current_max_ua"])
-    # Noise at 1 kHz with the amplifier's own devices
-    from jiasize import noise
-    sized = noise.sized_point(dev, mos, held, sizes)
-    amp_share, noise_nv = noise.check_amp_noise(sized["port"])
+    current_worst = model.greatest(currents)
+    model.check_current(current_worst[1], limits["current_max_ua"])
     res["params"].update(sizes.params())
-    res["core"] = {"amp_share": amp_share, "noise_nv": noise_nv, "sizes": sizes, "headroom": rows,
-                   "headroom_least": worst, "pulls": (pull_lo, pull_hi), "release_a": release_a, "offset_v": offset_v, "copies_a": copies_a, "running": running,
+    res["core"] = {"sizes": sizes, "headroom": rows, "headroom_least": worst, "pulls": (pull_lo, pull_hi),
+                   "release_a": release_a, "offset_v": offset_v, "copies_a": copies_a, "running": running,
                    "currents": currents, "current_worst": current_worst}
     return res
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jiasize import equations as eq
-from jiasize import size
+from jiasize import core, model
 from jiasize.devices import DEVICES_PATH, Devices, Mos, TableError
 from jiasize.kit import KitError
 from jiasize.params import ParamsError, load_params
@@ -19,7 +19,7 @@ PAPER = '"A Sub-1 V Low-Noise Bandgap Voltage Reference"'
 BOLTZMANN_J_PER_K = 1.380649e-23
 CHARGE_C = 1.602176634e-19
 
-CORNER = size.Corner("tt", "res_typ", "hbt_typ")
+CORNER = model.Corner("tt", "res_typ", "hbt_typ")
 TEMP_C = 27
 SPOT_HZ = 1000.0
 LOW_HZ = 10.0
@@ -200,7 +200,7 @@ def beta_ac(dev, hbt, unit_a, temp_c, step=0.02):
 
 def point(dev, design, corner=CORNER, temp_c=TEMP_C):
     """The small-signal point of a design, with its currents from the sizing's own operating point."""
-    op = size.operating_point(dev, design, corner, temp_c)
+    op = model.operating_point(dev, design, corner, temp_c)
     units2 = design.n * design.m1
     u1 = op["ic1_a"] / design.m1
     share = dev.npn.injection(corner.hbt, op["ic2_a"] / units2, temp_c)
@@ -377,7 +377,7 @@ def design_from(params_path):
             raise NoiseError(f"{params_path}: '{key}' must be a positive number, got {value!r}")
         values.append(float(value))
     ic_ua, r1, r2, r3, r4 = values
-    return size.Design(params["n"], params["m1"], ic_ua * 1e-6, r1, r2, r3, r4), params
+    return model.Design(params["n"], params["m1"], ic_ua * 1e-6, r1, r2, r3, r4), params
 
 
 def at_point(dev, mos, design, temp_c=TEMP_C, f_hz=SPOT_HZ):
@@ -407,14 +407,14 @@ def vpp_uv(dev, mos, design, temp_c=TEMP_C):
 def design_at(dev, n, m1, ic_a, divider_share=1.0):
     """A design re-sized at (N, IC): zero-TC R2/R1 at tt, R1 for a divider current of divider_share x IC,
     R3 by (17) and R4 by the base-current balance."""
-    temps = size.sweep_temps(dev)
+    temps = model.sweep_temps(dev)
     vbe1 = dev.npn.vbe_v(CORNER.hbt, ic_a / m1, TEMP_C)
     r1 = vbe1 / (divider_share * ic_a)
 
     def tc(r):
-        return size.box_tc_ppm(size.vref_curve(dev, size.nominal_design(dev, n, m1, ic_a, r, r1), CORNER, temps))
-    r2_over_r1 = size.golden_min(tc, *size.R_SEARCH)
-    return size.nominal_design(dev, n, m1, ic_a, r2_over_r1, r1), r2_over_r1
+        return model.box_tc_ppm(model.vref_curve(dev, model.nominal_design(dev, n, m1, ic_a, r, r1), CORNER, temps))
+    r2_over_r1 = model.golden_min(tc, *model.R_SEARCH)
+    return model.nominal_design(dev, n, m1, ic_a, r2_over_r1, r1), r2_over_r1
 
 
 def divider_share(dev, design):
@@ -429,7 +429,7 @@ def study_row(dev, mos, n, m1, ic_a, share):
     full = sum(res["paper"].values())
     port = sum(res["port"].values())
     vdd = eq.eq7_vddmin_v(p.vref_v, p.ib2_a, p.r4_ohm, dev.npn.vbe_v(CORNER.hbt, p.ic2_a / (n * m1), TEMP_C),
-                          size.VSAT_M0_V)
+                          model.VSAT_M0_V)
     return {"ic_ua": ic_a * 1e6, "n": n, "m1": m1, "divider_share": share, "r2_over_r1": r2_over_r1,
             "vref_mv": p.vref_v * 1e3, "r1_ohm": p.r1_ohm, "r2_ohm": p.r2_ohm, "r3_ohm": p.r3_ohm,
             "r4_ohm": p.r4_ohm, "rpi1_ohm": p.rpi1_ohm, "g0": g["g0"], "g1_eq14": g["g1_eq14"],
@@ -799,7 +799,7 @@ def main(argv=None):
     try:
         res = study(args.devices, args.params, args.cells, args.runs, args.workers or usable_cores())
         write_outputs(res, args.out)
-    except (NoiseError, TableError, SpiceError, KitError, size.SizeError) as err:
+    except (NoiseError, TableError, SpiceError, KitError, model.SizeError) as err:
         print(f"noise: error: {err}", file=sys.stderr)
         return 2
     port = sum(res["sized"]["port"].values())
@@ -846,7 +846,6 @@ def amp_noise_v2_per_hz(dev, mos, sizes, tail_a, temp_c, f_hz, corner="mos_tt"):
 
 def sized_point(dev, mos, design, sizes, temp_c=TEMP_C, f_hz=SPOT_HZ):
     """The port's sum with the sized amplifier's own noise in place of the allowance."""
-    from jiasize import core
     tail_a = core.case_point(dev, mos, design, sizes, "mos_tt", CORNER.res, CORNER.hbt, temp_c, 1.2)["i_tail_a"]
     p = point(dev, design, CORNER, temp_c)
     k1, a = dev.flicker.k1_a(CORNER.hbt, temp_c)
@@ -866,3 +865,11 @@ def check_amp_noise(port, share_max=AMP_SHARE_MAX, total_max_nv=TOTAL_MAX_NV):
     if not total_nv < total_max_nv:
         raise NoiseError(f"the predicted noise is {total_nv:.2f} nV/rtHz at 1 kHz, not under {total_max_nv:g}")
     return share, total_nv
+
+
+def add_amp_noise(res, dev, mos):
+    """Checks the noise at 1 kHz with the sized amplifier's own devices; adds its share and total to the
+    core's keys."""
+    sized = sized_point(dev, mos, res["chosen"]["held"], res["core"]["sizes"])
+    res["core"]["amp_share"], res["core"]["noise_nv"] = check_amp_noise(sized["port"])
+    return res

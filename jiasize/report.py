@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from jiasize import core, size
+from jiasize import core, model
 from jiasize.devices import DEVICES_PATH, Devices, Mos, TableError
 from jiasize.kit import KitError
 from jiasize.netlist import writer_of
@@ -17,7 +17,7 @@ from jiasize.spice import SpiceError, read_table, run_deck
 COMMAND = "python -m jiasize.report"
 DECK = Path(__file__).resolve().parent.parent / "benches" / "studies" / "prediction.sp"
 CELLS = ("jia_qarray.spice", "jia_rarray.spice", "jia_amp.spice", "jia_startup.spice", "jia_bandgap.spice")
-TYPICAL = size.Corner("tt", "res_typ", "hbt_typ")
+TYPICAL = model.Corner("tt", "res_typ", "hbt_typ")
 VDD_V = 1.2
 TEMP_C = 27
 SLOPE_STEP_C = 1
@@ -56,11 +56,11 @@ def slope_at(temps, values, temp_c, step=SLOPE_STEP_C):
 
 
 def box_tc_ppm(temps, values, ref_c=TEMP_C):
-    """The sizing's box TC (size.box_tc_ppm) of a swept curve."""
+    """The sizing's box TC (model.box_tc_ppm) of a swept curve."""
     curve = {round(t, 6): v for t, v in zip(temps, values)}
     if ref_c not in curve:
         raise ReportError(f"the sweep holds no point at {ref_c:g} C")
-    return size.box_tc_ppm(curve)
+    return model.box_tc_ppm(curve)
 
 
 def simulate(cells_dir, run_dir):
@@ -92,17 +92,17 @@ def simulate(cells_dir, run_dir):
 def predict(dev, mos, design, sizes):
     """The sizing's own figures at tt and 27 C."""
     def op(temp_c):
-        return size.operating_point(dev, design, TYPICAL, temp_c)
+        return model.operating_point(dev, design, TYPICAL, temp_c)
     hot, cold, mid = op(TEMP_C + SLOPE_STEP_C), op(TEMP_C - SLOPE_STEP_C), op(TEMP_C)
     step = 2 * SLOPE_STEP_C
     ratio = design.r2_ohm / design.r1_ohm
     dvbe1 = (hot["vbe1_v"] - cold["vbe1_v"]) / step
     ptat = ((hot["vbe1_v"] - hot["vbe2_v"]) - (cold["vbe1_v"] - cold["vbe2_v"])) / step
-    curve = size.vref_curve(dev, design, TYPICAL, size.sweep_temps(dev))
+    curve = model.vref_curve(dev, design, TYPICAL, model.sweep_temps(dev))
     iq = core.supply_current_a(dev, mos, design, sizes, "mos_tt", TYPICAL.res, TYPICAL.hbt, TEMP_C, VDD_V, PULL_A)
     return {"vref_mv": mid["vref_v"] * 1e3, "iq_ua": iq * 1e6, "dvbe1_dt_mv_per_k": dvbe1 * 1e3,
             "ctat_mv_per_k": ratio * dvbe1 * 1e3, "ptat_mv_per_k": ptat * 1e3,
-            "total_mv_per_k": (ratio * dvbe1 + ptat) * 1e3, "tc_ppm": size.box_tc_ppm(curve), "ratio": ratio}
+            "total_mv_per_k": (ratio * dvbe1 + ptat) * 1e3, "tc_ppm": model.box_tc_ppm(curve), "ratio": ratio}
 
 
 def compare(pred, sim, tol=REL_TOL, tc_tol=TC_TOL_PPM):
@@ -267,7 +267,7 @@ def main(argv=None):
         tmp = out / ".prediction.md.tmp"
         tmp.write_text(text)
         tmp.replace(out / "prediction.md")
-    except (ReportError, NoiseError, TableError, SpiceError, KitError, size.SizeError, core.CoreError, BenchError) as err:
+    except (ReportError, NoiseError, TableError, SpiceError, KitError, model.SizeError, core.CoreError, BenchError) as err:
         print(f"report: error: {err}", file=sys.stderr)
         return 2
     for name, p, s, diff, bound, ok in rows_all:

@@ -2,7 +2,7 @@
 
 import pytest
 
-from jiasize import core, noise, size
+from jiasize import core, model, noise
 from jiasize.devices import DEVICES_PATH, Devices, Mos, TableError
 
 PARAMS = DEVICES_PATH.parent / "bandgap.params.json"
@@ -28,12 +28,8 @@ def test_headroom_limit_just_inside_and_past(margin, ok):
             core.check_headroom("MT", margin)
 
 
-def test_least_in_both_orders():
-    assert size.least({"M0": 0.2, "MT": 0.1}) == ("MT", 0.1)
-    assert size.least({"MT": 0.1, "M0": 0.2}) == ("MT", 0.1)
-    assert size.least({"MT": 0.3, "M0": 0.2}) == ("M0", 0.2)
-    with pytest.raises(size.SizeError):
-        size.least({})
+def test_headroom_at_the_limit_is_met():
+    core.check_headroom("MT", core.HEADROOM_MIN_V)
 
 
 @pytest.mark.parametrize("ic2_a,ok", [(0.679e-6, False), (0.681e-6, True)])
@@ -44,6 +40,11 @@ def test_release_just_inside_and_past(ic2_a, ok):
     else:
         with pytest.raises(core.CoreError, match="under 35.0 mV"):
             core.check_release(ic2_a, 51.47e3, 0.875e-3)
+
+
+def test_release_at_ten_times_four_sigma_is_met():
+    # Powers of two, so that IC2 R3 and 10 x 4 x the offset are the same float: 39.0625 mV
+    assert core.check_release(2 ** -20, 40960.0, 2 ** -10) == 0.0390625
 
 
 def test_release_current_by_hand():
@@ -104,11 +105,8 @@ def test_running_copies_just_inside_and_past(copies, ok):
             core.check_running(copies, 1e-7)
 
 
-def test_greatest_in_both_orders():
-    assert size.greatest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
-    assert size.greatest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
-    with pytest.raises(size.SizeError):
-        size.greatest({})
+def test_running_copies_at_the_margin_is_met():
+    assert core.check_running(core.RUNNING_MARGIN * 1e-7, 1e-7) == approx(core.RUNNING_MARGIN)
 
 
 def test_pull_deck_stacks_every_unit():
@@ -133,11 +131,10 @@ def test_a_bias_resistor_too_large_for_the_tables_fails():
 
 
 def test_add_core_writes_every_key_and_names_the_least_headroom(tmp_path):
-    from jiasize import size
     dev, mos = Devices(), Mos()
     design, params = noise.design_from(PARAMS)
-    limits = size.read_limits(DEVICES_PATH.parent.parent / "signoff" / "bandgap.limits.toml",
-                              DEVICES_PATH.parent.parent / "signoff" / "ldo.limits.toml")
+    limits = model.read_limits(DEVICES_PATH.parent.parent / "signoff" / "bandgap.limits.toml",
+                               DEVICES_PATH.parent.parent / "signoff" / "ldo.limits.toml")
     res = {"chosen": {"held": design}, "params": {}}
     pulls = {(c, t, v): 8e-8 for c in core.PULL_CORNERS for t in core.PULL_TEMPS_C for v in core.PULL_VDD_V}
     core.add_core(res, dev, mos, tmp_path, 1, {"nmos": 3.9e-3, "pmos": 2.2e-3}, limits, pull=lambda *a: pulls)
@@ -148,3 +145,54 @@ def test_add_core_writes_every_key_and_names_the_least_headroom(tmp_path):
     # Check the committed params carry the same sizes
     for key, value in res["params"].items():
         assert params[key] == value, key
+
+
+# ---- add_core on pull-downs that differ by corner ----
+
+@pytest.fixture(scope="module")
+def sized_design():
+    design, params = noise.design_from(PARAMS)
+    limits = model.read_limits(DEVICES_PATH.parent.parent / "signoff" / "bandgap.limits.toml",
+                               DEVICES_PATH.parent.parent / "signoff" / "ldo.limits.toml")
+    return design, params, limits
+
+
+def _pulls(reverse=False):
+    """8e-8 A everywhere but 5e-8 at mos_ff, -20 C, 1.14 V and 1.2e-7 at mos_ss, 105 C, 1.32 V."""
+    keys = [(c, t, v) for c in core.PULL_CORNERS for t in core.PULL_TEMPS_C for v in core.PULL_VDD_V]
+    values = {key: 8e-8 for key in (reversed(keys) if reverse else keys)}
+    values[("mos_ff", -20, 1.14)] = 5e-8
+    values[("mos_ss", 105, 1.32)] = 1.2e-7
+    return values
+
+
+def _add_core(tmp_path, sized_design, pulls):
+    design, _, limits = sized_design
+    res = {"chosen": {"held": design}, "params": {}}
+    return core.add_core(res, Devices(), Mos(), tmp_path, 1, {"nmos": 3.9e-3, "pmos": 2.2e-3}, limits,
+                         pull=lambda *a: pulls)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_add_core_releases_at_the_least_pull_down_and_runs_against_the_greatest(tmp_path, sized_design, reverse):
+    design, _, _ = sized_design
+    res = _add_core(tmp_path, sized_design, _pulls(reverse))["core"]
+    print(res["pulls"], res["release_a"], res["running"])
+    assert res["pulls"] == (5e-8, 1.2e-7)
+    assert res["release_a"] == approx(core.release_ic2_a(design, res["sizes"], 5e-8))
+    assert res["running"] == approx(res["copies_a"] / 1.2e-7)
+
+
+def test_add_core_takes_the_greatest_supply_current(tmp_path, sized_design):
+    res = _add_core(tmp_path, sized_design, _pulls())["core"]
+    currents = res["currents"]
+    print(res["current_worst"], min(currents.values()))
+    assert len(set(currents.values())) > 1
+    assert res["current_worst"] == max(currents.items(), key=lambda item: item[1])
+
+
+def test_add_core_without_a_pull_down_entry_names_it(tmp_path, sized_design):
+    pulls = _pulls()
+    del pulls[("mos_ss", 105, 1.32)]
+    with pytest.raises(core.CoreError, match="the pull-down was not run at mos_ss, 105 C and 1.32 V"):
+        _add_core(tmp_path, sized_design, pulls)

@@ -360,6 +360,18 @@ def test_the_sized_point_holds_the_sizings_own_figures():
     assert p.beta1_ac > p.beta1
 
 
+def test_add_amp_noise_adds_the_share_and_total_to_the_cores_keys():
+    from jiasize import core
+    dev, mos = Devices(), Mos()
+    design, params = noise.design_from(DEVICES_PATH.parent / "bandgap.params.json")
+    sizes = core.Sizes(**{k: params[k] for k in core.Sizes.__dataclass_fields__})
+    res = noise.add_amp_noise({"chosen": {"held": design}, "core": {"sizes": sizes}}, dev, mos)
+    print(res["core"]["amp_share"], res["core"]["noise_nv"])
+    share, total_nv = noise.check_amp_noise(noise.sized_point(dev, mos, design, sizes)["port"])
+    assert res["core"]["amp_share"] == share and res["core"]["noise_nv"] == total_nv
+    assert 0 < share < noise.AMP_SHARE_MAX
+
+
 def test_need_19_is_where_the_condition_just_holds():
     p = _point()
     need_v = noise.need_19_v(p)

@@ -1,4 +1,4 @@
-"""Core sizing tests"""
+"""Bandgap sizing tests"""
 import json
 import math
 import shutil
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jiasize import size as sz
+from jiasize import bipolar, model, size
 from jiasize.characterise import NPN_IC_UA, NPN_TEMPS_C
 from jiasize.devices import Devices
 from jiasize.equations import ZERO_C_K, vt_v
@@ -25,7 +25,7 @@ def dev():
 
 @pytest.fixture(scope="module")
 def limits():
-    return sz.read_limits(LIMITS, LDO_LIMITS)
+    return model.read_limits(LIMITS, LDO_LIMITS)
 
 
 @pytest.fixture(scope="module")
@@ -38,8 +38,8 @@ def typical(limits):
 
 
 def design_of(params, dev):
-    ru = sz.unit_bar_ohm(dev)
-    return sz.Design(params["n"], params["m1"], params["ic_ua"] * 1e-6, params["r1_units"] * ru,
+    ru = bipolar.unit_bar_ohm(dev)
+    return model.Design(params["n"], params["m1"], params["ic_ua"] * 1e-6, params["r1_units"] * ru,
                      params["r2_units"] * ru, params["r3_units"] * ru, params["r4_units"] * ru)
 
 
@@ -93,8 +93,8 @@ def test_ideality_moves_r2_over_r1_by_about_7_percent(tmp_path, limits):
     results = {}
     for name, law in (("one", lambda t: 1.0), ("rising", rising_ideality), ("steady", lambda t: 1.03)):
         dev = write_synthetic(tmp_path / name, law)
-        temps = sz.sweep_temps(dev)
-        results[name] = sz.solve_r2_over_r1(dev, 20, 8, 5e-6, typ, temps)
+        temps = model.sweep_temps(dev)
+        results[name] = bipolar.solve_r2_over_r1(dev, 20, 8, 5e-6, typ, temps)
         print(f"ideality {name}: R2/R1 = {results[name]:.5f}")
     rising = results["rising"] / results["one"] - 1
     steady = results["steady"] / results["one"] - 1
@@ -105,8 +105,8 @@ def test_ideality_moves_r2_over_r1_by_about_7_percent(tmp_path, limits):
 def test_synthetic_ideal_design_matches_eq3(tmp_path, limits):
     # With ideality 1, no base current to speak of and a flat bar, the tabulated design is (3)'s own
     dev = write_synthetic(tmp_path / "one", lambda t: 1.0)
-    r_tab = sz.solve_r2_over_r1(dev, 20, 8, 5e-6, typical(limits), sz.sweep_temps(dev))
-    r_eq3 = sz.eq3_design(dev, 20, 8, 5e-6)
+    r_tab = bipolar.solve_r2_over_r1(dev, 20, 8, 5e-6, typical(limits), model.sweep_temps(dev))
+    r_eq3 = bipolar.eq3_design(dev, 20, 8, 5e-6)
     print(f"R2/R1 tabulated {r_tab:.5f}, by (3) {r_eq3:.5f}")
     assert r_tab == pytest.approx(r_eq3, rel=0.01)
 
@@ -115,11 +115,11 @@ def test_synthetic_ideal_design_matches_eq3(tmp_path, limits):
 
 def test_params_are_sized(sized):
     assert sized["status"] == "sized"
-    assert sized["command"].startswith(sz.COMMAND)
+    assert sized["command"].startswith(bipolar.COMMAND)
 
 
 def test_vref_typ_recomputed_from_the_tables(dev, limits, sized):
-    point = sz.operating_point(dev, design_of(sized, dev), typical(limits), 27)
+    point = model.operating_point(dev, design_of(sized, dev), typical(limits), 27)
     print(f"VREF_typ = {point['vref_v'] * 1e3:.3f} mV against {sized['vref_typ_mv']} mV in the params file")
     assert point["vref_v"] * 1e3 == pytest.approx(sized["vref_typ_mv"], abs=0.002)
     assert 200 <= point["vref_v"] * 1e3 <= 210
@@ -127,17 +127,17 @@ def test_vref_typ_recomputed_from_the_tables(dev, limits, sized):
 
 def test_r2_over_r1_scaled_by_1_2_puts_vref_above_225_mv(dev, limits, sized):
     design = design_of(sized, dev)
-    point = sz.operating_point(dev, design.with_r2(1.2 * design.r2_ohm), typical(limits), 27)
+    point = model.operating_point(dev, design.with_r2(1.2 * design.r2_ohm), typical(limits), 27)
     print(f"VREF with R2 x 1.2 = {point['vref_v'] * 1e3:.2f} mV")
     assert point["vref_v"] > 0.225
 
 
 def test_resistors_are_whole_units(dev, sized):
-    ru = sz.unit_bar_ohm(dev)
+    ru = bipolar.unit_bar_ohm(dev)
     for name in ("r1", "r2", "r3", "r4"):
         assert sized[f"{name}_ohm"] == pytest.approx(sized[f"{name}_units"] * ru, abs=0.1), name
     assert sized["r2_over_r1"] == pytest.approx(sized["r2_units"] / sized["r1_units"], abs=1e-6)
-    assert abs(sized["r2_over_r1"] / sized["r2_over_r1_solved"] - 1) <= sz.RATIO_TOL
+    assert abs(sized["r2_over_r1"] / sized["r2_over_r1_solved"] - 1) <= model.RATIO_TOL
 
 
 def test_operating_point_obeys_eq6(dev, limits, sized):
@@ -145,7 +145,7 @@ def test_operating_point_obeys_eq6(dev, limits, sized):
     design = design_of(sized, dev)
     for corner in limits["corners"]:
         for temp_c in (-20, 27, 105):
-            p = sz.operating_point(dev, design, corner, temp_c)
+            p = model.operating_point(dev, design, corner, temp_c)
             via_eq6 = eq.eq6_vref_v(p["r2_ohm"] / p["r1_ohm"], p["vbe1_v"], p["vbe2_v"], p["ib1_a"], p["r2_ohm"],
                                     p["ib2_a"], p["r4_ohm"], p["ibc2_a"])
             assert via_eq6 == pytest.approx(p["vref_v"], abs=1e-9), (corner.name, temp_c)
@@ -156,7 +156,7 @@ def test_operating_point_obeys_eq6(dev, limits, sized):
 
 def test_offset_moves_vref_the_right_way(dev, limits, sized):
     design = design_of(sized, dev)
-    sens = sz.sensitivities(dev, design, typical(limits), 105)
+    sens = bipolar.sensitivities(dev, design, typical(limits), 105)
     print(sens)
     # VBE1 raises V1 by (1 + R2/R1) and VREF with it; VBE2 is subtracted
     assert sens["vbe1"] == pytest.approx(1 + sized["r2_over_r1"], rel=0.25)
@@ -166,8 +166,8 @@ def test_offset_moves_vref_the_right_way(dev, limits, sized):
 
 def test_mismatch_deck_against_the_table(tmp_path, dev, monkeypatch):
     # A second simulation: the sizing's mismatch deck at three seeds gives the tabulated VBE on average
-    monkeypatch.setattr(sz, "MC_SEEDS", (4001, 4002, 4003))
-    samples = sz.run_mismatch(2, 3, 1e-6, 1e-6, tmp_path, 3)
+    monkeypatch.setattr(bipolar, "MC_SEEDS", (4001, 4002, 4003))
+    samples = bipolar.run_mismatch(2, 3, 1e-6, 1e-6, tmp_path, 3)
     v1 = sum(s[0] for s in samples) / 3
     v2 = sum(s[1] for s in samples) / 3
     print(f"mean VBE1 {v1:.5f} V, VBE2 {v2:.5f} V")
@@ -176,103 +176,39 @@ def test_mismatch_deck_against_the_table(tmp_path, dev, monkeypatch):
     assert len({s for s in samples}) == 3
 
 
-# ---- limit checks, each just inside and just past ----
-
-@pytest.mark.parametrize("vref_mv", [200.1, 209.9])
-def test_vref_just_inside_the_aim(vref_mv):
-    sz.check_vref_window(vref_mv)
-
-
-@pytest.mark.parametrize("vref_mv", [199.9, 210.1])
-def test_vref_just_past_the_aim(vref_mv):
-    with pytest.raises(sz.SizeError, match="outside the aim of 200 to 210 mV"):
-        sz.check_vref_window(vref_mv)
-
-
-def test_vddmin_just_inside_and_past():
-    sz.check_vddmin(1.089, 1.14)
-    with pytest.raises(sz.SizeError, match="VDDmin = 1.091 V leaves less than 50 mV under 1.14 V"):
-        sz.check_vddmin(1.091, 1.14)
-
-
-def test_margin_just_inside_and_past():
-    sz.check_margin(2.51)
-    with pytest.raises(sz.SizeError, match="margin 2.49 sigma is under 2.5"):
-        sz.check_margin(2.49)
-
-
-@pytest.mark.parametrize("residual", [0.00099, -0.00099])
-def test_ratio_just_inside(residual):
-    sz.check_ratio(residual)
-
-
-@pytest.mark.parametrize("residual", [0.00101, -0.00101])
-def test_ratio_just_past(residual):
-    with pytest.raises(sz.SizeError, match="R2/R1 residual"):
-        sz.check_ratio(residual)
-
-
-def test_current_tc_and_divider_just_inside_and_past():
-    sz.check_current(24.99, 25)
-    sz.check_tc(49.9, 50)
-    sz.check_divider(0.0049)
-    with pytest.raises(sz.SizeError, match="25.01 uA is over 25 uA"):
-        sz.check_current(25.01, 25)
-    with pytest.raises(sz.SizeError, match="50.1 ppm/C is over 50"):
-        sz.check_tc(50.1, 50)
-    with pytest.raises(sz.SizeError, match="divider error -0.510 %"):
-        sz.check_divider(-0.0051)
-
-
 # ---- picks, in both orders ----
-
-def test_greatest_and_least_in_both_orders():
-    assert sz.greatest({"slow": 1.00, "slow_highbeta": 0.98}) == ("slow", 1.00)
-    assert sz.greatest({"slow_highbeta": 0.98, "slow": 1.00}) == ("slow", 1.00)
-    assert sz.least({"a": 2.6, "b": 2.4}) == ("b", 2.4)
-    assert sz.least({"b": 2.4, "a": 2.6}) == ("b", 2.4)
-    with pytest.raises(sz.SizeError):
-        sz.greatest({})
-
 
 def test_nearest_centre_in_both_orders():
     rows = [(21, 0.186, 200.0), (22, 0.189, 203.0), (23, 0.192, 206.5), (24, 0.194, 209.5)]
-    assert sz.nearest_centre(rows, 10)[0] == 23
-    assert sz.nearest_centre(list(reversed(rows)), 10)[0] == 23
-    with pytest.raises(sz.SizeError, match="no N of 8, 9 puts VREF_typ"):
-        sz.nearest_centre([(8, 0.13, 138.0), (9, 0.13, 215.0)], 10)
+    assert bipolar.nearest_centre(rows, 10)[0] == 23
+    assert bipolar.nearest_centre(list(reversed(rows)), 10)[0] == 23
+    with pytest.raises(model.SizeError, match="no N of 8, 9 puts VREF_typ"):
+        bipolar.nearest_centre([(8, 0.13, 138.0), (9, 0.13, 215.0)], 10)
 
 
 def test_ratio_counts_by_hand():
-    assert sz.ratio_counts(0.2, 10) == (10, 2)
-    n1, n2 = sz.ratio_counts(0.191837, 73)
+    assert bipolar.ratio_counts(0.2, 10) == (10, 2)
+    n1, n2 = bipolar.ratio_counts(0.191837, 73)
     assert abs(n2 / n1 / 0.191837 - 1) < 0.001
 
 
 def test_ldo_divider_by_hand():
     # 1.0 V / 205.9 mV = 4.8567: (27 + 7) / 7 = 4.8571
-    top, bottom, error = sz.ldo_divider(1.0 / 0.2059)
+    top, bottom, error = bipolar.ldo_divider(1.0 / 0.2059)
     assert (top, bottom) == (27, 7)
     assert error == pytest.approx(34 / 7 * 0.2059 - 1, rel=1e-9)
 
 
-def test_box_tc_by_hand():
-    # (201.0 - 200.0) mV / (201.0 mV x 125 K)
-    assert sz.box_tc_ppm({-20: 0.2000, 27: 0.2010, 105: 0.2005}) == pytest.approx(39.8010, abs=1e-3)
-    assert sz.excursion_v({-20: 0.2000, 27: 0.2010, 105: 0.2005}) == pytest.approx(0.001, abs=1e-12)
-    assert sz.excursion_v({-20: 0.2005, 27: 0.2010, 105: 0.2000}) == pytest.approx(0.001, abs=1e-12)
-
-
 def test_margin_by_hand():
     # (0.02 x 200 mV - 0.4 mV) / 1.2 mV
-    assert sz.mismatch_margin(0.200, 0.0004, 0.0012) == pytest.approx(3.0, rel=1e-12)
-    with pytest.raises(sz.SizeError):
-        sz.mismatch_margin(0.200, 0.0004, 0.0)
+    assert bipolar.mismatch_margin(0.200, 0.0004, 0.0012) == pytest.approx(3.0, rel=1e-12)
+    with pytest.raises(model.SizeError):
+        bipolar.mismatch_margin(0.200, 0.0004, 0.0)
 
 
 def test_amplifier_offset_by_hand():
     # sqrt(2) x hypot(3.9 / sqrt(20), 0.5 x 2.2 / sqrt(20)) mV
-    assert sz.amp_offset_sigma_v({"nmos": 3.9e-3, "pmos": 2.2e-3}) == pytest.approx(1.28142e-3, rel=1e-4)
+    assert bipolar.amp_offset_sigma_v({"nmos": 3.9e-3, "pmos": 2.2e-3}) == pytest.approx(1.28142e-3, rel=1e-4)
 
 
 def test_vref_sigma_by_hand():
@@ -280,7 +216,7 @@ def test_vref_sigma_by_hand():
             "r3c": 0.0}
     samples = [(0.001, 0.0), (-0.001, 0.0)]
     counts = {"r1_units": 100, "r2_units": 25, "r4_units": 1, "r3_units": 1}
-    total, parts = sz.vref_sigma(sens, samples, counts, 0.01, 0.001)
+    total, parts = bipolar.vref_sigma(sens, samples, counts, 0.01, 0.001)
     # bipolars: sigma of (+1.2, -1.2) mV is 1.2 sqrt(2) mV; r1 0.1 x 0.01 / 10; r2 0.1 x 0.01 / 5; amp 0.2 mV
     assert parts["bipolars"] == pytest.approx(1.2e-3 * math.sqrt(2), rel=1e-9)
     assert parts["r1"] == pytest.approx(1e-4, rel=1e-9)
@@ -290,7 +226,7 @@ def test_vref_sigma_by_hand():
 
 
 def test_kit_offset_coefficients():
-    found = sz.kit_offset_coefficients_v_um()
+    found = bipolar.kit_offset_coefficients_v_um()
     assert found == {"nmos": pytest.approx(0.0039), "pmos": pytest.approx(0.0022)}
 
 
@@ -303,64 +239,20 @@ def test_size_picks_the_first_m1_with_margin(tmp_path, dev, limits):
         calls.append(m1)
         return [(0.0002 * ((k % 3) - 1), 0.0) for k in range(200)]
 
-    res = sz.size(dev, limits, tmp_path, 1, log=print, mismatch=mismatch,
+    res = bipolar.size(dev, limits, tmp_path, 1, log=print, mismatch=mismatch,
                   amp_coefficients={"nmos": 3.9e-3, "pmos": 2.2e-3}, area=lambda params, run_dir: {"a": 1000.0})
-    assert calls == [sz.M1_CHOICES[0]]
-    assert res["params"]["m1"] == sz.M1_CHOICES[0]
+    assert calls == [bipolar.M1_CHOICES[0]]
+    assert res["params"]["m1"] == bipolar.M1_CHOICES[0]
     assert 200 <= res["params"]["vref_typ_mv"] <= 210
 
 
 def test_size_refuses_too_few_samples(tmp_path, dev, limits):
-    with pytest.raises(sz.SizeError, match="199 samples, fewer than 200"):
-        sz.size(dev, limits, tmp_path, 1, log=print, mismatch=lambda *a: [(0.0, 0.0)] * 199,
+    with pytest.raises(model.SizeError, match="199 samples, fewer than 200"):
+        bipolar.size(dev, limits, tmp_path, 1, log=print, mismatch=lambda *a: [(0.0, 0.0)] * 199,
                 amp_coefficients={"nmos": 3.9e-3, "pmos": 2.2e-3}, area=lambda params, run_dir: {})
 
 
 # ---- bad input ----
-
-def test_missing_limits_file_names_it(tmp_path):
-    with pytest.raises(sz.SizeError, match="nothere.toml: cannot read the limits file"):
-        sz.read_limits(tmp_path / "nothere.toml", LDO_LIMITS)
-
-
-def test_empty_limits_file_names_it(tmp_path):
-    path = tmp_path / "empty.toml"
-    path.write_text("\n")
-    with pytest.raises(sz.SizeError, match="empty.toml: the limits file is empty"):
-        sz.read_limits(path, LDO_LIMITS)
-
-
-def test_garbled_limits_file_names_it(tmp_path):
-    path = tmp_path / "garbled.toml"
-    path.write_text(LIMITS.read_text().replace('name = "tc"', 'name = "tc'))
-    with pytest.raises(sz.SizeError, match="garbled.toml: not valid TOML"):
-        sz.read_limits(path, LDO_LIMITS)
-
-
-def test_limits_without_a_row_names_it(tmp_path):
-    path = tmp_path / "norow.toml"
-    path.write_text(LIMITS.read_text().replace('name = "current"', 'name = "current_renamed"'))
-    with pytest.raises(sz.SizeError, match="norow.toml: no \\[\\[spec\\]\\] row named current"):
-        sz.read_limits(path, LDO_LIMITS)
-
-
-def test_limits_with_a_word_for_a_number_names_it(tmp_path):
-    path = tmp_path / "word.toml"
-    text = LIMITS.read_text()
-    start = text.index('name = "tc"')
-    path.write_text(text[:start] + text[start:].replace("max = 50", 'max = "fifty"', 1))
-    with pytest.raises(sz.SizeError, match="word.toml: row tc: max is 'fifty', not a number"):
-        sz.read_limits(path, LDO_LIMITS)
-
-
-def test_limits_read_as_the_specification_states(limits):
-    assert limits["vref_min_mv"] == 180 and limits["vref_max_mv"] == 220
-    assert limits["tc_max_ppm"] == 50
-    assert limits["current_max_ua"] == 25 and limits["current_vdd_v"] == 1.32
-    assert limits["vdd_low_v"] == 1.14
-    assert limits["ldo_vout_v"] == pytest.approx(1.0)
-    assert len(limits["corners"]) == 7
-
 
 def test_main_keeps_the_old_files_on_bad_input(tmp_path, capsys):
     out = tmp_path / "out"
@@ -369,10 +261,29 @@ def test_main_keeps_the_old_files_on_bad_input(tmp_path, capsys):
     garbled = tmp_path / "devices"
     shutil.copytree(TABLES, garbled)
     (garbled / "npn13G2_vbe.csv").write_text("# npn13G2_vbe: generated by hand\ncorner,temp_c\nhbt_typ,x\n")
-    rc = sz.main(["--devices", str(garbled), "--out", str(out), "--runs", str(tmp_path / "runs"),
+    rc = size.main(["--devices", str(garbled), "--out", str(out), "--runs", str(tmp_path / "runs"),
                   "--limits", str(LIMITS), "--ldo-limits", str(LDO_LIMITS)])
     err = capsys.readouterr().err
     assert rc == 2
     assert "npn13G2_vbe.csv" in err
     assert (out / "bandgap.params.json").read_text() == "{\"old\": 1}\n"
     assert not (out / "sizing.md").exists()
+
+
+def test_main_reports_a_noise_failure_and_keeps_the_old_files(tmp_path, capsys, monkeypatch):
+    from jiasize import core, noise
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "bandgap.params.json").write_text("{\"old\": 1}\n")
+
+    def too_noisy(res, dev, mos):
+        raise noise.NoiseError("the amplifier carries 30.0 % of the noise power at 1 kHz, not under 25 %")
+    monkeypatch.setattr(bipolar, "size", lambda *a, **k: {"coefficients": {}, "params": {}})
+    monkeypatch.setattr(core, "add_core", lambda *a, **k: None)
+    monkeypatch.setattr(noise, "add_amp_noise", too_noisy)
+    rc = size.main(["--out", str(out), "--runs", str(tmp_path / "runs"), "--limits", str(LIMITS),
+                    "--ldo-limits", str(LDO_LIMITS)])
+    err = capsys.readouterr().err
+    assert rc == 2
+    assert "size: error: the amplifier carries 30.0 %" in err
+    assert (out / "bandgap.params.json").read_text() == "{\"old\": 1}\n"

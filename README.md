@@ -47,8 +47,8 @@ because all three read `build/gds`.
 |---|---|---|---|---|
 | setup | creates `.venv` and installs jiasize with its test packages; creates `.venv-hdl21` with hdl21 and ihp-hdl21 from `requirements-hdl21.txt` | `.venv`, `.venv-hdl21` | 14.3 s, and 16.5 s more for `.venv-hdl21` (its venv and pip install timed alone) | no `.venv` |
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the 1/f noise of npn13G2, the rppd bar and sg13_lv MOS | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
-| size | sizes the core from the device tables and the limits files (`jiasize/size.py`), with 200 mismatch samples for each m1 it tries, then its transistors (`jiasize/core.py`) | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
-| test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
+| size | sizes the bipolars and resistors from the device tables and the limits files (`jiasize/bipolar.py`), with 200 mismatch samples for each m1 it tries, then the transistors (`jiasize/core.py`), then checks the noise with the sized amplifier (`jiasize/noise.py`), all run in order by `jiasize/size.py` | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
+| test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_model.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
 | netlist | writes the schematics from the sizes through the Hdl21 generators (`jiasize/netlist/hdl21_gen.py`, run in `.venv-hdl21`); if they fail, through the direct writer (`jiasize/netlist/direct.py`), and says why | `cells/*.spice` | 1.3 s (timed alone, with the Hdl21 generators) | `.venv`, `.venv-hdl21` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 4.4 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`python -m layout.guard_check`), then LU.b and the space beside wide metal on both cells (`python -m layout.kit_rules`) | printed | 1.2 s | after `make layout` |
@@ -216,10 +216,15 @@ packages. If you run a generator by hand, set it the same way:
   of its base current and the rppd bar's 1/f noise (`.noise` runs), gm/ID tables of sg13_lv_nmos
   and sg13_lv_pmos, the rppd unit bar and a cap_cmim per corner. Every ngspice run goes through
   `jiasize/spice.py`, in a folder of its own with the kit's `.spiceinit`, one thread and fixed seeds.
-- The sizing (`jiasize/size.py`, with `jiasize/equations.py` for equations (3) to (7) and (17) and
-  `jiasize/devices.py` for the table lookups). It solves N, R2/R1 and m1 together on the tabulated VBE
-  of both transistors at their unit currents, takes m1 from a mismatch run at the picked counts, and
-  writes whole rppd units for every resistor. `data/sizing.md` gives every choice and margin.
+- The DC model of the core (`jiasize/model.py`): the corners and limits read from the locked limits
+  files, the operating point with an ideal amplifier, the box TC, the least and greatest of a set of
+  figures, and the checks that stop the sizing at a limit. It uses `jiasize/equations.py` for equations
+  (3) to (7) and (17) and `jiasize/devices.py` for the table lookups, and imports no step that uses it.
+- The bipolar and resistor sizing (`jiasize/bipolar.py`). It solves N, R2/R1 and m1 together on the
+  tabulated VBE of both transistors at their unit currents, takes m1 from a mismatch run at the picked
+  counts, and writes whole rppd units for every resistor. `data/sizing.md` gives every choice and margin.
+  `jiasize/size.py` is the command of `make size`: it runs this step, the transistor core and the
+  noise check in that order and writes the files.
 - The noise sum (`jiasize/noise.py`): the sources (8) to (11), the G factors (13) to (18), (12) as
   published, (20), and the port's own sum with every source's transfer to VREF, checked device by device
   against an ngspice noise run of the arrays' schematics with an ideal amplifier
@@ -236,11 +241,12 @@ packages. If you run a generator by hand, set it the same way:
   LU.b, which counts only contacted substrate ties, and the space beside wide metal (M1.e, M1.f, M2.e
   to M5.e, M2.f to M5.f and TM2.bR).
 
-- The transistor core (`jiasize/core.py`, run by `make size`): M0 from the gm/ID tables, the amplifier
-  (an sg13_lv NMOS pair in weak inversion, PMOS mirror loads at M0's current density, an NMOS tail whose
-  reference comes from rppd bars on V1), Cc and Rz, and the start-up path, which releases once copies of
-  IC2 outrun a stack of long NMOS pull-downs. The sizing checks the headroom of every transistor at
-  1.14 V at three corners, the start-up's release and the supply current with the amplifier in it.
+- The transistor core (`jiasize/core.py`, run by `make size` after the bipolar sizing): M0 from the
+  gm/ID tables, the amplifier (an sg13_lv NMOS pair in weak inversion, PMOS mirror loads at M0's current
+  density, an NMOS tail whose reference comes from rppd bars on V1), Cc and Rz, and the start-up path,
+  which releases once copies of IC2 outrun a stack of long NMOS pull-downs. The sizing checks the
+  headroom of every transistor at 1.14 V at three corners, the start-up's release and the supply current
+  with the amplifier in it. The noise sum then checks the noise at 1 kHz with the amplifier's own devices.
 - The schematics jia_amp, jia_startup and the top cell jia_bandgap (ports VDD VSS VREF), written, like
   the arrays' schematics, from the sized file by the Hdl21 generators.
 - The benches op, tc, line, noise and psrr (`benches/*.sp`), which `signoff run` judges at every corner
