@@ -1,7 +1,12 @@
 """Prediction comparison tests"""
+import shutil
+
 import pytest
 
+from conftest import ROOT
 from jiasize import report
+
+CASES = ROOT / "tests" / "cases" / "report"
 
 
 def _pred(**over):
@@ -52,6 +57,17 @@ def test_a_prediction_that_holds_the_current_law_fixed_fails():
 @pytest.mark.parametrize("pred,sim,ok", [(14.4, 17.39, True), (14.4, 17.41, False), (17.41, 14.4, False)])
 def test_box_tc_within_three_ppm_both_ways(pred, sim, ok):
     assert _verdict(report.compare(_pred(tc_ppm=pred), _sim(tc_ppm=sim)), "box TC") is ok
+
+
+@pytest.mark.parametrize("pred,sim,gap", [(17.4, 14.4, 3.0), (14.4, 17.4, -3.0)])
+def test_box_tc_gap_carries_its_sign(pred, sim, gap):
+    row = next(r for r in report.compare(_pred(tc_ppm=pred), _sim(tc_ppm=sim)) if r[0].startswith("box TC"))
+    assert row[3] == pytest.approx(gap, rel=1e-9)
+
+
+def test_a_simulated_vref_of_zero_fails_naming_it():
+    with pytest.raises(report.ReportError, match=r"^VREF \(mV\): the simulated reference is zero"):
+        report.compare(_pred(), _sim(vref_mv=0.0))
 
 
 def test_slope_and_box_tc_by_hand():
@@ -112,6 +128,32 @@ def test_noise_groups_that_do_not_add_up_fail():
         report.noise_groups(NAMES, values, "x.raw")
 
 
+def test_a_total_of_zero_fails_naming_the_file():
+    values = [1e3] + [0.0] * (len(NAMES) - 1)
+    with pytest.raises(report.ReportError, match=r"^x.raw: the devices add up to 0 V\^2/Hz against a total of 0$"):
+        report.noise_groups(NAMES, values, "x.raw")
+
+
+def _simulate(tmp_path, monkeypatch, raw):
+    # Stand in for ngspice with its two printed figures and the tables it writes
+    monkeypatch.setattr(report, "run_deck", lambda text, folder, names: {"vref_mv": 205.9, "iq_ua": 18.0})
+    shutil.copy(CASES / "sweep.dat", tmp_path / "sweep.dat")
+    shutil.copy(CASES / raw, tmp_path / "noise.raw")
+    return report.simulate(ROOT / "cells", tmp_path)
+
+
+def test_a_noise_file_of_one_frequency_gives_its_groups(tmp_path, monkeypatch):
+    sim = _simulate(tmp_path, monkeypatch, "one_frequency.txt")
+    assert sim["noise_total"] == pytest.approx(25e-18, rel=1e-9, abs=0)
+    assert sim["noise_groups"]["amp"] == pytest.approx(9e-18, rel=1e-9, abs=0)
+    assert sim["noise_groups"]["r1_r2"] == pytest.approx(16e-18, rel=1e-9, abs=0)
+
+
+def test_a_noise_file_of_two_frequencies_fails_naming_them(tmp_path, monkeypatch):
+    with pytest.raises(report.ReportError, match=rf"^{tmp_path}/noise.raw: 2 frequencies, not the one at 1 kHz$"):
+        _simulate(tmp_path, monkeypatch, "two_frequencies.txt")
+
+
 def _sim_groups():
     groups = dict.fromkeys(list(report.NOISE_GROUPS) + ["other"], 0.0)
     groups.update(amp=0.20, r1_r2=0.45, r4=0.25, q1=0.06, q2=0.04)
@@ -137,3 +179,10 @@ def test_a_group_the_sum_leaves_out_fails_once_it_is_large():
     rows = report.compare_noise(_sim_groups(), sim, 1.06)
     assert next(r for r in rows if r[0] == "m0")[5] is False
     assert next(r for r in rows if r[0] == "q2")[5] is None
+
+
+@pytest.mark.parametrize("part,judged", [(0.0499, False), (0.05, False), (0.0501, True)])
+def test_group_at_exactly_the_share_is_not_judged(part, judged):
+    sim = dict(_sim_groups(), q2=part)
+    row = next(r for r in report.compare_noise(sim, sim, 1.0) if r[0] == "q2")
+    assert (row[5] is not None) is judged

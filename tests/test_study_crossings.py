@@ -2,6 +2,7 @@
 import importlib.util
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -68,6 +69,18 @@ def test_disagreement_in_both_orders_and_just_past_its_bound():
     assert crossings.disagreements(other, seeded) == ["vref_mv"]
     assert crossings.disagreements(seeded, figures(vref_mv=206.99, iq_ua=15.099)) == []
     assert crossings.disagreements(seeded, figures(iq_ua=14.899)) == ["iq_ua"]
+
+
+@pytest.mark.parametrize("name", ["vref_mv", "vref_min_mv", "vref_max_mv"])
+def test_206_against_207_mv_at_the_nodeset_agree(name):
+    assert crossings.disagreements(figures(), figures(**{name: 207.0})) == []
+    assert crossings.disagreements(figures(**{name: 207.0}), figures()) == []
+
+
+@pytest.mark.parametrize("name,value", [("vref_min_mv", 207.5), ("vref_min_mv", 204.5),
+                                        ("vref_max_mv", 207.5), ("vref_max_mv", 204.5)])
+def test_a_box_end_1_5_mv_off_the_nodeset_is_a_disagreement(name, value):
+    assert crossings.disagreements(figures(), figures(**{name: value})) == [name]
 
 
 # ---- table ----
@@ -187,6 +200,38 @@ def test_main_fails_on_a_missing_deck(tmp_path, capsys):
 
 
 # ---- runs ----
+
+def fake_run_deck(failing=None, **over):
+    """A stand-in for ngspice: the good figures with over in place, and a failed run in the folder named failing."""
+    values = dict(GOOD, vdd_low_v=1.14, vdd_high_v=1.32)
+    values.update(over)
+
+    def run_deck(deck_text, folder, names):
+        if Path(folder).name == failing:
+            raise SpiceError(f"{folder}/deck.sp: ngspice exited with 1: no convergence")
+        return {name: values[name] for name in names}
+    return run_deck
+
+
+@pytest.mark.parametrize("low,high", [(1.13, 1.32), (1.14, 1.31)])
+def test_a_ramp_box_off_the_line_range_fails_naming_the_run(tmp_path, monkeypatch, low, high):
+    monkeypatch.setattr(crossings, "run_deck", fake_run_deck(vdd_low_v=low, vdd_high_v=high))
+    named = rf"^{tmp_path}/case0_ramp_line/deck.out: the ramp's box runs from {low} to {high} V, not 1.14 to 1.32 V$"
+    with pytest.raises(crossings.StudyError, match=named):
+        crossings.measure(crossings.CASES[:1], ROOT / "cells", tmp_path, ROOT / "benches", "rshunt=1e12", 1)
+
+
+def test_a_ramp_box_on_the_line_range_is_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "run_deck", fake_run_deck())
+    merged = crossings.measure(crossings.CASES[:1], ROOT / "cells", tmp_path, ROOT / "benches", "rshunt=1e12", 1)
+    assert merged[(crossings.CASES[0][0], "ramp")]["vdd_low_v"] == 1.14
+
+
+def test_one_failed_run_makes_main_return_2(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "run_deck", fake_run_deck(failing="case0_zero_op"))
+    assert crossings.main(["--runs", str(tmp_path), "--workers", "1"]) == 2
+    assert f"crossings: failed: slow, -20 C, zero: {tmp_path}/case0_zero_op/deck.sp" in capsys.readouterr().err
+
 
 @pytest.mark.spice_run
 def test_ramp_finds_the_zero_state_that_the_op_misses(tmp_path):

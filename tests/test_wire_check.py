@@ -138,6 +138,56 @@ def test_a_cycle_in_the_parent_table_fails_within_a_count(tmp_path):
         network.find(a)
 
 
+def test_a_chain_through_every_node_gives_its_root(tmp_path):
+    gds = cases.hand_path(tmp_path / "hand.gds")
+    layout, top = wire_check.read_gds(gds)
+    network = Network(wire_check.read_wiring(layout, top, gds))
+
+    # Chain every node to the next, so the walk from the first takes one step per node
+    nodes = sorted(network.parent)
+    network.parent.update(zip(nodes, nodes[1:]))
+    network.parent[nodes[-1]] = nodes[-1]
+    assert network.find(nodes[0]) == nodes[-1]
+    assert set(network.parent.values()) == {nodes[-1]}
+
+
+def metal1_alone(*boxes_um, pin_um):
+    """Wiring of Metal1 boxes alone with the pin label VREF, at a 1 nm grid."""
+    def doubled(values):
+        return tuple(2 * round(v / 0.001) for v in values)
+    boxes = {"metal1": [doubled(box) for box in boxes_um], "metal2": [], "via1": []}
+    return wire_check.Wiring(Path("hand.gds"), cases.CELL, 0.001, boxes, {cases.PIN: doubled(pin_um)})
+
+
+def test_a_terminal_on_the_pin_of_one_metal1_box_has_no_drop():
+    # With no piece of wire the walk's bound of nodes + 2 is met exactly: one step takes the pin, the next
+    # finds nothing left
+    wiring = metal1_alone((0.0, 0.0, 10.0, 1.0), pin_um=(0.5, 0.5))
+    sources = [Source("unit", (0.5, 0.5), 1e-6)]
+    figures = Network(wiring, [source.point_um for source in sources]).solve(HIGH, cases.PIN, sources)
+    assert (figures.current_a, figures.mean_v, figures.worst_v, figures.worst_unit) == (1e-6, 0.0, 0.0, "unit")
+
+
+def open_terminals(count):
+    """The OpenError of count terminals on a Metal1 box that no wire joins to the pin's."""
+    wiring = metal1_alone((0.0, 0.0, 10.0, 1.0), (0.0, 5.0, 10.0, 6.0), pin_um=(0.5, 0.5))
+    sources = [Source(f"u{k}", (float(k), 5.5), 1e-6) for k in range(1, count + 1)]
+    network = Network(wiring, [source.point_um for source in sources])
+    with pytest.raises(OpenError) as err:
+        network.solve(HIGH, cases.PIN, sources)
+    return str(err.value)
+
+
+def test_four_open_terminals_are_listed_in_full():
+    shown = "; ".join(f"u{k} at ({k}.000, 5.500) um" for k in range(1, 5))
+    assert open_terminals(4) == f"jia_qarray: 4 terminal(s) not connected to pin VREF: {shown}"
+
+
+def test_five_open_terminals_list_four_and_count_the_fifth():
+    shown = "; ".join(f"u{k} at ({k}.000, 5.500) um" for k in range(1, 5))
+    assert open_terminals(5) == f"jia_qarray: 5 terminal(s) not connected to pin VREF: {shown}; and 1 more"
+
+
 def test_open_strap_fails_naming_the_unit(tmp_path):
     gds = cases.hand_path(tmp_path / "open.gds", top_via=False)
     named = r"not connected to pin VREF: Q2 unit at row 3 column 4 emitter at \(0.000, 0.150\) um"
