@@ -10,7 +10,7 @@ margin would be off without a wrong verdict, and minor otherwise.
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
 and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-5 the sizing on the
 device tables and the noise sum, N-1 to N-3 the noise study, P-1 to P-8 and C-1 to C-5 the
-probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
+probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators and the direct writer.
 
 .. list-table::
    :header-rows: 1
@@ -394,6 +394,17 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
        and in ``data/prediction.md``.
      - ``tests/test_hdl21.py`` (a generator that exits 3 and one that cuts jia_amp, each a patch under
        ``tests/faults/`` applied to a copy; the venv absent; cells of two writers fail the report).
+   * - H-3
+     - Both writers wrote every size with six significant digits (``:g``), so an M0 length of 1000.005 um
+       went out of each as ``1000u``, and the writer-against-writer comparison found no difference
+       between netlists fed 1000.005 and 1000 um. A size under 1000 um on the 5 nm grid has six digits
+       at most, so the committed cells were not touched.
+     - minor
+     - Both writers write a size as the shortest text that reads back as the same float. The Hdl21
+       generator hands vlsirtools a Decimal made from that text, because vlsirtools writes the Decimal's
+       own digits.
+     - ``tests/test_hdl21.py`` (a size of 1000.005 um written in full by both writers; lengths that
+       differ in the 7th digit fail the comparison, with each writer given the longer once).
 
 The review of the changed plan also noted that the amplifier's input common mode is about 0.44 V at
 105 C, not 0.55 V, so an NMOS input pair keeps about 0.15 V for its tail at slow_highbeta and must run

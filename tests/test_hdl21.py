@@ -125,6 +125,36 @@ def test_every_length_is_written_in_metres(hdl21):
     assert spice_number(mn1.params["l"]) == pytest.approx(4e-6, rel=1e-12, abs=0)
 
 
+# Seven significant digits, on the kit's 5 nm grid
+LONG_UM = 1000.005
+LONG_SIZES = {"m0_w_um": ("XM0", "w"), "m0_l_um": ("XM0", "l"), "rz_l_um": ("XRZ", "l")}
+
+
+def test_a_size_of_1000_005_um_is_written_in_full_by_both_writers(tmp_path):
+    path = write_params(tmp_path / "long.json", **{key: LONG_UM for key in LONG_SIZES})
+    print(f"running the Hdl21 generators on {path}")
+    texts, _ = hdl21_texts(path, ["jia_bandgap"])
+    params = json.loads(path.read_text())
+    for writer, text in (("hdl21", texts["jia_bandgap"]), ("direct", direct.CELLS["jia_bandgap"](params))):
+        _, _, devices = read_cell(text, writer)
+        found = {d.name.upper(): d for d in devices}
+        for key, (instance, param) in LONG_SIZES.items():
+            value = spice_number(found[instance].params[param], f"{writer}: {instance}")
+            assert value == pytest.approx(LONG_UM * 1e-6, rel=1e-12, abs=0), f"{writer}: {key} written as {value}"
+
+
+@pytest.mark.parametrize("hdl21_um,direct_um,want", [
+    (LONG_UM, 1000.0, "XM0: l 0.001000005 against 0.001"),
+    (1000.0, LONG_UM, "XM0: l 0.001 against 0.001000005"),
+], ids=["hdl21_longer", "direct_longer"])
+def test_lengths_that_differ_in_the_7th_digit_fail_the_comparison(tmp_path, defaults, hdl21_um, direct_um, want):
+    path = write_params(tmp_path / "hdl21.json", m0_l_um=hdl21_um)
+    print(f"running the Hdl21 generators on {path} (m0_l_um = {hdl21_um}) against the direct writer at {direct_um}")
+    texts, _ = hdl21_texts(path, ["jia_bandgap"])
+    params = {**json.loads(PARAMS.read_text()), "m0_l_um": direct_um}
+    assert differences(texts["jia_bandgap"], direct.CELLS["jia_bandgap"](params), defaults) == [want]
+
+
 def test_the_fallback_writes_every_cell_when_the_venv_is_absent(tmp_path, capsys):
     absent = tmp_path / "no-venv"
     paths, writer = write_cells(PARAMS, tmp_path / "cells", venv=absent)

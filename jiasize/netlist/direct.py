@@ -4,6 +4,13 @@ from jiasize.arrays import DUMMY, Q1, Q2, R1, R2, R3A, R3B, R3C, R4, qarray_patt
 # The kit's npn13G2 subcircuit: ports c b e bn; its model scales with Nx only.
 NPN_UNIT = "npn13G2 Nx=1"
 
+
+def number_text(value):
+    """The shortest text that reads back as the same float, without a trailing .0: 20, 15.2, 1000.005.
+    Six significant digits (:g) would write 1000.005 as 1000."""
+    return repr(float(value)).removesuffix(".0")
+
+
 QARRAY_PORTS = ("C1", "B1", "C2", "B2", "VREF", "VSS")
 # (collector, base, emitter) of each kind of unit; bn, the substrate, is VSS for all.
 QARRAY_TERMINALS = {Q1: ("C1", "B1", "VSS"), Q2: ("C2", "B2", "VREF"), DUMMY: ("VSS", "VSS", "VSS")}
@@ -38,7 +45,7 @@ RARRAY_RATIOS = ((R2, R1), (R3A, R3B), (R3C, R3B))
 
 def rppd_unit(params):
     """The unit bar: straight (b = 0), the PCell's default ps."""
-    return f"rppd w={params['rppd_unit_w_um']:g}u l={params['rppd_unit_l_um']:g}u b=0 m=1"
+    return f"rppd w={number_text(params['rppd_unit_w_um'])}u l={number_text(params['rppd_unit_l_um'])}u b=0 m=1"
 
 
 def rarray_grid(params):
@@ -72,7 +79,7 @@ CC_UNIT_UM = 10.0
 
 
 def _mos(params, w_key, l_key, ng=1):
-    return f"w={params[w_key]:g}u l={params[l_key]:g}u ng={ng}"
+    return f"w={number_text(params[w_key])}u l={number_text(params[l_key])}u ng={ng}"
 
 
 def _string(prefix, start, end, units, unit, node):
@@ -135,8 +142,9 @@ def jia_bandgap(params):
              "Xrarray v1 b1 c1 c2 b2 VREF VSS jia_rarray",
              "Xamp VDD VSS c1 c2 g0 v1 jia_amp",
              "Xstartup VDD VSS v1 b2 VREF jia_startup",
-             f"XRZ g0 cz VSS rppd w={params['rz_w_um']:g}u l={params['rz_l_um']:g}u b=0 m=1"]
-    lines += [f"XCC_{k} cz v1 cap_cmim w={CC_UNIT_UM:g}u l={CC_UNIT_UM:g}u" for k in range(params["cc_units"])]
+             f"XRZ g0 cz VSS rppd w={number_text(params['rz_w_um'])}u l={number_text(params['rz_l_um'])}u b=0 m=1"]
+    cc = number_text(CC_UNIT_UM)
+    lines += [f"XCC_{k} cz v1 cap_cmim w={cc}u l={cc}u" for k in range(params["cc_units"])]
     lines.append(".ends jia_bandgap")
     return "\n".join(lines) + "\n"
 

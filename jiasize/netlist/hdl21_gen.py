@@ -17,7 +17,7 @@ from ihp_hdl21.primitives import primitives as ihp
 from jiasize.arrays import DUMMY, Q1, Q2, qarray_pattern
 from jiasize.netlist import check_core
 from jiasize.netlist.direct import (AMP_PORTS, BANDGAP_PORTS, CC_UNIT_UM, QARRAY_PORTS, QARRAY_TERMINALS,
-                                    RARRAY_ENDS, RARRAY_PORTS, STARTUP_PORTS, rarray_grid)
+                                    RARRAY_ENDS, RARRAY_PORTS, STARTUP_PORTS, number_text, rarray_grid)
 from jiasize.params import ParamsError, load_params
 
 PROG = "python -m jiasize.netlist.hdl21_gen"
@@ -44,8 +44,9 @@ class GenError(RuntimeError):
 
 
 def um(value):
-    """A length in um as Hdl21's micro-prefixed number, written as the params file holds it."""
-    return h.Prefixed(number=Decimal(f"{value:g}"), prefix=MICRO)
+    """A length in um as Hdl21's micro-prefixed number, written as the params file holds it. vlsirtools
+    writes the Decimal's own digits, so the Decimal takes the direct writer's text of the float."""
+    return h.Prefixed(number=Decimal(number_text(value)), prefix=MICRO)
 
 
 def mos(params, w_key, l_key, ng=1):
