@@ -128,6 +128,18 @@ def test_noise_groups_that_do_not_add_up_fail():
         report.noise_groups(NAMES, values, "x.raw")
 
 
+@pytest.mark.parametrize("ratio,ok", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
+def test_devices_must_add_up_to_the_total_within_one_percent(ratio, ok):
+    values = _values()
+    values[1] /= ratio ** 0.5
+    if ok:
+        groups, total = report.noise_groups(NAMES, values, "x.raw")
+        assert sum(groups.values()) / total == pytest.approx(ratio, rel=1e-9)
+    else:
+        with pytest.raises(report.ReportError, match="x.raw: the devices add up to"):
+            report.noise_groups(NAMES, values, "x.raw")
+
+
 def test_a_total_of_zero_fails_naming_the_file():
     values = [1e3] + [0.0] * (len(NAMES) - 1)
     with pytest.raises(report.ReportError, match=r"^x.raw: the devices add up to 0 V\^2/Hz against a total of 0$"):
