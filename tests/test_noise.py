@@ -242,6 +242,14 @@ def test_a_large_group_must_match_within_ten_percent(factor, ok):
     assert r4[5] is ok
 
 
+def test_a_group_at_the_tolerance_matches():
+    # Scale r4 by 1.25 so that its difference is 0.25 exactly in floating point
+    rows = noise.compare_groups(_groups({"r4": 1.25}), _simulated(_groups()), tol=0.25)
+    r4 = next(r for r in rows if r[0] == "r4")
+    print(r4)
+    assert r4[4] == 0.25 and r4[5] is True
+
+
 def test_a_small_group_is_not_judged_but_the_total_is():
     # q2_flicker holds 0.5 % of the power: a factor of 3 leaves it unjudged
     rows = noise.compare_groups(_groups({"q2_flicker": 3.0}), _simulated(_groups()))
@@ -265,6 +273,16 @@ def test_a_bench_without_power_fails():
     sim["total"] = 0.0
     with pytest.raises(noise.NoiseError, match="not positive"):
         noise.compare_groups(_groups(), sim)
+
+
+def test_a_bench_without_its_10_hz_point_fails_naming_it(tmp_path):
+    # Stand in for the bench with one that gives 1 kHz alone
+    def bench(params_path, cells, amp_nv, folder):
+        print(f"stand-in bench at {amp_nv:.2f} nV/rtHz: 1 kHz only")
+        return {"noise": {1000.0: {}}, "op": {}}
+
+    with pytest.raises(noise.NoiseError, match="no noise at 10 Hz"):
+        noise.study(DEVICES_PATH, DEVICES_PATH.parent / "bandgap.params.json", tmp_path, tmp_path, bench=bench)
 
 
 def test_simulated_groups_need_every_bench_group():
@@ -440,6 +458,14 @@ def test_amplifier_share_just_inside_and_past(amp, ok):
     else:
         with pytest.raises(noise.NoiseError, match="not under 25 %"):
             noise.check_amp_noise(port)
+
+
+def test_amplifier_share_at_25_percent_is_not_under_it():
+    # Keep the share at 0.25 exactly with powers of two
+    port = {"amp": 2.0 ** -60, "r2": 3 * 2.0 ** -60}
+    assert port["amp"] / sum(port.values()) == 0.25
+    with pytest.raises(noise.NoiseError, match="carries 25.0 % .* not under 25 %"):
+        noise.check_amp_noise(port)
 
 
 @pytest.mark.parametrize("total_nv,ok", [(59.9, True), (60.1, False)])
