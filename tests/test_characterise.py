@@ -882,7 +882,7 @@ def test_mos_flicker_area_law(tmp_path, kind):
     ratio = wide["s_vg_flicker_1hz_v2_per_hz"] / narrow["s_vg_flicker_1hz_v2_per_hz"]
     print(f"{kind}: S_vg ratio {ratio:.4f}, gm ratio {wide['gm_us'] / narrow['gm_us']:.4f}")
     assert ratio == pytest.approx(0.5, rel=0.05)
-    assert wide["kf_vg_v2_um2"] == pytest.approx(narrow["kf_vg_v2_um2"], rel=0.05)
+    assert wide["kf_vg_v2_um2"] == pytest.approx(narrow["kf_vg_v2_um2"], rel=0.05, abs=0)
     assert wide["id_ua"] == pytest.approx(2 * narrow["id_ua"], rel=0.01)
 
 
@@ -892,10 +892,10 @@ def test_mos_flicker_row_matches_table(tmp_path):
              if r["device"] == "sg13_lv_nmos" and r["corner"] == "mos_tt" and r["temp_c"] == 27
              and r["l_um"] == 2.0 and r["density_ua_um"] == 0.1]
     assert len(table) == 1
-    assert row["s_vg_flicker_1hz_v2_per_hz"] == pytest.approx(table[0]["s_vg_flicker_1hz_v2_per_hz"], rel=1e-3)
+    assert row["s_vg_flicker_1hz_v2_per_hz"] == pytest.approx(table[0]["s_vg_flicker_1hz_v2_per_hz"], rel=1e-3, abs=0)
     # S_vg is S_id over gm squared, not over gm
     assert row["s_vg_flicker_1hz_v2_per_hz"] == pytest.approx(
-        row["s_id_flicker_1hz_a2_per_hz"] / (row["gm_us"] * 1e-6) ** 2, rel=1e-5)
+        row["s_id_flicker_1hz_a2_per_hz"] / (row["gm_us"] * 1e-6) ** 2, rel=1e-5, abs=0)
 
 
 def test_mos_noise_missing_raw_names_the_file(tmp_path):

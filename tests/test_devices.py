@@ -348,14 +348,15 @@ def test_mos_flicker_at_a_table_row(mos_noise):
     r = mos_row()
     id_a = r["density_ua_um"] * 10e-6
     svg = mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 10.0, id_a, 1.0)
-    assert svg == pytest.approx(r["s_vg_flicker_1hz_v2_per_hz"], rel=1e-5)
+    assert svg == pytest.approx(r["s_vg_flicker_1hz_v2_per_hz"], rel=1e-5, abs=0)
 
     # Twice the width at the same density halves the density; ten times the frequency divides by ten
-    assert mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 20.0, 2 * id_a, 1.0) == pytest.approx(svg / 2)
+    assert mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 20.0, 2 * id_a, 1.0) == pytest.approx(
+        svg / 2, rel=1e-6, abs=0)
     assert mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 10.0, id_a, 10.0) == pytest.approx(
-        svg / 10 ** r["exponent"])
+        svg / 10 ** r["exponent"], rel=1e-6, abs=0)
     white = mos_noise.sid_white_a2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 20.0, 2 * id_a)
-    assert white == pytest.approx(2 * r["s_id_white_a2_per_hz"], rel=1e-5)
+    assert white == pytest.approx(2 * r["s_id_white_a2_per_hz"], rel=1e-5, abs=0)
 
 
 def test_mos_flicker_between_points_is_in_ln_density(mos_noise):
@@ -363,14 +364,14 @@ def test_mos_flicker_between_points_is_in_ln_density(mos_noise):
     density = math.sqrt(0.1 * 0.3)
     expected = math.sqrt(low["kf_vg_v2_um2"] * high["kf_vg_v2_um2"]) / 20.0
     got = mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 27, 2.0, 10.0, density * 10e-6, 1.0)
-    assert got == pytest.approx(expected, rel=1e-5)
+    assert got == pytest.approx(expected, rel=1e-5, abs=0)
 
 
 def test_mos_flicker_between_temperatures_is_linear(mos_noise):
     cold, warm = mos_row(temp_c=-20), mos_row(temp_c=27)
     expected = math.exp((math.log(cold["kf_vg_v2_um2"]) + math.log(warm["kf_vg_v2_um2"])) / 2) / 20.0
     got = mos_noise.svg_v2_per_hz("sg13_lv_nmos", "mos_tt", 3.5, 2.0, 10.0, 1e-6, 1.0)
-    assert got == pytest.approx(expected, rel=1e-5)
+    assert got == pytest.approx(expected, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("id_a", [0.01 * 10e-6 * (1 + 1e-12), 0.3 * 10e-6 * (1 - 1e-12)])

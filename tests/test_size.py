@@ -150,7 +150,7 @@ def test_operating_point_obeys_eq6(dev, limits, sized):
                                     p["ib2_a"], p["r4_ohm"], p["ibc2_a"])
             assert via_eq6 == pytest.approx(p["vref_v"], abs=1e-9), (corner.name, temp_c)
             # The amplifier holds IC1 R3a = IC2 R3c, and R3b carries IC2 + IB2 + IBC2
-            assert p["ic1_a"] == pytest.approx(p["ic2_a"], rel=1e-12)
+            assert p["ic1_a"] == pytest.approx(p["ic2_a"], rel=1e-12, abs=0)
             assert p["vref_v"] == pytest.approx((p["ic2_a"] + p["ib2_a"] + p["ibc2_a"]) * p["r3_ohm"], rel=1e-6)
 
 

@@ -109,7 +109,7 @@ def test_model_param_reads_sections_and_fails_plainly():
     with pytest.raises(KitError, match="nosuch.lib: cannot read"):
         model_param("nosuch.lib", "x")
     # Check that an expression fails whole rather than reading its first factor
-    assert model_param("cornerCAP.lib", "cap_carea", section="cap_typ") == pytest.approx(1.5e-15)
+    assert model_param("cornerCAP.lib", "cap_carea", section="cap_typ") == pytest.approx(1.5e-15, rel=1e-6, abs=0)
     with pytest.raises(KitError, match="cap_carea = '0.9\\*1.5E-15' is not a number"):
         model_param("cornerCAP.lib", "cap_carea", section="cap_bcs")
 

@@ -95,7 +95,7 @@ def test_two_units_give_the_same_result_in_either_order(tmp_path):
               f"at {found[order].worst_v * 1e6:.3f} uV")
     first, second = found.values()
     assert first.r_ohm == pytest.approx(second.r_ohm, rel=1e-9)
-    assert first.worst_v == pytest.approx(second.worst_v, rel=1e-9)
+    assert first.worst_v == pytest.approx(second.worst_v, rel=1e-9, abs=0)
     assert first.worst_unit == second.worst_unit == "far"
 
 
@@ -184,9 +184,10 @@ def test_branch_current_is_vref_over_r3():
     currents = wire_check.branch_currents(params, DEVICES)
     print(currents)
     assert currents.vref_mv == 200.0
-    assert currents.ic_a == pytest.approx(0.2 / (16 * bar["r_ohm"]))
-    assert currents.unit_a("Q2", "emitter", 112) == pytest.approx(currents.ic_a / 112 * (1 + 1 / currents.beta2))
-    assert currents.unit_a("Q1", "base", 8) == pytest.approx(currents.ic_a / 8 / currents.beta1)
+    assert currents.ic_a == pytest.approx(0.2 / (16 * bar["r_ohm"]), rel=1e-6, abs=0)
+    assert currents.unit_a("Q2", "emitter", 112) == pytest.approx(currents.ic_a / 112 * (1 + 1 / currents.beta2),
+                                                                  rel=1e-6, abs=0)
+    assert currents.unit_a("Q1", "base", 8) == pytest.approx(currents.ic_a / 8 / currents.beta1, rel=1e-6, abs=0)
 
 
 # ---- input that cannot be read ----
