@@ -43,7 +43,7 @@ size: $(PY)
 
 # Run the sizing's own tests
 test-size: $(PY)
-	$(PY) -m pytest -q tests/test_equations.py tests/test_model.py tests/test_size.py
+	$(PY) -m pytest -q tests/test_equations.py tests/test_model.py tests/test_size.py tests/test_layers.py
 
 # Write the schematics
 netlist: $(PY) $(PY_HDL21)

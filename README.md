@@ -48,7 +48,7 @@ because all three read `build/gds`.
 | setup | creates `.venv` and installs jiasize with its test packages; creates `.venv-hdl21` with hdl21 and ihp-hdl21 from `requirements-hdl21.txt` | `.venv`, `.venv-hdl21` | 14.3 s, and 16.5 s more for `.venv-hdl21` (its venv and pip install timed alone) | no `.venv` |
 | characterise | sweeps npn13G2, sg13_lv MOS, rppd and cap_cmim in ngspice over the corners, and runs the 1/f noise of npn13G2, the rppd bar and sg13_lv MOS | `data/devices/*.csv`, `*.png`, `README.md` | 2.6 s | `.venv` |
 | size | sizes the bipolars and resistors from the device tables and the limits files (`jiasize/bipolar.py`), with 200 mismatch samples for each m1 it tries, then the transistors (`jiasize/core.py`), then checks the noise with the sized amplifier (`jiasize/noise.py`), all run in order by `jiasize/size.py` | `data/bandgap.params.json`, `data/sizing.md`, `data/sizing_vref.png` | 25.0 s | `.venv` |
-| test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_model.py`, `tests/test_size.py`) | printed | 3.9 s | `.venv` |
+| test-size | runs the sizing's own tests (`tests/test_equations.py`, `tests/test_model.py`, `tests/test_size.py`) and the check that no step of the sizing imports one above it (`tests/test_layers.py`) | printed | 3.9 s | `.venv` |
 | netlist | writes the schematics from the sizes through the Hdl21 generators (`jiasize/netlist/hdl21_gen.py`, run in `.venv-hdl21`); if they fail, through the direct writer (`jiasize/netlist/direct.py`), and says why | `cells/*.spice` | 1.3 s (timed alone, with the Hdl21 generators) | `.venv`, `.venv-hdl21` |
 | layout | draws jia_qarray and jia_rarray in KLayout with the kit's PCells | `build/gds/*.gds` | 4.4 s | after `make clean` |
 | check-layout | checks the p+ guard ring around every bipolar (`python -m layout.guard_check`), then LU.b and the space beside wide metal on both cells (`python -m layout.kit_rules`) | printed | 1.2 s | after `make layout` |
