@@ -8,7 +8,7 @@ specification row, a gate or a planted fault would give the wrong verdict, moder
 margin would be off without a wrong verdict, and minor otherwise.
 
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
-and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-5 the sizing on the
+and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-6 the sizing on the
 device tables and the noise sum, N-1 to N-3 the noise study, P-1 to P-8 and C-1 to C-5 the
 probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators and the direct writer.
 
@@ -250,6 +250,17 @@ probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators an
        temperature from -20 to 105 C, with the forward base-collector current (``ibc_fwd_na``).
        ``tests/test_devices.py`` looks up just inside and just outside each end of current and
        temperature.
+   * - R3-6
+     - The check of the amplifier's noise share and the noise total ran inside the transistor core's
+       step, and ``python -m jiasize.size`` did not catch its NoiseError. A sized amplifier with 30 % of
+       the noise power ended ``make size`` with a traceback in place of a ``size: error:`` line. The
+       same step made the core and the noise sum import each other.
+     - minor
+     - The noise check is a step of its own (``jiasize.noise.add_amp_noise``) that the command runs
+       after the transistor core, and the command reports its NoiseError like every other error and
+       keeps the old files.
+     - ``tests/test_size.py::test_main_reports_a_noise_failure_and_keeps_the_old_files``,
+       ``tests/test_layers.py`` (no import circle in the package).
    * - N-1
      - Condition (19) holds nowhere a core that runs from 1.14 V can reach. R2 / r_pi1 is IB1 R2 over
        about n VT, so (19) asks for IB1 R2 near 10 VREF (2.49 V at the sized point, where the design has
