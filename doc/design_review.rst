@@ -12,6 +12,14 @@ and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-5 
 device tables and the noise sum, N-1 to N-3 the noise study, P-1 to P-8 and C-1 to C-5 the
 probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
 
+In the columns Fix and Covered by, the figures of ``make characterise``, ``make size``,
+``make study-noise``, ``make report``, ``make check-layout`` and ``signoff run signoff/bandgap.toml``
+come from their runs at 94b9686. The figures of ``make check-wires``, ``make check-rarray``,
+``make study-loop-cut`` and ``make study-crossings`` are those of ``doc/arrays.md`` and
+``doc/benches.md``, which name the commit of each run, and row L-3's figures of Magic's rc extraction
+come from 7f22d2b. The failing cases, and the figures that a row gives for the interim array, describe
+the design as it stood when the fault was found.
+
 .. list-table::
    :header-rows: 1
    :widths: 8 30 8 27 27
@@ -66,8 +74,7 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
        ``tests/test_size.py::test_r2_over_r1_scaled_by_1_2_puts_vref_above_225_mv`` and the aim's edges
        (199.9, 200.1, 209.9 and 210.1 mV). The faults r2r1_scaled_vref and r2r1_scaled_tc
        (``tests/faults/r2r1_scaled.patch``, 17 bars of R2 in place of 14) fail the schematic items
-       with 232.98 mV at tt and 304.7 ppm/C at slow_highbeta (``signoff run signoff/bandgap.toml -j 3``
-       with the provisional transistor sizes).
+       with 232.73 mV at tt and 308.6 ppm/C at slow_highbeta (``signoff run signoff/bandgap.toml``).
    * - DR-6
      - A fixed LDO divider of 5 gives 1.035 V from a 207 mV reference, outside 0.97 to 1.03 V at tt.
      - serious
@@ -89,7 +96,7 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
      - Compare the CTAT term (R2/R1) dVBE1/dT and the PTAT term d(VBE1 - VBE2)/dT each within 25 %, and
        the total within 25 % of the PTAT term.
      - ``make report`` (``data/prediction.md``: CTAT -0.2869 against -0.2879 mV/K, PTAT 0.2900 against
-       0.2899 mV/K, the total within 0.3 % of the PTAT term), ``tests/test_report.py`` (each bound just
+       0.2899 mV/K, the total within 0.33 % of the PTAT term), ``tests/test_report.py`` (each bound just
        inside and just past).
    * - DR-9
      - The first work item held the skeleton, both arrays, the guard-ring script and three faults, about
@@ -285,8 +292,8 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
      - moderate
      - The sizing predicts TC with every resistor at its corner and temperature, and the prediction
        check bounds the box TC at 3 ppm/C (C-3).
-     - ``make size`` (14.41 ppm/C at tt), ``make report`` (ngspice 16.95 ppm/C at tt, within 3 ppm/C),
-       ``signoff run`` (tc/schematic 16.95 at tt, 39.41 at slow_highbeta), ``tests/test_report.py``.
+     - ``make size`` (14.41 ppm/C at tt), ``make report`` (ngspice 16.68 ppm/C at tt, within 3 ppm/C),
+       ``signoff run`` (tc/schematic 16.68 at tt, 38.93 at slow_highbeta), ``tests/test_report.py``.
    * - P-2
      - A PMOS copy of M0 feeding the amplifier's tail closes a positive local loop of gain about 0.95. At
        slow, 27 C the probe core found a second state (V1 314 mV, 0.86 uA).
@@ -300,7 +307,7 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
        proves nothing.
      - serious
      - jia_startup injects into V1 while the core is off and releases on copies of IC2 compared with a
-       stack of long NMOS pull-downs, once IC2 R3 is ten times a 4-sigma offset (49.3 mV against 34.9 mV
+       stack of long NMOS pull-downs, once IC2 R3 is ten times a 4-sigma offset (49.3 mV against 24.7 mV
        in ``make size``).
      - ``tests/test_core.py`` (release and running margins just inside and past), ``make study-crossings``.
        Open: ``bandgap:spec:startup`` (the start-up bench).
@@ -348,7 +355,7 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
      - Rows of the project's: op.vref_mv within 150 to 250 mV wherever iq_ua is judged, and
        line.vref_min_mv at least 150 mV, at every corner.
      - ``signoff run`` (vref_window/schematic 202.99 to 208.02 mV, vref_min/schematic at least
-       202.97 mV). Open: ``bandgap:spec:vref_window``, ``bandgap:spec:vref_min`` (the layout).
+       202.98 mV). Open: ``bandgap:spec:vref_window``, ``bandgap:spec:vref_min`` (the layout).
    * - C-2
      - With Rz in series, no cap runs from g0 to v1, so a probe that looks for one finds none, and moving
        M0's gate alone brings R2-1 back.
@@ -374,7 +381,7 @@ probe of the core and the core schematic, and H-1 and H-2 the Hdl21 generators.
        res_bcs, hbt_wcs and mos_ss together.
      - moderate
      - The headroom cases and the crossings name all four sections.
-     - ``make size`` (headroom at three cases, least 103.8 mV), ``tests/test_core.py``,
+     - ``make size`` (headroom at three cases, least 93.1 mV), ``tests/test_core.py``,
        ``make study-crossings``.
    * - H-1
      - ihp-hdl21's parameter classes document lengths in microns (IhpMosParams w = 0.35 by default),

@@ -34,9 +34,9 @@ that failed is listed in `signoff/pending`.
 Both create `.venv` and `.venv-hdl21` (Python 3.11) on first use. In a fresh clone with an empty HOME,
 run on four cores (taskset -c 4-7) while other work used the rest, `make` took 394.4 s and ended with
 `SIGNOFF OPEN` for both configurations, and `make test` then passed 742 tests (2 known misses marked
-xfail) in 396.2 s. `git status` showed no change afterwards. That run came before the Hdl21 generators;
-at commit e2cfc5e, which has them, `.ci/run` in a fresh clone with an empty HOME on 8 cores was green
-in 733 s, and its `make test` passed 763 tests (2 known misses marked xfail) in 424 s.
+xfail) in 396.2 s. `git status` showed no change afterwards. That run, at e0da5ae, came before the
+Hdl21 generators. At commit e2cfc5e, which has them, `.ci/run` in a fresh clone with an empty HOME on 8
+cores was green in 733 s, and its `make test` passed 763 tests (2 known misses marked xfail) in 424 s.
 
 `make` runs setup, characterise, size, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
 that order.
@@ -63,9 +63,12 @@ because all three read `build/gds`.
 | study-crossings | runs op and line at 1.14 V at the crossings of corners and sections, from a .nodeset, from zero and from a sweep of VDD up from 0 V ([doc/benches.md](doc/benches.md), section Crossings) | `build/runs/study/crossings`, printed | 95.1 s, timed on its own under `taskset -c 0-2` | `.venv` |
 | clean | removes `build` | none | 1.2 s | after study-loop-cut |
 
-Each time is the wall-clock time of `make TARGET` alone, run one after another in a fresh clone with an
-empty HOME on 2026-12-25, on this machine's 8 cores. Two other jobs of up to three ngspice runs each
-shared the machine during these runs, so a target that runs in parallel may run faster alone.
+Each time is the wall-clock time of `make TARGET` alone. Most come from one series at commit cba06f6,
+run one after another in a fresh clone with an empty HOME on 2026-12-25, on this machine's 8 cores. Two
+other jobs of up to three ngspice runs each shared the machine during that series, so a target that runs
+in parallel may run faster alone. The other times come from the commits that added them. The times of
+`.venv-hdl21` and of netlist come from e2cfc5e, that of report from 8c1225a, study-noise from eeccf31,
+study-crossings from f9fc6b5 and study-loop-cut from d3d778b.
 
 characterise, size, rebuilt and check-rarray run their ngspice decks in parallel, at most one for each core
 that the process may use (its CPU affinity, not the machine's count). To leave cores to other work, start
@@ -77,9 +80,9 @@ reports it under its rebuilt check.
 
 ## The sized core
 
-`make size` wrote the figures below into `data/bandgap.params.json` and `data/sizing.md`, where you find
-each equation's inputs and the tables behind every choice. The model holds the amplifier ideal, so the
-core schematic will be judged on its own benches.
+`make size` at 94b9686 wrote the figures below into `data/bandgap.params.json` and `data/sizing.md`,
+where you find each equation's inputs and the tables behind every choice. The model holds the amplifier
+ideal, so the core schematic will be judged on its own benches.
 
 | figure | value | limit or aim |
 |---|---|---|
@@ -97,11 +100,11 @@ core schematic will be judged on its own benches.
 
 ## The noise of the core
 
-`make study-noise` wrote the figures below into `data/noise.md`, which gives every term of the sum with
-its transfer to VREF. The sum is the port's own (equations (8) to (18) of the paper, with the terms that
-the port's split R3 and its R4 add), at tt and 27 C with an ideal amplifier. The amplifier's input noise
-is an allowance of thermal noise only until the amplifier is sized, so these are not yet the block's
-figures.
+`make study-noise` at 94b9686 wrote the figures below into `data/noise.md`, which gives every term of
+the sum with its transfer to VREF. The sum is the port's own (equations (8) to (18) of the paper, with
+the terms that the port's split R3 and its R4 add), at tt and 27 C with an ideal amplifier. The
+amplifier's input noise is an allowance of thermal noise only until the amplifier is sized, so these are
+not yet the block's figures.
 
 | figure | value | limit |
 |---|---|---|
@@ -114,28 +117,30 @@ figures.
 
 ## The core schematic
 
-`signoff run signoff/bandgap.toml` judged the rows below on the schematic of jia_bandgap at every corner
-that each row names. Each figure is the worst over the runs, with its corner.
+`signoff run signoff/bandgap.toml` at 94b9686 judged the rows below on the schematic of jia_bandgap at
+every corner that each row names. Each figure is the worst over the runs, with its corner.
 
 | row | worst figure | limit |
 |---|---|---|
 | vref (tt, 27 C) | 205.65 mV | 180 to 220 mV |
-| tc | 39.41 ppm/C (slow_highbeta) | 50 ppm/C |
-| current | 19.59 uA (fast_lowbeta, -20 C, 1.32 V) | 25 uA |
-| line | 0.105 mV/V (slow_highbeta, 105 C) | 1 mV/V |
+| tc | 38.93 ppm/C (slow_highbeta) | 50 ppm/C |
+| current | 19.58 uA (fast_lowbeta, -20 C, 1.32 V) | 25 uA |
+| line | 0.0833 mV/V (slow_highbeta, 105 C) | 1 mV/V |
 | vref_window (the project's) | 202.99 to 208.02 mV | 150 to 250 mV |
-| vref_min (the project's) | 202.97 mV (slow_highbeta, 105 C) | at least 150 mV |
+| vref_min (the project's) | 202.98 mV (slow_highbeta, 105 C) | at least 150 mV |
 | startup_leak (the project's) | 0.43 nA (fast, 105 C, 1.32 V) | 10 nA |
 
 `make report` compares the sizing's prediction with ngspice at tt, 27 C and 1.2 V in
-`data/prediction.md`: VREF 205.9 against 205.7 mV, the supply current 16.25 against 16.02 uA, and the
-box TC 14.41 against 16.95 ppm/C.
+`data/prediction.md`. At 94b9686 it gave VREF 205.9 against 205.6 mV, the supply current 16.25 against
+16.02 uA, and the box TC 14.41 against 16.68 ppm/C.
 
 ## Noise and PSRR of the core
 
-`signoff run signoff/bandgap.toml` judged the noise row on the schematic of jia_bandgap and printed the
-two stretch rows ([doc/benches.md](doc/benches.md) has every corner). `make report` compares the
-noise at 1 kHz with the sizing's prediction group by group in `data/prediction.md`.
+`signoff run signoff/bandgap.toml` at 94b9686 judged the noise row on the schematic of jia_bandgap and
+printed the two stretch rows, which give the first three rows below ([doc/benches.md](doc/benches.md)
+has every corner). `make report` compares the noise at 1 kHz with the sizing's prediction group by group
+in `data/prediction.md`. The last two rows come from `make report` at the same commit, except the
+predicted share, which `make size` gives in `data/sizing.md`.
 
 | figure | value | limit |
 |---|---|---|

@@ -5,7 +5,8 @@ jia_rarray holds the six rppd resistors. Both are drawn by KLayout scripts (`lay
 `layout/rarray.py`) from the same placement patterns as the schematics (`jiasize/arrays.py`), so the
 layout and `cells/*.spice` agree unit for unit. The figures below come from the sized
 `data/bandgap.params.json` that `make size` writes (see `data/sizing.md`): m1 = 10, N = 23, and R1, R2,
-R3 and R4 of 73, 14, 21 and 10 bars in rows of 22. Each figure names the command that printed it.
+R3 and R4 of 73, 14, 21 and 10 bars in rows of 22. Each table names the command that gave its figures
+and the commit of that run.
 
 You can draw both cells with `make layout` and open them as the README describes.
 
@@ -43,8 +44,8 @@ substrate ties or the dummies flows in it.
 | width x height | 117.20 um x 128.54 um |
 | area (signoff's jia_qarray.area_um2) | 15064.9 um2 |
 
-The counts, grid and size are printed by `make layout`, and the area by
-`signoff run signoff/bandgap.toml`. The unit pitch was measured on the GDS with klayout.db, from the
+At 94b9686 `make layout` printed the counts, grid and size, and `signoff run signoff/bandgap.toml` the
+area. The unit pitch comes from 5c6a310, where it was measured on the GDS with klayout.db from the
 positions of the npn13G2 instances.
 
 ### Pattern
@@ -88,8 +89,8 @@ their product).
 | mean xy | 4.2 um2 | -0.2 um2 |
 
 Q1's mean x^2 and y^2 lie 0.98 % and 1.86 % above Q2's, and the xy moments differ by 0.52 % of Q2's
-rms x times rms y. These figures were computed with `jiasize.arrays.second_moments` on the pattern
-above and the unit pitch, and the centroids with `jiasize.arrays.centroid`.
+rms x times rms y. These figures come from `jiasize.arrays.second_moments` at 94b9686 on the pattern
+above and the unit pitch, and the centroids from `jiasize.arrays.centroid`.
 
 ### Substrate ties and guard ring
 
@@ -113,6 +114,10 @@ is on VSS. Its inner edge is drawn 1.0 um clear of everything inside.
 | clearance to the units' own p+ | 1.2 um | measured on the GDS with klayout.db |
 | clearance to the nearest TRANS marker | 1.9 um (the rule asks 0.27 um) | measured on the GDS with klayout.db |
 
+`make check-layout` gave its figures at 94b9686, in the clean run that
+`signoff run signoff/bandgap.toml` makes of it before the planted faults. The three figures measured
+with klayout.db come from 5c6a310, on the interim array (m1 = 8, N = 14).
+
 Note that LU.b is measured to the contacts, not to the p+ shape, because one contact anywhere on the
 merged grid would otherwise make all of it count as a tie. Before the rails were drawn the grid carried
 no contact, and the worst distance was 39.05 um on the interim array (m1 = 8, N = 14). That figure was
@@ -131,6 +136,10 @@ not re-measured for the sized array.
 | fault q2_emitter_open | caught by lvs | `signoff run signoff/bandgap.toml` |
 | fault guard_ring_removed | caught by the guard-ring rule (GR.ring) | `signoff run signoff/bandgap.toml` |
 | wiring resistance | 45.5 uV on VREF, limit 100 uV, PASS | `make check-wires` |
+
+The rows of `signoff run signoff/bandgap.toml` come from its run at 94b9686, and those of
+`make check-layout` from the clean run in that sign-off. The wiring resistance comes from
+`make check-wires` at ee60e66.
 
 Every Metal2 line ends at its highest via, so the C1 and B1 lines run only up to the highest Q1 unit
 of their column, which keeps the wiring capacitance down.
@@ -174,7 +183,8 @@ interim array (m1 = 8, N = 14) and was not repeated for the sized one.
 | B1, Q1 bases to B1 | 16.349 | 0.006028 | 0.128 | 0.117 | 11.951 |
 | B2, Q2 bases to B2 | 12.451 | 0.007913 | 0.132 | -0.0985 | 9.699 |
 
-The figures were printed by `make check-wires` on the array of `make layout`. The sum is 45.5 uV
+The figures were printed by `make check-wires` at ee60e66 on the array of `make layout`, and no later
+run recorded them. The sum is 45.5 uV
 against the 100 uV limit, and 34.8 uV at the typical variants. Note that the network neglects current
 spreading across a box's width and across overlaps.
 
@@ -213,16 +223,18 @@ sides, which also tie the bars' substrate terminal.
 | width x height | 70.75 um x 148.26 um |
 | area (signoff's jia_rarray.area_um2) | 10489.4 um2 |
 
-The unit bar's values are printed by `make check-rarray`, the counts and size by `make layout`, and the
-area by `signoff run signoff/bandgap.toml`.
+The unit bar's values are those of `data/devices/README.md`, which the rebuilt check of
+`signoff run signoff/bandgap.toml` at 94b9686 found unchanged, and `make check-rarray` prints them too. At 94b9686
+`make layout` printed the counts and size, and `signoff run signoff/bandgap.toml` the area. The bar
+pitch is `BAR_PITCH_UM` of `layout/rarray.py`.
 
 ### Resistors
 
-Every figure below was printed by `make check-rarray`. It extracts jia_rarray with its wiring
-resistance (`signoff extract`), then drives each resistor across its two ports in one ngspice .op at
-res_typ with 0.1 V, in the extracted netlist and in the schematic. The deviation is extracted over
-schematic, less one. signoff's LVS matches the bars as devices but does not compare their values, so
-this check does.
+Every figure below was printed by `make check-rarray` at ee60e66, and no later run recorded them. It
+extracts jia_rarray with its wiring resistance (`signoff extract`), then drives each resistor across its
+two ports in one ngspice .op at res_typ with 0.1 V, in the extracted netlist and in the schematic. The
+deviation is extracted over schematic, less one. signoff's LVS matches the bars as devices but does not
+compare their values, so this check does.
 
 | resistor | ends | units | schematic (ohm) | extracted (ohm) | deviation | limit |
 |---|---|---|---|---|---|---|
@@ -264,7 +276,8 @@ contact as the squares of its area) and adds the difference to the extracted val
 | R3c | 21 | 8.3333 | 0.3968 | 7.814 | 130.74 |
 | R3b | 21 | 8.3333 | 0.3968 | 7.814 | 130.74 |
 
-These cut counts were printed by `make check-rarray`, and `make layout` prints the same Via1 a bar.
+These cut counts were printed by `make check-rarray` at ee60e66, and `make layout` at 94b9686 printed
+the same Via1 a bar.
 
 ### Via balance
 
@@ -316,3 +329,7 @@ The centroids were computed with `jiasize.arrays.centroid` on the pattern above.
 | resistance check | PASS, worst R4's value at 0.490 % of 0.5 %, ratios at typical and via corner within 0.120 % of 0.2 % | `make check-rarray` |
 | space beside wide metal | least 0.300 um on Metal1 (M1.e, 0.22 um) and on Metal2 (M2.e, 0.24 um), no wide line elsewhere | `make check-layout` |
 | fault rarray_spacing_cut | caught by drc (pSD.b, three places) | `signoff run signoff/bandgap.toml` |
+
+The rows of `signoff run signoff/bandgap.toml` come from its run at 94b9686, and the space beside wide
+metal from the clean run of `make check-layout` in that sign-off. The resistance check comes from
+`make check-rarray` at ee60e66.

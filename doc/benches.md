@@ -81,7 +81,7 @@ psrr_10k_db is checked against a transient with a 1 mV sine at 10 kHz on VDD (wi
 amplitude is read by correlation over the last 5 periods of 1.2 ms, and must agree within 1 % with
 the 5 periods before them.
 
-`signoff run signoff/bandgap.toml --only spec -j 2` gave the figures below on the schematic. The noise
+`signoff run signoff/bandgap.toml` at 94b9686 gave the figures below on the schematic. The noise
 row (at most 120 nV/rtHz, tt only) is met at every temperature, noise_lf (at most 10 uVpp) is a
 stretch row at tt and 27 C, and psrr_10k (at least 40 dB) is a stretch row at every corner.
 
@@ -101,7 +101,7 @@ All of these are at 1.2 V. The least PSRR at 10 kHz is 46.94 dB (slow, 105 C).
 
 The noise row names the typical corner only. It was run once outside CI at slow_highbeta, 105 C and
 1.14 V with `signoff sim signoff/bandgap.toml noise --corner slow_highbeta --at vdd=1.14 --at temp=105 -j 2
---out build/signoff/sim_noise_shb`:
+--out build/signoff/sim_noise_shb`. The figures below come from that run, at 882c09e.
 
 | corner | temperature | VDD | en_1k_nv (nV/rtHz) | vpp_01_10_uv (uVpp) |
 |---|---|---|---|---|
@@ -147,7 +147,8 @@ the VDS of M0 and of the tail MT less the PSP model's own saturation voltage (`v
 with 1 when a row is missed or a start lands elsewhere, and with 2 when a run fails or prints no
 figure.
 
-`make study-crossings` gave the table below and exited with 2.
+`make study-crossings` at f9fc6b5 gave the table below and exited with 2. That run came before the
+input pair was resized at b963924, and no later run of the study is recorded.
 
 | case | start | vref_mv | iq_ua | i_startup_na | line_mv_per_v | vref_min_mv | M0 margin (mV) | MT margin (mV) | rows | state |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -191,7 +192,9 @@ and Rz's g0 end together, and the Tian pair sits between g0 and that node. The C
 cz and v1, so the whole compensation branch moves with M0's gate. If only M0's gate moved, Rz and Cc
 would stay on g0 and the probe would measure the main loop L and the local loop through M0 and Cc
 together, 1 + T = (1 + A)(1 + L) with A of M0's gain (1 to 3). A main loop with 35 degrees of margin
-can then read about 105 degrees. `make study-loop-cut` shows this on a behavioural loop (`benches/studies/loop_cut.sp`):
+can then read about 105 degrees. `make study-loop-cut` shows this on a behavioural loop
+(`benches/studies/loop_cut.sp`). The figures below come from its run at 487ec31, the last commit that
+changed the deck.
 
 | cut | phase margin (deg) |
 |---|---|
