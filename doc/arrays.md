@@ -139,7 +139,7 @@ not re-measured for the sized array.
 
 The rows of `signoff run signoff/bandgap.toml` come from its run at 94b9686, and those of
 `make check-layout` from the clean run in that sign-off. The wiring resistance comes from
-`make check-wires` at ee60e66.
+`make check-wires` at 6b384b1.
 
 Every Metal2 line ends at its highest via, so the C1 and B1 lines run only up to the highest Q1 unit
 of their column, which keeps the wiring capacitance down.
@@ -183,9 +183,8 @@ interim array (m1 = 8, N = 14) and was not repeated for the sized one.
 | B1, Q1 bases to B1 | 16.349 | 0.006028 | 0.128 | 0.117 | 11.951 |
 | B2, Q2 bases to B2 | 12.451 | 0.007913 | 0.132 | -0.0985 | 9.699 |
 
-The figures were printed by `make check-wires` at ee60e66 on the array of `make layout`, and no later
-run recorded them. The sum is 45.5 uV
-against the 100 uV limit, and 34.8 uV at the typical variants. Note that the network neglects current
+The figures were printed by `make check-wires` at 6b384b1 on the array of `make layout`. The sum is
+45.5 uV against the 100 uV limit, and 34.8 uV at the typical variants. Note that the network neglects current
 spreading across a box's width and across overlaps.
 
 ## jia_rarray
@@ -230,7 +229,7 @@ pitch is `BAR_PITCH_UM` of `layout/rarray.py`.
 
 ### Resistors
 
-Every figure below was printed by `make check-rarray` at ee60e66, and no later run recorded them. It
+Every figure below was printed by `make check-rarray` at 6b384b1. It
 extracts jia_rarray with its wiring resistance (`signoff extract`), then drives each resistor across its
 two ports in one ngspice .op at res_typ with 0.1 V, in the extracted netlist and in the schematic. The
 deviation is extracted over schematic, less one. signoff's LVS matches the bars as devices but does not
@@ -276,8 +275,7 @@ contact as the squares of its area) and adds the difference to the extracted val
 | R3c | 21 | 8.3333 | 0.3968 | 7.814 | 130.74 |
 | R3b | 21 | 8.3333 | 0.3968 | 7.814 | 130.74 |
 
-These cut counts were printed by `make check-rarray` at ee60e66, and `make layout` at 94b9686 printed
-the same Via1 a bar.
+These cut counts were printed by `make check-rarray` at 6b384b1.
 
 ### Via balance
 
@@ -332,4 +330,4 @@ The centroids were computed with `jiasize.arrays.centroid` on the pattern above.
 
 The rows of `signoff run signoff/bandgap.toml` come from its run at 94b9686, and the space beside wide
 metal from the clean run of `make check-layout` in that sign-off. The resistance check comes from
-`make check-rarray` at ee60e66.
+`make check-rarray` at 6b384b1.

@@ -147,36 +147,34 @@ the VDS of M0 and of the tail MT less the PSP model's own saturation voltage (`v
 with 1 when a row is missed or a start lands elsewhere, and with 2 when a run fails or prints no
 figure.
 
-`make study-crossings` at f9fc6b5 gave the table below and exited with 2. That run came before the
-input pair was resized at b963924, and no later run of the study is recorded.
+`make study-crossings` at 6b384b1 gave the table below and exited with 0.
 
 | case | start | vref_mv | iq_ua | i_startup_na | line_mv_per_v | vref_min_mv | M0 margin (mV) | MT margin (mV) | rows | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow, -20 C | nodeset | 206.27 | 15.356 | -0.0514 | 0.0064 | 206.27 | 163.3 | 262.0 | met | - |
-| slow, -20 C | zero | 206.27 | 15.356 | -0.0514 | 0.0064 | 206.27 | 163.3 | 262.0 | met | same |
-| slow, -20 C | ramp | 206.27 | 15.356 | - | 0.0064 | 206.27 | - | - | met | same |
-| fast, 105 C | nodeset | 204.39 | 15.924 | 0.363 | 0.0185 | 204.39 | 356.2 | 167.1 | met | - |
-| fast, 105 C | zero | 204.39 | 15.924 | 0.363 | 0.0185 | 204.39 | 356.2 | 167.1 | met | same |
-| fast, 105 C | ramp | 204.39 | 15.924 | - | 0.0185 | 204.39 | - | - | met | same |
-| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | nodeset | 207.12 | 18.616 | -0.0517 | 0.0024 | 207.12 | 151.8 | 255.4 | met | - |
-| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | zero | 207.12 | 18.616 | -0.0517 | 0.0024 | 207.12 | 151.8 | 255.4 | met | same |
-| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | ramp | 207.12 | 18.616 | - | 0.0024 | 207.12 | - | - | met | same |
-| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | nodeset | 207.92 | 15.594 | -0.01 | 0.1178 | 207.92 | 331.0 | 124.7 | met | - |
-| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | zero | 207.92 | 15.594 | -0.01 | 0.1178 | 207.92 | 331.0 | 124.7 | met | same |
-| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | ramp | - | - | - | - | - | - | - | run failed | - |
-| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | nodeset | 203.98 | 15.863 | -0.0481 | 0.0477 | 203.97 | 179.0 | 314.4 | met | - |
-| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | zero | 203.98 | 15.863 | -0.0481 | 0.0477 | 203.97 | 179.0 | 314.4 | met | same |
-| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | ramp | 203.98 | 15.863 | - | 0.0477 | 203.97 | - | - | met | same |
-| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | nodeset | 203.06 | 13.114 | 0.407 | 0.0028 | 203.06 | 370.6 | 174.1 | met | - |
-| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | zero | 203.06 | 13.114 | 0.407 | 0.0028 | 203.06 | 370.6 | 174.1 | met | same |
-| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | ramp | 203.06 | 13.114 | - | 0.0028 | 203.06 | - | - | met | same |
+| slow, -20 C | nodeset | 206.27 | 15.354 | -0.0514 | 0.0045 | 206.27 | 163.3 | 260.5 | met | - |
+| slow, -20 C | zero | 206.27 | 15.354 | -0.0514 | 0.0045 | 206.27 | 163.3 | 260.5 | met | same |
+| slow, -20 C | ramp | 206.27 | 15.354 | - | 0.0044 | 206.27 | - | - | met | same |
+| fast, 105 C | nodeset | 204.38 | 15.911 | 0.363 | 0.0180 | 204.38 | 356.3 | 149.1 | met | - |
+| fast, 105 C | zero | 204.38 | 15.911 | 0.363 | 0.0180 | 204.38 | 356.3 | 149.1 | met | same |
+| fast, 105 C | ramp | 204.38 | 15.911 | - | 0.0180 | 204.38 | - | - | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | nodeset | 207.11 | 18.614 | -0.0517 | 0.0022 | 207.11 | 151.8 | 253.5 | met | - |
+| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | zero | 207.11 | 18.614 | -0.0517 | 0.0022 | 207.11 | 151.8 | 253.5 | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, -20 C | ramp | 207.11 | 18.614 | - | 0.0022 | 207.11 | - | - | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | nodeset | 207.93 | 15.589 | -0.01 | 0.0927 | 207.93 | 331.0 | 114.3 | met | - |
+| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | zero | 207.93 | 15.589 | -0.01 | 0.0927 | 207.93 | 331.0 | 114.3 | met | same |
+| mos_ss res_bcs cap_bcs hbt_wcs, 105 C | ramp | 207.93 | 15.589 | - | 0.0927 | 207.93 | - | - | met | same |
+| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | nodeset | 203.97 | 15.853 | -0.0481 | 0.0364 | 203.96 | 179.0 | 305.6 | met | - |
+| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | zero | 203.97 | 15.853 | -0.0481 | 0.0364 | 203.96 | 179.0 | 305.6 | met | same |
+| mos_ff res_wcs cap_wcs hbt_bcs, -20 C | ramp | 203.97 | 15.853 | - | 0.0364 | 203.96 | - | - | met | same |
+| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | nodeset | 203.06 | 13.102 | 0.407 | 0.0061 | 203.06 | 370.6 | 156.6 | met | - |
+| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | zero | 203.06 | 13.102 | 0.407 | 0.0061 | 203.06 | 370.6 | 156.6 | met | same |
+| mos_ff res_wcs cap_wcs hbt_bcs, 105 C | ramp | 203.06 | 13.102 | - | 0.0061 | 203.06 | - | - | met | same |
 
-Every run that completed met every row, and no start landed in another state. The ramp at mos_ss,
-res_bcs, cap_bcs, hbt_wcs and 105 C does not complete. ngspice reports that the temperature limiting
-function received NaN and stops at VDD = 0.46 V ("Timestep too small", trouble with the npn13G2 of the
-dummy xqd_0), the self-heating fault of `kit:npn13G2-selfheat-nan`, so that case has no ramp figure.
-The least margin of M0 is 151.8 mV, at mos_ss, res_bcs, cap_bcs, hbt_wcs and -20 C, where the sizing's
-model reads 156.5 mV (`data/sizing.md`).
+Every run met every row, and no start landed in another state. The ramp at mos_ss, res_bcs, cap_bcs,
+hbt_wcs and 105 C completes since the input pair was resized at b963924. At f9fc6b5, before that, it
+stopped at VDD = 0.46 V because the npn13G2 self-heating node turned NaN ("Timestep too small" on the
+dummy xqd_0, `kit:npn13G2-selfheat-nan`). The least margin of M0 is 151.8 mV, at mos_ss, res_bcs,
+cap_bcs, hbt_wcs and -20 C, where the sizing's model reads 156.5 mV (`data/sizing.md`).
 
 ## loop (Tian probe)
 
@@ -193,8 +191,7 @@ cz and v1, so the whole compensation branch moves with M0's gate. If only M0's g
 would stay on g0 and the probe would measure the main loop L and the local loop through M0 and Cc
 together, 1 + T = (1 + A)(1 + L) with A of M0's gain (1 to 3). A main loop with 35 degrees of margin
 can then read about 105 degrees. `make study-loop-cut` shows this on a behavioural loop
-(`benches/studies/loop_cut.sp`). The figures below come from its run at 487ec31, the last commit that
-changed the deck.
+(`benches/studies/loop_cut.sp`). The figures below come from its run at 6b384b1.
 
 | cut | phase margin (deg) |
 |---|---|
