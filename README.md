@@ -35,8 +35,8 @@ Both create `.venv` and `.venv-hdl21` (Python 3.11) on first use. In a fresh clo
 run on four cores (taskset -c 4-7) while other work used the rest, `make` took 394.4 s and ended with
 `SIGNOFF OPEN` for both configurations, and `make test` then passed 742 tests (2 known misses marked
 xfail) in 396.2 s. `git status` showed no change afterwards. That run, at e0da5ae, came before the
-Hdl21 generators. At commit e2cfc5e, which has them, `.ci/run` in a fresh clone with an empty HOME on 8
-cores was green in 733 s, and its `make test` passed 763 tests (2 known misses marked xfail) in 424 s.
+Hdl21 generators. At commit e11258c, `.ci/run` in a fresh clone with an empty HOME on 8 cores was
+green in 996 s, and its `make test` passed 814 tests (2 known misses marked xfail) in 567 s.
 
 `make` runs setup, characterise, size, netlist, layout, check-layout, check-wires, check-rarray and signoff, in
 that order.
