@@ -334,13 +334,6 @@ def paper_terms_v2_per_hz(p, k1, a, f_hz, en_v2, in_a2=AMP_IN_A2_PER_HZ, g1_from
                                 eq10_collector1_a2_per_hz(p.ic1_a), id2, en_v2, in_a2)
 
 
-def greatest(terms):
-    """The (name, value) of the largest term."""
-    if not terms:
-        raise NoiseError("no terms to pick the greatest from")
-    return max(terms.items(), key=lambda item: item[1])
-
-
 def band_v2(density, band=BAND_HZ, points=BAND_POINTS):
     """The integral of density(f) over the band, trapezoids evenly spaced in ln f."""
     lo, hi = band
@@ -557,7 +550,7 @@ def report(res):
     port, paper = sized["port"], sized["paper"]
     port_total, paper_total = sum(port.values()), sum(paper.values())
     low = res["sized_low"]
-    top, top_v2 = greatest(port)
+    top, top_v2 = model.greatest(port)
     grid, sweep = res["grid"], res["sweep"]
     best = max(grid, key=lambda r: r["ratio19"])
     sweep_best = max(sweep, key=lambda r: r["ratio19"])

@@ -103,14 +103,6 @@ def test_condition19_at_the_factor_of_ten(g2, holds):
     assert noise.condition19_holds(0.4, g2, 0.6) is holds
 
 
-def test_greatest_in_both_orders():
-    assert noise.greatest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
-    assert noise.greatest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
-    assert noise.greatest({"a": 3.0, "b": 2.0}) == ("a", 3.0)
-    with pytest.raises(noise.NoiseError):
-        noise.greatest({})
-
-
 # ---- the port's transfers against a nodal solution ----
 def _point(**over):
     values = dict(temp_c=27, vref_v=0.206, ic1_a=4e-6, ib1_a=6.2e-9, ic2_a=3.9e-6, ib2_a=8.1e-9, gm1_s=150e-6,
