@@ -288,6 +288,26 @@ def test_noise_band_against_a_denser_spectrum(cells_dir, tmp_path):
     assert noise["en_1k_nv"] == pytest.approx(noise["en_swept_nv"], rel=1e-3)
 
 
+def noise_lf_row():
+    """The noise_lf row of the limits file."""
+    limits = tomllib.loads((ROOT / "signoff" / "bandgap.limits.toml").read_text())
+    (row,) = [row for row in limits["spec"] if row["name"] == "noise_lf"]
+    return row
+
+
+@pytest.mark.spice_run
+@pytest.mark.xfail(strict=True, reason="known miss, signoff/pending todo:stretch:noise_lf: the amplifier's 1/f "
+                   "noise lifts the band over 10 uVpp at 105 C")
+def test_noise_band_at_105_c_is_within_its_row(cells_dir, tmp_path):
+    # The band grows with temperature, so 105 C at tt stands for the row's hottest end
+    row = noise_lf_row()
+    assert 105 in row["at"]["temp"] and row["at"]["vdd"] == 1.2 and "corners" not in row
+    (noise,) = run_jobs([(render("noise", cells_dir, temp_c=105, shunt=True), tmp_path / "noise",
+                          PRINTED["noise"])])
+    print(f"vpp_01_10_uv {noise['vpp_01_10_uv']:.5g} at tt, 105 C, 1.2 V against at most {row['max']:g} uVpp")
+    assert noise["vpp_01_10_uv"] <= row["max"]
+
+
 def with_supply_sine(text, amplitude_v, freq_hz):
     """The psrr deck as a transient: a sine on VDD, VREF and VDD written on a fixed 0.5 us step."""
     text = text.replace("Vdd vdd 0 dc {vdd} ac 1\n", f"Vdd vdd 0 dc {{vdd}} ac 1 sin({{vdd}} {amplitude_v!r} {freq_hz!r})\n")
