@@ -9,15 +9,15 @@ margin would be off without a wrong verdict, and minor otherwise.
 
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
 and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-6 the sizing on the
-device tables and the noise sum, N-1 to N-3 the noise study, P-1 to P-8 and C-1 to C-5 the
+device tables and the noise sum, N-1 to N-4 the noise study and the noise band, P-1 to P-8 and C-1 to C-5 the
 probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators and the direct writer.
 
 In the columns Fix and Covered by, the figures of ``make characterise``, ``make size``,
 ``make study-noise``, ``make report``, ``make check-layout`` and ``signoff run signoff/bandgap.toml``
 come from their runs at 94b9686. The figures of ``make check-wires``, ``make check-rarray``,
 ``make study-loop-cut`` and ``make study-crossings`` are those of ``doc/arrays.md`` and
-``doc/benches.md``, which name the commit of each run, and row L-3's figures of Magic's rc extraction
-come from 7f22d2b. The failing cases, and the figures that a row gives for the interim array, describe
+``doc/benches.md``, which name the commit of each run, row L-3's figures of Magic's rc extraction
+come from 7f22d2b, and row N-4's from ``signoff run signoff/bandgap.toml`` at f7c999a. The failing cases, and the figures that a row gives for the interim array, describe
 the design as it stood when the fault was found.
 
 .. list-table::
@@ -297,6 +297,11 @@ the design as it stood when the fault was found.
      - minor (R4 stays at 10 bars)
      - None yet. Run the VBE sweep at a low gmin and size again.
      - ``tests/test_devices.py`` (known miss). Open: ``todo:char:npn-gmin``.
+   * - N-4
+     - noise_lf was judged at tt and 27 C only, so 10.86 to 12.15 uVpp at 105 C went unlisted.
+     - moderate
+     - None found: three amplifier sizings missed it or broke loop_pm or psrr_10k.
+     - ``tests/test_benches.py`` (known miss). Open: ``todo:stretch:noise_lf``.
    * - P-1
      - With rppd resistors, whose temperature coefficient shapes the branch current through R3, the best
        box TC at tt is about 14 ppm/C, not 10. The device tables with the current's law held fixed gave 9.9.

@@ -136,16 +136,22 @@ every corner that each row names. Each figure is the worst over the runs, with i
 
 ## Noise and PSRR of the core
 
-`signoff run signoff/bandgap.toml` at 94b9686 judged the noise row on the schematic of jia_bandgap and
-printed the two stretch rows, which give the first three rows below ([doc/benches.md](doc/benches.md)
-has every corner). `make report` compares the noise at 1 kHz with the sizing's prediction group by group
-in `data/prediction.md`. The last two rows come from `make report` at the same commit, except the
-predicted share, which `make size` gives in `data/sizing.md`.
+`signoff run signoff/bandgap.toml` at f7c999a judged the noise row on the schematic of jia_bandgap and
+printed the two stretch rows at every corner and temperature, which give the first five rows below
+([doc/benches.md](doc/benches.md) has each run). `make report` compares the noise at 1 kHz with the
+sizing's prediction group by group in `data/prediction.md`. The last two rows come from `make report`
+at 94b9686, except the predicted share, which `make size` gives in `data/sizing.md`.
+
+The 0.1 to 10 Hz band misses its 10 uVpp at 105 C at every corner, and meets it at -20 and 27 C. The
+amplifier's 1/f noise sets it, and no sizing of the amplifier tried so far meets it while the loop's
+phase margin and the PSRR at 10 kHz hold (`todo:stretch:noise_lf` in `signoff/pending`).
 
 | figure | value | limit |
 |---|---|---|
 | noise density at 1 kHz, tt, -20 / 27 / 105 C | 36.24 / 41.73 / 52.51 nV/rtHz | 120 nV/rtHz |
-| 0.1 to 10 Hz, tt, 27 C | 7.657 uVpp | 10 uVpp (stretch row) |
+| 0.1 to 10 Hz at -20 C, least to greatest over the corners | 5.602 (fast) to 6.248 (slow) uVpp | 10 uVpp (stretch row) |
+| 0.1 to 10 Hz at 27 C, over the corners | 7.262 (fast) to 8.153 (slow) uVpp | 10 uVpp (stretch row) |
+| 0.1 to 10 Hz at 105 C, over the corners | 10.86 (fast) to 12.15 (slow) uVpp: missed | 10 uVpp (stretch row) |
 | PSRR at 10 kHz, least over the corners | 46.94 dB (slow, 105 C) | 40 dB (stretch row) |
 | the amplifier's share of the noise power at 1 kHz, tt, 27 C | 20.4 % in ngspice, 21.1 % predicted | under 25 % (the sizing's aim) |
 | predicted noise at 1 kHz against ngspice | 41.75 against 41.73 nV/rtHz | within 25 % |
@@ -260,7 +266,8 @@ packages. If you run a generator by hand, set it the same way:
 Both arrays pass DRC, LVS and extraction in `signoff run`, and
 [doc/arrays.md](doc/arrays.md) describes them. jia_amp, jia_startup and jia_bandgap have no layout
 yet, so the rows of the limits files stand in `signoff/pending` while their items on the schematic
-pass. The loop, start-up and yield benches and the LDO are not built yet.
+pass. The 0.1 to 10 Hz noise misses its 10 uVpp stretch row at 105 C. The loop, start-up and yield
+benches and the LDO are not built yet.
 
 ## Schematic writers
 

@@ -81,34 +81,43 @@ psrr_10k_db is checked against a transient with a 1 mV sine at 10 kHz on VDD (wi
 amplitude is read by correlation over the last 5 periods of 1.2 ms, and must agree within 1 % with
 the 5 periods before them.
 
-`signoff run signoff/bandgap.toml` at 94b9686 gave the figures below on the schematic. The noise
-row (at most 120 nV/rtHz, tt only) is met at every temperature, noise_lf (at most 10 uVpp) is a
-stretch row at tt and 27 C, and psrr_10k (at least 40 dB) is a stretch row at every corner.
+`signoff run signoff/bandgap.toml` at f7c999a gave the figures below on the schematic, all at 1.2 V.
+The noise row (at most 120 nV/rtHz) judges tt alone and is met at every temperature. noise_lf (at most
+10 uVpp) and psrr_10k (at least 40 dB) are stretch rows at every corner and temperature. The noise bench
+runs wherever noise_lf does, so en_1k_nv is printed at every corner too.
 
 | corner | temperature | en_1k_nv (nV/rtHz) | vpp_01_10_uv (uVpp) | psrr_10k_db (dB) |
 |---|---|---|---|---|
-| tt | -20 C | 36.24 | - | 58.58 |
+| tt | -20 C | 36.24 | 5.890 | 58.58 |
 | tt | 27 C | 41.73 | 7.657 | 54.81 |
-| tt | 105 C | 52.51 | - | 48.98 |
-| slow | -20, 27, 105 C | - | - | 56.61, 52.80, 46.94 |
-| fast | -20, 27, 105 C | - | - | 60.68, 56.94, 51.15 |
-| sf | -20, 27, 105 C | - | - | 58.28, 54.47, 48.58 |
-| fs | -20, 27, 105 C | - | - | 58.88, 55.14, 49.36 |
-| fast_lowbeta | -20, 27, 105 C | - | - | 59.19, 55.50, 49.85 |
-| slow_highbeta | -20, 27, 105 C | - | - | 58.07, 54.20, 48.17 |
+| tt | 105 C | 52.51 | 11.441 | 48.98 |
+| slow | -20 C | 38.08 | 6.248 | 56.61 |
+| slow | 27 C | 43.94 | 8.153 | 52.80 |
+| slow | 105 C | 55.37 | 12.147 | 46.94 |
+| fast | -20 C | 34.40 | 5.602 | 60.68 |
+| fast | 27 C | 39.58 | 7.262 | 56.94 |
+| fast | 105 C | 49.77 | 10.859 | 51.15 |
+| sf | -20 C | 36.25 | 5.893 | 58.28 |
+| sf | 27 C | 41.76 | 7.664 | 54.47 |
+| sf | 105 C | 52.60 | 11.451 | 48.58 |
+| fs | -20 C | 36.22 | 5.885 | 58.88 |
+| fs | 27 C | 41.69 | 7.646 | 55.14 |
+| fs | 105 C | 52.40 | 11.420 | 49.36 |
+| fast_lowbeta | -20 C | 34.58 | 5.739 | 59.19 |
+| fast_lowbeta | 27 C | 39.83 | 7.454 | 55.50 |
+| fast_lowbeta | 105 C | 50.05 | 11.067 | 49.85 |
+| slow_highbeta | -20 C | 37.92 | 6.122 | 58.07 |
+| slow_highbeta | 27 C | 43.71 | 7.981 | 54.20 |
+| slow_highbeta | 105 C | 55.16 | 11.981 | 48.17 |
 
-All of these are at 1.2 V. The least PSRR at 10 kHz is 46.94 dB (slow, 105 C).
-
-The noise row names the typical corner only. It was run once outside CI at slow_highbeta, 105 C and
-1.14 V with `signoff sim signoff/bandgap.toml noise --corner slow_highbeta --at vdd=1.14 --at temp=105 -j 2
---out build/signoff/sim_noise_shb`. The figures below come from that run, at 882c09e.
-
-| corner | temperature | VDD | en_1k_nv (nV/rtHz) | vpp_01_10_uv (uVpp) |
-|---|---|---|---|---|
-| slow_highbeta | 105 C | 1.14 V | 55.26 | 12.05 |
-
-There the density is within its 120 nV/rtHz, and the 0.1 to 10 Hz band exceeds the stretch goal of
-10 uVpp.
+The 0.1 to 10 Hz band misses 10 uVpp at 105 C at every corner, by up to 21 % (12.147 uVpp at slow),
+and meets it at -20 and 27 C. The amplifier's 1/f noise sets it: the loads MP1 and MP2 and the input
+pair give most of VREF's noise power in the band. Larger or longer amplifier devices lower the
+main loop's phase margin, and a smaller tail current lowers the PSRR at 10 kHz under 40 dB, so no
+sizing of the amplifier tried so far meets the band with those rows held. It is listed in `signoff/pending` as
+`todo:stretch:noise_lf`, and `tests/test_benches.py::test_noise_band_at_105_c_is_within_its_row` holds
+the band at tt, 105 C to the row's limit as a known miss. The least PSRR at 10 kHz is 46.94 dB (slow,
+105 C).
 
 ## Crossings
 
