@@ -9,15 +9,17 @@ margin would be off without a wrong verdict, and minor otherwise.
 
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
 and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-6 the sizing on the
-device tables and the noise sum, N-1 to N-4 the noise study and the noise band, P-1 to P-8 and C-1 to C-5 the
-probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators and the direct writer.
+device tables and the noise sum, N-1 to N-4 the noise study and the noise band, P-1 to P-8 and C-1
+to C-5 the probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators and the
+direct writer.
 
 In the columns Fix and Covered by, the figures of ``make characterise``, ``make size``,
 ``make study-noise``, ``make report``, ``make check-layout`` and ``signoff run signoff/bandgap.toml``
-come from their runs at 94b9686. The figures of ``make check-wires``, ``make check-rarray``,
+come from their runs at 94b9686, except row N-4's, which come from ``signoff run
+signoff/bandgap.toml`` at f7c999a. The figures of ``make check-wires``, ``make check-rarray``,
 ``make study-loop-cut`` and ``make study-crossings`` are those of ``doc/arrays.md`` and
-``doc/benches.md``, which name the commit of each run, row L-3's figures of Magic's rc extraction
-come from 7f22d2b, and row N-4's from ``signoff run signoff/bandgap.toml`` at f7c999a. The failing cases, and the figures that a row gives for the interim array, describe
+``doc/benches.md``, which name the commit of each run, and row L-3's figures of Magic's rc extraction
+come from 7f22d2b. The failing cases, and the figures that a row gives for the interim array, describe
 the design as it stood when the fault was found.
 
 .. list-table::
