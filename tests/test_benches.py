@@ -14,6 +14,7 @@ from jiasize.spice import read_table, run_many
 BENCHES = ROOT / "benches"
 PARAMS = ROOT / "data" / "bandgap.params.json"
 CONFIG = ROOT / "signoff" / "bandgap.toml"
+LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 CELLS = ("jia_qarray", "jia_rarray", "jia_amp", "jia_startup", "jia_bandgap")
 PRINTED = {
     "op": ("vref_mv", "iq_ua", "i_startup_na"),
@@ -94,7 +95,7 @@ def test_psrr_deck_reads_each_frequency_from_a_point_of_its_own():
 
 def test_every_row_reads_a_printed_figure():
     config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((ROOT / "signoff" / "bandgap.limits.toml").read_text())
+    limits = tomllib.loads(LIMITS.read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
     assert set(benches) == set(PRINTED)
     for row in config.get("spec", []) + limits["spec"]:
@@ -290,8 +291,7 @@ def test_noise_band_against_a_denser_spectrum(cells_dir, tmp_path):
 
 def noise_lf_row():
     """The noise_lf row of the limits file."""
-    limits = tomllib.loads((ROOT / "signoff" / "bandgap.limits.toml").read_text())
-    (row,) = [row for row in limits["spec"] if row["name"] == "noise_lf"]
+    (row,) = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "noise_lf"]
     return row
 
 

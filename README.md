@@ -142,9 +142,9 @@ printed the two stretch rows at every corner and temperature, which give the fir
 sizing's prediction group by group in `data/prediction.md`. The last two rows come from `make report`
 at 94b9686, except the predicted share, which `make size` gives in `data/sizing.md`.
 
-The 0.1 to 10 Hz band misses its 10 uVpp at 105 C at every corner, and meets it at -20 and 27 C. The
-amplifier's 1/f noise sets it, and no sizing of the amplifier tried so far meets it while the loop's
-phase margin and the PSRR at 10 kHz hold (`todo:stretch:noise_lf` in `signoff/pending`).
+The 0.1 to 10 Hz band misses its 10 uVpp at 105 C at every corner, and meets it at -20 and 27 C
+([doc/benches.md](doc/benches.md) gives the cause, and `signoff/pending` lists it as
+`todo:stretch:noise_lf`).
 
 | figure | value | limit |
 |---|---|---|
@@ -266,8 +266,7 @@ packages. If you run a generator by hand, set it the same way:
 Both arrays pass DRC, LVS and extraction in `signoff run`, and
 [doc/arrays.md](doc/arrays.md) describes them. jia_amp, jia_startup and jia_bandgap have no layout
 yet, so the rows of the limits files stand in `signoff/pending` while their items on the schematic
-pass. The 0.1 to 10 Hz noise misses its 10 uVpp stretch row at 105 C. The loop, start-up and yield
-benches and the LDO are not built yet.
+pass. The loop, start-up and yield benches and the LDO are not built yet.
 
 ## Schematic writers
 

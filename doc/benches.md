@@ -112,9 +112,9 @@ runs wherever noise_lf does, so en_1k_nv is printed at every corner too.
 
 The 0.1 to 10 Hz band misses 10 uVpp at 105 C at every corner, by up to 21 % (12.147 uVpp at slow),
 and meets it at -20 and 27 C. The amplifier's 1/f noise sets it: the loads MP1 and MP2 and the input
-pair give most of VREF's noise power in the band. Larger or longer amplifier devices lower the
-main loop's phase margin, and a smaller tail current lowers the PSRR at 10 kHz under 40 dB, so no
-sizing of the amplifier tried so far meets the band with those rows held. It is listed in `signoff/pending` as
+pair give most of VREF's noise power in the band. Larger or longer amplifier devices lower the main
+loop's phase margin, and a smaller tail current lowers the PSRR at 10 kHz under 40 dB, so no sizing of
+the amplifier tried so far meets the band with those rows held. It is listed in `signoff/pending` as
 `todo:stretch:noise_lf`, and `tests/test_benches.py::test_noise_band_at_105_c_is_within_its_row` holds
 the band at tt, 105 C to the row's limit as a known miss. The least PSRR at 10 kHz is 46.94 dB (slow,
 105 C).
