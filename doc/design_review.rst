@@ -10,7 +10,7 @@ margin would be off without a wrong verdict, and minor otherwise.
 Findings DR-1 to DR-11 concern the circuit, its sizing and its benches, R2-1 to R2-3 the loop probe
 and the start-up path, L-1 to L-5 the drawn arrays and the README, R3-1 to R3-6 the sizing on the
 device tables and the noise sum, N-1 to N-4 the noise study and the noise band, P-1 to P-8 and C-1
-to C-5 the probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators and the
+to C-6 the probe of the core and the core schematic, and H-1 to H-3 the Hdl21 generators and the
 direct writer.
 
 In the columns Fix and Covered by, the figures of ``make characterise``, ``make size``,
@@ -401,6 +401,12 @@ the design as it stood when the fault was found.
      - The headroom cases and the crossings name all four sections.
      - ``make size`` (headroom at three cases, least 93.1 mV), ``tests/test_core.py``,
        ``make study-crossings``.
+   * - C-6
+     - ``signoff/pending`` gave the loop's margin as unknown. The schematic misses 45 degrees at 10 pF at
+       every corner.
+     - serious (a binding row fails)
+     - None yet. Rz and Cc are to be sized again with the loop bench.
+     - Open: ``todo:core:loop-margin``, ``bandgap:spec:loop_pm``, ``bandgap:spec:lv_yield``.
    * - H-1
      - ihp-hdl21's parameter classes document lengths in microns (IhpMosParams w = 0.35 by default),
        while the kit's subcircuits take metres. A generator that passes the sized 20 and 4 as bare

@@ -12,7 +12,7 @@ TABLE = ROOT / "doc" / "design_review.rst"
 PENDING = ROOT / "signoff" / "pending"
 FINDINGS = ([f"DR-{k}" for k in range(1, 12)] + [f"R2-{k}" for k in range(1, 4)]
             + [f"L-{k}" for k in range(1, 6)] + [f"R3-{k}" for k in range(1, 7)] + [f"N-{k}" for k in range(1, 5)]
-            + [f"P-{k}" for k in range(1, 9)] + [f"C-{k}" for k in range(1, 6)] + ["H-1", "H-2", "H-3"])
+            + [f"P-{k}" for k in range(1, 9)] + [f"C-{k}" for k in range(1, 7)] + ["H-1", "H-2", "H-3"])
 SEVERITIES = ("serious", "moderate", "minor")
 PENDING_KEY = re.compile(r"\b((?:todo|bandgap|ldo|kit|tool):[A-Za-z0-9_-]+(?::[A-Za-z0-9_-]+)*)")
 

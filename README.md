@@ -3,9 +3,11 @@
 jiasize is a bandgap reference that runs from the 1.2 V core supply of the IHP SG13G2 process, with no
 3.3 V rail, and a capless LDO that it feeds. The core is the reverse-bandgap circuit of "A Sub-1 V
 Low-Noise Bandgap Voltage Reference" (Sanborn, Ma, Ivanov), built from npn13G2 bipolars, rppd resistors
-and sg13_lv MOS devices, and its output VREF sits near 200 mV. Every device table, size, schematic and
-layout is made by code in this repository, and the machine's `signoff` command judges the result against
-the locked limits in `signoff/bandgap.limits.toml` and `signoff/ldo.limits.toml`.
+and sg13_lv MOS devices, and its output VREF sits near 200 mV. VREF is designed for a load capacitor of
+1 to 10 pF; a larger capacitor lowers the loop's margin further, and with 100 pF the block oscillates.
+Every device table, size, schematic and layout is made by code in this repository, and the machine's
+`signoff` command judges the result against the locked limits in `signoff/bandgap.limits.toml` and
+`signoff/ldo.limits.toml`.
 
 ## Before you start
 
@@ -263,10 +265,11 @@ packages. If you run a generator by hand, set it the same way:
 - The benches op, tc, line, noise and psrr (`benches/*.sp`), which `signoff run` judges at every corner
   each row names, and the prediction check (`make report`, `data/prediction.md`).
 
-Both arrays pass DRC, LVS and extraction in `signoff run`, and
-[doc/arrays.md](doc/arrays.md) describes them. jia_amp, jia_startup and jia_bandgap have no layout
-yet, so the rows of the limits files stand in `signoff/pending` while their items on the schematic
-pass. The loop, start-up and yield benches and the LDO are not built yet.
+Both arrays pass DRC, LVS and extraction in `signoff run`, and [doc/arrays.md](doc/arrays.md) describes
+them. jia_amp, jia_startup and jia_bandgap have no layout yet, so the rows of the limits files stand in
+`signoff/pending` while their items on the schematic pass. The core's loop misses its 45 degrees of phase
+margin at 10 pF at every corner, so loop_pm and lv_yield fail (`todo:core:loop-margin`). The loop,
+start-up and yield benches and the LDO are not built yet.
 
 ## Schematic writers
 
